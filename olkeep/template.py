@@ -110,3 +110,4 @@ def contact_rows(y0, w):
     """Centres of the diffusion contacts that fit in an Activ of width w starting at y0."""
     n = max(1, int(floor((w - 2 * CNT_ACT_ENC - CNT) / (CNT + CNT_S) + 1e-9)) + 1)
     return [snap(y0 + CNT_ACT_ENC + CNT / 2 + i * (CNT + CNT_S)) for i in range(n)]
+W_DRAW_MIN = CNT + 2 * CNT_ACT_ENC   # 0.30: Cnt.a + 2*Cnt.c, a diffusion contact fits in one finger
