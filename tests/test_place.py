@@ -1,0 +1,133 @@
+"""Placer: known optima on hand-built cells, the independent checker, error paths, labs."""
+import copy
+import dataclasses
+
+import pytest
+
+from olkeep import template
+from olkeep.netlist import Cell, Device
+from olkeep.place import Finger, PlaceError, check, fold, lower_bound, fingers_of, place
+
+
+def nmos(name, d, g, s, w=0.5, nf=1):
+    return Device(name, "nmos", "sg13_lv_nmos", d, g, s, "VSS", w=w, fingers=nf)
+
+
+def pmos(name, d, g, s, w=0.5, nf=1):
+    return Device(name, "pmos", "sg13_lv_pmos", d, g, s, "VDD", w=w, fingers=nf)
+
+
+def inv():
+    return Cell("inv", ["A", "Y", "VDD", "VSS"], [nmos("N0", "Y", "A", "VSS"), pmos("P0", "Y", "A", "VDD")])
+
+
+def nand2():
+    return Cell("nand2", ["A", "B", "Y", "VDD", "VSS"], [
+        nmos("N0", "Y", "A", "x"), nmos("N1", "x", "B", "VSS"),
+        pmos("P0", "Y", "A", "VDD"), pmos("P1", "Y", "B", "VDD")])
+
+
+def domino_and2_keeper():
+    # footed domino: precharge P, keeper P (gate = output), N stack A-B-foot, output inverter
+    return Cell("dom_and2_k", ["CLK", "A", "B", "Y", "VDD", "VSS"], [
+        pmos("PPRE", "dyn", "CLK", "VDD"), pmos("PKEEP", "dyn", "Y", "VDD", w=0.3),
+        nmos("NA", "dyn", "A", "n1"), nmos("NB", "n1", "B", "n2"), nmos("NF", "n2", "CLK", "VSS"),
+        nmos("NINV", "Y", "dyn", "VSS"), pmos("PINV", "Y", "dyn", "VDD")])
+
+
+def rows_text(p, r):
+    return [(v.device, v.gate) if k % 2 and v else v for k, v in enumerate(p.rows[r])]
+
+
+def test_inverter_is_one_column():
+    p = place(inv())
+    assert (p.G, p.status) == (1, "OPTIMAL")
+    assert p.sites == template.width_sites(3)
+    assert p.rows["N"][1].gate == p.rows["P"][1].gate == "A"
+    assert {p.rows["N"][0], p.rows["N"][2]} == {"Y", "VSS"}
+
+
+def test_nand2_two_columns_shared_gates():
+    p = place(nand2())
+    assert p.G == 2 and p.lower_bound == 2
+    for k in (1, 3):  # both columns carry a gate in both rows, aligned
+        assert p.rows["N"][k].gate == p.rows["P"][k].gate
+    assert p.rows["P"][2] == "Y" or p.rows["P"][2] == "VDD"
+
+
+def test_domino_and2_keeper():
+    # N row: NA,NB,NF chain (3) + NINV shares VSS with NF -> 4 columns, no break.
+    # P row: PKEEP(gate Y) cannot sit over any N gate -> needs its own column: G = 5.
+    # Gates: CLK(1N,1P) A B dyn(1,1) Y(0,1) -> bound 5.
+    p = place(domino_and2_keeper())
+    assert p.status == "OPTIMAL" and p.G == 5
+    assert p.lower_bound <= p.G
+
+
+def test_wide_device_is_folded():
+    c = Cell("wide", ["A", "Y", "VDD", "VSS"],
+             [nmos("N0", "Y", "A", "VSS", w=2.0), pmos("P0", "Y", "A", "VDD", w=1.0)])
+    assert fold(c.devices[0]) == 3  # 2.0 / 0.90
+    p = place(c)
+    fs = [v for v in p.rows["N"][1::2] if v]
+    assert len(fs) == 3 and all(abs(f.w - 2.0 / 3) < 1e-6 for f in fs)
+    assert p.G == 3  # three N fingers share diffusion Y/VSS alternately, no breaks
+    assert None not in p.rows["N"]
+
+
+def test_lower_bound_counts_breaks():
+    # two N devices with disjoint nets must be separated by a break column
+    c = Cell("brk", ["A", "B"], [nmos("N0", "a", "A", "b"), nmos("N1", "c", "B", "d")])
+    assert lower_bound(fingers_of(c)) == 3
+    p = place(c)
+    assert p.G == 3 and p.rows["N"][3] is None
+
+
+def test_nonsupply_nets_are_general():
+    # a "pmos" between two signal nets and an nmos tied to a signal-level rail
+    c = Cell("tg", ["A", "B", "EN", "ENB"], [nmos("N0", "A", "EN", "B"), pmos("P0", "B", "ENB", "A")])
+    p = place(c)
+    assert p.G == 2  # different gate nets cannot share a column
+
+
+def test_check_catches_corruption():
+    c = nand2()
+    p = place(c)
+    check(p, c)
+    q = copy.deepcopy(p)
+    k = next(k for k in range(1, 2 * q.G, 2) if q.rows["N"][k])
+    f = q.rows["N"][k]
+    q.rows["N"][k] = dataclasses.replace(f, left=f.right, right=f.left)
+    with pytest.raises(PlaceError):
+        check(q, c)
+    q = copy.deepcopy(p)
+    q.rows["P"][1] = dataclasses.replace(q.rows["P"][1], gate="Z")
+    with pytest.raises(PlaceError):
+        check(q, c)
+    q = copy.deepcopy(p)
+    q.rows["N"][1] = None
+    with pytest.raises(PlaceError):
+        check(q, c)
+    q = copy.deepcopy(p)
+    q.sites += 1
+    with pytest.raises(PlaceError):
+        check(q, c)
+
+
+def test_unplaceable_device_names_it():
+    c = inv()
+    c.devices.append(Device("X9", "res", "rppd", "Y", "A", "VSS", "VSS", w=1.0))
+    with pytest.raises(PlaceError, match="X9"):
+        place(c)
+    c = inv()
+    c.devices[0].fingers = 8          # 0.5 um over 8 fingers < W_MIN
+    with pytest.raises(PlaceError, match="N0"):
+        place(c)
+
+
+def test_unproven_optimum_names_cell():
+    # many disjoint devices with a near-zero time limit cannot be proven optimal
+    devs = [nmos(f"N{i}", f"a{i}", f"g{i % 3}", f"b{i // 2}") for i in range(18)]
+    devs += [pmos(f"P{i}", f"c{i}", f"g{i % 4}", f"b{i // 3}") for i in range(18)]
+    with pytest.raises(PlaceError, match="hard: minimum width not proven"):
+        place(Cell("hard", [], devs), time_limit=0.001, workers=1)
