@@ -189,7 +189,32 @@ class _Model:
             m.AddAtMostOne(gs.values())
             for f in F:
                 m.AddImplication(self.x[f, c], gs[fingers[f][3]])
+        self._chains()
         self._break_symmetry()
+
+    def _chains(self):
+        # redundant: a row's occupied columns form runs (abutted chains); each run is one
+        # trail of the row's diffusion graph, so a row has at least _trails() runs
+        m = self.m
+        self.occ = {}
+        for r in ROWS:
+            fs = self.rowf[r]
+            if not fs:
+                continue
+            for c in range(self.ncols):
+                o = self.occ[r, c] = m.NewBoolVar(f"occ{r}{c}")
+                m.Add(o == sum(self.x[f, c] for f in fs))
+            m.Add(sum(self.occ[r, c] for c in range(self.ncols)) == len(fs))
+            starts = []
+            for c in range(self.ncols):
+                st = m.NewBoolVar(f"st{r}{c}")
+                if c == 0:
+                    m.Add(st == self.occ[r, 0])
+                else:
+                    m.AddBoolAnd([self.occ[r, c], self.occ[r, c - 1].Not()]).OnlyEnforceIf(st)
+                    m.AddBoolOr([self.occ[r, c].Not(), self.occ[r, c - 1], st])
+                starts.append(st)
+            m.Add(sum(starts) >= _trails([(self.fingers[f][4], self.fingers[f][5]) for f in fs]))
 
     def _break_symmetry(self):
         # fingers that differ only by device name/index are interchangeable: order them
@@ -199,6 +224,10 @@ class _Model:
         for fs in cls.values():
             for a, b in zip(fs, fs[1:]):
                 self.m.Add(self.col[a] < self.col[b])
+        # mirror image: the class of finger 0 (positions p) maps to G-1-p, so one of the
+        # two images has min+max <= G-1
+        c0 = next(fs for fs in cls.values() if 0 in fs)
+        self.m.Add(self.col[c0[0]] + self.col[c0[-1]] <= self.ncols - 1)
         # a finger whose two terminals are one net gains nothing from flipping
         for f, fg in enumerate(self.fingers):
             if fg[4] == fg[5]:
@@ -223,19 +252,24 @@ class _Model:
         return cols, orient
 
 
-def _minimise_columns(fingers, ub, time_limit, workers):
-    mod = _Model(fingers, ub)
-    m = mod.m
-    G = m.NewIntVar(1, ub, "G")
-    for v in mod.col:
-        m.Add(G >= v + 1)
-    # shift left: column 0 is used
-    m.AddBoolOr([mod.x[f, 0] for f in range(len(fingers))])
-    m.Minimize(G)
-    s, st = mod.solve(time_limit, workers)
-    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        return None, s.StatusName(st), None
-    return s.Value(G), s.StatusName(st), mod.read(s)
+def _minimise_columns(fingers, lb, ub, time_limit, workers):
+    """Try G = lb, lb+1, ... with exactly G columns. Every G below the answer is proven
+    infeasible, so the first feasible G is the proven optimum. Small fixed-G models
+    find and refute far faster than one model minimising G over ub columns."""
+    t_end = time.perf_counter() + time_limit
+    for G in range(lb, ub + 1):
+        left = t_end - time.perf_counter()
+        if left <= 0:
+            return G, "UNKNOWN", None
+        mod = _Model(fingers, G)
+        s, st = mod.solve(left, workers)
+        if st == cp_model.INFEASIBLE:
+            continue
+        if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            return G, "OPTIMAL", mod.read(s)
+        return G, s.StatusName(st), None
+    # the greedy placement realises ub, so the loop always ends above
+    raise AssertionError("greedy upper bound was not feasible")
 
 
 def _route_friendly(fingers, G, start, time_limit, workers):
@@ -295,10 +329,10 @@ def place(cell: Cell, time_limit=10.0, workers=8) -> Placement:
         raise PlaceError(f"cell {cell.name}: no devices to place")
     lb = lower_bound(fingers)
     ub = greedy_upper(fingers)
-    G, status, sol = _minimise_columns(fingers, ub, time_limit, workers)
+    G, status, sol = _minimise_columns(fingers, lb, ub, time_limit, workers)
     if status != "OPTIMAL":
         raise PlaceError(f"cell {cell.name}: minimum width not proven within {time_limit} s "
-                         f"(status {status}, G={G})")
+                         f"(status {status} at G={G})")
     if lb > G:
         raise PlaceError(f"cell {cell.name}: lower bound {lb} exceeds solver optimum {G}")
     left = max(1.0, time_limit - (time.perf_counter() - t0))
