@@ -1,0 +1,288 @@
+"""Schematic bench for the clocked storage cells of labs 4-6 (and kit flops for comparison).
+
+One ngspice run per cell checks function and measures clock-to-Q and energy per clock for
+each data transition; setup and hold come from parallel n-section searches (many copies of
+the cell in one deck, each with its own data timing, refined over a few rounds).
+
+Stimulus: every input pin is driven by a kit inverter (sg13g2_inv_2 for clocks, _1 for data)
+on its own supply vdrv, fed by a linear ramp with the lab's 20-80 % slew, so the cell sees
+real edges and its own supply vdd carries only the cell's current.
+Edge-triggered cells (kind ff) capture on CLK 0->1; latches (kind latch) are transparent
+while CLK is 1 and capture at CLK 1->0.
+Setup/hold criterion: the output must settle to the captured value with a clock-to-Q (for a
+latch: D-to-Q) at most PUSH_OUT x its nominal value (nominal = data long settled).
+"""
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit
+from ..lab import load_cell, load_lab
+from ..template import VDD_NOM
+from .deck import BUILD, Deck, ramp, subckt_text, write_include
+
+PUSH_OUT = 1.10          # setup/hold criterion: clock-to-Q may grow by at most 10 %
+PERIOD = 2e-9            # CLK period in the function run (50 % duty)
+T0 = 1e-9                # first CLK rising edge at the driver input
+D_LEAD = 0.75e-9         # data changes this long before a capturing edge (function run)
+# Data captured at successive edges: covers 0->0, 0->1, 1->1, 1->0 twice each way.
+SEQ = (0, 0, 1, 1, 0, 1, 0, 0, 1)
+FLOP_LABS = ("lab4", "lab5", "lab6")
+_TIE = {"VDD": "vdd", "VSS": "vss", "SLEEP": "vss", "SLEEP_N": "vdd", "RESET_B": "vdd"}
+
+
+@dataclass
+class Dut:
+    name: str
+    pins: list
+    kind: str                      # "ff" | "latch"
+    include: Path                  # file holding the .subckt
+    load_fF: float = 5.0
+    clk_slew_ps: float = 60.0
+    params: dict = field(default_factory=dict)
+
+    @property
+    def has_qn(self):
+        return "Q_N" in self.pins
+
+
+def lab_duts(labs=FLOP_LABS):
+    """Every cell of labs 4-6 as a Dut, its X-card subckt written under build/bench_flop/."""
+    out = []
+    for lab in labs:
+        for lc in load_lab(lab).cells:
+            cell = load_cell(lab, lc.name)
+            inc = write_include([subckt_text(cell)], BUILD / "bench_flop" / f"{cell.name}.inc")
+            p = lc.params
+            out.append(Dut(cell.name, list(cell.pins), p.get("kind", "ff"), inc,
+                           float(p.get("load_fF", 5)), float(p.get("clk_slew_ps", 60)), p))
+    return out
+
+
+def kit_dut(name="sg13g2_dfrbp_1", load_fF=5.0, clk_slew_ps=60.0):
+    """A kit flop/latch on the same bench (its schematic spice from the kit)."""
+    text = kit.stdcell_spice().read_text()
+    head = next(l for l in text.splitlines() if l.lower().startswith(f".subckt {name.lower()} "))
+    pins = head.split()[2:]
+    kind = "latch" if "GATE" in pins else "ff"
+    pins = ["CLK" if p == "GATE" else p for p in pins]
+    return Dut(name, pins, kind, kit.stdcell_spice(), load_fF, clk_slew_ps,
+               {"pin_alias": {"CLK": "GATE"}})
+
+
+# ------------------------------------------------------------------ deck building
+def _pwl_inverted(edges, v0, slew, vdd):
+    """PWL for a driver input so the inverter output goes to value v at each (t, v)."""
+    e = ramp(slew)
+    pts, cur = [(0.0, vdd * (1 - v0))], v0
+    for t, v in edges:
+        if v == cur:
+            continue
+        pts += [(t - e / 2, vdd * (1 - cur)), (t + e / 2, vdd * (1 - v))]
+        cur = v
+    return pts
+
+
+def _copy(deck, dut, tag, d_edges, d0, vdd):
+    """One instance of dut with its own clock and data drivers and output loads."""
+    n = lambda s: f"{s}{tag}"
+    slew = dut.clk_slew_ps * 1e-12
+    # clocks: shared ramps ck_src (=!CLK) and ckn_src (=CLK) drive a private inv_2 each
+    deck.line(f"Xck{tag} {n('clk')} ck_src vdrv vss sg13g2_inv_2")
+    nodes = {"CLK": n("clk"), "Q": n("q"), "Q_N": n("qn"), "D": n("d"), "D_N": n("dn")}
+    if "CLK_N" in dut.pins:
+        deck.line(f"Xckn{tag} {n('clkn')} ckn_src vdrv vss sg13g2_inv_2")
+        nodes["CLK_N"] = n("clkn")
+    deck.pwl(f"ds{tag}", n("ds"), _pwl_inverted(d_edges, d0, slew, vdd))
+    deck.line(f"Xd{tag} {n('d')} {n('ds')} vdrv vss sg13g2_inv_1")
+    if "D_N" in dut.pins:
+        # its own complementary ramp and an equal driver, so D_N does not lag D
+        deck.pwl(f"dsn{tag}", n("dsn"), _pwl_inverted([(t, 1 - v) for t, v in d_edges],
+                                                      1 - d0, slew, vdd))
+        deck.line(f"Xdn{tag} {n('dn')} {n('dsn')} vdrv vss sg13g2_inv_1")
+    args = []
+    for p in dut.pins:
+        if p in nodes:
+            args.append(nodes[p])
+        elif p in _TIE:
+            args.append(_TIE[p])
+        else:
+            raise ValueError(f"{dut.name}: bench does not know pin {p}")
+    deck.line(f"Xdut{tag} {' '.join(args)} {dut.name}")
+    for out in ("Q", "Q_N"):
+        if out in dut.pins:
+            deck.line(f"Cl{out}{tag} {nodes[out]} 0 {dut.load_fF}f")
+    return nodes
+
+
+def _clock_sources(deck, dut, t_end, vdd):
+    e = ramp(dut.clk_slew_ps * 1e-12)
+    # ck_src is !CLK: high first, falls at T0 so CLK rises at T0
+    deck.line(f"Vck ck_src 0 PULSE({vdd} 0 {T0 - e / 2:.6g} {e:.6g} {e:.6g} "
+              f"{PERIOD / 2 - e:.6g} {PERIOD:.6g})")
+    deck.line(f"Vckn ckn_src 0 PULSE(0 {vdd} {T0 - e / 2:.6g} {e:.6g} {e:.6g} "
+              f"{PERIOD / 2 - e:.6g} {PERIOD:.6g})")
+
+
+def _new_deck(dut, title, corner, temp, vdd):
+    deck = Deck(corner, temp, vdd, title)
+    deck.include(kit.stdcell_spice())
+    if Path(dut.include) != kit.stdcell_spice():
+        deck.include(dut.include)
+    deck.line(f"Vvdrv vdrv 0 {vdd}")
+    return deck
+
+
+def _run(deck, name, vectors, t_end):
+    """Simulate; return {vector: array} with a common 'time'."""
+    d = BUILD / "bench_flop" / name
+    d.mkdir(parents=True, exist_ok=True)
+    data = d / "out.txt"
+    if data.exists():
+        data.unlink()
+    deck.line(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+              f"tran 1p {t_end:.6g} 0 5p\nwrdata {data} {' '.join(vectors)}\nquit\n.endc")
+    res = deck.run(d / "deck.sp")
+    if not data.exists():
+        raise RuntimeError(f"ngspice failed on {name}:\n{res.stdout[-3000:]}")
+    arr = np.loadtxt(data, skiprows=1)
+    heads = data.read_text().splitlines()[0].split()
+    return {h.lower(): arr[:, i] for i, h in enumerate(heads)}
+
+
+def _cross(t, v, level, t_from, rising=None):
+    """First time after t_from that v crosses level (rising, falling or either)."""
+    i0 = np.searchsorted(t, t_from)
+    a, b = v[i0:-1] - level, v[i0 + 1:] - level
+    hit = (a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0) if rising is False \
+        else (np.sign(a) != np.sign(b)) & (a != 0)
+    idx = np.nonzero(hit)[0]
+    if not len(idx):
+        return None
+    k = i0 + idx[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def _at(t, v, when):
+    return float(np.interp(when, t, v))
+
+
+# ------------------------------------------------------------------ function + energy run
+@dataclass
+class FlopResult:
+    name: str
+    kind: str
+    ok: bool
+    failures: list
+    tcq_rise_ps: float = float("nan")
+    tcq_fall_ps: float = float("nan")
+    energy_fJ: dict = field(default_factory=dict)       # "0->1": fJ (cell supply)
+    energy_in_fJ: dict = field(default_factory=dict)    # same, drawn through its input pins
+    setup_ps: float = float("nan")
+    hold_ps: float = float("nan")
+    seconds: float = 0.0
+
+    def energy_total(self):
+        """Cell supply plus input-pin energy per transition, fJ."""
+        return {k: v + self.energy_in_fJ[k] for k, v in self.energy_fJ.items()}
+
+    def spread_pct(self):
+        """(max - min) / max of the total energy over the four data transitions."""
+        e = list(self.energy_total().values())
+        return 100 * (max(e) - min(e)) / max(e) if e else float("nan")
+
+
+def edge_times(k):
+    """Driver-input time of the k-th CLK rising and the following falling edge."""
+    return T0 + k * PERIOD, T0 + k * PERIOD + PERIOD / 2
+
+
+def simulate(dut, corner="mos_tt", temp=27, vdd=VDD_NOM, seq=SEQ):
+    """Function run: data seq over len(seq) clocks, then an opaque-phase D pulse."""
+    n = len(seq)
+    cap = [edge_times(k)[1 if dut.kind == "latch" else 0] for k in range(n)]
+    # FF: D changes D_LEAD before the rising edge (during CLK=0).
+    # Latch: D changes 0.25 ns after the falling edge (opaque), and is captured at the next fall.
+    # D changes D_LEAD before each rising edge, i.e. while CLK=0: a FF takes it at the
+    # rising edge; a latch passes it when CLK rises and holds it from the falling edge on.
+    d_edges = [(edge_times(k)[0] - D_LEAD, v) for k, v in enumerate(seq)]
+    # then a D pulse while the cell is opaque (FF: CLK=1, latch: CLK=0) must not reach Q;
+    # for a latch also one while CLK=1 must (transparency)
+    kp = n
+    hi, lo = edge_times(kp)
+    last = seq[-1]
+    pulse = (hi + 0.3e-9, hi + 0.6e-9) if dut.kind == "ff" else (lo + 0.3e-9, lo + 0.6e-9)
+    transp = (hi + 0.2e-9, hi + 0.45e-9) if dut.kind == "latch" else None
+    if transp:
+        d_edges += [(transp[0], 1 - last), (transp[1], last)]
+    d_edges += [(pulse[0], 1 - last), (pulse[1], last)]
+    t_end = edge_times(kp + 1)[0] + 0.2e-9
+    deck = _new_deck(dut, f"{dut.name} function/energy", corner, temp, vdd)
+    _clock_sources(deck, dut, t_end, vdd)
+    nodes = _copy(deck, dut, "", d_edges, seq[0], vdd)
+    # the same drivers again, unloaded, on their own supply: subtracting their energy
+    # leaves what the cell's input pins (clock and data) draw from the drivers
+    deck.line(f"Vvref vref 0 {vdd}")
+    deck.line("Xrck rck ck_src vref vss sg13g2_inv_2")
+    deck.line("Xrd rd ds vref vss sg13g2_inv_1")
+    if "CLK_N" in dut.pins:
+        deck.line("Xrckn rckn ckn_src vref vss sg13g2_inv_2")
+    if "D_N" in dut.pins:
+        deck.line("Xrdn rdn dsn vref vss sg13g2_inv_1")
+    vecs = [f"v({nodes['CLK']})", f"v({nodes['D']})", f"v({nodes['Q']})", "i(vvdd)", "i(vvdrv)",
+            "i(vvref)"]
+    if dut.has_qn:
+        vecs.append(f"v({nodes['Q_N']})")
+    t_start = time.time()
+    w = _run(deck, f"{dut.name}_{Path(dut.include).stem}_{corner}_{temp}", vecs, t_end)
+    t = w["time"]
+    clk, q = w[vecs[0]], w[vecs[2]]
+    qn = w[vecs[6]] if dut.has_qn else None
+    fails, half = [], vdd / 2
+    res = FlopResult(dut.name, dut.kind, True, fails)
+    rises, falls = [], []
+    for k in range(1, n):
+        t_open = edge_times(k)[0]
+        # the cell's own CLK pin edge (after its driver)
+        t_clk = _cross(t, clk, half, t_open - 0.2e-9, rising=True)
+        before, after = _at(t, q, t_open - 0.05e-9), _at(t, q, edge_times(k)[1] - 0.05e-9)
+        if (before > half) != bool(seq[k - 1]):
+            fails.append(f"edge {k}: Q={before:.2f} V before CLK rises, expected {seq[k - 1]}")
+        if (after > half) != bool(seq[k]):
+            fails.append(f"edge {k}: Q={after:.2f} V after CLK rises, expected {seq[k]}")
+        if qn is not None:
+            a2 = _at(t, qn, edge_times(k)[1] - 0.05e-9)
+            if (a2 > half) == bool(seq[k]):
+                fails.append(f"edge {k}: Q_N={a2:.2f} V, expected {1 - seq[k]}")
+        if seq[k] != seq[k - 1] and t_clk is not None:
+            tq = _cross(t, q, half, t_clk, rising=bool(seq[k]))
+            if tq is not None:
+                (rises if seq[k] else falls).append(tq - t_clk)
+        # energy of this clock: from just after the previous falling edge to just after this one
+        w0, w1 = edge_times(k - 1)[1] + 0.1e-9, edge_times(k)[1] + 0.1e-9
+        m = (t >= w0) & (t <= w1)
+        key = f"{seq[k - 1]}->{seq[k]}"
+        e = -vdd * np.trapezoid(w["i(vvdd)"][m], t[m]) * 1e15
+        ed = -vdd * np.trapezoid(w["i(vvdrv)"][m] - w["i(vvref)"][m], t[m]) * 1e15
+        res.energy_fJ.setdefault(key, []).append(e)
+        res.energy_in_fJ.setdefault(key, []).append(ed)
+    if transp:
+        tq = _cross(t, q, half, transp[0], rising=not last)
+        if tq is None or tq > transp[1] + 0.1e-9:
+            fails.append("latch not transparent: a D pulse while CLK=1 did not reach Q")
+    # opaque-phase pulse must not reach Q
+    m = (t >= pulse[0]) & (t <= pulse[1] + 0.3e-9)
+    dev = np.max(np.abs(q[m] - (vdd if last else 0.0)))
+    if dev > half:
+        fails.append(f"D pulse while the cell is opaque reached Q (excursion {dev:.2f} V)")
+    res.tcq_rise_ps = 1e12 * float(np.mean(rises)) if rises else float("nan")
+    res.tcq_fall_ps = 1e12 * float(np.mean(falls)) if falls else float("nan")
+    if not rises or not falls:
+        fails.append("no clock-to-Q measured for one output edge")
+    res.energy_fJ = {k: float(np.mean(v)) for k, v in sorted(res.energy_fJ.items())}
+    res.energy_in_fJ = {k: float(np.mean(v)) for k, v in sorted(res.energy_in_fJ.items())}
+    res.ok = not fails
+    res.seconds = time.time() - t_start
+    return res
