@@ -1,0 +1,16 @@
+* olk_dom_and2_k: footed domino X = A & B, with keeper.
+* CLK low precharges dyn (X low); CLK high evaluates. Internal nets lowercase.
+.SUBCKT olk_dom_and2_k X A B CLK VDD VSS
+* precharge: CLK low pulls dyn to VDD
+MPC dyn CLK VDD VDD sg13_lv_pmos W=0.60u L=0.13u
+* evaluation network (inputs monotonic rising while CLK high)
+MN1 dyn A n1 VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+MN2 n1 B foot VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+* foot: no path to VSS while precharging
+MNF foot CLK VSS VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+* keeper: weak, restores dyn against leakage and noise while X is low
+MPK dyn X VDD VDD sg13_lv_pmos W=0.30u L=0.13u
+* output inverter, skewed up: X rising is the evaluate edge
+MPX X dyn VDD VDD sg13_lv_pmos W=3.36u L=0.13u ng=3
+MNX X dyn VSS VSS sg13_lv_nmos W=0.60u L=0.13u
+.ENDS

@@ -1,0 +1,24 @@
+* olk_dr_xor2: dual-rail footed domino XOR2: X = A ^ B, X_N = its complement.
+* Inputs are dual-rail (one of A/A_N rises in evaluate).
+.SUBCKT olk_dr_xor2 X X_N A A_N B B_N CLK VDD VSS
+* precharge both rails
+MPC1 dyn CLK VDD VDD sg13_lv_pmos W=0.60u L=0.13u
+MPC2 dyn_n CLK VDD VDD sg13_lv_pmos W=0.60u L=0.13u
+* shared evaluation trees: dyn falls for X=1, dyn_n falls for X=0
+MN1 dyn A nbn VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+MN2 dyn A_N nb VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+MN3 dyn_n A nb VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+MN4 dyn_n A_N nbn VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+MN5 nb B foot VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+MN6 nbn B_N foot VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+* shared foot
+MNF foot CLK VSS VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+* keepers
+MPK1 dyn X VDD VDD sg13_lv_pmos W=0.30u L=0.13u
+MPK2 dyn_n X_N VDD VDD sg13_lv_pmos W=0.30u L=0.13u
+* output inverters, skewed up
+MPX1 X dyn VDD VDD sg13_lv_pmos W=2.24u L=0.13u ng=2
+MNX1 X dyn VSS VSS sg13_lv_nmos W=0.60u L=0.13u
+MPX2 X_N dyn_n VDD VDD sg13_lv_pmos W=2.24u L=0.13u ng=2
+MNX2 X_N dyn_n VSS VSS sg13_lv_nmos W=0.60u L=0.13u
+.ENDS

@@ -1,0 +1,1 @@
+"""ngspice benches: deck.py writes and runs decks, domino.py checks the domino labs."""

@@ -1,0 +1,38 @@
+"""Schematic truth tables of every domino cell (labs 1-3), one ngspice run per cell."""
+import shutil
+
+import pytest
+
+from olkeep.bench.domino import domino_labs, simulate_cell
+from olkeep.bench.domino import classify, parse_function
+from olkeep.lab import load_cell, load_lab
+
+CELLS = [(lb, lc) for lb in domino_labs() for lc in lb.cells]
+
+
+def test_all_fifteen_domino_cells_present():
+    assert len(CELLS) == 15
+
+
+@pytest.mark.parametrize("lb,lc", CELLS, ids=[lc.name for _, lc in CELLS])
+def test_truth_table(lb, lc):
+    cell = load_cell(lb, lc.name)
+    pins = classify(cell, parse_function(lc.params["function"], cell.pins))
+    r = simulate_cell(lb, lc)
+    assert r.vectors == 2 ** len(pins.base)
+    assert r.ok, r.failures
+    assert 20 < r.eval_ps < 400, r.eval_ps      # a real evaluate edge was measured
+
+
+def test_bypassed_foot_is_caught(tmp_path):
+    """A damaged AND2 whose stack skips the foot fights its precharge: X must fail the check."""
+    lab = load_lab("lab1")
+    d = tmp_path / "lab1"
+    shutil.copytree(lab.path, d)
+    cdl = d / "olk_dom_and2_k.cdl"
+    text = cdl.read_text()
+    assert "MN2 n1 B foot" in text
+    cdl.write_text(text.replace("MN2 n1 B foot", "MN2 n1 B VSS"))
+    dam = load_lab(d)
+    r = simulate_cell(dam, dam.cell("olk_dom_and2_k"))
+    assert any("not precharged low" in f for f in r.failures), r.failures
