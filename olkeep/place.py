@@ -47,6 +47,7 @@ class Placement:
     status: str     # 'OPTIMAL'
     solve_s: float
     lower_bound: int  # bound on G computed without the solver
+    proof_s: float = 0.0  # part of solve_s spent proving G (the rest improves routability)
 
 
 # ---------------------------------------------------------------- folding
@@ -330,6 +331,7 @@ def place(cell: Cell, time_limit=10.0, workers=8) -> Placement:
     lb = lower_bound(fingers)
     ub = greedy_upper(fingers)
     G, status, sol = _minimise_columns(fingers, lb, ub, time_limit, workers)
+    proof_s = time.perf_counter() - t0
     if status != "OPTIMAL":
         raise PlaceError(f"cell {cell.name}: minimum width not proven within {time_limit} s "
                          f"(status {status} at G={G})")
@@ -338,6 +340,7 @@ def place(cell: Cell, time_limit=10.0, workers=8) -> Placement:
     left = max(1.0, time_limit - (time.perf_counter() - t0))
     cols, orient = _route_friendly(fingers, G, sol, min(left, 5.0), workers)
     p = _build(cell.name, fingers, G, cols, orient, status, time.perf_counter() - t0, lb)
+    p.proof_s = round(proof_s, 3)
     check(p, cell)
     return p
 
@@ -408,7 +411,7 @@ def render(p: Placement):
                 parts.append(v if v is not None else ".")
         lines.append(f"{r}: " + " ".join(parts))
     lines.append(f"G={p.G} sites={p.sites} status={p.status} solve={p.solve_s:.2f}s "
-                 f"lower_bound={p.lower_bound}")
+                 f"lower_bound={p.lower_bound} proof={p.proof_s:.2f}s")
     return "\n".join(lines)
 
 
@@ -416,15 +419,20 @@ def _report(path, time_limit, workers):
     from . import lab
     rows = ["# Placement: proven minimum widths", "",
             "Regenerate: `.venv/bin/python -m olkeep.place --report`", "",
-            "| lab | cell | devices | fingers | lower bound | G | sites | status | solve s |",
-            "|---|---|---|---|---|---|---|---|---|"]
+            "Per cell: `.venv/bin/python -m olkeep.place <lab> <cell>` prints the rows.",
+            "G counts gate columns; sites = template.width_sites(2G+1). The lower bound is "
+            "computed without the solver (gate nets per column, diffusion trails per row).",
+            "`proof s` is the time to prove G optimal; `solve s` adds the time-limited "
+            "routability pass.", "",
+            "| lab | cell | devices | fingers | lower bound | G | sites | status | proof s | solve s |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     for name in lab.all_labs():
         for lc in lab.load_lab(name).cells:
             cell = lab.load_cell(name, lc.name)
             p = place(cell, time_limit, workers)
             nf = sum(1 for r in ROWS for v in p.rows[r][1::2] if v)
             rows.append(f"| {name} | {cell.name} | {len(cell.devices)} | {nf} | {p.lower_bound} "
-                        f"| {p.G} | {p.sites} | {p.status} | {p.solve_s:.2f} |")
+                        f"| {p.G} | {p.sites} | {p.status} | {p.proof_s:.2f} | {p.solve_s:.2f} |")
             print(rows[-1], flush=True)
     with open(path, "w") as fh:
         fh.write("\n".join(rows) + "\n")

@@ -131,3 +131,72 @@ def test_unproven_optimum_names_cell():
     devs += [pmos(f"P{i}", f"c{i}", f"g{i % 4}", f"b{i // 3}") for i in range(18)]
     with pytest.raises(PlaceError, match="hard: minimum width not proven"):
         place(Cell("hard", [], devs), time_limit=0.001, workers=1)
+
+
+# ---- brute force: an independent optimum for tiny cells ----
+
+def _brute_G(cell):
+    """Smallest G for which some assignment of columns/orientations obeys the rules."""
+    import itertools
+    fs = fingers_of(cell)
+    for G in range(1, 2 * len(fs) + 1):
+        for cols in itertools.product(range(G), repeat=len(fs)):
+            pos = {}
+            ok = True
+            for f, c in zip(fs, cols):
+                key = (f[2], c)
+                if key in pos:
+                    ok = False
+                    break
+                pos[key] = f
+            if not ok:
+                continue
+            if any(pos[("nmos", c)][3] != pos[("pmos", c)][3]
+                   for c in range(G) if ("nmos", c) in pos and ("pmos", c) in pos):
+                continue
+            for orient in itertools.product((0, 1), repeat=len(fs)):
+                slot = {}
+                good = True
+                for f, c, o in zip(fs, cols, orient):
+                    l, r = (f[4], f[5]) if o else (f[5], f[4])
+                    for k, n in ((c, l), (c + 1, r)):
+                        if slot.setdefault((f[2], k), n) != n:
+                            good = False
+                if good:
+                    return G
+    raise AssertionError("no placement")
+
+
+@pytest.mark.parametrize("seed", range(12))
+def test_optimum_matches_brute_force(seed):
+    import random
+    rnd = random.Random(seed)
+    nets, gates = ["a", "b", "c", "VSS", "VDD"], ["g1", "g2", "g3"]
+    devs = []
+    for i in range(rnd.randint(2, 5)):
+        mk = rnd.choice((nmos, pmos))
+        d, s = rnd.sample(nets, 2)
+        devs.append(mk(f"M{i}", d, rnd.choice(gates), s))
+    c = Cell(f"rnd{seed}", [], devs)
+    p = place(c)
+    assert p.status == "OPTIMAL"
+    assert p.G == _brute_G(c)
+    assert p.lower_bound <= p.G
+
+
+# ---- every lab cell ----
+
+def _lab_cells():
+    from olkeep import lab
+    return [(n, lc.name) for n in lab.all_labs() for lc in lab.load_lab(n).cells]
+
+
+@pytest.mark.parametrize("lab_name,cell_name", _lab_cells())
+def test_lab_cell_proven_optimal(lab_name, cell_name):
+    from olkeep import lab
+    cell = lab.load_cell(lab_name, cell_name)
+    p = place(cell, time_limit=10.0)
+    assert p.status == "OPTIMAL" and p.proof_s < 10.0
+    assert p.lower_bound <= p.G
+    assert p.sites == template.width_sites(2 * p.G + 1)
+    check(p, cell)
