@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from olkeep.bench.domino import domino_labs, simulate_cell
-from olkeep.bench.domino import classify, parse_function
+from olkeep.bench.domino import classify, hold_time_ns, parse_function
 from olkeep.lab import load_cell, load_lab
 
 CELLS = [(lb, lc) for lb in domino_labs() for lc in lb.cells]
@@ -36,3 +36,24 @@ def test_bypassed_foot_is_caught(tmp_path):
     dam = load_lab(d)
     r = simulate_cell(dam, dam.cell("olk_dom_and2_k"))
     assert any("not precharged low" in f for f in r.failures), r.failures
+
+
+HOLD = [(lb, lc) for lb, lc in CELLS]
+
+
+@pytest.mark.parametrize("lb,lc", HOLD, ids=[lc.name for _, lc in HOLD])
+def test_hold_at_slow_125C(lb, lc):
+    """dyn holds above the output inverter's switching point for half the stated low-clock
+    period (the evaluate phase) at mos_ss 125 C with input_noise_mV on every input."""
+    period = lc.params["low_clock_period_ns"]
+    t = hold_time_ns(lb, lc, tmax=period / 2 * 1e-9 * 1.05)
+    assert t is None or t > period / 2, (lc.name, t, period)
+
+
+@pytest.mark.parametrize("name", [lc.name for _, lc in CELLS if lc.name.endswith("_k")])
+def test_no_keeper_twin_fails_keeper_period(name):
+    lb = load_lab("lab1")
+    period = lb.cell(name).params["low_clock_period_ns"]
+    twin = lb.cell(name[:-2] + "_nk")
+    t = hold_time_ns(lb, twin, tmax=period / 2 * 1e-9)
+    assert t is not None and t < period / 2, (twin.name, t)

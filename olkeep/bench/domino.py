@@ -202,6 +202,75 @@ def simulate_cell(lb, lc, corner="mos_tt", temp=27):
     return r
 
 
+def hold_time_ns(lb, lc, corner="mos_ss", temp=125, tmax=2e-6):
+    """How long dyn holds in evaluate with every input at input_noise_mV (none conducting):
+    ns from CLK rise until an output crosses VDD/2, i.e. until dyn has fallen through the
+    output inverter's (the next stage's) switching point. None if it holds past tmax.
+    The hold test passes when half the stated low-clock period is shorter than this."""
+    cell = load_cell(lb, lc.name)
+    pins = classify(cell, parse_function(lc.params["function"], cell.pins))
+    vdd, noise = 1.2, lc.params["input_noise_mV"] * 1e-3
+    d = Deck(corner, temp, vdd, title=f"domino hold {cell.name}")
+    d.include(write_include([subckt_text(cell)], OUT_DIR / f"{cell.name}.inc"))
+    d.line(f"Xdut {' '.join(p_.lower() for p_ in cell.pins)} {cell.name}")
+    for o in pins.outputs:
+        d.line(f"Cl_{o} {o.lower()} 0 {lc.params['load_fF'] * 1e-15:.4g}")
+    tclk = ramp(lc.params["clk_slew_ps"] * 1e-12)
+    d.pwl("clk", pins.clock.lower(), [(0, 0), (1e-9, 0), (1e-9 + tclk, vdd)])
+    for pin in pins.base + list(pins.comp):
+        d.dc_source(f"in_{pin}", pin.lower(), noise)
+    d.set_tran(10e-12, tmax, maxstep=tmax / 400)
+    for o in pins.outputs:
+        d.measure(f"tran h_{o.lower()} WHEN v({o.lower()})={vdd / 2} RISE=1")
+    res = d.run(OUT_DIR / f"hold_{cell.name}_{corner}_{temp}.sp")
+    ts = [res.measures[f"h_{o.lower()}"] for o in pins.outputs if f"h_{o.lower()}" in res.measures]
+    return (min(ts) - 1e-9) * 1e9 if ts else None
+
+
+def keeper_ratio(lb, lc, corner="mos_tt", temp=27):
+    """Keeper current / weakest pull-down current, both with dyn at VDD/2 (the contention
+    the evaluate edge must win). Keepers: PMOS from VDD to a precharged node, gated by an output."""
+    cell = load_cell(lb, lc.name)
+    outs = parse_function(lc.params["function"], cell.pins)
+    pins = classify(cell, outs)
+    keepers = [d for d in cell.devices if d.kind == "pmos" and d.g in pins.outputs]
+    if not keepers:
+        return None
+    vdd, half = 1.2, 0.6
+    dyns = sorted({k.d for k in keepers})
+    d = Deck(corner, temp, vdd, title=f"keeper ratio {cell.name}")
+    d.include(write_include([subckt_text(cell, name=cell.name + "_pd", extra_pins=dyns,
+                                         drop={k.name for k in keepers})], OUT_DIR / f"{cell.name}_pd.inc"))
+    d.line(f"Xdut {' '.join(p_.lower() for p_ in cell.pins + dyns)} {cell.name}_pd")
+    for n in dyns:
+        d.dc_source(f"dyn_{n}", n, half)
+    for o in pins.outputs:
+        d.dc_source(f"out_{o}", o.lower(), 0)     # outputs held low: the keeper-on state
+    d.dc_source("clk", pins.clock.lower(), vdd)
+    vectors = [dict(zip(pins.base, b)) for b in itertools.product((0, 1), repeat=len(pins.base))]
+    for pin in pins.base + list(pins.comp):
+        base, inv = pins.comp.get(pin, pin), pin in pins.comp
+        pts = []
+        for k, v in enumerate(vectors):
+            val = (1 - v[base]) if inv else v[base]
+            pts += [(k * 1e-9 + 1e-12, val * vdd), ((k + 1) * 1e-9, val * vdd)]
+        d.pwl(f"in_{pin}", pin.lower(), pts)
+    k0 = keepers[0]
+    d.line(f"XK kd 0 vdd vdd {k0.model} w={k0.w}u l={k0.l}u ng={k0.fingers}")
+    d.dc_source("kd", "kd", half)
+    d.set_tran(10e-12, len(vectors) * 1e-9, maxstep=50e-12)
+    d.measure(f"tran ik FIND i(vkd) AT=0.5n")
+    rails = {n: [o for o in pins.outputs if any(k.d == n and k.g == o for k in keepers)][0] for n in dyns}
+    for k, v in enumerate(vectors):
+        for n in dyns:
+            d.measure(f"tran ipd_{k}_{n} FIND i(vdyn_{n}) AT={k + 0.9:.3g}n")
+    res = d.run(OUT_DIR / f"keeper_{cell.name}.sp")
+    ik = abs(res.measures["ik"])
+    worst = min(abs(res.measures[f"ipd_{k}_{n}"]) for k, v in enumerate(vectors) for n in dyns
+                if evaluate(outs, v)[rails[n]])
+    return ik / worst
+
+
 # ------------------------------------------------------------------ kit static neighbour
 def kit_pins(name):
     text = kit.stdcell_spice().read_text()
@@ -270,6 +339,8 @@ def run_all(names=None):
                 continue
             r = simulate_cell(lb, lc)
             r.static = lc.params["static"]
+            kr = keeper_ratio(lb, lc)
+            r.keeper_ratio = float("nan") if kr is None else kr
             # static_function: the kit neighbour's own function when it differs (a22oi inverts)
             outs = parse_function(lc.params.get("static_function", lc.params["function"]))
             r.static_rise_ps, r.static_fall_ps = simulate_static(
@@ -288,13 +359,21 @@ def report_text(results):
              "Load and slews are each cell's lab.yaml values (23.4 fF, 96.6 ps 20-80 % on inputs and clock).",
              "Domino delay: CLK rise -> X rise, worst vector (footless lab2: last input rise -> X rise). "
              "Static: the kit neighbour, worst sensitised input arc, on the same bench.", "",
-             "| cell | vectors | truth table | eval delay ps (vector) | precharge ps | kit cell | kit rise/fall ps | eval / kit worst |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| cell | vectors | truth table | eval delay ps (vector) | precharge ps | kit cell | kit rise/fall ps | eval / kit worst | keeper / pull-down |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         worst = max(r.static_rise_ps, r.static_fall_ps)
         lines.append(f"| {r.name} | {r.vectors} | {'pass' if r.ok else 'FAIL'} | {r.eval_ps:.1f} ({r.eval_vector}) | "
                      f"{r.pre_ps:.1f} | {r.static} | {r.static_rise_ps:.1f} / {r.static_fall_ps:.1f} | "
-                     f"{r.eval_ps / worst:.2f} |")
+                     f"{r.eval_ps / worst:.2f} | {'-' if r.keeper_ratio != r.keeper_ratio else f'{r.keeper_ratio:.2f}'} |")
+    lines += ["", "Sizing rule: pull-down devices 1.8 um (2 fingers; OR inputs 0.9 um), foot 1.8 um, precharge "
+              "0.6 um, output inverter skewed up (P 3.36 um / N 0.6 um; dual-rail 2.24 / 0.6). Keeper: the "
+              "smallest drawable PMOS (0.30 um, L 0.13), aiming at 10-20 % of the weakest pull-down; "
+              "the keeper / pull-down column is the measured current ratio with dyn at VDD/2 (mos_tt 27 C). "
+              "Stacks of 3-4 land above 20 % because the keeper cannot shrink further at L = 0.13.",
+              "Hold (mos_ss 125 C, input_noise_mV on every input): tests/test_bench_domino.py checks each "
+              "cell holds for half its lab.yaml low_clock_period_ns and that each no-keeper twin fails "
+              "its keeper cell's period (bench.domino.hold_time_ns)."]
     bad = [f"- {r.name}: {f}" for r in results for f in r.failures]
     if bad:
         lines += ["", "Failures:"] + bad
