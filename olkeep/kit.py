@@ -118,6 +118,7 @@ class DrcResult:
 
 
 def _read_lyrdb(path: Path) -> dict:
+    import klayout.db  # noqa: F401  (binds the geometry types rdb values return)
     import klayout.rdb as rdb
     r = rdb.ReportDatabase("drc")
     r.load(str(path))

@@ -77,14 +77,14 @@ VDD_NOM = 1.2
 POLY_PITCH = GAT_L + 2 * CNT_ACT_GAT_S + CNT           # 0.51
 SLOT = POLY_PITCH / 2                                  # 0.255
 X0 = 0.26          # first diffusion slot: Activ edge 0.11 in, so lone-cell pSD encloses it by pSD.c
-N_ACT_Y0 = 0.40    # NMOS Activ bottom: poly end cap (Gat.c) then Gat.d to the substrate tie
-N_ACT_TOP_MAX = 1.35   # keeps Cnt.e/Gat.d to a gate contact at y=1.57
-P_ACT_Y0 = 2.15    # PMOS Activ bottom: Gat.d/Cnt.e to a gate contact at y=1.91
+N_ACT_Y0 = 0.48    # NMOS Activ bottom: pSD.j, 0.30 from the substrate-tie pSD (top 0.18)
+N_ACT_TOP_MAX = 1.43   # Gat.d / Cnt.e to a gate contact at y=1.65; NW.d (NWell at 1.75)
+P_ACT_Y0 = 2.21    # PMOS Activ bottom: Gat.d to a gate-contact poly pad centred at y=1.99
 P_ACT_TOP_MAX = 3.30   # pSD.i: pSD (top 3.60) encloses the PFET gate by 0.30
 N_W_MAX = round(N_ACT_TOP_MAX - N_ACT_Y0 - 0.05, 3)    # 0.90 per finger
-P_W_MAX = round(P_ACT_TOP_MAX - P_ACT_Y0 - 0.03, 3)    # 1.12 per finger
-M1_ROWS = (0.55, 0.89, 1.23, 1.57, 1.91, 2.30, 2.64, 2.98)  # Metal1 node centres
-GATE_PAD_ROWS = (1.57, 1.91)  # rows where a poly contact may sit
+P_W_MAX = round(P_ACT_TOP_MAX - P_ACT_Y0 - 0.03, 3)    # 1.06 per finger
+M1_ROWS = (0.63, 0.97, 1.31, 1.65, 1.99, 2.36, 2.70, 3.04)  # Metal1 node centres, >= M1_W + M1_S apart
+GATE_PAD_ROWS = (1.65, 1.99)  # rows where a poly contact may sit
 POLY_PAD = CNT + 2 * CNT_GAT_ENC                       # 0.30
 M1_PAD_W = CNT + 2 * M1_ENDCAP                         # 0.26: pads carry the endcap in x
 M1_PAD_H = CNT
@@ -111,3 +111,6 @@ def contact_rows(y0, w):
     n = max(1, int(floor((w - 2 * CNT_ACT_ENC - CNT) / (CNT + CNT_S) + 1e-9)) + 1)
     return [snap(y0 + CNT_ACT_ENC + CNT / 2 + i * (CNT + CNT_S)) for i in range(n)]
 W_DRAW_MIN = CNT + 2 * CNT_ACT_ENC   # 0.30: Cnt.a + 2*Cnt.c, a diffusion contact fits in one finger
+M2_AREA = 0.144     # M2.d (um^2)
+V1_M1_PAD = (V1 + 2 * V1_M1_ENDCAP, V1 + 2 * V1_M1_ENC)   # 0.29 x 0.21: endcap in x
+V1_M2_PAD = (V1 + 2 * V1_M2_ENC, V1 + 2 * V1_M2_ENDCAP)   # 0.20 x 0.29: endcap in y
