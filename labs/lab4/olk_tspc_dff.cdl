@@ -13,6 +13,6 @@ MN3 b CLK VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MP4 z y VDD VDD sg13_lv_pmos W=0.74u L=0.13u
 MN4 z CLK c VSS sg13_lv_nmos W=0.74u L=0.13u
 MN5 c y VSS VSS sg13_lv_nmos W=0.74u L=0.13u
-MP5 Q z VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MP5 Q z VDD VDD sg13_lv_pmos W=1.06u L=0.13u
 MN6 Q z VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 .ENDS

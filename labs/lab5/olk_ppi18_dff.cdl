@@ -15,7 +15,7 @@ MP4 m1 CLK_N m3 VDD sg13_lv_pmos W=0.30u L=0.13u
 MN5 s1 CLK m2 VSS sg13_lv_nmos W=0.50u L=0.13u
 MP5 s1 CLK_N m2 VDD sg13_lv_pmos W=0.74u L=0.13u
 MN6 Q s1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u
-MP6 Q s1 VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MP6 Q s1 VDD VDD sg13_lv_pmos W=1.06u L=0.13u
 MN7 s3 Q VSS VSS sg13_lv_nmos W=0.30u L=0.13u
 MP7 s3 Q VDD VDD sg13_lv_pmos W=0.30u L=0.13u
 MP8 s1 CLK s3 VDD sg13_lv_pmos W=0.30u L=0.13u

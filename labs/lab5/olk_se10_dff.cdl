@@ -6,11 +6,11 @@
 * CLK is low) gives both Q and Q_N. CLK_N comes from outside.
 .SUBCKT olk_se10_dff Q Q_N CLK CLK_N D VDD VSS
 MN1 m1 CLK_N D VSS sg13_lv_nmos W=0.74u L=0.13u
-MN3 m2 m1 VSS VSS sg13_lv_nmos W=0.50u L=0.13u
-MP3 m2 m1 VDD VDD sg13_lv_pmos W=0.74u L=0.13u
+MN3 m2 m1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP3 m2 m1 VDD VDD sg13_lv_pmos W=0.30u L=0.13u
 MN2 s1 CLK m2 VSS sg13_lv_nmos W=0.74u L=0.13u
 MN4 Q s1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u
-MP4 Q s1 VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MP4 Q s1 VDD VDD sg13_lv_pmos W=1.06u L=0.13u
 MN5 Q_N Q VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 MP5 Q_N Q VDD VDD sg13_lv_pmos W=0.74u L=0.13u
 MN9 s1 CLK_N Q_N VSS sg13_lv_nmos W=0.30u L=0.13u

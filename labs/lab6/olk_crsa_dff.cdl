@@ -8,7 +8,7 @@
 * Slave (8T): NAND2 set-reset latch on VDD; its pull-downs are stacked
 * (MN16/MN17, MN20/MN21). D_N comes from outside. lv devices only.
 .SUBCKT olk_crsa_dff Q Q_N CLK D D_N SLEEP VDD VSS
-MP4 vv SLEEP VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MP4 vv SLEEP VDD VDD sg13_lv_pmos W=1.06u L=0.13u
 MP1 sn rn vv VDD sg13_lv_pmos W=0.50u L=0.13u
 MP2 rn sn vv VDD sg13_lv_pmos W=0.50u L=0.13u
 MP3 sn CLK vv VDD sg13_lv_pmos W=0.50u L=0.13u
