@@ -42,3 +42,12 @@ def test_bench_catches_a_broken_cell(tmp_path):
 def test_kit_flop_on_same_bench():
     r = flop.simulate(flop.kit_dut("sg13g2_dfrbp_1"))
     assert r.ok, "\n".join(r.failures)
+
+
+def test_setup_hold_search_brackets_a_boundary():
+    """One coarse n-section round on the reference flop: the search finds a pass/fail
+    boundary (it raises if every copy passes or the outcome is not monotonic)."""
+    setup, hold, per = flop.setup_hold(DUTS["olk_tgms_dff"], rounds=1)
+    assert 0 < setup < 400
+    assert -300 < hold < setup
+    assert set(per) == {("setup", 0), ("setup", 1), ("hold", 0), ("hold", 1)}
