@@ -64,3 +64,16 @@ def test_measure_sees_a_missing_tie_contact():
     victim = next(s for s in c.shapes(cont).each() if s.dbbox().bottom < 0)
     c.shapes(cont).erase(victim)
     assert frame.measure_cell(ly, c) != frame.expected_frame(4)
+
+
+def test_measure_sees_a_narrow_rail():
+    # a 0.40 rail is DRC clean even abutted, so only this measurement catches it
+    ly, c = _drawn(4)
+    for name in ("Metal1", "Metal1.pin"):
+        li = ly.layer(*T.LAYERS[name])
+        top = [s for s in c.shapes(li).each() if s.dbbox().bottom > 3]
+        for s in top:
+            c.shapes(li).erase(s)
+        c.shapes(li).insert(db.DBox(0, 3.58, 4 * T.SITE, 3.98))
+    m = frame.measure_cell(ly, c)
+    assert m["RAIL_VDD"] == (3.58, 3.98) and m != frame.expected_frame(4)
