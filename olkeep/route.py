@@ -112,23 +112,31 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
         for r in range(R):
             a, b = val[(k, r)], val[(k + 1, r)]
             s.add(z3.Or(a == 0, b == 0, a == b))
-    # vertical strips join two nodes of one net
+    # vertical strips join two nodes of one net; two strips side by side would leave a
+    # 0.095 um slot between them (M1.b), so never in neighbouring slots
     for (k, r), e in ve.items():
         s.add(z3.Implies(e, z3.And(val[(k, r)] == val[(k, r + 1)], val[(k, r)] > 0)))
+        if (k + 1, r) in ve:
+            s.add(z3.Not(z3.And(e, ve[(k + 1, r)])))
     bot_net = nid.get(T.RAIL_NETS["bottom"], -1)
     top_net = nid.get(T.RAIL_NETS["top"], -1)
     for k in range(K):
         s.add(z3.Implies(rb[k], val[(k, 0)] == bot_net))
         s.add(z3.Implies(rt[k], val[(k, R - 1)] == top_net))
-    # fixed diffusion contacts, joined by strips
-    fixed_root = {}
+    # diffusion contacts: each contacted slot picks one or more of the rows that fit; the
+    # rows it leaves free carry other nets across. Contacts of one slot join through Activ.
+    cvar = {}
     for (row, k), rs in contacts.items():
         net = placement.rows[row][k]
+        vs = []
         for r in rs:
-            s.add(val[(k, r)] == nid[net])
-            fixed_root.setdefault(net, (k, r))
-        for r in rs[:-1]:
-            s.add(ve[(k, r)])
+            c = cvar[(row, k, r)] = z3.Bool(f"c_{row}_{k}_{r}")
+            s.add(z3.Implies(c, val[(k, r)] == nid[net]))
+            vs.append(c)
+        s.add(z3.Or(vs))
+    root_slot = {}
+    for (row, k) in contacts:
+        root_slot.setdefault(placement.rows[row][k], (row, k))
     # gate pads
     gate_root = {}
     for k in range(1, K, 2):
@@ -151,6 +159,10 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
         if r < R - 1:
             near.append(z3.And(ve[(k, r)], dist[(k, r + 1)] < d))
         near.append(z3.And(via[(k, r)], dist2[(k, r)] < d))
+        for (row, kk), rs in contacts.items():
+            if kk == k and r in rs:
+                near += [z3.And(cvar[(row, k, r)], cvar[(row, k, q)], dist[(k, q)] < d)
+                         for q in rs if q != r]
         if r == 0:
             near.append(rb[k])
         if r == R - 1:
@@ -159,9 +171,10 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
         for net in nets:
             if net in rails:
                 continue
-            if net in fixed_root:
-                if fixed_root[net] == (k, r):
-                    is_root.append(v == nid[net])
+            if net in root_slot:
+                row, kk = root_slot[net]
+                if kk == k and r in contacts[(row, kk)]:
+                    is_root.append(cvar[(row, kk, r)])
             elif gate_root.get(net) == k and r in pads:
                 is_root.append(z3.And(v == nid[net], top[k] == (r == pads[1])))
         s.add(z3.Implies(v > 0, z3.Or(near + is_root)))
@@ -174,6 +187,24 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
         if r < R - 1:
             near.append(z3.And(m2[(k, r + 1)] == v, dist2[(k, r + 1)] < d))
         s.add(z3.Implies(v > 0, z3.Or(near)))
+    # M1.d, per piece of Metal1 (pieces may join only through Activ): a pad is never alone
+    # or with a single x-neighbour; it has a strip, a rail strip, or a run of three pads
+    def same(k, r, kk):
+        return val[(kk, r)] == val[(k, r)] if (kk, r) in val else z3.BoolVal(False)
+
+    def grown(k, r):   # this node has a strip or rail strip
+        g = [ve[(k, r)]] if (k, r) in ve else []
+        g += [ve[(k, r - 1)]] if (k, r - 1) in ve else []
+        g += [rb[k]] if r == 0 else []
+        g += [rt[k]] if r == R - 1 else []
+        return z3.Or(g)
+    for (k, r), v in val.items():
+        ok = [grown(k, r), z3.And(same(k, r, k - 1), same(k, r, k + 1))]
+        for dk in (-1, 1):
+            kk = k + dk
+            if (kk, r) in val:
+                ok.append(z3.And(same(k, r, kk), z3.Or(grown(kk, r), same(kk, r, kk + dk))))
+        s.add(z3.Implies(v > 0, z3.Or(ok)))
     # rail nets must reach their rail; Metal1 area (M1.d) and pin access: >= 3 nodes a net
     for net in nets:
         if net in rails:
@@ -187,7 +218,8 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
     used = z3.Sum([z3.If(v > 0, 1, 0) for v in val.values()])
     strips = z3.Sum([z3.If(e, 1, 0) for e in ve.values()])
     vias = z3.Sum([z3.If(b, 1, 0) for b in via.values()])
-    cost = used + strips + 8 * vias
+    ncont = z3.Sum([z3.If(c, 1, 0) for c in cvar.values()])
+    cost = used + strips + 8 * vias - 2 * ncont     # more contacts where they cost no track
     m = _descend(s, cost, placement.cell, nets, timeout_s)
     inv = {i: n for n, i in nid.items()}
     nodes = {kr: inv[m.eval(v).as_long()] for kr, v in val.items() if m.eval(v).as_long() > 0}
@@ -198,7 +230,9 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
                if any(placement.rows[row][k] is not None for row in ("N", "P"))}
     vias_out = {kr for kr, b in via.items() if z3.is_true(m.eval(b))}
     m2_out = {kr: inv[m.eval(v).as_long()] for kr, v in m2.items() if m.eval(v).as_long() > 0}
-    out = Routing(placement.cell, nodes, vedges, rail_edges, pad_row, contacts,
+    chosen = {(row, k): [r for r in rs if z3.is_true(m.eval(cvar[(row, k, r)]))]
+              for (row, k), rs in contacts.items()}
+    out = Routing(placement.cell, nodes, vedges, rail_edges, pad_row, chosen,
                   vias=vias_out, m2=m2_out, seconds=time.time() - t0)
     out.metal2 = len(metal2_strips(out))
     check(placement, out, nets)
@@ -317,6 +351,9 @@ def check(placement, routing, nets):
         adj.setdefault(("m2", k, r), set())
         if m2.get((k, r + 1)) == a:
             link(("m2", k, r), ("m2", k, r + 1))
+    for (row, k), rs in routing.contacts.items():
+        for a, b in zip(rs, rs[1:]):
+            link(("m1", k, a), ("m1", k, b))   # joined through the slot's Activ
     for k, side in routing.rail_edges:
         link(("m1", k, 0 if side == "bottom" else R - 1), ("rail", side))
     for net in nets:

@@ -9,6 +9,6 @@ MN2 n1 B foot VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
 * foot: no path to VSS while precharging
 MNF foot CLK VSS VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
 * output inverter, skewed up: X rising is the evaluate edge
-MPX X dyn VDD VDD sg13_lv_pmos W=3.36u L=0.13u ng=3
+MPX X dyn VDD VDD sg13_lv_pmos W=3.18u L=0.13u ng=3
 MNX X dyn VSS VSS sg13_lv_nmos W=0.60u L=0.13u
 .ENDS

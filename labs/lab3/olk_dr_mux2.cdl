@@ -17,8 +17,8 @@ MNF foot CLK VSS VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
 MPK1 dyn X VDD VDD sg13_lv_pmos W=0.30u L=0.13u
 MPK2 dyn_n X_N VDD VDD sg13_lv_pmos W=0.30u L=0.13u
 * output inverters, skewed up
-MPX1 X dyn VDD VDD sg13_lv_pmos W=2.24u L=0.13u ng=2
+MPX1 X dyn VDD VDD sg13_lv_pmos W=2.12u L=0.13u ng=2
 MNX1 X dyn VSS VSS sg13_lv_nmos W=0.60u L=0.13u
-MPX2 X_N dyn_n VDD VDD sg13_lv_pmos W=2.24u L=0.13u ng=2
+MPX2 X_N dyn_n VDD VDD sg13_lv_pmos W=2.12u L=0.13u ng=2
 MNX2 X_N dyn_n VSS VSS sg13_lv_nmos W=0.60u L=0.13u
 .ENDS
