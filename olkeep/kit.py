@@ -139,7 +139,7 @@ def _read_lyrdb(path: Path) -> dict:
 
 
 def run_drc(gds: Path, topcell: str, run_dir: Path, timeout=1800) -> DrcResult:
-    """The kit's run_drc.py, always with --no_density, on one top cell."""
+    """The kit's run_drc.py, always with --no_density, on one top cell, in flat mode."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.exists():
         raise KitError(f"GDS missing: {gds}")
@@ -148,7 +148,8 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, timeout=1800) -> DrcResult:
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(script), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density"]
+           f"--run_dir={run_dir}", "--no_density", "--run_mode=flat"]
+    # flat mode: every marker is in top-cell coordinates, so it can be placed on the layout
     t = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=timeout)
     secs = time.time() - t

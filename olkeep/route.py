@@ -21,6 +21,10 @@ from . import template as T
 from .place import Placement
 
 
+NET_BITS = 6     # up to 63 nets in a cell
+DIST_BITS = 11   # path lengths on the grid
+
+
 class RouteError(RuntimeError):
     """The cell cannot be routed; the message names the net."""
 
@@ -89,23 +93,21 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
     nets = sorted(needs)
     nid = {n: i + 1 for i, n in enumerate(nets)}
     pads = list(T.M1_ROWS.index(y) for y in T.GATE_PAD_ROWS)
-    s = z3.Solver()
-    val = {(k, r): z3.Int(f"v_{k}_{r}") for k in range(K) for r in range(R)}
-    dist = {(k, r): z3.Int(f"d_{k}_{r}") for k in range(K) for r in range(R)}
+    s = z3.SolverFor("QF_BV")
+    val = {(k, r): z3.BitVec(f"v_{k}_{r}", NET_BITS) for k in range(K) for r in range(R)}
+    dist = {(k, r): z3.BitVec(f"d_{k}_{r}", DIST_BITS) for k in range(K) for r in range(R)}
     ve = {(k, r): z3.Bool(f"e_{k}_{r}") for k in range(K) for r in range(R - 1)}
-    m2 = {(k, r): z3.Int(f"m_{k}_{r}") for k in range(K) for r in range(R)}
-    dist2 = {(k, r): z3.Int(f"d2_{k}_{r}") for k in range(K) for r in range(R)}
+    m2 = {(k, r): z3.BitVec(f"m_{k}_{r}", NET_BITS) for k in range(K) for r in range(R)}
+    dist2 = {(k, r): z3.BitVec(f"d2_{k}_{r}", DIST_BITS) for k in range(K) for r in range(R)}
     via = {(k, r): z3.Bool(f"via_{k}_{r}") for k in range(K) for r in range(R)}
     rb = {k: z3.Bool(f"rb_{k}") for k in range(K)}
     rt = {k: z3.Bool(f"rt_{k}") for k in range(K)}
     top = {k: z3.Bool(f"pad_{k}") for k in range(1, K, 2)}   # True: upper pad row
     big = K * R + 1
-    for v in val.values():
-        s.add(v >= 0, v <= len(nets))
-    for v in m2.values():
-        s.add(v >= 0, v <= len(nets))
-    for d in list(dist.values()) + list(dist2.values()):
-        s.add(d >= 0, d <= 2 * big)
+    if len(nets) >= 2 ** NET_BITS or 2 * big >= 2 ** DIST_BITS:
+        raise RouteError(f"{placement.cell}: too large for the router's bit widths")
+    for v in list(val.values()) + list(m2.values()):
+        s.add(z3.ULE(v, len(nets)))
     _metal2(s, val, m2, via, ve, K, R)
     # x-neighbours: never two different nets
     for k in range(K - 1):
@@ -115,7 +117,7 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
     # vertical strips join two nodes of one net; two strips side by side would leave a
     # 0.095 um slot between them (M1.b), so never in neighbouring slots
     for (k, r), e in ve.items():
-        s.add(z3.Implies(e, z3.And(val[(k, r)] == val[(k, r + 1)], val[(k, r)] > 0)))
+        s.add(z3.Implies(e, z3.And(val[(k, r)] == val[(k, r + 1)], val[(k, r)] != 0)))
         if (k + 1, r) in ve:
             s.add(z3.Not(z3.And(e, ve[(k + 1, r)])))
     bot_net = nid.get(T.RAIL_NETS["bottom"], -1)
@@ -150,18 +152,18 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
     for (k, r), v in val.items():
         d = dist[(k, r)]
         near = []
-        if k > 0:
-            near.append(z3.And(val[(k - 1, r)] == v, dist[(k - 1, r)] < d))
+        if k != 0:
+            near.append(z3.And(val[(k - 1, r)] == v, z3.ULT(dist[(k - 1, r)], d)))
         if k < K - 1:
-            near.append(z3.And(val[(k + 1, r)] == v, dist[(k + 1, r)] < d))
-        if r > 0:
-            near.append(z3.And(ve[(k, r - 1)], dist[(k, r - 1)] < d))
+            near.append(z3.And(val[(k + 1, r)] == v, z3.ULT(dist[(k + 1, r)], d)))
+        if r != 0:
+            near.append(z3.And(ve[(k, r - 1)], z3.ULT(dist[(k, r - 1)], d)))
         if r < R - 1:
-            near.append(z3.And(ve[(k, r)], dist[(k, r + 1)] < d))
-        near.append(z3.And(via[(k, r)], dist2[(k, r)] < d))
+            near.append(z3.And(ve[(k, r)], z3.ULT(dist[(k, r + 1)], d)))
+        near.append(z3.And(via[(k, r)], z3.ULT(dist2[(k, r)], d)))
         for (row, kk), rs in contacts.items():
             if kk == k and r in rs:
-                near += [z3.And(cvar[(row, k, r)], cvar[(row, k, q)], dist[(k, q)] < d)
+                near += [z3.And(cvar[(row, k, r)], cvar[(row, k, q)], z3.ULT(dist[(k, q)], d))
                          for q in rs if q != r]
         if r == 0:
             near.append(rb[k])
@@ -177,16 +179,16 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
                     is_root.append(cvar[(row, kk, r)])
             elif gate_root.get(net) == k and r in pads:
                 is_root.append(z3.And(v == nid[net], top[k] == (r == pads[1])))
-        s.add(z3.Implies(v > 0, z3.Or(near + is_root)))
+        s.add(z3.Implies(v != 0, z3.Or(near + is_root)))
     # Metal2 nodes: reach the root through a via or a Metal2 neighbour in the column
     for (k, r), v in m2.items():
         d = dist2[(k, r)]
-        near = [z3.And(via[(k, r)], dist[(k, r)] < d)]
-        if r > 0:
-            near.append(z3.And(m2[(k, r - 1)] == v, dist2[(k, r - 1)] < d))
+        near = [z3.And(via[(k, r)], z3.ULT(dist[(k, r)], d))]
+        if r != 0:
+            near.append(z3.And(m2[(k, r - 1)] == v, z3.ULT(dist2[(k, r - 1)], d)))
         if r < R - 1:
-            near.append(z3.And(m2[(k, r + 1)] == v, dist2[(k, r + 1)] < d))
-        s.add(z3.Implies(v > 0, z3.Or(near)))
+            near.append(z3.And(m2[(k, r + 1)] == v, z3.ULT(dist2[(k, r + 1)], d)))
+        s.add(z3.Implies(v != 0, z3.Or(near)))
     # M1.d, per piece of Metal1 (pieces may join only through Activ): a pad is never alone
     # or with a single x-neighbour; it has a strip, a rail strip, or a run of three pads
     def same(k, r, kk):
@@ -204,22 +206,20 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
             kk = k + dk
             if (kk, r) in val:
                 ok.append(z3.And(same(k, r, kk), z3.Or(grown(kk, r), same(kk, r, kk + dk))))
-        s.add(z3.Implies(v > 0, z3.Or(ok)))
+        s.add(z3.Implies(v != 0, z3.Or(ok)))
     # rail nets must reach their rail; Metal1 area (M1.d) and pin access: >= 3 nodes a net
     for net in nets:
         if net in rails:
             continue
-        cnt = z3.Sum([z3.If(v == nid[net], 1, 0) for v in val.values()])
-        s.add(cnt >= 3)
-    if bot_net > 0:
+        s.add(z3.AtLeast(*[v == nid[net] for v in val.values()], 3))
+    if bot_net != 0:
         s.add(z3.Or(list(rb.values())))
-    if top_net > 0:
+    if top_net != 0:
         s.add(z3.Or(list(rt.values())))
-    used = z3.Sum([z3.If(v > 0, 1, 0) for v in val.values()])
-    strips = z3.Sum([z3.If(e, 1, 0) for e in ve.values()])
-    vias = z3.Sum([z3.If(b, 1, 0) for b in via.values()])
-    ncont = z3.Sum([z3.If(c, 1, 0) for c in cvar.values()])
-    cost = used + strips + 8 * vias - 2 * ncont     # more contacts where they cost no track
+    # cost: Metal1 nodes and strips, vias dear, and a contact row left out costs 2 (more
+    # contacts where they take no track)
+    cost = [(v != 0, 1) for v in val.values()] + [(e, 1) for e in ve.values()]
+    cost += [(b, 8) for b in via.values()] + [(z3.Not(c), 2) for c in cvar.values()]
     m = _descend(s, cost, placement.cell, nets, timeout_s)
     inv = {i: n for n, i in nid.items()}
     nodes = {kr: inv[m.eval(v).as_long()] for kr, v in val.items() if m.eval(v).as_long() > 0}
@@ -249,15 +249,18 @@ def _descend(s, cost, cell, nets, timeout_s):
         why = "no routing exists" if res == z3.unsat else "z3 gave up in time"
         raise RouteError(f"{cell}: {why} for nets {nets}")
     best = s.model()
+    first = time.time() - t0
     while True:
         left = timeout_s / 4 - (time.time() - t0)   # improvement gets a quarter of the budget
         if left <= 0:
             break
         s.set("timeout", int(left * 1000))
-        s.add(cost < best.eval(cost, model_completion=True).as_long())
+        now = sum(w for b, w in cost if z3.is_true(best.eval(b, model_completion=True)))
+        s.add(z3.PbLe(cost, now - 1))
         if s.check() != z3.sat:
             break
         best = s.model()
+    print(f"  {cell}: first routing in {first:.1f}s, improved for {time.time() - t0 - first:.1f}s")
     return best
 
 
@@ -267,7 +270,7 @@ def _metal2(s, val, m2, via, ve, K, R):
     def get(d, k, r):
         return d.get((k, r))
     for (k, r), b in via.items():
-        s.add(z3.Implies(b, z3.And(val[(k, r)] > 0, m2[(k, r)] == val[(k, r)])))
+        s.add(z3.Implies(b, z3.And(val[(k, r)] != 0, m2[(k, r)] == val[(k, r)])))
         # V1.b: no via on the next row of the same column
         if r + 1 < R:
             s.add(z3.Not(z3.And(b, via[(k, r + 1)])))
@@ -284,7 +287,7 @@ def _metal2(s, val, m2, via, ve, K, R):
                 s.add(z3.Implies(b, z3.Or(q == 0, e)))
         # M1.d: a via pad never stands alone
         joins = [ve[(k, r)]] if r + 1 < R else []
-        joins += [ve[(k, r - 1)]] if r > 0 else []
+        joins += [ve[(k, r - 1)]] if r != 0 else []
         joins += [val[(k + dk, r)] == val[(k, r)] for dk in (-1, 1) if (k + dk, r) in val]
         s.add(z3.Implies(b, z3.Or(joins)))
     for (k, r), v in m2.items():
@@ -294,7 +297,7 @@ def _metal2(s, val, m2, via, ve, K, R):
         cont = [via[(k, r)]]
         if up is not None and dn is not None:
             cont.append(z3.And(up == v, dn == v))
-        s.add(z3.Implies(v > 0, z3.Or(cont)))
+        s.add(z3.Implies(v != 0, z3.Or(cont)))
         # M2.b: two nets never on neighbouring rows of a column
         if up is not None:
             s.add(z3.Or(v == 0, up == 0, v == up))
