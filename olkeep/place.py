@@ -305,7 +305,10 @@ def _route_friendly(fingers, G, start, time_limit, workers):
             else:
                 m.Add(b == 0)
         both.append(b)
-    m.Minimize(sum(span) - 4 * sum(both))
+    # every extra diffusion slot or gate column a signal net occupies is one more Metal1
+    # terminal for the router to join; a net shared only through Activ costs no routing
+    terms = [v for n, occ in pos.items() if n not in rails for v, _ in occ]
+    m.Minimize(sum(span) - 4 * sum(both) + 6 * sum(terms))
     s, st = mod.solve(time_limit, workers)
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return start

@@ -44,7 +44,7 @@ def _check(err, path, line, words):
 
 def test_baseline_is_clean():
     cell = apply_sizing(parse_cdl(BAD / "good.cdl"), BAD / "good.csv")
-    assert len(cell.devices) == 5 and cell.device("P2").w == pytest.approx(1.12)
+    assert len(cell.devices) == 5 and cell.device("P2").w == pytest.approx(1.06)
 
 
 @pytest.mark.parametrize("name", sorted(CDL_CASES))

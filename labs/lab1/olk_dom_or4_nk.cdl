@@ -9,8 +9,8 @@ MN2 dyn B foot VSS sg13_lv_nmos W=0.90u L=0.13u
 MN3 dyn C foot VSS sg13_lv_nmos W=0.90u L=0.13u
 MN4 dyn D foot VSS sg13_lv_nmos W=0.90u L=0.13u
 * foot: no path to VSS while precharging
-MNF foot CLK VSS VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+MNF foot CLK VSS VSS sg13_lv_nmos W=0.90u L=0.13u
 * output inverter, skewed up: X rising is the evaluate edge
-MPX X dyn VDD VDD sg13_lv_pmos W=3.18u L=0.13u ng=3
+MPX X dyn VDD VDD sg13_lv_pmos W=2.12u L=0.13u ng=2
 MNX X dyn VSS VSS sg13_lv_nmos W=0.60u L=0.13u
 .ENDS

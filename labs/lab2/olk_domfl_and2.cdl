@@ -5,11 +5,11 @@
 * precharge on the delayed clock
 MPC dyn CLKD VDD VDD sg13_lv_pmos W=0.60u L=0.13u
 * evaluation stack straight to VSS (footless: one device less in series)
-MN1 dyn A n1 VSS sg13_lv_nmos W=1.20u L=0.13u ng=2
-MN2 n1 B VSS VSS sg13_lv_nmos W=1.20u L=0.13u ng=2
+MN1 dyn A n1 VSS sg13_lv_nmos W=0.90u L=0.13u
+MN2 n1 B VSS VSS sg13_lv_nmos W=0.90u L=0.13u
 * keeper
 MPK dyn X VDD VDD sg13_lv_pmos W=0.30u L=0.13u
 * output inverter, skewed up
-MPX X dyn VDD VDD sg13_lv_pmos W=3.18u L=0.13u ng=3
+MPX X dyn VDD VDD sg13_lv_pmos W=2.12u L=0.13u ng=2
 MNX X dyn VSS VSS sg13_lv_nmos W=0.60u L=0.13u
 .ENDS

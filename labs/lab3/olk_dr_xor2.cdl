@@ -5,14 +5,14 @@
 MPC1 dyn CLK VDD VDD sg13_lv_pmos W=0.60u L=0.13u
 MPC2 dyn_n CLK VDD VDD sg13_lv_pmos W=0.60u L=0.13u
 * shared evaluation trees: dyn falls for X=1, dyn_n falls for X=0
-MN1 dyn A nbn VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
-MN2 dyn A_N nb VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
-MN3 dyn_n A nb VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
-MN4 dyn_n A_N nbn VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
-MN5 nb B foot VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
-MN6 nbn B_N foot VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+MN1 dyn A nbn VSS sg13_lv_nmos W=0.90u L=0.13u
+MN2 dyn A_N nb VSS sg13_lv_nmos W=0.90u L=0.13u
+MN3 dyn_n A nb VSS sg13_lv_nmos W=0.90u L=0.13u
+MN4 dyn_n A_N nbn VSS sg13_lv_nmos W=0.90u L=0.13u
+MN5 nb B foot VSS sg13_lv_nmos W=0.90u L=0.13u
+MN6 nbn B_N foot VSS sg13_lv_nmos W=0.90u L=0.13u
 * shared foot
-MNF foot CLK VSS VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
+MNF foot CLK VSS VSS sg13_lv_nmos W=0.90u L=0.13u
 * keepers
 MPK1 dyn X VDD VDD sg13_lv_pmos W=0.30u L=0.13u
 MPK2 dyn_n X_N VDD VDD sg13_lv_pmos W=0.30u L=0.13u
