@@ -30,7 +30,7 @@ def main(argv=None):
     t = time.time()
     cell, p, r, gds = generate(a.cdl, a.sizing, a.out)
     print(f"{cell.name}: {p.sites} sites (G={p.G}, {p.status} in {p.solve_s:.2f}s), "
-          f"routed in {r.seconds:.1f}s, Metal2 shapes {r.metal2} -> {gds} ({time.time() - t:.1f}s)")
+          f"routed in {r.seconds:.1f}s {r.stats}, Metal2 shapes {r.metal2} -> {gds} ({time.time() - t:.1f}s)")
 
 
 if __name__ == "__main__":

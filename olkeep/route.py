@@ -21,8 +21,11 @@ from . import template as T
 from .place import Placement
 
 
+IMPROVE_STEPS = 6
+IMPROVE_S = 4.0
+MARGIN = {False: 3, True: 1}   # slots a signal / rail net may stray past its terminals
 NET_BITS = 6     # up to 63 nets in a cell
-DIST_BITS = 11   # path lengths on the grid
+DIST_BITS = 7    # path lengths on the grid (a net reaches its root within 127 steps)
 
 
 class RouteError(RuntimeError):
@@ -104,10 +107,20 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
     rt = {k: z3.Bool(f"rt_{k}") for k in range(K)}
     top = {k: z3.Bool(f"pad_{k}") for k in range(1, K, 2)}   # True: upper pad row
     big = K * R + 1
-    if len(nets) >= 2 ** NET_BITS or 2 * big >= 2 ** DIST_BITS:
+    if len(nets) >= 2 ** NET_BITS:
         raise RouteError(f"{placement.cell}: too large for the router's bit widths")
-    for v in list(val.values()) + list(m2.values()):
-        s.add(z3.ULE(v, len(nets)))
+    # a net stays within MARGIN slots of the span of its terminals (its rail net: of its
+    # contacts) -- detours wider than that never help in a row this small
+    allowed = {}
+    for net in nets:
+        ks = [loc[-1] for loc in where[net]]
+        lo, hi = min(ks) - MARGIN[net in rails], max(ks) + MARGIN[net in rails]
+        for k in range(max(lo, 0), min(hi, K - 1) + 1):
+            allowed.setdefault(k, []).append(nid[net])
+    for (k, r) in val:
+        ids = allowed.get(k, [])
+        for v in (val[(k, r)], m2[(k, r)]):
+            s.add(z3.Or([v == 0] + [v == i for i in ids]))
     _metal2(s, val, m2, via, ve, K, R)
     # x-neighbours: never two different nets
     for k in range(K - 1):
@@ -123,6 +136,8 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
     bot_net = nid.get(T.RAIL_NETS["bottom"], -1)
     top_net = nid.get(T.RAIL_NETS["top"], -1)
     for k in range(K):
+        if k + 1 < K:   # rail strips, like strips, never side by side (M1.b slot)
+            s.add(z3.Not(z3.And(rb[k], rb[k + 1])), z3.Not(z3.And(rt[k], rt[k + 1])))
         s.add(z3.Implies(rb[k], val[(k, 0)] == bot_net))
         s.add(z3.Implies(rt[k], val[(k, R - 1)] == top_net))
     # diffusion contacts: each contacted slot picks one or more of the rows that fit; the
@@ -220,7 +235,7 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
     # contacts where they take no track)
     cost = [(v != 0, 1) for v in val.values()] + [(e, 1) for e in ve.values()]
     cost += [(b, 8) for b in via.values()] + [(z3.Not(c), 2) for c in cvar.values()]
-    m = _descend(s, cost, placement.cell, nets, timeout_s)
+    m, stats = _descend(s, cost, placement.cell, nets, timeout_s)
     inv = {i: n for n, i in nid.items()}
     nodes = {kr: inv[m.eval(v).as_long()] for kr, v in val.items() if m.eval(v).as_long() > 0}
     vedges = {kr for kr, e in ve.items() if z3.is_true(m.eval(e))}
@@ -233,35 +248,38 @@ def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
     chosen = {(row, k): [r for r in rs if z3.is_true(m.eval(cvar[(row, k, r)]))]
               for (row, k), rs in contacts.items()}
     out = Routing(placement.cell, nodes, vedges, rail_edges, pad_row, chosen,
-                  vias=vias_out, m2=m2_out, seconds=time.time() - t0)
+                  vias=vias_out, m2=m2_out, seconds=time.time() - t0, stats=stats)
     out.metal2 = len(metal2_strips(out))
     check(placement, out, nets)
     return out
 
 
 def _descend(s, cost, cell, nets, timeout_s):
-    """First routing z3 finds, then ask for cheaper ones until z3 says none exists or the
-    time is spent. Returns the cheapest model."""
+    """First routing z3 finds, then up to IMPROVE_STEPS requests for one at least 10%
+    cheaper, each given IMPROVE_S. A step count rather than a clock keeps the result the same
+    on a slow machine unless a step times out. Returns (model, stats)."""
     t0 = time.time()
     s.set("timeout", int(timeout_s * 1000))
     res = s.check()
     if res != z3.sat:
-        why = "no routing exists" if res == z3.unsat else "z3 gave up in time"
+        why = "no routing exists" if res == z3.unsat else f"z3 found none in {timeout_s:.0f}s"
         raise RouteError(f"{cell}: {why} for nets {nets}")
     best = s.model()
     first = time.time() - t0
-    while True:
-        left = timeout_s / 4 - (time.time() - t0)   # improvement gets a quarter of the budget
-        if left <= 0:
-            break
-        s.set("timeout", int(left * 1000))
-        now = sum(w for b, w in cost if z3.is_true(best.eval(b, model_completion=True)))
-        s.add(z3.PbLe(cost, now - 1))
+
+    def price(m):
+        return sum(w for b, w in cost if z3.is_true(m.eval(b, model_completion=True)))
+    start = now = price(best)
+    s.set("timeout", int(IMPROVE_S * 1000))
+    for _ in range(IMPROVE_STEPS):
+        s.add(z3.PbLe(cost, now - max(1, now // 10)))
         if s.check() != z3.sat:
             break
         best = s.model()
-    print(f"  {cell}: first routing in {first:.1f}s, improved for {time.time() - t0 - first:.1f}s")
-    return best
+        now = price(best)
+    stats = {"first_s": round(first, 2), "improve_s": round(time.time() - t0 - first, 2),
+             "cost_first": start, "cost": now}
+    return best, stats
 
 
 def _metal2(s, val, m2, via, ve, K, R):
@@ -298,6 +316,8 @@ def _metal2(s, val, m2, via, ve, K, R):
         if up is not None and dn is not None:
             cont.append(z3.And(up == v, dn == v))
         s.add(z3.Implies(v != 0, z3.Or(cont)))
+        # M2.d: a strip is never a lone via pad; it runs on to a second via
+        s.add(z3.Implies(v != 0, z3.Or([q == v for q in (up, dn) if q is not None])))
         # M2.b: two nets never on neighbouring rows of a column
         if up is not None:
             s.add(z3.Or(v == 0, up == 0, v == up))
