@@ -23,5 +23,17 @@ $(VENV)/.done: requirements.txt
 test: venv
 	@time $(PY) -m pytest -q -n $(JOBS) --durations=15 tests
 
+LABS := lab1
+$(LABS): venv
+	$(PY) -m olkeep.build $@ -j $(JOBS)
+	$(PY) -m olkeep.check $@
+
+stubs: venv
+	for l in lab1 lab2 lab3 lab4 lab5 lab6; do $(PY) -m olkeep.stub $$l || exit 1; done
+
+bench-gen: venv
+	$(PY) -m olkeep.place --report
+	rm -rf build/cells && $(PY) -m olkeep.build lab1 -j 1
+
 clean:
 	rm -rf build

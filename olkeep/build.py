@@ -1,0 +1,87 @@
+"""Build a lab's reference cells (in parallel) into build/cells/, with a cache.
+
+A cell is rebuilt when its CDL, sizing sheet or any module of the generator changed: the key
+is a hash of those, written beside the GDS. `python -m olkeep.build lab1 [-j N]` prints the
+wall time of each cell and of the stage.
+"""
+import argparse
+import hashlib
+import json
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import lab as labmod
+from .gen import BUILD, generate
+
+CELLS = BUILD / "cells"
+GENERATOR = ("cdl.py", "sizing.py", "netlist.py", "place.py", "route.py", "draw.py", "frame.py",
+             "template.py", "gen.py")
+
+
+def _key(cdl, csv):
+    h = hashlib.sha256()
+    here = Path(__file__).resolve().parent
+    for f in [Path(cdl), Path(csv)] + [here / m for m in GENERATOR]:
+        h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def _one(args):
+    name, cdl, csv = args
+    gds, meta = CELLS / f"{name}.gds", CELLS / f"{name}.json"
+    key = _key(cdl, csv)
+    if gds.exists() and meta.exists():
+        old = json.loads(meta.read_text())
+        if old.get("key") == key:
+            old["cached"] = True
+            return old
+    t = time.time()
+    try:
+        cell, p, r, _ = generate(cdl, csv, CELLS)
+    except Exception as e:   # reported per cell; a failed cell leaves no GDS behind
+        gds.unlink(missing_ok=True)
+        meta.unlink(missing_ok=True)
+        return {"cell": name, "error": f"{type(e).__name__}: {e}"}
+    out = {"cell": name, "key": key, "gds": str(gds), "sites": p.sites, "G": p.G,
+           "status": p.status, "lower_bound": p.lower_bound, "place_s": p.solve_s,
+           "route_s": round(r.seconds, 2), "route": r.stats, "metal2": r.metal2,
+           "vias": len(r.vias), "wall_s": round(time.time() - t, 2)}
+    meta.write_text(json.dumps(out, indent=1))
+    return out
+
+
+def build_lab(lab, jobs=None):
+    """{cell: info dict}; info has 'error' for a cell that could not be built."""
+    lb = labmod.load_lab(lab)
+    CELLS.mkdir(parents=True, exist_ok=True)
+    todo = [(c.name, str(c.cdl), str(c.sizing)) for c in lb.cells]
+    jobs = jobs or os.cpu_count() or 2
+    with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as ex:
+        res = list(ex.map(_one, todo))
+    return {r["cell"]: r for r in res}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("labs", nargs="+")
+    ap.add_argument("-j", "--jobs", type=int, default=None)
+    a = ap.parse_args(argv)
+    bad = 0
+    for lab in a.labs:
+        t = time.time()
+        res = build_lab(lab, a.jobs)
+        for name, r in res.items():
+            if "error" in r:
+                bad += 1
+                print(f"  {name}: FAILED {r['error']}")
+            else:
+                print(f"  {name}: {r['sites']} sites, route {r['route_s']}s, Metal2 {r['metal2']}"
+                      f"{' (cached)' if r.get('cached') else ''}")
+        print(f"[stage] build {lab}: {time.time() - t:.1f}s wall")
+    raise SystemExit(1 if bad else 0)
+
+
+if __name__ == "__main__":
+    main()
