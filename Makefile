@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 test: venv
-	@time $(PY) -m pytest -q -n $(JOBS) --durations=15 tests
+	@time $(PY) -m pytest -q -n $(JOBS) --dist loadfile --durations=20 tests
 
 LABS := lab1
 $(LABS): venv

@@ -1,0 +1,112 @@
+"""Check a lab's built reference cells with the kit: DRC alone and in every abutment
+arrangement (one kit DRC run for the whole lab), LVS against the hand-written CDL (cells in
+parallel), and the drawn width against the placer's proven optimum.
+
+`python -m olkeep.check lab1` prints a table and the stage wall times;
+`--report` also writes reports/widths.md.
+"""
+import argparse
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+
+from . import drc, kit
+from . import lab as labmod
+from . import template as T
+from .build import build_lab
+from .gen import BUILD
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_NEIGHBOUR = {"lab1": "sg13g2_and2_1 5, sg13g2_or4_1 8", "lab3": "sg13g2_xor2_1 8, sg13g2_mux2_1 10",
+                 "lab5": "sg13g2_dfrbp_1 29"}
+
+
+def drawn_sites(gds, name):
+    """Width of the prBoundary in sites, as drawn (a float: a bad cell need not be whole)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(name)
+    b = c.dbbox_per_layer(ly.layer(*T.LAYERS["prBoundary"]))
+    return b.width() / T.SITE
+
+
+def check_lab(lab, jobs=None):
+    """{cell: row} with drc {arrangement: {rule: n}}, lvs bool/text, sites, optimum."""
+    t0 = time.time()
+    built = build_lab(lab, jobs)
+    t_build = time.time() - t0
+    lb = labmod.load_lab(lab)
+    ok = [(Path(r["gds"]), n) for n, r in built.items() if "error" not in r]
+    run = BUILD / "check" / lab
+    t1 = time.time()
+
+    def lvs(item):
+        gds, name = item
+        c = next(x for x in lb.cells if x.name == name)
+        return name, kit.run_lvs(gds, c.cdl, name, run / f"lvs_{name}")
+    with ThreadPoolExecutor(max_workers=max(2, (jobs or 2))) as ex:
+        fut = ex.submit(drc.check_cells, ok, run / "drc", f"{lab}_checks") if ok else None
+        lv = dict(ex.map(lvs, ok))
+        drc_res, drc_run = fut.result() if fut else ({}, None)
+    rows = {}
+    for name, r in built.items():
+        if "error" in r:
+            rows[name] = {"error": r["error"]}
+            continue
+        rows[name] = {"drc": drc_res[name], "lvs": lv[name].match, "lvs_text": lv[name].text,
+                      "sites": round(drawn_sites(r["gds"], name), 6), "optimum": r["sites"],
+                      "status": r["status"], "lower_bound": r["lower_bound"], "G": r["G"],
+                      "place_s": r["place_s"], "route_s": r["route_s"], "metal2": r["metal2"],
+                      "vias": r["vias"]}
+    times = {"build_s": round(t_build, 1), "drc_s": round(drc_run.seconds, 1) if drc_run else 0,
+             "check_s": round(time.time() - t1, 1)}
+    return rows, times
+
+
+def clean(row):
+    return ("error" not in row and row["lvs"] and not any(row["drc"].values())
+            and abs(row["sites"] - row["optimum"]) < 1e-6 and row["status"] == "OPTIMAL")
+
+
+def report(lab, rows, times, path):
+    lines = [f"# Reference cell widths: {lab}", "",
+             f"Command: `make {lab}` (or `.venv/bin/python -m olkeep.check {lab} --report`).",
+             f"Stage wall times on this machine: build {times['build_s']} s (cached cells count 0), "
+             f"one kit DRC run for all arrangements {times['drc_s']} s, DRC+LVS stage {times['check_s']} s.",
+             f"Kit static neighbours for comparison (sites): {KIT_NEIGHBOUR.get(lab, '-')}.", "",
+             "| cell | sites | proven optimum (G gate columns) | status | non-solver bound on G | "
+             "place s | route s | Metal2 shapes | vias | DRC (all arrangements) | LVS |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, r in rows.items():
+        if "error" in r:
+            lines.append(f"| {name} | - | - | FAILED: {r['error']} | | | | | | | |")
+            continue
+        d = "clean" if not any(r["drc"].values()) else "; ".join(
+            f"{a}: {v}" for a, v in r["drc"].items() if v)
+        lines.append(f"| {name} | {r['sites']:g} | {r['optimum']} (G={r['G']}) | {r['status']} | "
+                     f"{r['lower_bound']} | {r['place_s']} | {r['route_s']} | {r['metal2']} | "
+                     f"{r['vias']} | {d} | {'match' if r['lvs'] else 'MISMATCH'} |")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("lab")
+    ap.add_argument("-j", "--jobs", type=int, default=None)
+    ap.add_argument("--report", action="store_true")
+    a = ap.parse_args(argv)
+    rows, times = check_lab(a.lab, a.jobs)
+    for name, r in rows.items():
+        print(f"  {name}: {'OK' if clean(r) else 'FAIL'} "
+              f"{r.get('error') or ''}{'' if 'error' in r else str({k: r[k] for k in ('sites', 'optimum', 'lvs')})}"
+              f"{'' if 'error' in r or not any(r['drc'].values()) else ' DRC ' + str(r['drc'])}")
+    print(f"[stage] {a.lab}: {times}")
+    if a.report:
+        report(a.lab, rows, times, ROOT / "reports" / "widths.md")
+    raise SystemExit(0 if all(clean(r) for r in rows.values()) else 1)
+
+
+if __name__ == "__main__":
+    main()

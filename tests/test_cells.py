@@ -1,0 +1,68 @@
+"""Lab reference cells: generated from source, clean in the kit's DRC alone and in every
+abutment arrangement, LVS-clean against the hand-written CDL, width = proven optimum."""
+import pytest
+
+from olkeep import gen, lab, netlist, place, route
+from olkeep.check import check_lab
+
+LABS = ["lab1"]
+ARRANGEMENTS = {"alone", "inv_left", "inv_right", "dff_left", "dff_right", "self",
+                "rows_vdd", "rows_vss"}
+
+
+@pytest.fixture(scope="module", params=LABS)
+def checked(request):
+    rows, times = check_lab(request.param)
+    print(f"[stage] {request.param}: {times}")
+    return request.param, rows
+
+
+def test_every_cell_built_and_checked(checked):
+    name, rows = checked
+    assert set(rows) == {c.name for c in lab.load_lab(name).cells}
+    errors = {n: r["error"] for n, r in rows.items() if "error" in r}
+    assert not errors
+
+
+def test_drc_clean_in_every_arrangement(checked):
+    _, rows = checked
+    for name, r in rows.items():
+        assert set(r["drc"]) == ARRANGEMENTS, name
+        dirty = {a: v for a, v in r["drc"].items() if v}
+        assert not dirty, (name, dirty)
+
+
+def test_lvs_clean(checked):
+    _, rows = checked
+    bad = {n: r["lvs_text"][-800:] for n, r in rows.items() if not r["lvs"]}
+    assert not bad
+
+
+def test_width_is_proven_optimum(checked):
+    _, rows = checked
+    for name, r in rows.items():
+        assert r["status"] == "OPTIMAL", name
+        assert r["sites"] == int(r["sites"]), name
+        assert r["sites"] == r["optimum"], name
+        assert r["lower_bound"] <= r["G"], name
+
+
+def _cell(cards, pins):
+    c = netlist.Cell("t", pins)
+    for i, (kind, d, g, s, w) in enumerate(cards):
+        b = "VSS" if kind == "nmos" else "VDD"
+        c.devices.append(netlist.Device(f"M{i}", kind, f"sg13_lv_{kind}", d, g, s, b, w=w))
+    return c
+
+
+def test_floating_gate_is_named():
+    c = _cell([("nmos", "Y", "g", "VSS", 0.5), ("pmos", "Y", "A", "VDD", 0.5)], ["Y", "A", "VDD", "VSS"])
+    with pytest.raises(route.RouteError, match="net g"):
+        route.route(place.place(c), c.pins)
+
+
+def test_unroutable_names_nets_and_writes_no_gds(tmp_path):
+    cell = lab.load_lab("lab1").cells[0]
+    with pytest.raises(route.RouteError, match=r"nets \[.*'CLK'"):
+        gen.generate(cell.cdl, cell.sizing, tmp_path, route_timeout=0.001)
+    assert not list(tmp_path.glob("*.gds"))
