@@ -234,14 +234,41 @@ def kpex_exe() -> str:
     return str(p)
 
 
-def run_kpex(gds: Path, cell: str, schematic: Path, out_dir: Path, mode="CC", timeout=900):
-    """klayout-pex 2.5D extraction with the kit's ihp-sg13g2 stack. Returns the netlist path."""
+@dataclass
+class KpexResult:
+    netlist: Path | None      # <cell>_k25d_pex_netlist.spice
+    mode: str
+    check_ok: bool            # kpex's own consistency check of the RC netlist (exit code)
+    lvs_match: bool           # kpex's LVS of layout vs the given schematic
+    lvsdb: Path | None
+    log: str = ""
+    seconds: float = 0.0
+
+
+def run_kpex(gds: Path, cell: str, schematic: Path, out_dir: Path, mode="CC", timeout=900,
+             check=True) -> KpexResult:
+    """klayout-pex 2.5D extraction with the kit's ihp-sg13g2 stack (`kpex extract`).
+
+    With check=True kpex fails the run (after writing the netlist) when the netlist is
+    inconsistent with its LVS netlist (e.g. a device terminal off its net's resistor network);
+    that verdict comes back as check_ok. Raises KitError only when no netlist was written."""
     out_dir = Path(out_dir).resolve()
-    cmd = [kpex_exe(), "--pdk", "ihp-sg13g2", "--gds", str(Path(gds).resolve()), "--cell", cell,
-           "--schematic", str(Path(schematic).resolve()), "--2.5D", "--mode", mode,
-           "--out-dir", str(out_dir)]
+    cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(Path(gds).resolve()),
+           "--cell", cell, "--schematic", str(Path(schematic).resolve()), "--2.5D",
+           "--mode", mode, "--check", "true" if check else "false", "--out-dir", str(out_dir)]
+    for old in out_dir.glob(f"{cell}__{cell}/*_k25d_pex_netlist.spice"):
+        old.unlink()
+    t = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=timeout)
-    net = next(iter(out_dir.glob(f"{cell}__{cell}/*_k25d_pex_netlist.spice")), None)
-    if p.returncode != 0 or net is None:
-        raise KitError(f"kpex failed on {cell} (exit {p.returncode}):\n{p.stdout[-3000:]}{p.stderr[-2000:]}")
-    return net
+    secs = time.time() - t
+    run = out_dir / f"{cell}__{cell}"
+    net = next(iter(run.glob("*_k25d_pex_netlist.spice")), None)
+    text = p.stdout + p.stderr
+    if net is None:
+        raise KitError(f"kpex wrote no netlist for {cell} (exit {p.returncode}):\n{text[-3000:]}")
+    log = ""
+    for lg in run.glob("*_lvs.log"):
+        log += lg.read_text(errors="replace")
+    lvs_ok = "Netlists match" in log and "Netlists don't match" not in log
+    lvsdb = next(iter(run.glob("*.lvsdb.gz")), None)
+    return KpexResult(net, mode, p.returncode == 0, lvs_ok, lvsdb, text[-6000:], secs)
