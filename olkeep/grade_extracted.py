@@ -1,0 +1,68 @@
+"""The grader's hook for the checks that need an extracted netlist.
+
+Rows: delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c.
+
+The extraction benches live in olkeep.bench.extracted (klayout-pex via olkeep.pex). The
+grader asks that module for ONE function:
+
+    grade_measures(lab, lab_cell, gds, cell, tag) -> {check: Measure-like dict}
+
+with, per check name above, a dict {"value", "unit", "pass" (bool, the bench's own verdict
+against the lab's stated limit, e.g. the hold period of lab.yaml), "detail"}; a check the
+bench cannot run is {"error": reason}. The grader calls it for the reference cell too (tag
+"ref_<cell>"), so the reference column and the comparisons come from the same code.
+
+Until that function exists every row says "not run: <reason>" with pass=None: nothing is
+guessed. Which rows need a matching LVS: delay, clock_energy, setup_ff_m40 and run_150c
+compare against the reference, so they run only after LVS matched. hold_ss_125 needs only
+the cell's pins (the bench drives CLK and the inputs and watches the output), so it runs on
+any cell that extracts and carries all its pin labels: that is how a disconnected keeper
+drain, which LVS also flags, is still shown failing the hold test the course requires.
+"""
+import importlib
+
+CHECKS = ("delay", "clock_energy", "hold_ss_125", "setup_ff_m40", "run_150c")
+NEEDS_LVS = {"delay", "clock_energy", "setup_ff_m40", "run_150c"}
+BENCH_MODULE = "olkeep.bench.extracted"
+BENCH_FUNCTION = "grade_measures"
+PENDING = "not run: extraction bench not available"
+
+
+def provider():
+    """(function, None) or (None, reason) -- the hook the extraction benches plug into."""
+    try:
+        mod = importlib.import_module(BENCH_MODULE)
+    except ModuleNotFoundError as e:
+        if e.name and BENCH_MODULE.startswith(e.name):
+            return None, f"{PENDING} ({BENCH_MODULE} has not landed)"
+        return None, f"{PENDING} ({BENCH_MODULE} failed to import: {e})"
+    except Exception as e:   # a broken bench module is the grader's problem, reported per row
+        return None, f"{PENDING} ({BENCH_MODULE} failed to import: {type(e).__name__}: {e})"
+    fn = getattr(mod, BENCH_FUNCTION, None)
+    if fn is None:
+        return None, f"{PENDING} ({BENCH_MODULE}.{BENCH_FUNCTION} not defined yet)"
+    return fn, None
+
+
+_ref_cache = {}
+
+
+def measure(lab, lab_cell, gds, cell, tag):
+    """{check: dict} for one cell, or {check: {"error": reason}} for every check."""
+    fn, why = provider()
+    if fn is None:
+        return {c: {"error": why} for c in CHECKS}
+    try:
+        res = fn(lab, lab_cell, gds, cell, tag) or {}
+    except Exception as e:
+        msg = str(e).splitlines()[0][:200] if str(e) else ""
+        return {c: {"error": f"not run: extraction failed ({type(e).__name__}: {msg})"}
+                for c in CHECKS}
+    return {c: res.get(c, {"error": f"not run: the bench returned no {c}"}) for c in CHECKS}
+
+
+def reference(lab, lab_cell, gds, cell):
+    key = (str(lab), cell, str(gds))
+    if key not in _ref_cache:
+        _ref_cache[key] = measure(lab, lab_cell, gds, cell, f"ref_{cell}")
+    return _ref_cache[key]
