@@ -10,7 +10,9 @@ MN3 n2 C foot VSS sg13_lv_nmos W=0.90u L=0.13u
 * foot: no path to VSS while precharging
 MNF foot CLK VSS VSS sg13_lv_nmos W=0.90u L=0.13u
 * keeper: weak, restores dyn against leakage and noise while X is low
-MPK dyn X VDD VDD sg13_lv_pmos W=0.30u L=0.13u
+* keeper: two minimum PMOS in series (L is fixed at 0.13, so stacking is how it gets weaker)
+MPK dyn X kp VDD sg13_lv_pmos W=0.30u L=0.13u
+MPK2 kp X VDD VDD sg13_lv_pmos W=0.30u L=0.13u
 * output inverter, skewed up: X rising is the evaluate edge
 MPX X dyn VDD VDD sg13_lv_pmos W=2.12u L=0.13u ng=2
 MNX X dyn VSS VSS sg13_lv_nmos W=0.60u L=0.13u

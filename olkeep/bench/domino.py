@@ -237,7 +237,11 @@ def keeper_ratio(lb, lc, corner="mos_tt", temp=27):
     if not keepers:
         return None
     vdd, half = 1.2, 0.6
-    dyns = sorted({k.d for k in keepers})
+    # a keeper may be a stack: its inner nets touch keeper devices only
+    knets = {n for k in keepers for n in (k.d, k.s)}
+    inner = {n for n in knets if n not in cell.pins
+             and all(dv in keepers for dv in cell.devices if n in (dv.d, dv.s, dv.g))}
+    dyns = sorted(knets - inner - {"VDD", "VSS"})
     d = Deck(corner, temp, vdd, title=f"keeper ratio {cell.name}")
     d.include(write_include([subckt_text(cell, name=cell.name + "_pd", extra_pins=dyns,
                                          drop={k.name for k in keepers})], OUT_DIR / f"{cell.name}_pd.inc"))
@@ -255,8 +259,18 @@ def keeper_ratio(lb, lc, corner="mos_tt", temp=27):
             val = (1 - v[base]) if inv else v[base]
             pts += [(k * 1e-9 + 1e-12, val * vdd), ((k + 1) * 1e-9, val * vdd)]
         d.pwl(f"in_{pin}", pin.lower(), pts)
-    k0 = keepers[0]
-    d.line(f"XK kd 0 vdd vdd {k0.model} w={k0.w}u l={k0.l}u ng={k0.fingers}")
+    # the first dynamic node's keeper branch alone, gates on, dyn held at VDD/2
+    branch, todo = [], {dyns[0]}
+    while todo:
+        n = todo.pop()
+        for k in keepers:
+            if n in (k.d, k.s) and k not in branch:
+                branch.append(k)
+                todo |= {k.d, k.s} & inner
+    ren = {dyns[0]: "kd", "VDD": "vdd"}
+    for k in branch:
+        d.line(f"XK{k.name} {ren.get(k.d, 'k_' + k.d)} 0 {ren.get(k.s, 'k_' + k.s)} vdd "
+               f"{k.model} w={k.w}u l={k.l}u ng={k.fingers}")
     d.dc_source("kd", "kd", half)
     d.set_tran(10e-12, len(vectors) * 1e-9, maxstep=50e-12)
     d.measure(f"tran ik FIND i(vkd) AT=0.5n")
@@ -280,14 +294,11 @@ def kit_pins(name):
     return m.group(1).split()
 
 
-def simulate_static(name, func_outs, load_fF, slew_ps, corner="mos_tt", temp=27):
-    """Worst (rise, fall) delay in ps of a kit cell over every sensitised input arc."""
-    pins = kit_pins(name)
-    out, ins = pins[0], [p for p in pins[1:] if p not in SUPPLIES]
-    expr = next(iter(func_outs.values()))
-    seg, vdd, half, tin = 2e-9, 1.2, 0.6, ramp(slew_ps * 1e-12)
+def static_arcs(ins, expr):
+    """[(pin, other inputs, positive unate)]: per input, the first assignment of the others
+    that lets it through (shared by the schematic and extracted benches)."""
     arcs = []
-    for p in ins:                     # the first assignment of the others that lets p through
+    for p in ins:
         for bits in itertools.product((0, 1), repeat=len(ins) - 1):
             rest = dict(zip([q for q in ins if q != p], bits))
             f0 = evaluate({"o": expr}, {**rest, p: 0})["o"]
@@ -295,6 +306,16 @@ def simulate_static(name, func_outs, load_fF, slew_ps, corner="mos_tt", temp=27)
             if f0 != f1:
                 arcs.append((p, rest, f1 > f0))
                 break
+    return arcs
+
+
+def simulate_static(name, func_outs, load_fF, slew_ps, corner="mos_tt", temp=27):
+    """Worst (rise, fall) delay in ps of a kit cell over every sensitised input arc."""
+    pins = kit_pins(name)
+    out, ins = pins[0], [p for p in pins[1:] if p not in SUPPLIES]
+    expr = next(iter(func_outs.values()))
+    seg, vdd, half, tin = 2e-9, 1.2, 0.6, ramp(slew_ps * 1e-12)
+    arcs = static_arcs(ins, expr)
     d = Deck(corner, temp, vdd, title=f"kit static {name}")
     d.include(kit.stdcell_spice())
     d.line(f"Xref {' '.join(q.lower() if q not in SUPPLIES else q.lower() for q in pins)} {name}")
@@ -366,11 +387,12 @@ def report_text(results):
         lines.append(f"| {r.name} | {r.vectors} | {'pass' if r.ok else 'FAIL'} | {r.eval_ps:.1f} ({r.eval_vector}) | "
                      f"{r.pre_ps:.1f} | {r.static} | {r.static_rise_ps:.1f} / {r.static_fall_ps:.1f} | "
                      f"{r.eval_ps / worst:.2f} | {'-' if r.keeper_ratio != r.keeper_ratio else f'{r.keeper_ratio:.2f}'} |")
-    lines += ["", "Sizing rule: pull-down devices 1.8 um (2 fingers; OR inputs 0.9 um), foot 1.8 um, precharge "
-              "0.6 um, output inverter skewed up (P 3.36 um / N 0.6 um; dual-rail 2.24 / 0.6). Keeper: the "
-              "smallest drawable PMOS (0.30 um, L 0.13), aiming at 10-20 % of the weakest pull-down; "
-              "the keeper / pull-down column is the measured current ratio with dyn at VDD/2 (mos_tt 27 C). "
-              "Stacks of 3-4 land above 20 % because the keeper cannot shrink further at L = 0.13.",
+    lines += ["", "Sizing rule: every pull-down device and the foot 0.9 um, one finger (the widest NMOS "
+              "finger of the row, so series stacks share diffusion with no Metal1), precharge 0.6 um, "
+              "output inverter skewed up (P 2.12 um in 2 fingers / N 0.6 um). Keeper: aim at 10-30 % of "
+              "the weakest pull-down; L is fixed at 0.13 and 0.30 um is the narrowest drawable finger, so "
+              "lab 1 and lab 2 keepers are two 0.30 um PMOS in series, lab 3 keepers one. The keeper / "
+              "pull-down column is the measured current ratio with dyn at VDD/2 (mos_tt 27 C).",
               "Hold (mos_ss 125 C, input_noise_mV on every input): tests/test_bench_domino.py checks each "
               "cell holds for half its lab.yaml low_clock_period_ns and that each no-keeper twin fails "
               "its keeper cell's period (bench.domino.hold_time_ns)."]
