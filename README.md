@@ -3,11 +3,64 @@
 Dynamic and clocked standard cells for IHP SG13G2 in 3.78 um rows that abut sg13g2_stdcell,
 and the graded layout labs of a transistor-level course built on them.
 
-On a fresh machine of this kind (IHP kit in `$PDK_ROOT`, pyenv Python 3.12):
+On a fresh machine of this kind (IHP kit in `$PDK_ROOT`, pyenv's Python 3.12, ngspice, KLayout):
 
 ```
 make          # build and grade the whole library
-make test     # run the tests
+make test     # run the tests (what CI runs: .ci/run)
 ```
 
-Both create `.venv` (Python 3.12, requirements.txt) on first use.
+Both create `.venv` (Python 3.12, `requirements.txt`: klayout, klayout-pex, ortools, z3-solver,
+numpy, matplotlib, pytest, pytest-xdist, PyYAML; installed with uv, bytecode compiled) on first use.
+Every package named in the mission is served; none was replaced.
+
+Other targets: `make lab1` (build and check lab 1's reference cells, writes `reports/widths.md`),
+`make stubs` (stub GDS of every lab cell under `build/stubs/`), `make bench-gen` (placer and
+router figures), `make sweep` (every corner and temperature). Everything built goes to `build/`.
+
+## How a cell is made
+
+`labs/<lab>/<cell>.cdl` (hand-written) -> `olkeep/cdl.py` -> `sizing.py` (the lab's sizing sheet)
+-> `place.py` (CP-SAT, proves the minimum width) -> `route.py` (z3, Metal1 grid with Via1/Metal2
+crossings) -> `draw.py` (klayout.db, frame from `frame.py`) -> `drc.py`/`check.py` (the kit's
+`run_drc.py --no_density` on the cell alone and in every abutment, kit `run_lvs.py` against the CDL).
+`olkeep/kit.py` is the only module that knows the kit; `olkeep/template.py` holds every process
+constant, measured from the kit's own cells and re-measured by `tests/test_template.py`.
+
+## The labs (22 cells)
+
+| lab | cell | what it is | transistors |
+|---|---|---|---|
+| lab1 | olk_dom_buf_k | footed domino buffer, with keeper | 7 |
+| lab1 | olk_dom_buf_nk | footed domino buffer, no keeper | 5 |
+| lab1 | olk_dom_and2_k | footed domino AND2, with keeper | 8 |
+| lab1 | olk_dom_and2_nk | footed domino AND2, no keeper | 6 |
+| lab1 | olk_dom_and3_k | footed domino AND3, with keeper | 9 |
+| lab1 | olk_dom_and3_nk | footed domino AND3, no keeper | 7 |
+| lab1 | olk_dom_or2_k | footed domino OR2, with keeper | 8 |
+| lab1 | olk_dom_or2_nk | footed domino OR2, no keeper | 6 |
+| lab1 | olk_dom_or4_k | footed domino OR4, with keeper | 10 |
+| lab1 | olk_dom_or4_nk | footed domino OR4, no keeper | 8 |
+| lab1 | olk_dom_ao22_k | footed domino AND-OR 2-2, with keeper | 10 |
+| lab1 | olk_dom_ao22_nk | footed domino AND-OR 2-2, no keeper | 8 |
+| lab2 | olk_domfl_and2 | footless domino AND2 on a delayed clock CLKD | 7 |
+| lab3 | olk_dr_xor2 | dual-rail footed domino XOR2 | 15 |
+| lab3 | olk_dr_mux2 | dual-rail footed domino MUX2 | 15 |
+| lab4 | olk_c2mos_latch | C2MOS dynamic latch | 8 |
+| lab4 | olk_tspc_dff | TSPC rising-edge flip-flop | 11 |
+| lab5 | olk_tgms_dff | 16T transmission-gate master-slave flip-flop | 16 |
+| lab5 | olk_se10_dff | 10T single-edge flip-flop | 10 |
+| lab5 | olk_lp16_dff | 16T low-power flip-flop without feedback short-circuit | 16 |
+| lab5 | olk_ppi18_dff | 18T push-pull-isolation flip-flop | 18 |
+| lab6 | olk_crsa_dff | 21T charge-recycling sense-amplifier flip-flop (sleep header, equaliser, footer) | 21 |
+
+Each lab folder holds `lab.yaml` (cells and their stated load, slews, low-clock period for the
+hold test, setup, input noise), and per cell the CDL and the sizing sheet (`device,type,W,L,fingers`;
+1.2 V sg13_lv_nmos/pmos, L = 0.13 um). Stub GDS (frame only, at the reference width) are generated,
+never committed: `make stubs`.
+
+## Reports
+
+`reports/` holds short reports, each with the command that regenerates it: `widths.md`
+(reference widths, proofs, routing), `placement.md` (placer on all 22 cells), `stubs.md` (DRC
+times), `schematic_domino.md` and `schematic_flops.md` (schematic benches).
