@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv test lab1 stubs bench-gen sweep clean
+.PHONY: all venv test lab1 stubs bench-gen sweep bench-sim lab1-report clean
 all: venv
 	$(PY) -m olkeep all
 
@@ -34,6 +34,18 @@ stubs: venv
 bench-gen: venv
 	$(PY) -m olkeep.place --report
 	rm -rf build/cells && $(PY) -m olkeep.build lab1 -j 1
+
+bench-sim: venv
+	$(PY) -c "from olkeep.build import build_lab; build_lab('lab1')"
+	@time $(PY) -m olkeep.bench.extracted --corner mos_tt --temp 27 -j $(JOBS)
+
+sweep: venv
+	$(PY) -c "from olkeep.build import build_lab; build_lab('lab1')"
+	$(PY) -m olkeep.bench.extracted --report sweep -j $(JOBS)
+
+lab1-report: venv
+	$(PY) -c "from olkeep.build import build_lab; build_lab('lab1')"
+	$(PY) -m olkeep.bench.extracted --report lab1 -j $(JOBS)
 
 clean:
 	rm -rf build

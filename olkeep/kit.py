@@ -256,12 +256,12 @@ def run_kpex(gds: Path, cell: str, schematic: Path, out_dir: Path, mode="CC", ti
     cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(Path(gds).resolve()),
            "--cell", cell, "--schematic", str(Path(schematic).resolve()), "--2.5D",
            "--mode", mode, "--check", "true" if check else "false", "--out-dir", str(out_dir)]
-    for old in out_dir.glob(f"{cell}__{cell}/*_k25d_pex_netlist.spice"):
+    for old in out_dir.glob(f"*__{cell}/*_k25d_pex_netlist.spice"):
         old.unlink()
     t = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=timeout)
     secs = time.time() - t
-    run = out_dir / f"{cell}__{cell}"
+    run = out_dir / f"{Path(gds).stem}__{cell}"
     net = next(iter(run.glob("*_k25d_pex_netlist.spice")), None)
     text = p.stdout + p.stderr
     if net is None:

@@ -26,7 +26,7 @@ from .lab import load_cell, load_lab
 
 BUILD = Path(__file__).resolve().parents[1] / "build"
 PEX_DIR = BUILD / "pex"
-CACHE_VERSION = "1"
+CACHE_VERSION = "2"
 
 
 @dataclass
@@ -46,6 +46,7 @@ class Pex:
     devices: int = 0
     caps: int = 0
     resistors: int = 0
+    lvsdb: str = ""            # kpex's LVS database (layout/schematic cross-reference)
 
     def probe(self, net, inst="xdut"):
         """ngspice vector name of an internal net of instance `inst` of the wrapper."""
@@ -147,7 +148,7 @@ def extract(gds, cell, pins, schematic, tag=None, probes=("dyn",), force_mode=No
     nd, nc, nr = _counts(res.netlist)
     pex = Pex(cell, res.mode, res.check_ok, res.lvs_match, str(res.netlist), str(wrapper), sub,
               list(pins), ext_ports, {k: _spice_node(v) for k, v in names.items()}, why,
-              round(secs, 2), nd, nc, nr)
+              round(secs, 2), nd, nc, nr, str(res.lvsdb or ""))
     meta.write_text(json.dumps({"key": key, "pex": asdict(pex)}, indent=1))
     return pex
 

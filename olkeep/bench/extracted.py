@@ -1,0 +1,593 @@
+"""Domino benches on a schematic OR a klayout-pex netlist, one ngspice session per corner.
+
+A bench item is one cell (lab parameters + a Netlist: the schematic X-card subckt or the
+pex wrapper). For each item the session's deck holds four independent instances:
+  D  delay / energy: inputs and clock through the kit's sg13g2_inv_1, the lab load on X.
+     Cycles (2 ns, CLK low = precharge first): 2 idle cycles (output staying low; energy of
+     the 2nd), then every minimal evaluating vector (the worst vector is one of them: more
+     conducting inputs only speed evaluation) and the first again, then idle, then CLK held
+     low for leakage. Delay = CLK pin 50 % -> X 50 %; energy = VDD x charge from the cell's
+     own VDD source over one cycle (the last switching cycle includes the recharge of the
+     previous evaluation, so it is the steady-state switching energy).
+  S  setup: an evaluating vector whose inputs reach 50 % setup_ps before the CLK 50 % (X must
+     rise), then the same inputs falling setup_ps before the next evaluate edge: no false
+     discharge, margin = min dyn during that evaluation - VM.
+  H  hold: CLK rises and stays high; every input at input_noise_mV (DC); margin = dyn at the
+     end of the window (half the low-clock period) - VM, and the time dyn crosses VM.
+  VM the cell's output inverter (the schematic's devices gated by dyn) with input tied to
+     output: its switching point at this corner and temperature.
+Kit static cells (comparison) get a D-like instance: worst sensitised arc, energy per
+input toggle cycle, leakage.
+
+    .venv/bin/python -m olkeep.bench.extracted --corner mos_tt --temp 27 [--schematic]
+"""
+import argparse
+import dataclasses
+import itertools
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+from ..lab import load_cell, load_lab
+from .deck import BUILD, Deck, _device_card, ramp, subckt_text, write_include
+from .domino import classify, evaluate, kit_pins, parse_function, static_arcs
+
+OUT = BUILD / "bench" / "extracted"
+T = 2e-9              # clock cycle of the D and S instances
+T0 = 0.2e-9           # start of the first cycle
+DRV_CELL = "sg13g2_inv_1"  # kit driver for inputs and clock
+DRV = "kit_sch_" + DRV_CELL
+
+
+@dataclass
+class Netlist:
+    """Something to instantiate: include file, subckt, pin order, internal nets by name."""
+    include: str
+    subckt: str
+    pins: list
+    probes: dict = field(default_factory=dict)   # net -> node inside the subckt instance
+    kind: str = "schematic"                      # schematic | RC | CC
+
+    def node(self, inst, net):
+        return f"{inst}.{self.probes[net]}"
+
+
+def schematic_netlist(cell):
+    inc = write_include([subckt_text(cell)], OUT / "sch" / f"{cell.name}.inc")
+    return Netlist(str(inc), cell.name, list(cell.pins), {n: n for n in ("dyn",) if n in cell.nets()})
+
+
+def pex_netlist(p):
+    return Netlist(p.wrapper, p.subckt, list(p.pins), {k: f"xp.{v}" for k, v in p.probes.items()}, p.mode)
+
+
+def kit_spice_include(name):
+    """The kit's schematic subckt `name` alone, renamed kit_sch_<name>, in a build include:
+    the extracted kit cell of the same name can then sit in the same deck."""
+    import re
+    text = kit.stdcell_spice().read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"{name} not in {kit.stdcell_spice()}")
+    body = re.sub(rf"^(\.subckt\s+){re.escape(name)}", rf"\1kit_sch_{name}", m.group(0), flags=re.I)
+    return write_include([body + "\n"], OUT / "kit" / f"kit_sch_{name}.inc")
+
+
+def kit_schematic_netlist(name):
+    return Netlist(str(kit_spice_include(name)), f"kit_sch_{name}", kit_pins(name), {}, "schematic")
+
+
+@dataclass
+class Item:
+    key: str              # unique name of this bench item, e.g. olk_dom_and2_k:RC
+    cell: str             # lab cell or kit cell name
+    net: Netlist
+    params: dict          # lab params (load_fF, clk_slew_ps, setup_ps, input_noise_mV, ...)
+    lab: str = ""         # '' for a kit static cell
+    function: str = ""    # the static cell's function (kit cells)
+    extra_windows: dict = field(default_factory=dict)   # name -> hold window ns (e.g. twin period/2)
+
+
+@dataclass
+class Result:
+    key: str
+    cell: str
+    kind: str
+    corner: str
+    temp: float
+    failures: list = field(default_factory=list)
+    eval_ps: float = math.nan
+    eval_vector: str = ""
+    pre_ps: float = math.nan
+    fall_ps: float = math.nan          # kit cells: worst output fall
+    e_low_fJ: float = math.nan
+    e_sw_fJ: float = math.nan
+    leak_nW: float = math.nan
+    vm_mV: float = math.nan
+    hold_window_ns: float = math.nan
+    hold_margin_mV: float = math.nan
+    hold_cross_ns: float = math.nan    # dyn reached VM this long after CLK rose (nan: never in the run)
+    extra_margin_mV: dict = field(default_factory=dict)
+    setup_ps_rise: float = math.nan    # measured input-to-clock arrival, rising input
+    setup_ps_fall: float = math.nan
+    setup_eval_ok: bool = False
+    setup_margin_mV: float = math.nan  # min dyn (late falling input) - VM
+    sim_s: float = 0.0
+
+    @property
+    def ok(self):
+        return not self.failures
+
+
+def lab_item(lb, name, net, extra_windows=None):
+    lb = load_lab(lb) if not hasattr(lb, "cells") else lb
+    lc = lb.cell(name)
+    return Item(f"{name}:{net.kind}", name, net, dict(lc.params), lb.name,
+                extra_windows=dict(extra_windows or {}))
+
+
+def kit_item(name, net, like):
+    """A kit static cell on the bench of lab cell params `like` (same load and slews)."""
+    p = dict(like.params)
+    fn = p.get("static_function", p["function"])
+    return Item(f"{name}:{net.kind}", name, net, p, "", function=fn)
+
+
+# ------------------------------------------------------------------ deck pieces
+class _Builder:
+    def __init__(self, deck, vdd):
+        self.d, self.vdd = deck, vdd
+        self.stop = 0.0
+
+    def drive(self, tag, node, points, slew):
+        """node follows points [(t, level01)] with edges of ramp(slew), through a kit inv_1."""
+        src, pts, lv = f"{node}_s", [(0.0, 1.0 - points[0][1])], points[0][1]
+        for t, v in points:
+            if v != lv:
+                pts += [(t, (1 - lv)), (t + ramp(slew), (1 - v))]
+                lv = v
+        self.d.pwl(f"s_{tag}", src, [(t, v * self.vdd) for t, v in pts])
+        self.d.line(f"Xdrv_{tag} {node} {src} vdd vss {DRV}")
+        self.stop = max(self.stop, pts[-1][0])
+
+    def m(self, text):
+        self.d.measure("tran " + text)
+
+
+def _inst_pins(net, inst, vdd_node="vdd"):
+    out = []
+    for p in net.pins:
+        if p == "VDD":
+            out.append(vdd_node)
+        elif p == "VSS":
+            out.append("vss")
+        else:
+            out.append(f"{inst}_{p.lower()}")
+    return " ".join(out)
+
+
+def _minimal_true(outs, base, o):
+    vecs = [dict(zip(base, b)) for b in itertools.product((0, 1), repeat=len(base))]
+    true = [v for v in vecs if evaluate(outs, v)[o]]
+    return [v for v in true if not any(w != v and all(w[k] <= v[k] for k in base) for w in true)]
+
+
+def _vm_lines(b, cell, i):
+    """Self-biased copy of the output inverter (devices gated by dyn) on node vm<i>."""
+    node = f"vm{i}"
+    for dv in cell.devices:
+        if dv.g == "dyn" and dv.d not in ("dyn",):
+            x = dataclasses.replace(dv, name=f"VM{i}_{dv.name}", d=node, g=node,
+                                    s=dv.s.lower(), b=dv.b.lower())
+            b.d.line(_device_card(x))
+    return node
+
+
+def _domino(b, it, i):
+    lb = load_lab(it.lab)
+    cell = load_cell(lb, it.cell)
+    outs = parse_function(it.params["function"], cell.pins)
+    pins = classify(cell, outs)
+    o = pins.outputs[0]
+    vdd, half = b.vdd, b.vdd / 2
+    p = it.params
+    load, cs, si = p["load_fF"] * 1e-15, p["clk_slew_ps"] * 1e-12, p.get("slew_ps", 96.6) * 1e-12
+    setup = p["setup_ps"] * 1e-12
+    ins = pins.base + list(pins.comp)
+    zero = {q: 0 for q in pins.base}
+
+    def level(pin, vec):
+        base = pins.comp.get(pin, pin)
+        return (1 - vec[base]) if pin in pins.comp else vec[base]
+
+    vm = _vm_lines(b, cell, i)
+    b.m(f"vm_{i} FIND v({vm}) AT={T0:.4g}")
+    # ---- D
+    inst = f"xd{i}"
+    b.d.line(f"Vdd_d{i} vdd_d{i} 0 {vdd}")
+    b.d.line(f"{inst} {_inst_pins(it.net, inst, f'vdd_d{i}')} {it.net.subckt}")
+    b.d.line(f"Cl_d{i} {inst}_{o.lower()} 0 {load:.4g}")
+    mins = _minimal_true(outs, pins.base, o)
+    seq = [zero, zero] + mins + [mins[0], zero]
+    clk = [(0.0, 0)]
+    for k in range(len(seq)):
+        t = T0 + k * T
+        clk += [(t + T / 2, 1), (t + T, 0)]
+    b.drive(f"d{i}_clk", f"{inst}_{pins.clock.lower()}", clk, cs)
+    t_end = T0 + len(seq) * T + 2e-9            # CLK held low (precharge) 2 ns: leakage
+    for q in ins:
+        pts = [(0.0, level(q, zero))] + [(T0 + k * T + T / 4, level(q, v)) for k, v in enumerate(seq)]
+        b.drive(f"d{i}_{q}", f"{inst}_{q.lower()}", pts, si)
+    ck, x = f"v({inst}_{pins.clock.lower()})", f"v({inst}_{o.lower()})"
+    for k, v in enumerate(seq):
+        t = T0 + k * T
+        b.m(f"pre{i}_{k} FIND {x} AT={t + T / 2 - 10e-12:.6g}")
+        b.m(f"ev{i}_{k} FIND {x} AT={t + T - 10e-12:.6g}")
+        if evaluate(outs, v)[o]:
+            b.m(f"de{i}_{k} TRIG {ck} VAL={half} RISE=1 TD={t + T / 4:.6g} TARG {x} VAL={half} RISE=1 TD={t + T / 4:.6g}")
+            b.m(f"dp{i}_{k} TRIG {ck} VAL={half} FALL=1 TD={t + T * 0.9:.6g} TARG {x} VAL={half} FALL=1 TD={t + T * 0.9:.6g}")
+    b.m(f"elo{i} INTEG i(vdd_d{i}) FROM={T0 + T:.6g} TO={T0 + 2 * T:.6g}")
+    ksw = len(seq) - 2
+    b.m(f"esw{i} INTEG i(vdd_d{i}) FROM={T0 + ksw * T:.6g} TO={T0 + (ksw + 1) * T:.6g}")
+    b.m(f"lk{i} FIND i(vdd_d{i}) AT={t_end:.6g}")
+    b.stop = max(b.stop, t_end)
+    # ---- S (setup): the inputs' driver edges sit setup before the clock driver's edge
+    inst = f"xs{i}"
+    b.d.line(f"{inst} {_inst_pins(it.net, inst)} {it.net.subckt}")
+    b.d.line(f"Cl_s{i} {inst}_{o.lower()} 0 {load:.4g}")
+    vec = max(mins, key=lambda v: sum(v.values()))        # deepest stack among minimal vectors
+    e1, e2 = T0 + T + T / 2, T0 + 2 * T + T / 2           # clock rise times of cycles 1 and 2
+    b.drive(f"s{i}_clk", f"{inst}_{pins.clock.lower()}",
+            [(0.0, 0), (T0 + T / 2, 1), (T0 + T, 0), (e1, 1), (e1 + T / 2, 0), (e2, 1), (e2 + T / 2, 0)], cs)
+    for q in ins:
+        a, z = level(q, vec), level(q, zero)
+        # driver input ramps are shifted so the pin edges' 50 % points line up with clk's
+        sh = (ramp(cs) - ramp(si)) / 2
+        b.drive(f"s{i}_{q}", f"{inst}_{q.lower()}",
+                [(0.0, z), (e1 - setup + sh, a), (e2 - setup + sh, z)], si)
+    ck, x = f"v({inst}_{pins.clock.lower()})", f"v({inst}_{o.lower()})"
+    dyn = f"v({it.net.node(inst, 'dyn')})"
+    q0 = next(q for q in ins if level(q, vec) != level(q, zero))
+    qn = f"v({inst}_{q0.lower()})"
+    rf = "RISE" if level(q0, vec) else "FALL"
+    ff = "FALL" if level(q0, vec) else "RISE"
+    b.m(f"sur{i} TRIG {qn} VAL={half} {rf}=1 TD={e1 - 0.5e-9:.6g} TARG {ck} VAL={half} RISE=1 TD={e1 - 0.5e-9:.6g}")
+    b.m(f"suf{i} TRIG {qn} VAL={half} {ff}=1 TD={e2 - 0.5e-9:.6g} TARG {ck} VAL={half} RISE=1 TD={e2 - 0.5e-9:.6g}")
+    b.m(f"sx1{i} FIND {x} AT={e1 + T / 2 - 10e-12:.6g}")
+    b.m(f"sx2{i} FIND {x} AT={e2 + T / 2 - 10e-12:.6g}")
+    b.m(f"sdm{i} MIN {dyn} FROM={e2 - 0.2e-9:.6g} TO={e2 + T / 2 - 10e-12:.6g}")
+    b.stop = max(b.stop, e2 + T / 2 + 0.3e-9)
+    # ---- H (hold)
+    inst = f"xh{i}"
+    b.d.line(f"{inst} {_inst_pins(it.net, inst)} {it.net.subckt}")
+    b.d.line(f"Cl_h{i} {inst}_{o.lower()} 0 {load:.4g}")
+    th = T0
+    b.drive(f"h{i}_clk", f"{inst}_{pins.clock.lower()}", [(0.0, 0), (th, 1)], cs)
+    noise = p["input_noise_mV"] * 1e-3
+    for q in ins:
+        # 'noise' on an input is a DC offset from its low level
+        lv = level(q, zero)
+        b.d.dc_source(f"h{i}_{q}", f"{inst}_{q.lower()}", noise if lv == 0 else vdd - noise)
+    dyn = f"v({it.net.node(inst, 'dyn')})"
+    win = p["low_clock_period_ns"] / 2 * 1e-9
+    wins = {"own": win} | {k: w * 1e-9 for k, w in it.extra_windows.items()}
+    for k, w in wins.items():
+        b.m(f"hd{i}_{k} FIND {dyn} AT={th + w:.6g}")
+        b.stop = max(b.stop, th + w * 1.02)
+    b.m(f"hc{i} WHEN {dyn}=v({vm}) FALL=1")
+    b.m(f"hck{i} WHEN v({inst}_{pins.clock.lower()})={half} RISE=1")
+    return dict(kind="domino", outs=outs, o=o, seq=seq, wins=wins, vec=vec)
+
+
+def _static(b, it, i):
+    net = it.net
+    out = net.pins[0]
+    ins = [q for q in net.pins[1:] if q not in ("VDD", "VSS")]
+    expr = next(iter(parse_function(it.function).values()))
+    arcs = static_arcs(ins, expr)
+    p = it.params
+    vdd, half = b.vdd, b.vdd / 2
+    si = p.get("slew_ps", 96.6) * 1e-12
+    inst = f"xk{i}"
+    b.d.line(f"Vdd_k{i} vdd_k{i} 0 {vdd}")
+    b.d.line(f"{inst} {_inst_pins(net, inst, f'vdd_k{i}')} {net.subckt}")
+    b.d.line(f"Cl_k{i} {inst}_{out.lower()} 0 {p['load_fF'] * 1e-15:.4g}")
+    # per arc one 2 ns segment: set the others, p rises at +0.5 ns, falls at +1.5 ns
+    n = len(arcs)
+    for q in ins:
+        pts = [(0.0, 0)]
+        for k, (ap, rest, _) in enumerate(arcs + [arcs[0]]):   # arc 0 again: toggle energy
+            t = T0 + k * T
+            pts += [(t, 0), (t + T / 4, 1), (t + 3 * T / 4, 0)] if q == ap else [(t, rest[q])]
+        b.drive(f"k{i}_{q}", f"{inst}_{q.lower()}", pts, si)
+    ol = f"v({inst}_{out.lower()})"
+    for k, (ap, _, pos) in enumerate(arcs):
+        t = T0 + k * T
+        e1, e2 = ("RISE", "FALL") if pos else ("FALL", "RISE")
+        pn = f"v({inst}_{ap.lower()})"
+        b.m(f"ka{i}_{k} TRIG {pn} VAL={half} RISE=1 TD={t:.6g} TARG {ol} VAL={half} {e1}=1 TD={t:.6g}")
+        b.m(f"kb{i}_{k} TRIG {pn} VAL={half} FALL=1 TD={t + T / 2:.6g} TARG {ol} VAL={half} {e2}=1 TD={t + T / 2:.6g}")
+    t = T0 + n * T
+    b.m(f"esw{i} INTEG i(vdd_k{i}) FROM={t:.6g} TO={t + T:.6g}")
+    b.m(f"lk{i} FIND i(vdd_k{i}) AT={t + 2 * T:.6g}")
+    b.stop = max(b.stop, t + 2 * T)
+    return dict(kind="static", arcs=arcs)
+
+
+def _deck(items, corner, temp, vdd):
+    d = Deck(corner, temp, vdd, title=f"olkeep extracted bench {corner} {temp}C")
+    d.include(kit_spice_include(DRV_CELL))
+    for inc in dict.fromkeys(it.net.include for it in items):
+        d.include(inc)
+    b = _Builder(d, vdd)
+    plans = [(_domino if it.lab else _static)(b, it, i) for i, it in enumerate(items)]
+    d.set_tran(1e-12, b.stop, maxstep=max(10e-12, b.stop / 4000))
+    return d, plans
+
+
+def _v(m, k):
+    return m.get(k.lower())
+
+
+def _parse(items, plans, m, corner, temp, vdd, secs):
+    out = []
+    for i, (it, pl) in enumerate(zip(items, plans)):
+        r = Result(it.key, it.cell, it.net.kind, corner, temp, sim_s=secs)
+        lk = _v(m, f"lk{i}")
+        r.leak_nW = abs(lk) * vdd * 1e9 if lk is not None else math.nan
+        e = _v(m, f"esw{i}")
+        r.e_sw_fJ = -e * vdd * 1e15 if e is not None else math.nan
+        if pl["kind"] == "static":
+            rise = fall = 0.0
+            for k, (_, _, pos) in enumerate(pl["arcs"]):
+                a, bb = _v(m, f"ka{i}_{k}"), _v(m, f"kb{i}_{k}")
+                if a is None or bb is None:
+                    r.failures.append(f"arc {k}: no output edge")
+                    continue
+                rr, ff = (a, bb) if pos else (bb, a)
+                rise, fall = max(rise, rr * 1e12), max(fall, ff * 1e12)
+            r.eval_ps, r.fall_ps = rise, fall
+            out.append(r)
+            continue
+        outs, o = pl["outs"], pl["o"]
+        vm = _v(m, f"vm_{i}")
+        r.vm_mV = vm * 1e3 if vm is not None else math.nan
+        for k, v in enumerate(pl["seq"]):
+            exp = evaluate(outs, v)[o]
+            pre, ev = _v(m, f"pre{i}_{k}"), _v(m, f"ev{i}_{k}")
+            name = " ".join(f"{a}={b}" for a, b in v.items())
+            if pre is None or pre > 0.1 * vdd:
+                r.failures.append(f"D {name}: X not precharged low ({pre})")
+            if ev is None or abs(ev - exp * vdd) > 0.1 * vdd:
+                r.failures.append(f"D {name}: X={ev} after evaluate, expected {exp}")
+            if exp:
+                de, dp = _v(m, f"de{i}_{k}"), _v(m, f"dp{i}_{k}")
+                if de is None or dp is None:
+                    r.failures.append(f"D {name}: no evaluate/precharge edge")
+                    continue
+                if not de * 1e12 <= r.eval_ps:
+                    r.eval_ps, r.eval_vector = de * 1e12, name
+                if not dp * 1e12 <= r.pre_ps:
+                    r.pre_ps = dp * 1e12
+        e = _v(m, f"elo{i}")
+        r.e_low_fJ = -e * vdd * 1e15 if e is not None else math.nan
+        # setup
+        sur, suf = _v(m, f"sur{i}"), _v(m, f"suf{i}")
+        r.setup_ps_rise = sur * 1e12 if sur is not None else math.nan
+        r.setup_ps_fall = suf * 1e12 if suf is not None else math.nan
+        x1, x2, dmin = _v(m, f"sx1{i}"), _v(m, f"sx2{i}"), _v(m, f"sdm{i}")
+        r.setup_eval_ok = x1 is not None and x1 > 0.9 * vdd
+        if not r.setup_eval_ok:
+            r.failures.append(f"S: input {it.params['setup_ps']} ps before the edge did not evaluate (X={x1})")
+        if x2 is None or x2 > 0.1 * vdd:
+            r.failures.append(f"S: late-falling input falsely discharged (X={x2})")
+        if dmin is not None and vm is not None:
+            r.setup_margin_mV = (dmin - vm) * 1e3
+        # hold
+        tck = _v(m, f"hck{i}") or T0
+        hc = _v(m, f"hc{i}")
+        r.hold_cross_ns = (hc - tck) * 1e9 if hc is not None else math.nan
+        for k, w in pl["wins"].items():
+            dv = _v(m, f"hd{i}_{k}")
+            mv = (dv - vm) * 1e3 if (dv is not None and vm is not None) else math.nan
+            if k == "own":
+                r.hold_window_ns, r.hold_margin_mV = w * 1e9, mv
+            else:
+                r.extra_margin_mV[k] = mv
+        out.append(r)
+    return out
+
+
+def run_session(items, corner, temp, vdd=1.2, tag=None):
+    """One ngspice session (one deck) holding every bench of `items` at one corner.
+    Measures are cached beside the deck, keyed by the deck and every file it includes, under
+    a lock, so parallel test workers asking for the same session simulate it once."""
+    import fcntl
+    import hashlib
+    import json
+    d, plans = _deck(items, corner, temp, vdd)
+    tag = tag or f"{corner}_{temp}"
+    text = d.text()
+    h = hashlib.sha256(text.encode())
+    for inc in d.includes:
+        h.update(Path(inc).read_bytes())
+        for sub in re.findall(r"^\.include\s+(\S+)", Path(inc).read_text(), re.M):
+            h.update(Path(sub).read_bytes())
+    key = h.hexdigest()[:20]
+    OUT.mkdir(parents=True, exist_ok=True)
+    cache = OUT / f"{tag}.json"
+    with open(OUT / f"{tag}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if cache.exists():
+            old = json.loads(cache.read_text())
+            if old.get("key") == key:
+                return _parse(items, plans, old["measures"], corner, temp, vdd, old["seconds"])
+        res = d.run(OUT / f"{tag}.sp", timeout=3600)
+        if not res.measures:
+            raise RuntimeError(f"bench session {tag} failed:\n{res.stdout[-3000:]}")
+        cache.write_text(json.dumps({"key": key, "measures": res.measures, "seconds": res.seconds}))
+    return _parse(items, plans, res.measures, corner, temp, vdd, res.seconds)
+
+
+def run_corner(items, corner, temp, jobs=2, tag=None):
+    """The items of one corner split over `jobs` sessions run side by side (jobs=1: one session)."""
+    jobs = max(1, min(jobs, len(items)))
+    chunks = [items[k::jobs] for k in range(jobs)]
+    tag = tag or f"{corner}_{temp}"
+    with ThreadPoolExecutor(jobs) as ex:
+        parts = ex.map(lambda a: run_session(a[1], corner, temp, tag=f"{tag}_{a[0]}"), enumerate(chunks))
+    out = {r.key: r for part in parts for r in part}
+    return [out[it.key] for it in items]
+
+
+# ------------------------------------------------------------------ lab items
+def lab_items(lab="lab1", pex=True, schematic=False, kit_cells=True, jobs=None):
+    """Bench items of a lab: extracted cells (pex), schematic cells, and the kit neighbours
+    named in the labs' static column that the mission compares against (and2_1, or4_1)."""
+    from .. import pex as pexmod
+    lb = load_lab(lab)
+    items = []
+    twins = {c.name: c.name[:-3] + "_k" for c in lb.cells if c.name.endswith("_nk")}
+    per = {c.name: c.params["low_clock_period_ns"] for c in lb.cells}
+
+    def extra(name):
+        k = twins.get(name)
+        return {"keeper_period": per[k] / 2} if k in per else {}
+
+    if pex:
+        px = pexmod.extract_lab(lab, jobs)
+        for c in lb.cells:
+            items.append(lab_item(lb, c.name, pex_netlist(px[c.name]), extra(c.name)))
+    if schematic:
+        for c in lb.cells:
+            items.append(lab_item(lb, c.name, schematic_netlist(load_cell(lb, c.name)), extra(c.name)))
+    if kit_cells:
+        for kc, like in (("sg13g2_and2_1", "olk_dom_and2_k"), ("sg13g2_or4_1", "olk_dom_or4_k")):
+            if pex:
+                items.append(kit_item(kc, pex_netlist(pexmod.extract_kit_cell(kc)), lb.cell(like)))
+            if schematic:
+                items.append(kit_item(kc, kit_schematic_netlist(kc), lb.cell(like)))
+    return items
+
+
+ROOT = Path(__file__).resolve().parents[2]
+TEMPS = (-40, 27, 125, 150)
+
+
+def _f(v, fmt="{:.0f}"):
+    return "-" if v is None or (isinstance(v, float) and math.isnan(v)) else fmt.format(v)
+
+
+def lab1_report(jobs=2):
+    """reports/lab1.md: schematic vs extracted, kit and2_1/or4_1 on the same bench."""
+    items = lab_items("lab1", pex=True, schematic=True, kit_cells=True, jobs=jobs)
+    runs = {}
+    for corner, temp in (("mos_tt", 27), ("mos_ss", 125), ("mos_ff", -40),
+                         ("mos_tt", 150), ("mos_ss", 150), ("mos_ff", 150)):
+        runs[(corner, temp)] = {r.key: r for r in run_corner(items, corner, temp, jobs, tag=f"lab1_{corner}_{temp}")}
+    tt, ss, ff = runs[("mos_tt", 27)], runs[("mos_ss", 125)], runs[("mos_ff", -40)]
+    tt1, ss1, ff1 = runs[("mos_tt", 150)], runs[("mos_ss", 150)], runs[("mos_ff", 150)]
+    from .. import pex as pexmod
+    L = ["# lab1 on the extracted bench", "",
+         "Regenerate: `make lab1-report` (= `.venv/bin/python -m olkeep.bench.extracted --report lab1`).",
+         "Extraction: klayout-pex 2.5D, `--pdk ihp-sg13g2`, RC unless kpex's check fails (then CC; column `pex`).",
+         "Bench (olkeep/bench/extracted.py): inputs and clock through the kit's sg13g2_inv_1 from 96.6 ps (20-80) ramps, "
+         "23.4 fF on X. Delay: CLK pin 50 % -> X 50 %, worst minimal evaluating vector; precharge CLK fall -> X fall. "
+         "Energy per 2 ns cycle from the cell's VDD (load included): output staying low / switching; leakage in precharge. "
+         "Hold: CLK high, inputs at input_noise_mV DC, margin = dyn - VM of the output inverter (measured at the corner) "
+         "at half the low-clock period. Setup: inputs reach 50 % setup_ps (measured at the pins) before CLK; evaluate must "
+         "happen, and a late-falling input must not discharge dyn (margin = min dyn - VM). Kit cells: worst sensitised arc "
+         "(rise / fall), energy of one input toggle cycle.", "",
+         "| cell | netlist | pex | eval ps tt27 | pre ps | E low fJ | E sw fJ | leak nW | hold mV ss125 (window ns) | setup mV ff-40 (arrival ps) | eval ps tt150 | hold mV ss150 | setup mV ff150 | fails |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for it in items:
+        r, h, s_ = tt[it.key], ss[it.key], ff[it.key]
+        mode = it.net.kind
+        fails = [f"{c[0]}{c[1]}: {f}" for c, rr in runs.items() for f in rr[it.key].failures][:2]
+        ev = f"{r.eval_ps:.1f}" + (f" / {r.fall_ps:.1f}" if not it.lab else "")
+        L.append(f"| {it.cell} | {'schematic' if mode == 'schematic' else 'extracted'} | "
+                 f"{'-' if mode == 'schematic' else mode} | {ev} | {_f(r.pre_ps, '{:.1f}')} | "
+                 f"{_f(r.e_low_fJ, '{:.2f}')} | {_f(r.e_sw_fJ, '{:.1f}')} | {_f(r.leak_nW, '{:.2f}')} | "
+                 f"{_f(h.hold_margin_mV)} ({_f(h.hold_window_ns)}) | {_f(s_.setup_margin_mV)} "
+                 f"({_f(s_.setup_ps_rise)}/{_f(s_.setup_ps_fall)}) | {_f(tt1[it.key].eval_ps, '{:.1f}')} | "
+                 f"{_f(ss1[it.key].hold_margin_mV)} | {_f(ff1[it.key].setup_margin_mV)} | {'; '.join(fails) or ''} |")
+    a2 = tt["olk_dom_and2_k:RC"] if "olk_dom_and2_k:RC" in tt else None
+    kit_a = next((tt[k] for k in tt if k.startswith("sg13g2_and2_1:") and not k.endswith("schematic")), None)
+    L += ["", "## Keeper lesson (ss 125 C)", "",
+          "| no-keeper cell | margin at own period mV | dyn reaches VM after ns | margin at keeper twin's period mV |",
+          "|---|---|---|---|"]
+    for it in items:
+        if it.lab and it.cell.endswith("_nk") and it.net.kind != "schematic":
+            h = ss[it.key]
+            L.append(f"| {it.cell} | {_f(h.hold_margin_mV)} | {_f(h.hold_cross_ns)} | {_f(h.extra_margin_mV.get('keeper_period'))} |")
+    if a2 and kit_a:
+        for nm in ("olk_dom_and2_k", "olk_dom_and2_nk"):
+            k = f"{nm}:{a2.kind}"
+            ratio = tt[k].eval_ps / kit_a.eval_ps
+            worst = tt[k].eval_ps / max(kit_a.eval_ps, kit_a.fall_ps)
+            L += ["", f"Target (extracted {nm} evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C): "
+                  f"{tt[k].eval_ps:.1f} ps vs kit rise {kit_a.eval_ps:.1f} ps / fall {kit_a.fall_ps:.1f} ps: "
+                  f"ratio {ratio:.2f} to the kit's rising output ({worst:.2f} to its worst arc): "
+                  f"**{'met' if ratio <= 0.6 else 'NOT met'}**."]
+    path = ROOT / "reports" / "lab1.md"
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+def sweep_report(jobs=2):
+    items = lab_items("lab1", pex=True, schematic=False, kit_cells=False, jobs=jobs)
+    L = ["# lab1 extracted sweep", "", "Regenerate: `make sweep`. Per cell: eval ps / hold margin mV / setup margin mV "
+         "(bench as in reports/lab1.md; hold window = half the stated low-clock period).", ""]
+    cols = [(c, t) for c in kit.CORNERS for t in TEMPS]
+    L.append("| cell | " + " | ".join(f"{c[4:]} {t}C" for c, t in cols) + " |")
+    L.append("|---" * (len(cols) + 1) + "|")
+    res = {}
+    walls = []
+    for c, t in cols:
+        t0 = time.time()
+        res[(c, t)] = {r.key: r for r in run_corner(items, c, t, jobs, tag=f"sweep_{c}_{t}")}
+        walls.append(time.time() - t0)
+    for it in items:
+        row = []
+        for col in cols:
+            r = res[col][it.key]
+            row.append(f"{_f(r.eval_ps)} / {_f(r.hold_margin_mV)} / {_f(r.setup_margin_mV)}" + ("" if r.ok else " FAIL"))
+        L.append(f"| {it.cell} | " + " | ".join(row) + " |")
+    L += ["", f"Wall time per corner: {min(walls):.0f}-{max(walls):.0f} s with {jobs} sessions."]
+    path = ROOT / "reports" / "sweep.md"
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default="mos_tt")
+    ap.add_argument("--temp", type=float, default=27)
+    ap.add_argument("--schematic", action="store_true")
+    ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--report", choices=("lab1", "sweep"))
+    a = ap.parse_args(argv)
+    if a.report == "lab1":
+        print(lab1_report(a.jobs))
+        return
+    if a.report == "sweep":
+        print(sweep_report(a.jobs))
+        return
+    items = lab_items(schematic=a.schematic)
+    t = time.time()
+    rs = run_corner(items, a.corner, a.temp, a.jobs)
+    wall = time.time() - t
+    for r in rs:
+        print(f"{r.key:26s} eval {r.eval_ps:6.1f} pre {r.pre_ps:6.1f} Elow {r.e_low_fJ:6.2f} "
+              f"Esw {r.e_sw_fJ:6.2f} leak {r.leak_nW:7.3f} VM {r.vm_mV:5.0f} hold {r.hold_margin_mV:6.0f} "
+              f"{r.extra_margin_mV} setup {r.setup_margin_mV:6.0f} ({r.setup_ps_rise:.0f}/{r.setup_ps_fall:.0f}ps) "
+              f"{'' if r.ok else r.failures}")
+    print(f"bench wall time {a.corner} {a.temp}C, {len(items)} items, {a.jobs} sessions: {wall:.1f} s")
+
+
+if __name__ == "__main__":
+    main()
