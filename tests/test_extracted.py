@@ -98,7 +98,7 @@ def test_no_keeper_twin_fails_keeper_period(ss125, name):
     assert ss125[name].hold_margin_mV > 0
 
 
-def test_damaged_keeper_drain_fails_hold(built, tmp_path):
+def test_damaged_keeper_drain_fails_hold(built, ss125):
     """The and2 keeper cell with the keeper PMOS drain cut from dyn (Activ strip next to its
     gate, found via kpex's LVS cross-reference) must fail the 125 C hold test."""
     name = "olk_dom_and2_k"
@@ -110,7 +110,7 @@ def test_damaged_keeper_drain_fails_hold(built, tmp_path):
     assert not dam.lvs_match                   # LVS sees the damage too
     it = ex.lab_item(LAB, name, ex.pex_netlist(dam))
     it.key = name + ":damaged"
-    good = ex.lab_item(LAB, name, ex.pex_netlist(ref))
-    rs = ex.run_session([good, it], "mos_ss", 125, tag="test_damaged_keeper")
-    assert rs[0].hold_margin_mV > 0
-    assert rs[1].hold_margin_mV < 0, rs[1].hold_margin_mV          # nan fails too
+    # its own session: the damaged netlist's subckt has the reference's name
+    (r,) = ex.run_session([it], "mos_ss", 125, tag="test_damaged_keeper")
+    assert ss125[name].hold_margin_mV > 0
+    assert r.hold_margin_mV < 0, r.hold_margin_mV          # nan fails too

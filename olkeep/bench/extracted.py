@@ -57,8 +57,8 @@ class Netlist:
 
 
 def schematic_netlist(cell):
-    inc = write_include([subckt_text(cell)], OUT / "sch" / f"{cell.name}.inc")
-    return Netlist(str(inc), cell.name, list(cell.pins), {n: n for n in ("dyn",) if n in cell.nets()})
+    inc = write_include([subckt_text(cell, name=f"sch_{cell.name}")], OUT / "sch" / f"{cell.name}.inc")
+    return Netlist(str(inc), f"sch_{cell.name}", list(cell.pins), {n: n for n in ("dyn",) if n in cell.nets()})
 
 
 def pex_netlist(p):
@@ -319,6 +319,15 @@ def _static(b, it, i):
 
 
 def _deck(items, corner, temp, vdd):
+    # kpex names its subckt after the cell: two netlists of one cell (e.g. a damaged copy)
+    # cannot share a deck, the later definition would silently replace the earlier one
+    seen = {}
+    for it in items:
+        for m in re.finditer(r"^\.subckt\s+(\S+)", Path(it.net.include).read_text() + "\n".join(
+                Path(x).read_text() for x in re.findall(r"^\.include\s+(\S+)", Path(it.net.include).read_text(), re.M)),
+                re.M | re.I):
+            if seen.setdefault(m.group(1).lower(), it.net.include) != it.net.include:
+                raise ValueError(f"subckt {m.group(1)} defined by two netlists in one session")
     d = Deck(corner, temp, vdd, title=f"olkeep extracted bench {corner} {temp}C")
     d.include(kit_spice_include(DRV_CELL))
     for inc in dict.fromkeys(it.net.include for it in items):
