@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv test lab1 stubs bench-gen sweep bench-sim lab1-report clean
+.PHONY: all grade bench-grade venv test lab1 stubs bench-gen sweep bench-sim lab1-report clean
 all: venv
 	$(PY) -m olkeep all
 
@@ -49,3 +49,16 @@ lab1-report: venv
 
 clean:
 	rm -rf build
+
+# grade one submission: make grade LAB=lab1 SUB=path/to/cell.gds|script.py [OUT=dir]
+LAB ?= lab1
+OUT ?= build/grade
+grade: venv
+	$(PY) -m olkeep grade $(LAB) $(SUB) --out $(OUT)
+
+# time to grade one lab1 submission on one core (target < 3 min)
+bench-grade: venv
+	@$(PY) -c "from olkeep.grade import _references; from olkeep.lab import load_lab; _references(load_lab('lab1'), {'olk_dom_and2_k'}, 1)"
+	@rm -rf build/bench_grade; t=$$(date +%s); \
+	taskset -c 0 $(PY) -m olkeep grade lab1 build/cells/olk_dom_and2_k.gds --out build/bench_grade -j 1 >/dev/null; \
+	echo "grade one lab1 submission, one core: $$(( $$(date +%s) - t )) s (target < 180 s)"

@@ -20,7 +20,7 @@ max_points, detail}. pass is True/False, or None when the check did not run (det
 All cells of all submissions go into ONE kit DRC run (drc.check_cells); LVS runs in parallel.
 """
 import json
-import math
+import re
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -32,7 +32,6 @@ import klayout.db as db
 from . import drc, kit
 from . import grade_extracted as gx
 from . import template as T
-from .build import build_lab
 from .frame import expected_frame, measure_cell
 from .grade_sandbox import SCRIPT_TIMEOUT_S, SubmissionError, load
 from .lab import load_lab
@@ -192,6 +191,8 @@ def _drc_rows(res, c, drc_error):
     rows = []
     alone_bad = bool(res.get("alone"))
     exp = expected_frame(c.frame.get("SITES", 0))
+    w = _width_um(c)
+    exp["RAIL_X"] = ((0.0, round(w, 3)), (0.0, round(w, 3)))   # a wrong width is the width row's
     frame_bad = [f"{k} {c.frame.get(k)} (row frame: {exp[k]})" for k in ABUT_FRAME_KEYS
                  if c.frame.get(k) != exp[k]]
     for name, arrs in ARR_OF.items():
@@ -219,17 +220,28 @@ def _lvs_row(res, err):
         return _not_run("lvs", err)
     if res.match:
         return _row("lvs", True, "match", "match", "", "netlists match the lab CDL")
-    lines = [l.strip() for l in res.text.splitlines() if l.strip()]
-    keep = [l for l in lines if "ERROR" in l or "mismatch" in l.lower() or "WARNING" in l][:6]
-    return _row("lvs", False, "mismatch", "match", "", " | ".join(keep)[:600] or "netlists don't match")
+    keep = []
+    for l in res.text.splitlines():
+        l = re.sub(r"^.*?(ERROR|WARNING)\s*:?\s*\|?\s*", r"\1: ", l.strip()) if re.search("ERROR|WARNING", l) else ""
+        l = re.sub(r"\s*\|?\s*\d{2}-\w{3}-\d{4} [\d:]+\s*$", "", l).strip(" |")
+        if l and l not in keep and not l.endswith(":"):
+            keep.append(l)
+    return _row("lvs", False, "mismatch", "match", "",
+                " | ".join(keep[:6])[:600] or "netlists don't match the lab CDL")
+
+
+def _width_um(c):
+    li = c.layout.find_layer(*T.LAYERS["prBoundary"])
+    if li is None:
+        return 0.0
+    return db.Region(c.cell.begin_shapes_rec(li)).bbox().to_dtype(c.layout.dbu).width()
 
 
 def _width_row(c, ref_sites):
     m = c.frame
     if m.get("PRBOUNDARY_LAYER") is None:
         return _row("width", False, None, ref_sites, "sites", "no prBoundary (189/4): width unknown")
-    li = c.layout.find_layer(*T.LAYERS["prBoundary"])
-    w_um = db.Region(c.cell.begin_shapes_rec(li)).bbox().to_dtype(c.layout.dbu).width()
+    w_um = _width_um(c)
     sites = w_um / T.SITE
     whole = abs(sites - round(sites)) < 1e-6
     val = round(sites) if whole else round(sites, 3)
@@ -315,7 +327,6 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
     except Exception as e:
         raise GradeError(f"lab {lab}: {e}")
     lcs = {c.name: c for c in lb.cells}
-    refs = refs if refs is not None else build_lab(lab, jobs)
     out = Path(out)
     subs = [Path(s) for s in submissions]
     outs = [out] if len(subs) == 1 else _unique_dirs(out, subs)
@@ -326,6 +337,8 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
             shutil.rmtree(work)
         intake.append(_intake(i, s, lb, work, script_timeout))
     cells = [c for _, cs in intake for c in cs]
+    if refs is None:
+        refs = _references(lb, {c.name for c in cells}, jobs)
 
     drc_res, drc_err = {}, ""
     lvs_res = {}
@@ -385,6 +398,20 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
     if out.exists():
         (out / "grade_time_s.txt").write_text(f"{time.time() - t0:.1f}\n")
     return results
+
+
+def _references(lb, names, jobs):
+    """Build (cached) only the reference cells the submissions hold."""
+    from concurrent.futures import ProcessPoolExecutor
+    from .build import CELLS, _one
+    todo = [(c.name, str(c.cdl), str(c.sizing)) for c in lb.cells if c.name in names]
+    if not todo:
+        return {}
+    CELLS.mkdir(parents=True, exist_ok=True)
+    if len(todo) == 1 or jobs <= 1:
+        return {t[0]: _one(t) for t in todo}
+    with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as ex:
+        return {r["cell"]: r for r in ex.map(_one, todo)}
 
 
 def _png(c, ref, path, sub):

@@ -1,0 +1,143 @@
+"""The grader on every lab1 case: each fails exactly the checks its expect.json names.
+
+All cases are graded in ONE grade() call: one kit DRC run for every cell's arrangements,
+LVS in parallel. expect.json: {"fail": [...], "fail_once_bench": [...], "reason": "..."}.
+"fail_once_bench" names extraction checks that must fail once olkeep.bench.extracted lands;
+until then they must be reported "not run: extraction bench not available", never passed.
+"""
+import importlib.util
+import json
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+from olkeep import grade as G
+from olkeep import grade_extracted as gx
+from olkeep import build
+from olkeep.lab import load_lab
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "lab1"
+OUT = ROOT / "build" / "test_grade"
+SCRIPT_TIMEOUT = 15.0
+NAMES = sorted(p.parent.name for p in CASES.glob("*/expect.json"))
+REF_CELLS = ("olk_dom_buf_k", "olk_dom_and2_k", "olk_dom_and3_k")   # the cells the cases damage
+
+
+def reference_cells():
+    """Build (cached) only the reference cells the cases use, in parallel."""
+    from concurrent.futures import ProcessPoolExecutor
+    lb = load_lab("lab1")
+    todo = [(c.name, str(c.cdl), str(c.sizing)) for c in lb.cells if c.name in REF_CELLS]
+    with ProcessPoolExecutor(max_workers=2) as ex:
+        refs = {r["cell"]: r for r in ex.map(build._one, todo)}
+    bad = {n: r["error"] for n, r in refs.items() if "error" in r}
+    assert not bad, f"reference cells did not build: {bad}"
+    return refs
+
+
+def _load_case(name):
+    sys.path.insert(0, str(CASES))
+    try:
+        spec = importlib.util.spec_from_file_location(f"case_{name}", CASES / name / "case.py")
+        mod = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mod)
+        return mod
+    finally:
+        sys.path.remove(str(CASES))
+
+
+def make_cases(refs, out):
+    subs = {}
+    for name in NAMES:
+        d = out / "inputs" / name
+        d.mkdir(parents=True, exist_ok=True)
+        subs[name] = _load_case(name).make(refs, d)
+    return subs
+
+
+@pytest.fixture(scope="module")
+def graded():
+    refs = reference_cells()
+    subs = make_cases(refs, OUT)
+    escape = OUT / "escaped_by_student.txt"
+    escape.unlink(missing_ok=True)
+    res = G.grade("lab1", [subs[n] for n in NAMES], OUT / "sheets",
+                  jobs=int(os.environ.get("OLKEEP_JOBS", "2")), script_timeout=SCRIPT_TIMEOUT,
+                  refs=refs)
+    return {n: r for n, r in zip(NAMES, res)}, refs
+
+
+def test_every_case_has_a_generator():
+    assert len(NAMES) == 22   # 1 reference + 3 course copies + 11 common faults + 7 bad inputs
+    for d in CASES.iterdir():
+        if d.is_dir() and d.name != "__pycache__":
+            assert (d / "expect.json").is_file() and (d / "case.py").is_file(), d
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_case(graded, name):
+    res, refs = graded
+    exp = json.loads((CASES / name / "expect.json").read_text())
+    sub, out, sheets = res[name]
+    assert len(sheets) == 1
+    s = sheets[0]
+    j = json.loads((out / "score.json").read_text())
+    assert j == s.as_json()
+    assert set(j) == {"lab", "cell", "checks", "total", "max_total"}
+    assert [c["name"] for c in j["checks"]] == list(G.CHECK_ORDER)
+    for c in j["checks"]:
+        assert set(c) == {"name", "pass", "value", "reference", "unit", "points", "max_points", "detail"}
+        assert "Traceback" not in str(c["detail"])
+        if c["pass"] is None:
+            assert c["detail"].startswith("not run:") and c["points"] == 0
+        if c["pass"] is False:
+            assert c["detail"], f"{c['name']} failed without a reason"
+    md = (out / "score.md").read_text()
+    assert "Traceback" not in md
+    pending = set(exp.get("fail_once_bench", []))
+    bench, _ = gx.provider()
+    failed = set(s.failed())
+    want = set(exp["fail"]) | (pending if bench else set())
+    assert failed == want, {c["name"]: c["detail"] for c in j["checks"] if c["name"] in failed ^ want}
+    for n in pending - failed:
+        assert bench is None and s.row(n).pass_ is None and gx.PENDING in s.row(n).detail
+    if exp.get("cell"):
+        assert j["cell"] == exp["cell"]
+        assert (out / f"{exp['cell']}.png").stat().st_size > 10_000
+    if not exp["fail"] and not pending:
+        # the reference: full marks on every check that ran
+        assert all(c["points"] == c["max_points"] for c in j["checks"] if c["pass"] is not None)
+    for key, text in exp.get("detail", {}).items():
+        assert text in s.row(key).detail, s.row(key).detail
+
+
+def test_width_loses_points(graded):
+    res, refs = graded
+    s = res["diffusion_break"][2][0]
+    w = s.row("width")
+    assert w.value == refs["olk_dom_buf_k"]["sites"] + 1 and 0 < w.points < w.max_points
+
+
+def test_nothing_escaped(graded):
+    assert not (OUT / "escaped_by_student.txt").exists()
+    assert not (OUT / "sheets" / "escaped_by_student.txt").exists()
+
+
+def test_extraction_rows_never_pass_without_bench(graded):
+    res, _ = graded
+    if gx.provider()[0] is None:
+        for _, _, sheets in res.values():
+            for s in sheets:
+                for n in gx.CHECKS:
+                    assert s.row(n).pass_ is None
+
+
+def test_lvs_failure_blocks_extracted_rows(graded):
+    res, _ = graded
+    s = res["and3_clk_swap"][2][0]
+    assert s.row("lvs").pass_ is False
+    for n in gx.NEEDS_LVS:
+        assert s.row(n).detail == "not run: LVS failed"
