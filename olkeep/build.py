@@ -38,17 +38,21 @@ def _one(args):
             old["cached"] = True
             return old
     t = time.time()
+    tmp = CELLS / f".tmp-{os.getpid()}"
     try:
-        cell, p, r, _ = generate(cdl, csv, CELLS)
+        cell, p, r, out = generate(cdl, csv, tmp)
     except Exception as e:   # reported per cell; a failed cell leaves no GDS behind
         gds.unlink(missing_ok=True)
         meta.unlink(missing_ok=True)
         return {"cell": name, "error": f"{type(e).__name__}: {e}"}
+    os.replace(out, gds)     # atomic: a concurrent reader never sees half a GDS
     out = {"cell": name, "key": key, "gds": str(gds), "sites": p.sites, "G": p.G,
            "status": p.status, "lower_bound": p.lower_bound, "place_s": p.solve_s,
            "route_s": round(r.seconds, 2), "route": r.stats, "metal2": r.metal2,
            "vias": len(r.vias), "wall_s": round(time.time() - t, 2)}
-    meta.write_text(json.dumps(out, indent=1))
+    mtmp = tmp / f"{name}.json"
+    mtmp.write_text(json.dumps(out, indent=1))
+    os.replace(mtmp, meta)
     return out
 
 

@@ -68,7 +68,7 @@ def _metal(cell, layout, r: Routing, pins):
     for (k, ri) in r.vedges:
         x = T.slot_x(k)
         # beside a via the strip takes the via pad's width, or the two pads leave an M1.b notch
-        w = T.V1_M1_PAD[0] if {(k, ri), (k, ri + 1)} & r.vias else T.M1_W
+        w = T.V1_M1_PAD[0] if {(k, ri), (k, ri + 1)} & (r.vias | r.pin_pads) else T.M1_W
         m1(r.nodes[(k, ri)], x - w / 2, T.M1_ROWS[ri], x + w / 2, T.M1_ROWS[ri + 1])
     for k, side in r.rail_edges:
         x = T.slot_x(k)
@@ -76,11 +76,12 @@ def _metal(cell, layout, r: Routing, pins):
             m1(r.nodes[(k, 0)], x - T.M1_W / 2, 0, x + T.M1_W / 2, T.M1_ROWS[0])
         else:
             m1(r.nodes[(k, R - 1)], x - T.M1_W / 2, T.M1_ROWS[R - 1], x + T.M1_W / 2, T.HEIGHT)
-    for (k, ri) in r.vias:
+    for (k, ri) in r.vias | r.pin_pads:
         x, y = T.slot_x(k), T.M1_ROWS[ri]
         w, h = T.V1_M1_PAD
         m1(r.nodes[(k, ri)], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-        _centred(cell, layout, "Via1", x, y, T.V1, T.V1)
+        if (k, ri) in r.vias:
+            _centred(cell, layout, "Via1", x, y, T.V1, T.V1)
     for k, lo, hi, net in metal2_strips(r):
         x = T.slot_x(k)
         w, h = T.V1_M2_PAD
@@ -95,7 +96,8 @@ def _metal(cell, layout, r: Routing, pins):
         at = sorted(kr for kr, n in r.nodes.items() if n == net)
         if not at:
             raise ValueError(f"pin {net} has no Metal1 to carry its label")
-        k, ri = at[len(at) // 2]
+        pads = sorted(kr for kr in r.pin_pads if r.nodes[kr] == net)
+        k, ri = pads[0] if pads else at[len(at) // 2]   # on the pin's access pad
         t = db.DText(net, db.DTrans(T.slot_x(k), T.M1_ROWS[ri]))
         t.size = T.PIN_LABEL_SIZE
         cell.shapes(layout.layer(*T.LAYERS["Metal1.text"])).insert(t)

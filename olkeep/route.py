@@ -9,8 +9,9 @@ Those two facts are all the spacing the grid needs: a routed cell is M1-clean by
 construction. Poly is fixed by the placement (one straight line per gate column); the router
 chooses on which of the two GATE_PAD_ROWS each column's poly contact sits.
 
-Connectivity: each net has one root (its rail, or one fixed contact, or a gate pad) and every
-node of the net must have a neighbour of the same net one step closer to the root.
+Connectivity: each net has one root (its rail, or the contacts of one slot, or a gate pad);
+reach layers R[t] spread from it over the net's own Metal1, strips, Activ, Via1 and Metal2,
+and every node the net uses must be reached. All variables are Boolean (pure SAT for z3).
 """
 import time
 from dataclasses import dataclass, field
@@ -21,11 +22,10 @@ from . import template as T
 from .place import Placement
 
 
-IMPROVE_STEPS = 6
+IMPROVE_STEPS = 10
 IMPROVE_S = 4.0
 MARGIN = {False: 3, True: 1}   # slots a signal / rail net may stray past its terminals
-NET_BITS = 6     # up to 63 nets in a cell
-DIST_BITS = 7    # path lengths on the grid (a net reaches its root within 127 steps)
+REACH_STEPS = 16   # reach layers: a net's nodes lie within this many steps of its root
 
 
 class RouteError(RuntimeError):
@@ -41,6 +41,7 @@ class Routing:
     pad_row: dict               # gate column k -> row index of its poly contact
     contacts: dict              # (row 'N'|'P', k) -> [row indices of diffusion contacts]
     vias: set = field(default_factory=set)      # {(k, r)}: Via1 at that node
+    pin_pads: set = field(default_factory=set)  # {(k, r)}: via-sized Metal1 pad for pin access
     m2: dict = field(default_factory=dict)      # (k, r) -> net on Metal2
     seconds: float = 0.0
     metal2: int = 0             # Metal2 shapes (vertical strips) used
@@ -91,167 +92,272 @@ def terminals(placement: Placement, pins):
 def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
     t0 = time.time()
     where, contacts, needs, rails = terminals(placement, set(pins))
-    K = 2 * placement.G + 1
-    R = len(T.M1_ROWS)
-    nets = sorted(needs)
-    nid = {n: i + 1 for i, n in enumerate(nets)}
-    pads = list(T.M1_ROWS.index(y) for y in T.GATE_PAD_ROWS)
-    s = z3.SolverFor("QF_BV")
-    val = {(k, r): z3.BitVec(f"v_{k}_{r}", NET_BITS) for k in range(K) for r in range(R)}
-    dist = {(k, r): z3.BitVec(f"d_{k}_{r}", DIST_BITS) for k in range(K) for r in range(R)}
-    ve = {(k, r): z3.Bool(f"e_{k}_{r}") for k in range(K) for r in range(R - 1)}
-    m2 = {(k, r): z3.BitVec(f"m_{k}_{r}", NET_BITS) for k in range(K) for r in range(R)}
-    dist2 = {(k, r): z3.BitVec(f"d2_{k}_{r}", DIST_BITS) for k in range(K) for r in range(R)}
-    via = {(k, r): z3.Bool(f"via_{k}_{r}") for k in range(K) for r in range(R)}
-    rb = {k: z3.Bool(f"rb_{k}") for k in range(K)}
-    rt = {k: z3.Bool(f"rt_{k}") for k in range(K)}
-    top = {k: z3.Bool(f"pad_{k}") for k in range(1, K, 2)}   # True: upper pad row
-    big = K * R + 1
-    if len(nets) >= 2 ** NET_BITS:
-        raise RouteError(f"{placement.cell}: too large for the router's bit widths")
-    # a net stays within MARGIN slots of the span of its terminals (its rail net: of its
-    # contacts) -- detours wider than that never help in a row this small
-    allowed = {}
-    for net in nets:
-        ks = [loc[-1] for loc in where[net]]
-        lo, hi = min(ks) - MARGIN[net in rails], max(ks) + MARGIN[net in rails]
-        for k in range(max(lo, 0), min(hi, K - 1) + 1):
-            allowed.setdefault(k, []).append(nid[net])
-    for (k, r) in val:
-        ids = allowed.get(k, [])
-        for v in (val[(k, r)], m2[(k, r)]):
-            s.add(z3.Or([v == 0] + [v == i for i in ids]))
-    _metal2(s, val, m2, via, ve, K, R)
-    # x-neighbours: never two different nets
-    for k in range(K - 1):
-        for r in range(R):
-            a, b = val[(k, r)], val[(k + 1, r)]
-            s.add(z3.Or(a == 0, b == 0, a == b))
-    # vertical strips join two nodes of one net; two strips side by side would leave a
-    # 0.095 um slot between them (M1.b), so never in neighbouring slots
-    for (k, r), e in ve.items():
-        s.add(z3.Implies(e, z3.And(val[(k, r)] == val[(k, r + 1)], val[(k, r)] != 0)))
-        if (k + 1, r) in ve:
-            s.add(z3.Not(z3.And(e, ve[(k + 1, r)])))
-    bot_net = nid.get(T.RAIL_NETS["bottom"], -1)
-    top_net = nid.get(T.RAIL_NETS["top"], -1)
-    for k in range(K):
-        if k + 1 < K:   # rail strips, like strips, never side by side (M1.b slot)
-            s.add(z3.Not(z3.And(rb[k], rb[k + 1])), z3.Not(z3.And(rt[k], rt[k + 1])))
-        s.add(z3.Implies(rb[k], val[(k, 0)] == bot_net))
-        s.add(z3.Implies(rt[k], val[(k, R - 1)] == top_net))
-    # diffusion contacts: each contacted slot picks one or more of the rows that fit; the
-    # rows it leaves free carry other nets across. Contacts of one slot join through Activ.
-    cvar = {}
-    for (row, k), rs in contacts.items():
-        net = placement.rows[row][k]
-        vs = []
-        for r in rs:
-            c = cvar[(row, k, r)] = z3.Bool(f"c_{row}_{k}_{r}")
-            s.add(z3.Implies(c, val[(k, r)] == nid[net]))
-            vs.append(c)
-        s.add(z3.Or(vs))
-    root_slot = {}
-    for (row, k) in contacts:
-        root_slot.setdefault(placement.rows[row][k], (row, k))
-    # gate pads
-    gate_root = {}
-    for k in range(1, K, 2):
-        g = next((f.gate for row in ("N", "P") for f in [placement.rows[row][k]] if f is not None), None)
-        if g is None:
-            continue
-        lo, hi = val[(k, pads[0])], val[(k, pads[1])]
-        s.add(z3.If(top[k], hi == nid[g], lo == nid[g]))
-        gate_root.setdefault(g, k)
-    # connectivity: every node of a net has a neighbour one step nearer its root
-    for (k, r), v in val.items():
-        d = dist[(k, r)]
-        near = []
-        if k != 0:
-            near.append(z3.And(val[(k - 1, r)] == v, z3.ULT(dist[(k - 1, r)], d)))
-        if k < K - 1:
-            near.append(z3.And(val[(k + 1, r)] == v, z3.ULT(dist[(k + 1, r)], d)))
-        if r != 0:
-            near.append(z3.And(ve[(k, r - 1)], z3.ULT(dist[(k, r - 1)], d)))
-        if r < R - 1:
-            near.append(z3.And(ve[(k, r)], z3.ULT(dist[(k, r + 1)], d)))
-        near.append(z3.And(via[(k, r)], z3.ULT(dist2[(k, r)], d)))
-        for (row, kk), rs in contacts.items():
-            if kk == k and r in rs:
-                near += [z3.And(cvar[(row, k, r)], cvar[(row, k, q)], z3.ULT(dist[(k, q)], d))
-                         for q in rs if q != r]
-        if r == 0:
-            near.append(rb[k])
-        if r == R - 1:
-            near.append(rt[k])
-        is_root = []
-        for net in nets:
-            if net in rails:
+    g = _Grid(placement, where, contacts, needs, rails, set(pins))
+    steps = REACH_STEPS
+    while True:
+        s = z3.SolverFor("QF_FD")
+        g.build(s, steps)
+        try:
+            m, stats = _descend(s, g.cost, placement.cell, g.nets, timeout_s)
+            break
+        except RouteError as e:
+            # unsat may only mean the reach bound was short: lengthen it once
+            if "no routing exists" in str(e) and steps < 2 * REACH_STEPS:
+                steps *= 2
                 continue
-            if net in root_slot:
-                row, kk = root_slot[net]
-                if kk == k and r in contacts[(row, kk)]:
-                    is_root.append(cvar[(row, kk, r)])
-            elif gate_root.get(net) == k and r in pads:
-                is_root.append(z3.And(v == nid[net], top[k] == (r == pads[1])))
-        s.add(z3.Implies(v != 0, z3.Or(near + is_root)))
-    # Metal2 nodes: reach the root through a via or a Metal2 neighbour in the column
-    for (k, r), v in m2.items():
-        d = dist2[(k, r)]
-        near = [z3.And(via[(k, r)], z3.ULT(dist[(k, r)], d))]
-        if r != 0:
-            near.append(z3.And(m2[(k, r - 1)] == v, z3.ULT(dist2[(k, r - 1)], d)))
-        if r < R - 1:
-            near.append(z3.And(m2[(k, r + 1)] == v, z3.ULT(dist2[(k, r + 1)], d)))
-        s.add(z3.Implies(v != 0, z3.Or(near)))
-    # M1.d, per piece of Metal1 (pieces may join only through Activ): a pad is never alone
-    # or with a single x-neighbour; it has a strip, a rail strip, or a run of three pads
-    def same(k, r, kk):
-        return val[(kk, r)] == val[(k, r)] if (kk, r) in val else z3.BoolVal(False)
-
-    def grown(k, r):   # this node has a strip or rail strip
-        g = [ve[(k, r)]] if (k, r) in ve else []
-        g += [ve[(k, r - 1)]] if (k, r - 1) in ve else []
-        g += [rb[k]] if r == 0 else []
-        g += [rt[k]] if r == R - 1 else []
-        return z3.Or(g)
-    for (k, r), v in val.items():
-        ok = [grown(k, r), z3.And(same(k, r, k - 1), same(k, r, k + 1))]
-        for dk in (-1, 1):
-            kk = k + dk
-            if (kk, r) in val:
-                ok.append(z3.And(same(k, r, kk), z3.Or(grown(kk, r), same(kk, r, kk + dk))))
-        s.add(z3.Implies(v != 0, z3.Or(ok)))
-    # rail nets must reach their rail; Metal1 area (M1.d) and pin access: >= 3 nodes a net
-    for net in nets:
-        if net in rails:
-            continue
-        s.add(z3.AtLeast(*[v == nid[net] for v in val.values()], 3))
-    if bot_net != 0:
-        s.add(z3.Or(list(rb.values())))
-    if top_net != 0:
-        s.add(z3.Or(list(rt.values())))
-    # cost: Metal1 nodes and strips, vias dear, and a contact row left out costs 2 (more
-    # contacts where they take no track)
-    cost = [(v != 0, 1) for v in val.values()] + [(e, 1) for e in ve.values()]
-    cost += [(b, 8) for b in via.values()] + [(z3.Not(c), 2) for c in cvar.values()]
-    m, stats = _descend(s, cost, placement.cell, nets, timeout_s)
-    inv = {i: n for n, i in nid.items()}
-    nodes = {kr: inv[m.eval(v).as_long()] for kr, v in val.items() if m.eval(v).as_long() > 0}
-    vedges = {kr for kr, e in ve.items() if z3.is_true(m.eval(e))}
-    rail_edges = {(k, "bottom") for k in range(K) if z3.is_true(m.eval(rb[k]))}
-    rail_edges |= {(k, "top") for k in range(K) if z3.is_true(m.eval(rt[k]))}
-    pad_row = {k: pads[1] if z3.is_true(m.eval(t)) else pads[0] for k, t in top.items()
-               if any(placement.rows[row][k] is not None for row in ("N", "P"))}
-    vias_out = {kr for kr, b in via.items() if z3.is_true(m.eval(b))}
-    m2_out = {kr: inv[m.eval(v).as_long()] for kr, v in m2.items() if m.eval(v).as_long() > 0}
-    chosen = {(row, k): [r for r in rs if z3.is_true(m.eval(cvar[(row, k, r)]))]
-              for (row, k), rs in contacts.items()}
-    out = Routing(placement.cell, nodes, vedges, rail_edges, pad_row, chosen,
-                  vias=vias_out, m2=m2_out, seconds=time.time() - t0, stats=stats)
-    out.metal2 = len(metal2_strips(out))
-    check(placement, out, nets)
+            raise
+    out = g.read(m, placement.cell, time.time() - t0, stats)
+    check(placement, out, g.nets)
     return out
+
+
+class _Grid:
+    """The routing problem as Boolean variables: x[n, node] Metal1 of net n, e[n, node] a
+    strip from node up to the next row, mv[n, node] Metal2, v[n, node] Via1, and per net the
+    reach layers R[t][node] (node joined to the net's root within t steps)."""
+
+    def __init__(self, placement, where, contacts, needs, rails, pins):
+        self.p, self.where, self.contacts, self.rails = placement, where, contacts, rails
+        self.nets = sorted(needs)
+        self.pins = [q for q in sorted(pins) if q in needs and q not in rails]
+        self.K, self.R = 2 * placement.G + 1, len(T.M1_ROWS)
+        self.pads = [T.M1_ROWS.index(y) for y in T.GATE_PAD_ROWS]
+        # a net stays within MARGIN slots of the span of its terminals (a rail net: of its
+        # contacts); wider detours never help in a row this small
+        self.window = {}
+        for net in self.nets:
+            ks = [loc[-1] for loc in where[net]]
+            mg = MARGIN[net in rails]
+            self.window[net] = (max(min(ks) - mg, 0), min(max(ks) + mg, self.K - 1))
+        self.gate_of = {}
+        for k in range(1, self.K, 2):
+            gs = [f.gate for row in ("N", "P") for f in [placement.rows[row][k]] if f is not None]
+            if gs:
+                self.gate_of[k] = gs[0]
+
+    def nodes(self, net=None):
+        for k in range(self.K):
+            for r in range(self.R):
+                if net is None or self.window[net][0] <= k <= self.window[net][1]:
+                    yield (k, r)
+
+    def build(self, s, steps):
+        B = z3.Bool
+        K, R, nets = self.K, self.R, self.nets
+        X = self.x = {(n, kr): B(f"x_{n}_{kr[0]}_{kr[1]}") for n in nets for kr in self.nodes(n)}
+        M = self.mv = {(n, kr): B(f"m_{n}_{kr[0]}_{kr[1]}") for n in nets for kr in self.nodes(n)}
+        V = self.v = {(n, kr): B(f"v_{n}_{kr[0]}_{kr[1]}") for n in nets for kr in self.nodes(n)}
+        E = self.e = {(n, (k, r)): B(f"e_{n}_{k}_{r}") for n in nets for (k, r) in self.nodes(n)
+                      if r + 1 < R}
+        f = z3.BoolVal(False)
+
+        def at(d, n, kr):
+            return d.get((n, kr), f)
+
+        def any_(d, kr):
+            return z3.Or([d[(n, kr)] for n in nets if (n, kr) in d] or [f])
+        used = {kr: any_(X, kr) for kr in self.nodes()}
+        m2 = {kr: any_(M, kr) for kr in self.nodes()}
+        via = {kr: any_(V, kr) for kr in self.nodes()}
+        ve = {(k, r): any_(E, (k, r)) for (k, r) in self.nodes() if r + 1 < R}
+        self.rb = {k: B(f"rb_{k}") for k in range(K)}
+        self.rt = {k: B(f"rt_{k}") for k in range(K)}
+        self.top = {k: B(f"pad_{k}") for k in self.gate_of}
+        for kr in self.nodes():
+            for d in (X, M):
+                vs = [d[(n, kr)] for n in nets if (n, kr) in d]
+                if len(vs) > 1:
+                    s.add(z3.AtMost(*vs, 1))
+        # Metal1: x-neighbours never of two nets; strips and vias join their own net
+        for (n, (k, r)), xv in X.items():
+            if k + 1 < K:
+                s.add(z3.Implies(xv, z3.Or(z3.Not(used[(k + 1, r)]), at(X, n, (k + 1, r)))))
+        for (n, (k, r)), ev in E.items():
+            s.add(z3.Implies(ev, z3.And(X[(n, (k, r))], at(X, n, (k, r + 1)))))
+            if (k + 1, r) in ve:          # two strips side by side leave an M1.b slot
+                s.add(z3.Not(z3.And(ev, ve[(k + 1, r)])))
+        for (n, kr), vv in V.items():
+            s.add(z3.Implies(vv, z3.And(X[(n, kr)], M[(n, kr)])))
+        for (n, kr), mv in M.items():       # Metal2 at a via carries the via's net
+            s.add(z3.Implies(z3.And(mv, via[kr]), V[(n, kr)]))
+        # rails: strips from row 0 / the last row, never side by side
+        bot, top_ = T.RAIL_NETS["bottom"], T.RAIL_NETS["top"]
+        for k in range(K):
+            s.add(z3.Implies(self.rb[k], at(X, bot, (k, 0))))
+            s.add(z3.Implies(self.rt[k], at(X, top_, (k, R - 1))))
+            if k + 1 < K:
+                s.add(z3.Not(z3.And(self.rb[k], self.rb[k + 1])))
+                s.add(z3.Not(z3.And(self.rt[k], self.rt[k + 1])))
+        for net, side in self.rails.items():
+            if net in nets:
+                s.add(z3.Or(list((self.rb if side == "bottom" else self.rt).values())))
+        # diffusion contacts: each contacted slot picks one or more of the rows that fit
+        self.c = {}
+        for (row, k), rs in self.contacts.items():
+            net = self.p.rows[row][k]
+            for r in rs:
+                c = self.c[(row, k, r)] = B(f"c_{row}_{k}_{r}")
+                s.add(z3.Implies(c, X[(net, (k, r))]))
+            s.add(z3.Or([self.c[(row, k, r)] for r in rs]))
+        # gate pads on one of the two pad rows
+        for k, gnet in self.gate_of.items():
+            lo, hi = (k, self.pads[0]), (k, self.pads[1])
+            s.add(z3.If(self.top[k], X[(gnet, hi)], X[(gnet, lo)]))
+        # pin access: a via-sized Metal1 pad on every signal pin, for a Metal2 track above
+        self.pp = {(q, kr): B(f"pp_{q}_{kr[0]}_{kr[1]}") for q in self.pins for kr in self.nodes(q)}
+        for (q, kr), b in self.pp.items():
+            s.add(z3.Implies(b, X[(q, kr)]))
+        # wanted on every pin, required on none: where the neighbours leave no room the pin
+        # keeps its plain Metal1 (counted in stats as pins_without_pad)
+        self.has_pad = {q: z3.Or([b for (qq, _), b in self.pp.items() if qq == q]) for q in self.pins}
+        big = {kr: z3.Or(via[kr], any_(self.pp, kr)) for kr in self.nodes()}
+        self._big_pads(s, used, ve, via, big)
+        self._metal2(s, M, m2, via)
+        self._area(s, X, used, ve)
+        self._reach(s, steps, X, M, V, E)
+        # cost: Metal1 nodes and strips, vias dear, a contact row left out costs 2 (more
+        # contacts where they take no track), pin pads 2
+        cost = [(b, 1) for b in X.values()] + [(b, 1) for b in E.values()]
+        cost += [(b, 8) for b in V.values()] + [(z3.Not(c), 2) for c in self.c.values()]
+        cost += [(b, 2) for b in self.pp.values()]
+        cost += [(z3.Not(h), 40) for h in self.has_pad.values()]
+        self.cost = cost
+        self.used, self.via, self.ve, self.m2 = used, via, ve, m2
+
+    def _big_pads(self, s, used, ve, via, big):
+        """A via pad or pin pad (0.29 x 0.21) reaches within M1.b of its eight neighbours."""
+        R = self.R
+        for (k, r), b in big.items():
+            for dk in (-1, 1):
+                for dr in (-1, 1):
+                    if (k + dk, r + dr) in used:
+                        s.add(z3.Implies(b, z3.Not(used[(k + dk, r + dr)])))
+            for dr in (-1, 1):
+                if (k, r + dr) in used:
+                    e = ve[(k, r)] if dr == 1 else ve[(k, r - 1)]
+                    s.add(z3.Implies(b, z3.Or(z3.Not(used[(k, r + dr)]), e)))
+            # M1.d: a big pad never stands alone
+            joins = [ve[(k, r)]] if r + 1 < R else []
+            joins += [ve[(k, r - 1)]] if r > 0 else []
+            joins += [used[(k + dk, r)] for dk in (-1, 1) if (k + dk, r) in used]
+            s.add(z3.Implies(b, z3.Or(joins)))
+            if r + 1 < R:   # V1.b: no via on the next row of the same column
+                s.add(z3.Not(z3.And(via[(k, r)], via[(k, r + 1)])))
+
+    def _metal2(self, s, M, m2, via):
+        """Metal2 runs vertically in one slot column between two vias (M2.d), two nets never
+        on neighbouring rows of a column, nothing in the neighbouring columns (M2.b)."""
+        for (n, (k, r)), mv in M.items():
+            up, dn = M.get((n, (k, r + 1))), M.get((n, (k, r - 1)))
+            nb = [q for q in (up, dn) if q is not None]
+            s.add(z3.Implies(mv, z3.Or(nb or [z3.BoolVal(False)])))
+            cont = [via[(k, r)]] + ([z3.And(up, dn)] if up is not None and dn is not None else [])
+            s.add(z3.Implies(mv, z3.Or(cont)))
+            if (k, r + 1) in m2:
+                s.add(z3.Implies(mv, z3.Or(z3.Not(m2[(k, r + 1)]), up if up is not None else z3.BoolVal(False))))
+        for (k, r), u in m2.items():
+            for dr in (-1, 0, 1):
+                if (k + 1, r + dr) in m2:
+                    s.add(z3.Not(z3.And(u, m2[(k + 1, r + dr)])))
+
+    def _area(self, s, X, used, ve):
+        """M1.d per piece of Metal1 (pieces may join only through Activ): a pad has a strip or
+        rail strip, or is in a run of three pads; and a signal net has three pads at least."""
+        K, R = self.K, self.R
+
+        def grown(k, r):
+            g = [ve[(k, r)]] if (k, r) in ve else []
+            g += [ve[(k, r - 1)]] if (k, r - 1) in ve else []
+            g += [self.rb[k]] if r == 0 else []
+            g += [self.rt[k]] if r == R - 1 else []
+            return z3.Or(g)
+
+        def u(k, r):
+            return used.get((k, r), z3.BoolVal(False))
+        for (k, r), us in used.items():
+            ok = [grown(k, r), z3.And(u(k - 1, r), u(k + 1, r))]
+            for dk in (-1, 1):
+                kk = k + dk
+                if (kk, r) in used:
+                    ok.append(z3.And(u(kk, r), z3.Or(grown(kk, r), u(kk + dk, r))))
+            s.add(z3.Implies(us, z3.Or(ok)))
+        for n in self.nets:
+            if n not in self.rails:
+                s.add(z3.AtLeast(*[b for (nn, _), b in X.items() if nn == n], 3))
+
+    def _reach(self, s, steps, X, M, V, E):
+        """Connectivity: R[t][node] holds only if the node is a root or has a neighbour of its
+        net reached at t-1; every used node of the net must be reached at the last layer."""
+        K, R = self.K, self.R
+        for n in self.nets:
+            nodes = [("1",) + kr for kr in self.nodes(n)] + [("2",) + kr for kr in self.nodes(n)]
+            occ = {("1",) + kr: X[(n, kr)] for kr in self.nodes(n)}
+            occ.update({("2",) + kr: M[(n, kr)] for kr in self.nodes(n)})
+            nbr = {a: [] for a in nodes}
+
+            def link(a, b, cond):
+                if a in nbr and b in nbr:
+                    nbr[a].append((b, cond))
+                    nbr[b].append((a, cond))
+            for kr in self.nodes(n):
+                k, r = kr
+                if (n, (k + 1, r)) in X:
+                    link(("1", k, r), ("1", k + 1, r), z3.And(X[(n, kr)], X[(n, (k + 1, r))]))
+                if (n, kr) in E:
+                    link(("1", k, r), ("1", k, r + 1), E[(n, kr)])
+                link(("1", k, r), ("2", k, r), V[(n, kr)])
+                if (n, (k, r + 1)) in M:
+                    link(("2", k, r), ("2", k, r + 1), z3.And(M[(n, kr)], M[(n, (k, r + 1))]))
+            for (row, k), rs in self.contacts.items():
+                if self.p.rows[row][k] == n:
+                    for a in rs:
+                        for b in rs:
+                            if a < b:   # contacts of one slot join through its Activ
+                                link(("1", k, a), ("1", k, b), z3.And(self.c[(row, k, a)], self.c[(row, k, b)]))
+            # roots
+            root = {a: z3.BoolVal(False) for a in nodes}
+            if n in self.rails:
+                side = self.rails[n]
+                for k in range(K):
+                    a = ("1", k, 0) if side == "bottom" else ("1", k, R - 1)
+                    if a in root:
+                        root[a] = (self.rb if side == "bottom" else self.rt)[k]
+            else:
+                slot = next(((row, k) for (row, k) in self.contacts if self.p.rows[row][k] == n), None)
+                if slot is not None:
+                    for r in self.contacts[slot]:
+                        root[("1", slot[1], r)] = self.c[(slot[0], slot[1], r)]
+                else:
+                    k = min(kk for kk, gn in self.gate_of.items() if gn == n)
+                    root[("1", k, self.pads[0])] = z3.Not(self.top[k])
+                    root[("1", k, self.pads[1])] = self.top[k]
+            prev = root
+            for t in range(1, steps + 1):
+                cur = {a: z3.Bool(f"R{t}_{n}_{a[0]}_{a[1]}_{a[2]}") for a in nodes}
+                for a in nodes:
+                    s.add(z3.Implies(cur[a], z3.Or([prev[a]] + [z3.And(prev[b], c) for b, c in nbr[a]])))
+                prev = cur
+            for a in nodes:
+                s.add(z3.Implies(occ[a], prev[a]))
+
+    def read(self, m, cell, seconds, stats):
+        def true(b):
+            return z3.is_true(m.eval(b, model_completion=True))
+        nodes = {kr: n for (n, kr), b in self.x.items() if true(b)}
+        vedges = {kr for (n, kr), b in self.e.items() if true(b)}
+        m2 = {kr: n for (n, kr), b in self.mv.items() if true(b)}
+        vias = {kr for (n, kr), b in self.v.items() if true(b)}
+        pads = {kr for (q, kr), b in self.pp.items() if true(b)}
+        rail_edges = {(k, "bottom") for k, b in self.rb.items() if true(b)}
+        rail_edges |= {(k, "top") for k, b in self.rt.items() if true(b)}
+        pad_row = {k: self.pads[1] if true(t) else self.pads[0] for k, t in self.top.items()}
+        chosen = {(row, k): [r for r in rs if true(self.c[(row, k, r)])]
+                  for (row, k), rs in self.contacts.items()}
+        out = Routing(cell, nodes, vedges, rail_edges, pad_row, chosen, vias=vias, pin_pads=pads,
+                      m2=m2, seconds=seconds, stats=stats)
+        out.metal2 = len(metal2_strips(out))
+        out.stats["pins_without_pad"] = sorted(q for q, h in self.has_pad.items() if not true(h))
+        return out
 
 
 def _descend(s, cost, cell, nets, timeout_s):
@@ -280,53 +386,6 @@ def _descend(s, cost, cell, nets, timeout_s):
     stats = {"first_s": round(first, 2), "improve_s": round(time.time() - t0 - first, 2),
              "cost_first": start, "cost": now}
     return best, stats
-
-
-def _metal2(s, val, m2, via, ve, K, R):
-    """Via1 and Metal2 rules on the grid: Metal2 runs vertically in one slot column between
-    two vias; its via pads are larger than a Metal1 node, so they clear their neighbours."""
-    def get(d, k, r):
-        return d.get((k, r))
-    for (k, r), b in via.items():
-        s.add(z3.Implies(b, z3.And(val[(k, r)] != 0, m2[(k, r)] == val[(k, r)])))
-        # V1.b: no via on the next row of the same column
-        if r + 1 < R:
-            s.add(z3.Not(z3.And(b, via[(k, r + 1)])))
-        # the 0.29 x 0.21 Metal1 via pad reaches within M1.b of all eight neighbours
-        for dk in (-1, 1):
-            for dr in (-1, 1):
-                q = get(val, k + dk, r + dr)
-                if q is not None:
-                    s.add(z3.Implies(b, q == 0))
-        for dr in (-1, 1):
-            q = get(val, k, r + dr)
-            if q is not None:
-                e = ve[(k, r)] if dr == 1 else ve[(k, r - 1)]
-                s.add(z3.Implies(b, z3.Or(q == 0, e)))
-        # M1.d: a via pad never stands alone
-        joins = [ve[(k, r)]] if r + 1 < R else []
-        joins += [ve[(k, r - 1)]] if r != 0 else []
-        joins += [val[(k + dk, r)] == val[(k, r)] for dk in (-1, 1) if (k + dk, r) in val]
-        s.add(z3.Implies(b, z3.Or(joins)))
-    for (k, r), v in m2.items():
-        # a Metal2 strip ends on vias (so M2.d holds and nothing dangles)
-        up = m2.get((k, r + 1))
-        dn = m2.get((k, r - 1))
-        cont = [via[(k, r)]]
-        if up is not None and dn is not None:
-            cont.append(z3.And(up == v, dn == v))
-        s.add(z3.Implies(v != 0, z3.Or(cont)))
-        # M2.d: a strip is never a lone via pad; it runs on to a second via
-        s.add(z3.Implies(v != 0, z3.Or([q == v for q in (up, dn) if q is not None])))
-        # M2.b: two nets never on neighbouring rows of a column
-        if up is not None:
-            s.add(z3.Or(v == 0, up == 0, v == up))
-        # M2.b: nothing in the neighbouring slot columns within a row
-        for dk in (-1, 1):
-            for dr in (-1, 0, 1):
-                q = m2.get((k + dk, r + dr))
-                if q is not None:
-                    s.add(z3.Or(v == 0, q == 0))
 
 
 def metal2_strips(routing):
