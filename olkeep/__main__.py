@@ -1,6 +1,6 @@
 """`python -m olkeep`: the course commands.
 
-    python -m olkeep grade <lab> <submission>... [--out DIR] [-j N] [--script-timeout S]
+    python -m olkeep grade <lab> <submission>... [--out DIR] [-j N] [--script-timeout S] [--corners full|ci]
     python -m olkeep all [-j N]     build and grade every lab's reference cells -> reports/grades.md
 
 Exit code 0 when the grading ran, whatever the score; 2 when the grader itself could not run.
@@ -16,7 +16,8 @@ from .grade_sandbox import SCRIPT_TIMEOUT_S
 
 
 def _cmd_grade(a):
-    res = grade(a.lab, a.submissions, a.out, jobs=a.jobs, script_timeout=a.script_timeout)
+    res = grade(a.lab, a.submissions, a.out, jobs=a.jobs, script_timeout=a.script_timeout,
+                corners=a.corners)
     for sub, out, sheets in res:
         for s in sheets:
             j = s.as_json()
@@ -31,7 +32,8 @@ def _cmd_all(a):
     from .lab import all_labs, load_lab
     lines = ["# Reference grades", "",
              "Each lab's reference cells, built from source and graded as submissions "
-             "(`make` / `python -m olkeep all`). Not run: checks whose bench has not landed.", "",
+             "(`make` / `python -m olkeep all`, every corner: setup at mos_ff -40 C and the 150 C run "
+             "included). `make` exits non-zero when a reference fails any check.", "",
              "| lab | cell | score | failed | not run |", "|---|---|---|---|---|"]
     bad = 0
     for lab in all_labs():
@@ -68,6 +70,8 @@ def main(argv=None):
     g.add_argument("--out", default="grade_out")
     g.add_argument("-j", "--jobs", type=int, default=2)
     g.add_argument("--script-timeout", type=float, default=SCRIPT_TIMEOUT_S)
+    g.add_argument("--corners", choices=("full", "ci"), default="full",
+                   help="full: every extracted row; ci: typical 27 C and slow 125 C only")
     al = sp.add_parser("all", help="build and grade every lab's reference cells")
     al.add_argument("-j", "--jobs", type=int, default=2)
     a = ap.parse_args(argv)

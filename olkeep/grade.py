@@ -19,6 +19,7 @@ max_points, detail}. pass is True/False, or None when the check did not run (det
 
 All cells of all submissions go into ONE kit DRC run (drc.check_cells); LVS runs in parallel.
 """
+import hashlib
 import json
 import re
 import shutil
@@ -262,8 +263,8 @@ def _width_row(c, ref_sites):
     return _row("width", True, val, ref_sites, "sites", "equals the proven optimum")
 
 
-def _extracted_rows(lab, lc, c, ref, lvs_ok):
-    got = gx.measure(lab, lc, c.gds, c.name, f"sub{c.sub_index}_{c.name}") if c else None
+def _extracted_rows(got, ref, lvs_ok):
+    """Rows delay .. run_150c from this cell's bench dicts and the reference's."""
     rows = []
     for name in gx.CHECKS:
         rm = ref.get(name, {}) if ref else {}
@@ -272,12 +273,16 @@ def _extracted_rows(lab, lc, c, ref, lvs_ok):
         if not lvs_ok and name in gx.NEEDS_LVS:
             rows.append(_not_run(name, "LVS failed", refv, unit))
             continue
-        m = got[name]
+        m = got.get(name, {"error": "not run: not measured"})
         if "error" in m:
             rows.append(_not_run(name, m["error"], refv, m.get("unit", unit)))
             continue
         ok = m.get("pass")
-        if ok is None and name in ("delay", "clock_energy") and refv:
+        if ok is None and name in ("delay", "clock_energy"):
+            if refv is None:
+                why = rm.get("error", "the reference was not measured")
+                rows.append(_not_run(name, f"no reference value ({why})", None, m.get("unit", unit)))
+                continue
             ok = m["value"] <= refv * (1 + EXTRACTED_TOLERANCE)
         rows.append(_row(name, bool(ok), m.get("value"), refv, m.get("unit", unit),
                          m.get("detail", "")))
@@ -315,8 +320,12 @@ def _write(sheets, out):
 
 
 # ------------------------------------------------------------------ driver
-def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=None, png=True):
+def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=None, png=True,
+          corners="full"):
     """Grade submissions of a lab. Returns [(submission, out_dir, [Sheet])].
+
+    corners: "full" runs every extracted row; "ci" only the typical 27 C and slow 125 C ones
+    (setup_ff_m40 and run_150c then read "not run: corner outside CI, run by make all").
 
     One submission writes into `out`; several write into out/<name>/. refs: the result of
     build.build_lab(lab), if the caller already has it.
@@ -375,6 +384,23 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
         for c in cells:
             lvs_res[id(c)] = fut_lvs[id(c)].result()
 
+    # every extracted bench of this grading (submitted cells and their references) in one
+    # batch: one extraction per cell, then per corner one set of ngspice sessions
+    entries, tags = [], {}
+    for c in cells:
+        lres, _ = lvs_res[id(c)]
+        lvs_ok = bool(lres and lres.match)
+        checks = gx.CHECKS if lvs_ok else tuple(ch for ch in gx.CHECKS if ch not in gx.NEEDS_LVS)
+        h = hashlib.sha256(c.drc_gds.read_bytes()).hexdigest()[:10]
+        tags[id(c)] = f"sub_{h}_{c.name}"
+        entries.append((lcs[c.name], c.drc_gds, c.drc_name, tags[id(c)], checks))
+    for name in dict.fromkeys(c.name for c in cells):
+        ref = refs.get(name, {})
+        if ref.get("gds") and "error" not in ref:
+            entries.append((lcs[name], Path(ref["gds"]), name, f"ref_{name}", gx.CHECKS))
+    uniq = list({e[3]: e for e in entries}.values())
+    bench = gx.measure_all(lb.name, uniq, corners, jobs) if uniq else {}
+
     results = []
     for (inp, cs), s, o in zip(intake, subs, outs):
         sheets = []
@@ -388,8 +414,8 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
             lres, lerr = lvs_res[id(c)]
             rows.append(_lvs_row(lres, lerr))
             rows.append(_width_row(c, ref_sites))
-            refm = gx.reference(lb.name, lcs[c.name], ref.get("gds"), c.name) if ref.get("gds") else {}
-            rows += _extracted_rows(lb.name, lcs[c.name], c, refm, bool(lres and lres.match))
+            rows += _extracted_rows(bench.get(tags[id(c)], {}), bench.get(f"ref_{c.name}", {}),
+                                    bool(lres and lres.match))
             sheets.append(Sheet(lb.name, c.name, str(s), rows))
             if png:
                 _png(c, ref, o / f"{c.name}.png", s)

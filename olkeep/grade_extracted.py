@@ -3,14 +3,16 @@
 Rows: delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c.
 
 The extraction benches live in olkeep.bench.extracted (klayout-pex via olkeep.pex). The
-grader asks that module for ONE function:
+grader asks that module for ONE function, batched so a lab's cells share sessions:
 
-    grade_measures(lab, lab_cell, gds, cell, tag) -> {check: Measure-like dict}
+    grade_batch(lab, [(lab_cell, gds, cell, tag, checks)], corners, jobs) -> {tag: {check: dict}}
 
-with, per check name above, a dict {"value", "unit", "pass" (bool, the bench's own verdict
+(grade_measures(lab, lab_cell, gds, cell, tag) is the same for one cell) with, per check name above, a dict {"value", "unit", "pass" (bool, the bench's own verdict
 against the lab's stated limit, e.g. the hold period of lab.yaml), "detail"}; a check the
-bench cannot run is {"error": reason}. The grader calls it for the reference cell too (tag
-"ref_<cell>"), so the reference column and the comparisons come from the same code.
+bench cannot run is {"error": reason}. The grader puts the reference cells in the same batch
+(tag "ref_<cell>"), so the reference column and the comparisons come from the same code.
+corners: "full" (every row) or "ci" (typical 27 C and slow 125 C only: setup_ff_m40 and
+run_150c say "not run: corner outside CI, run by make all").
 
 Until that function exists every row says "not run: <reason>" with pass=None: nothing is
 guessed. Which rows need a matching LVS: delay, clock_energy, setup_ff_m40 and run_150c
@@ -24,8 +26,9 @@ import importlib
 CHECKS = ("delay", "clock_energy", "hold_ss_125", "setup_ff_m40", "run_150c")
 NEEDS_LVS = {"delay", "clock_energy", "setup_ff_m40", "run_150c"}
 BENCH_MODULE = "olkeep.bench.extracted"
-BENCH_FUNCTION = "grade_measures"
+BENCH_FUNCTION = "grade_batch"
 PENDING = "not run: extraction bench not available"
+CORNER_MODES = ("full", "ci")
 
 
 def provider():
@@ -44,25 +47,17 @@ def provider():
     return fn, None
 
 
-_ref_cache = {}
-
-
-def measure(lab, lab_cell, gds, cell, tag):
-    """{check: dict} for one cell, or {check: {"error": reason}} for every check."""
+def measure_all(lab, entries, corners="full", jobs=2):
+    """{tag: {check: dict}} for entries (lab_cell, gds, cell, tag, checks); every check of
+    every entry gets a dict, {"error": reason} when it could not run."""
     fn, why = provider()
     if fn is None:
-        return {c: {"error": why} for c in CHECKS}
+        return {e[3]: {c: {"error": why} for c in CHECKS} for e in entries}
     try:
-        res = fn(lab, lab_cell, gds, cell, tag) or {}
+        res = fn(lab, entries, corners=corners, jobs=jobs) or {}
     except Exception as e:
         msg = str(e).splitlines()[0][:200] if str(e) else ""
-        return {c: {"error": f"not run: extraction failed ({type(e).__name__}: {msg})"}
-                for c in CHECKS}
-    return {c: res.get(c, {"error": f"not run: the bench returned no {c}"}) for c in CHECKS}
-
-
-def reference(lab, lab_cell, gds, cell):
-    key = (str(lab), cell, str(gds))
-    if key not in _ref_cache:
-        _ref_cache[key] = measure(lab, lab_cell, gds, cell, f"ref_{cell}")
-    return _ref_cache[key]
+        return {e_[3]: {c: {"error": f"not run: extraction failed ({type(e).__name__}: {msg})"}
+                        for c in CHECKS} for e_ in entries}
+    return {e[3]: {c: res.get(e[3], {}).get(c, {"error": f"not run: the bench returned no {c}"})
+                   for c in CHECKS} for e in entries}

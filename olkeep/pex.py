@@ -53,9 +53,10 @@ class Pex:
         return f"{inst}.xp.{self.probes[net]}"
 
 
-def finger_cdl(cell, path):
-    """The CDL of a netlist.Cell with every device split into its fingers (M cards)."""
-    lines = [f".SUBCKT {cell.name} {' '.join(cell.pins)}"]
+def finger_cdl(cell, path, name=None):
+    """The CDL of a netlist.Cell with every device split into its fingers (M cards), as
+    subckt `name` (default the cell's own name: the layout's top cell name must match)."""
+    lines = [f".SUBCKT {name or cell.name} {' '.join(cell.pins)}"]
     for d in cell.devices:
         nf = max(1, d.fingers)
         for k in range(nf):
@@ -153,17 +154,58 @@ def extract(gds, cell, pins, schematic, tag=None, probes=("dyn",), force_mode=No
     return pex
 
 
-def extract_lab_cell(lb, name, gds=None, tag=None):
-    """A lab cell's layout (default build/cells/<name>.gds) against its lab CDL."""
+def extract_lab_cell(lb, name, gds=None, tag=None, layout_cell=None):
+    """A lab cell's layout (default build/cells/<name>.gds) against its lab CDL.
+
+    layout_cell: the top cell in `gds` when it is not `name` (the grader writes each
+    submitted cell under a unique name, so extracted subckts of one lab cell from several
+    submissions can share a bench session); the CDL subckt takes that name too."""
     lb = load_lab(lb) if not hasattr(lb, "cells") else lb
     cell = load_cell(lb, name)
     gds = Path(gds) if gds else BUILD / "cells" / f"{name}.gds"
     if not gds.exists():
         raise kit.KitError(f"{gds} missing: build the lab first (olkeep.build.build_lab)")
     tag = tag or name
-    sch = finger_cdl(cell, PEX_DIR / tag / f"{name}.cdl")
+    lay = layout_cell or name
+    sch = finger_cdl(cell, PEX_DIR / tag / f"{lay}.cdl", name=lay)
     probes = ("dyn",) if "dyn" in cell.nets() else ()
-    return extract(gds, name, cell.pins, sch, tag=tag, probes=probes)
+    p = extract(gds, lay, cell.pins, sch, tag=tag, probes=probes)
+    if not p.lvs_match:
+        # LVS failed: do not trust its net pairing for the probes
+        found = {n: _structural_probe(p.netlist, lay, cell, n, p.ext_ports) for n in probes}
+        p.probes = {n: v for n, v in found.items() if v}
+    return p
+
+
+def _structural_probe(netlist, subckt, cell, net, ports):
+    """The extracted node of schematic net `net` found from the circuit's structure, for a
+    layout whose LVS failed (its cross-reference then pairs nets by guesswork, e.g. a
+    disconnected keeper drain stub named dyn): `net` is the gate net of the devices that
+    drive a port in the schematic (dyn: the output inverter's input). The layout net gating
+    every device with a source/drain on that port, other than the port itself, is it; None
+    when that is not exactly one net."""
+    sets = [{t for t in (d.d, d.s) if t in ports} for d in cell.devices if d.g == net]
+    drives = set.intersection(*sets) if sets else set()      # dyn: {X} (PX X-VDD, NX X-VSS)
+    if len(drives) != 1:
+        return None
+    port = drives.pop()
+    text = Path(netlist).read_text()
+    body = re.search(rf"^\.SUBCKT\s+{re.escape(subckt)}\s.*?^\.ENDS", text, re.M | re.S | re.I)
+    base = lambda n: n.split(".")[0].lstrip("\\")
+    gates = set()
+    for line in (body.group(0) if body else "").splitlines():
+        tok = line.split()
+        if len(tok) < 5 or not tok[0].upper().startswith(("X", "M")) or "=" in tok[1]:
+            continue
+        d_, g_, s_ = (base(t) for t in tok[1:4])
+        if port in (d_, s_) and g_ != port and g_ not in ports:
+            gates.add(g_)
+    if len(gates) != 1:
+        return None
+    g = gates.pop()
+    nodes = re.findall(rf"(?<!\S)(\\?{re.escape(g)}(?:\.\S+)?)(?!\S)", body.group(0))
+    bare = [n for n in nodes if base(n) == g and "." not in n]
+    return (bare or sorted(nodes))[0] if nodes else None
 
 
 def kit_cell_gds(name):

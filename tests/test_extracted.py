@@ -1,8 +1,10 @@
 """lab1 reference cells extracted with klayout-pex, on the extracted benches.
 
 Sessions (each one ngspice deck per chunk of cells, cached by deck content so parallel
-workers share them): mos_tt 27 C and mos_ss 125 C (CI corners), and mos_ff -40 C for the
-setup invariant.
+workers share them): mos_tt 27 C and mos_ss 125 C only, the CI corners (MISSION.md). The
+setup invariant at mos_ff -40 C is asserted outside CI: `make all` grades every reference at
+every corner and exits non-zero on a failed setup_ff_m40 row, and `make sweep` exits
+non-zero when a cell fails setup at mos_ff -40 C (both via extracted.setup_verdict).
 """
 import pytest
 
@@ -45,11 +47,6 @@ def ss125(items):
     return _session(items, "mos_ss", 125)
 
 
-@pytest.fixture(scope="module")
-def ffm40(items):
-    return _session(items, "mos_ff", -40)
-
-
 @pytest.mark.parametrize("name", NAMES)
 def test_extraction_passes_kpex_check(built, name):
     p = pex.extract_lab_cell(LAB, name)
@@ -78,17 +75,6 @@ def test_hold_at_slow_125C(ss125, name):
     assert r.ok, r.failures
     assert 300 < r.vm_mV < 900, r.vm_mV
     assert r.hold_margin_mV > 0, (name, r.hold_margin_mV, r.hold_cross_ns)
-
-
-@pytest.mark.parametrize("name", NAMES)
-def test_setup_at_fast_minus40C(ffm40, name):
-    r = ffm40[name]
-    setup = LAB.cell(name).params["setup_ps"]
-    assert r.ok, r.failures
-    assert r.setup_eval_ok
-    # the bench really gave no more than the stated setup (arrival measured at the pins)
-    assert r.setup_ps_rise <= setup + 5 and r.setup_ps_fall <= setup + 5, (r.setup_ps_rise, r.setup_ps_fall)
-    assert r.setup_margin_mV > 0, r.setup_margin_mV
 
 
 @pytest.mark.parametrize("name", KEEPERS)

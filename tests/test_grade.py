@@ -1,9 +1,13 @@
 """The grader on every lab1 case: each fails exactly the checks its expect.json names.
 
 All cases are graded in ONE grade() call: one kit DRC run for every cell's arrangements,
-LVS in parallel. expect.json: {"fail": [...], "fail_once_bench": [...], "reason": "..."}.
-"fail_once_bench" names extraction checks that must fail once olkeep.bench.extracted lands;
-until then they must be reported "not run: extraction bench not available", never passed.
+LVS in parallel, the extracted benches in one batch. expect.json: {"fail": [...], "reason": "..."}.
+
+CI corner policy (MISSION.md: CI runs typical, plus slow at 125 C): the cases are graded with
+corners="ci", so delay / clock_energy (mos_tt 27 C) and hold_ss_125 (mos_ss 125 C) run here,
+and setup_ff_m40 / run_150c must say "not run: corner outside CI, run by make all" (they are
+asserted by `make all`, which grades every reference at every corner and exits non-zero on a
+failed check).
 """
 import importlib.util
 import json
@@ -16,6 +20,7 @@ import pytest
 from olkeep import grade as G
 from olkeep import grade_extracted as gx
 from olkeep import build
+from olkeep.bench.extracted import OUTSIDE_CI
 from olkeep.lab import load_lab
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,7 +71,7 @@ def graded():
     escape.unlink(missing_ok=True)
     res = G.grade("lab1", [subs[n] for n in NAMES], OUT / "sheets",
                   jobs=int(os.environ.get("OLKEEP_JOBS", "2")), script_timeout=SCRIPT_TIMEOUT,
-                  refs=refs)
+                  refs=refs, corners="ci")
     return {n: r for n, r in zip(NAMES, res)}, refs
 
 
@@ -97,19 +102,21 @@ def test_case(graded, name):
             assert c["detail"], f"{c['name']} failed without a reason"
     md = (out / "score.md").read_text()
     assert "Traceback" not in md
-    pending = set(exp.get("fail_once_bench", []))
-    bench, _ = gx.provider()
+    assert gx.provider()[0] is not None, gx.provider()[1]
     failed = set(s.failed())
-    want = set(exp["fail"]) | (pending if bench else set())
+    want = set(exp["fail"])
     assert failed == want, {c["name"]: c["detail"] for c in j["checks"] if c["name"] in failed ^ want}
-    for n in pending - failed:
-        assert bench is None and s.row(n).pass_ is None and gx.PENDING in s.row(n).detail
+    if j["cell"]:
+        for n in ("setup_ff_m40", "run_150c"):
+            assert s.row(n).pass_ is None and s.row(n).detail in (OUTSIDE_CI, "not run: LVS failed")
     if exp.get("cell"):
         assert j["cell"] == exp["cell"]
         assert (out / f"{exp['cell']}.png").stat().st_size > 10_000
-    if not exp["fail"] and not pending:
-        # the reference: full marks on every check that ran
+    if not exp["fail"]:
+        # the reference: full marks on every check that ran, and every CI check ran
         assert all(c["points"] == c["max_points"] for c in j["checks"] if c["pass"] is not None)
+        for n in ("delay", "clock_energy", "hold_ss_125"):
+            assert s.row(n).pass_ is True and s.row(n).value == s.row(n).reference, s.row(n)
     for key, text in exp.get("detail", {}).items():
         assert text in s.row(key).detail, s.row(key).detail
 
@@ -126,13 +133,20 @@ def test_nothing_escaped(graded):
     assert not (OUT / "sheets" / "escaped_by_student.txt").exists()
 
 
-def test_extraction_rows_never_pass_without_bench(graded):
+def test_keeper_drain_fails_hold_for_real(graded):
+    """Measured, not assumed: the damaged copy's dyn ends below VM, the reference's above."""
     res, _ = graded
-    if gx.provider()[0] is None:
-        for _, _, sheets in res.values():
-            for s in sheets:
-                for n in gx.CHECKS:
-                    assert s.row(n).pass_ is None
+    s = res["keeper_drain_open"][2][0]
+    h = s.row("hold_ss_125")
+    assert h.pass_ is False and h.value < 0 < h.reference, h
+    assert "mos_ss 125 C" in h.detail
+
+
+def test_extracted_rows_at_ci_corners(graded):
+    res, _ = graded
+    s = res["diffusion_break"][2][0]       # LVS-clean, one site wider: benches run
+    for n in ("delay", "clock_energy", "hold_ss_125"):
+        assert s.row(n).pass_ is not None and s.row(n).value is not None, s.row(n)
 
 
 def test_lvs_failure_blocks_extracted_rows(graded):

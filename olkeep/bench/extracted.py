@@ -225,11 +225,11 @@ def _domino(b, it, i):
     ck, x = f"v({inst}_{pins.clock.lower()})", f"v({inst}_{o.lower()})"
     for k, v in enumerate(seq):
         t = T0 + k * T
-        b.m(f"pre{i}_{k} FIND {x} AT={t + T / 2 - 10e-12:.6g}")
-        b.m(f"ev{i}_{k} FIND {x} AT={t + T - 10e-12:.6g}")
+        b.m(f"pre{i}k{k} FIND {x} AT={t + T / 2 - 10e-12:.6g}")
+        b.m(f"ev{i}k{k} FIND {x} AT={t + T - 10e-12:.6g}")
         if evaluate(outs, v)[o]:
-            b.m(f"de{i}_{k} TRIG {ck} VAL={half} RISE=1 TD={t + T / 4:.6g} TARG {x} VAL={half} RISE=1 TD={t + T / 4:.6g}")
-            b.m(f"dp{i}_{k} TRIG {ck} VAL={half} FALL=1 TD={t + T * 0.9:.6g} TARG {x} VAL={half} FALL=1 TD={t + T * 0.9:.6g}")
+            b.m(f"de{i}k{k} TRIG {ck} VAL={half} RISE=1 TD={t + T / 4:.6g} TARG {x} VAL={half} RISE=1 TD={t + T / 4:.6g}")
+            b.m(f"dp{i}k{k} TRIG {ck} VAL={half} FALL=1 TD={t + T * 0.9:.6g} TARG {x} VAL={half} FALL=1 TD={t + T * 0.9:.6g}")
     b.m(f"elo{i} INTEG i(vdd_d{i}) FROM={T0 + T:.6g} TO={T0 + 2 * T:.6g}")
     ksw = len(seq) - 2
     b.m(f"esw{i} INTEG i(vdd_d{i}) FROM={T0 + ksw * T:.6g} TO={T0 + (ksw + 1) * T:.6g}")
@@ -276,7 +276,7 @@ def _domino(b, it, i):
     win = p["low_clock_period_ns"] / 2 * 1e-9
     wins = {"own": win} | {k: w * 1e-9 for k, w in it.extra_windows.items()}
     for k, w in wins.items():
-        b.m(f"hd{i}_{k} FIND {dyn} AT={th + w:.6g}")
+        b.m(f"hd{i}k{k} FIND {dyn} AT={th + w:.6g}")
         b.stop = max(b.stop, th + w * 1.02)
     b.m(f"hc{i} WHEN {dyn}=v({vm}) FALL=1")
     b.m(f"hck{i} WHEN v({inst}_{pins.clock.lower()})={half} RISE=1")
@@ -309,8 +309,8 @@ def _static(b, it, i):
         t = T0 + k * T
         e1, e2 = ("RISE", "FALL") if pos else ("FALL", "RISE")
         pn = f"v({inst}_{ap.lower()})"
-        b.m(f"ka{i}_{k} TRIG {pn} VAL={half} RISE=1 TD={t:.6g} TARG {ol} VAL={half} {e1}=1 TD={t:.6g}")
-        b.m(f"kb{i}_{k} TRIG {pn} VAL={half} FALL=1 TD={t + T / 2:.6g} TARG {ol} VAL={half} {e2}=1 TD={t + T / 2:.6g}")
+        b.m(f"ka{i}k{k} TRIG {pn} VAL={half} RISE=1 TD={t:.6g} TARG {ol} VAL={half} {e1}=1 TD={t:.6g}")
+        b.m(f"kb{i}k{k} TRIG {pn} VAL={half} FALL=1 TD={t + T / 2:.6g} TARG {ol} VAL={half} {e2}=1 TD={t + T / 2:.6g}")
     t = T0 + n * T
     b.m(f"esw{i} INTEG i(vdd_k{i}) FROM={t:.6g} TO={t + T:.6g}")
     b.m(f"lk{i} FIND i(vdd_k{i}) AT={t + 2 * T:.6g}")
@@ -353,7 +353,7 @@ def _parse(items, plans, m, corner, temp, vdd, secs):
         if pl["kind"] == "static":
             rise = fall = 0.0
             for k, (_, _, pos) in enumerate(pl["arcs"]):
-                a, bb = _v(m, f"ka{i}_{k}"), _v(m, f"kb{i}_{k}")
+                a, bb = _v(m, f"ka{i}k{k}"), _v(m, f"kb{i}k{k}")
                 if a is None or bb is None:
                     r.failures.append(f"arc {k}: no output edge")
                     continue
@@ -367,14 +367,14 @@ def _parse(items, plans, m, corner, temp, vdd, secs):
         r.vm_mV = vm * 1e3 if vm is not None else math.nan
         for k, v in enumerate(pl["seq"]):
             exp = evaluate(outs, v)[o]
-            pre, ev = _v(m, f"pre{i}_{k}"), _v(m, f"ev{i}_{k}")
+            pre, ev = _v(m, f"pre{i}k{k}"), _v(m, f"ev{i}k{k}")
             name = " ".join(f"{a}={b}" for a, b in v.items())
             if pre is None or pre > 0.1 * vdd:
                 r.failures.append(f"D {name}: X not precharged low ({pre})")
             if ev is None or abs(ev - exp * vdd) > 0.1 * vdd:
                 r.failures.append(f"D {name}: X={ev} after evaluate, expected {exp}")
             if exp:
-                de, dp = _v(m, f"de{i}_{k}"), _v(m, f"dp{i}_{k}")
+                de, dp = _v(m, f"de{i}k{k}"), _v(m, f"dp{i}k{k}")
                 if de is None or dp is None:
                     r.failures.append(f"D {name}: no evaluate/precharge edge")
                     continue
@@ -401,7 +401,7 @@ def _parse(items, plans, m, corner, temp, vdd, secs):
         hc = _v(m, f"hc{i}")
         r.hold_cross_ns = (hc - tck) * 1e9 if hc is not None else math.nan
         for k, w in pl["wins"].items():
-            dv = _v(m, f"hd{i}_{k}")
+            dv = _v(m, f"hd{i}k{k}")
             mv = (dv - vm) * 1e3 if (dv is not None and vm is not None) else math.nan
             if k == "own":
                 r.hold_window_ns, r.hold_margin_mV = w * 1e9, mv
@@ -487,6 +487,175 @@ ROOT = Path(__file__).resolve().parents[2]
 TEMPS = (-40, 27, 125, 150)
 
 
+# ------------------------------------------------------------------ grading
+# Where each grader row is measured. CI runs typical 27 C and slow 125 C only (MISSION.md);
+# setup_ff_m40 and run_150c run in `make all` (python -m olkeep all) and `make sweep`.
+GRADE_CORNERS = {"delay": ("mos_tt", 27), "clock_energy": ("mos_tt", 27),
+                 "hold_ss_125": ("mos_ss", 125), "setup_ff_m40": ("mos_ff", -40),
+                 "run_150c": ("mos_tt", 150)}
+CI_CORNERS = {("mos_tt", 27), ("mos_ss", 125)}
+OUTSIDE_CI = "not run: corner outside CI, run by make all"
+SETUP_SLACK_PS = 5     # the S bench's measured arrival may exceed the stated setup by this much
+
+
+def setup_verdict(r, setup_ps):
+    """(pass, reason) of the setup invariant on one Result at its corner: inputs arriving
+    the stated setup before the evaluate edge (measured at the pins, within SETUP_SLACK_PS)
+    still evaluate, and a late-falling input does not discharge dyn below VM."""
+    s_fail = [f for f in r.failures if f.startswith("S:")]
+    late = max(r.setup_ps_rise, r.setup_ps_fall)
+    if s_fail:
+        return False, "; ".join(s_fail)
+    if not r.setup_eval_ok:
+        return False, "did not evaluate"
+    if not late <= setup_ps + SETUP_SLACK_PS:      # nan fails
+        return False, f"the bench gave {late:.0f} ps, more than the stated {setup_ps} ps"
+    if not r.setup_margin_mV > 0:
+        return False, f"late-falling input took dyn {r.setup_margin_mV:.0f} mV below VM"
+    return True, ""
+
+
+def _grade_rows(r, lc, corner, temp):
+    """{check: row dict} from one Result, for the checks measured at (corner, temp)."""
+    p = lc.params
+    where = f"{corner} {temp:g} C"
+    fails = "; ".join(r.failures[:3])
+    out = {}
+    for check, ct in GRADE_CORNERS.items():
+        if ct != (corner, temp):
+            continue
+        if check == "delay":
+            out[check] = dict(value=round(r.eval_ps, 2), unit="ps", pass_=False if not r.ok else None,
+                              detail=fails or f"CLK->X evaluate, worst vector {r.eval_vector}, {where}; "
+                              f"precharge {r.pre_ps:.1f} ps; pass: at most the reference +10 %")
+        elif check == "clock_energy":
+            out[check] = dict(value=round(r.e_sw_fJ, 2), unit="fJ", pass_=False if not r.ok else None,
+                              detail=fails or f"cell VDD energy per evaluating 2 ns cycle, load included, {where}; "
+                              f"output staying low {r.e_low_fJ:.2f} fJ, leakage {r.leak_nW:.2f} nW; "
+                              "pass: at most the reference +10 %")
+        elif check == "hold_ss_125":
+            if math.isnan(r.hold_margin_mV):
+                out[check] = {"error": "not run: dyn or VM not measured on the extracted netlist"}
+                continue
+            ok = r.hold_margin_mV > 0
+            cross = "never in the window" if math.isnan(r.hold_cross_ns) else f"after {r.hold_cross_ns:.0f} ns"
+            out[check] = dict(value=round(r.hold_margin_mV, 1), unit="mV", pass_=ok,
+                              detail=f"dyn - VM ({r.vm_mV:.0f} mV, measured) {r.hold_window_ns:.0f} ns after CLK "
+                              f"rose (half the stated {p['low_clock_period_ns']} ns period), inputs at "
+                              f"{p['input_noise_mV']} mV, {where}; dyn reaches VM {cross}; pass: margin > 0")
+        elif check == "setup_ff_m40":
+            ok, why = setup_verdict(r, p["setup_ps"])
+            out[check] = dict(value=None if math.isnan(r.setup_margin_mV) else round(r.setup_margin_mV, 1),
+                              unit="mV", pass_=ok,
+                              detail=(why + " | " if why else "") + f"inputs {r.setup_ps_rise:.0f}/"
+                              f"{r.setup_ps_fall:.0f} ps (rise/fall) before CLK, stated {p['setup_ps']} ps, "
+                              f"{where}; value: min dyn - VM with a late-falling input; pass: evaluates, "
+                              "no false discharge")
+        elif check == "run_150c":
+            out[check] = dict(value=round(r.eval_ps, 2), unit="ps", pass_=r.ok,
+                              detail=fails or f"reported, {where}: evaluate {r.eval_ps:.1f} ps, precharge "
+                              f"{r.pre_ps:.1f} ps, E sw {r.e_sw_fJ:.1f} fJ, leakage {r.leak_nW:.1f} nW, hold "
+                              f"margin {r.hold_margin_mV:.0f} mV, setup margin {r.setup_margin_mV:.0f} mV; "
+                              "pass: evaluates, precharges and meets setup logic at 150 C")
+    for v in out.values():
+        if "pass_" in v:
+            v["pass"] = v.pop("pass_")
+    return out
+
+
+def _corner_robust(items, corner, temp, jobs, tag):
+    """run_corner, or item by item when a shared session fails (a broken netlist must
+    not cost the other submissions their rows). {key: Result or error string}."""
+    try:
+        return {r.key: r for r in run_corner(items, corner, temp, jobs, tag=tag)}
+    except Exception:
+        pass
+    out = {}
+
+    def one(it):
+        try:
+            return run_session([it], corner, temp, tag=f"{tag}_{it.key.replace(':', '_')}")[0]
+        except Exception as e:
+            return f"not run: ngspice failed at {corner} {temp:g} C ({str(e).splitlines()[0][:120]})"
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        for it, r in zip(items, ex.map(one, items)):
+            out[it.key] = r
+    return out
+
+
+def grade_batch(lab, entries, corners="full", jobs=2):
+    """Grader rows for many cells at once: {tag: {check: row}}.
+
+    entries: (lab_cell, gds, cell, tag, checks): the lab cell (schematic, parameters), the
+    GDS and its top cell name (unique per entry: extracted subckts are named after it, so
+    every entry of a corner shares that corner's sessions), a unique tag, and the checks
+    wanted. One extraction per entry (parallel), then per corner one run_corner for every
+    entry that needs it. corners: "full" or "ci" (CI_CORNERS only; the other rows say so).
+    """
+    import hashlib
+    from .. import pex as pexmod
+    lb = load_lab(lab) if not hasattr(lab, "cells") else lab
+    res = {e[3]: {} for e in entries}
+    allowed = set(GRADE_CORNERS.values()) if corners == "full" else CI_CORNERS
+    for lc, gds, cell, tag, checks in entries:
+        for c in checks:
+            if GRADE_CORNERS[c] not in allowed:
+                res[tag][c] = {"error": OUTSIDE_CI}
+    todo = [e for e in entries if any(c not in res[e[3]] for c in e[4])]
+
+    pexes = {}
+    # threads: each extraction is a kpex subprocess (no fork of the grader's threaded process)
+    with ThreadPoolExecutor(max(1, min(jobs, len(todo) or 1))) as ex:
+        futs = {e[3]: ex.submit(pexmod.extract_lab_cell, lb.name, e[0].name, gds=str(e[1]), tag=e[3],
+                                layout_cell=e[2]) for e in todo}
+        for e in todo:
+            try:
+                pexes[e[3]] = futs[e[3]].result()
+            except Exception as err:
+                msg = str(err).strip().splitlines()[-1][:200] if str(err).strip() else type(err).__name__
+                for c in e[4]:
+                    res[e[3]].setdefault(c, {"error": f"not run: extraction failed ({msg})"})
+    items = {}
+    for lc, gds, cell, tag, checks in todo:
+        px = pexes.get(tag)
+        if px is None:
+            continue
+        if "dyn" not in px.probes:
+            for c in checks:
+                res[tag].setdefault(c, {"error": "not run: the dynamic node was not found in the "
+                                                 "extracted netlist (kpex LVS cross-reference)"})
+            continue
+        it = lab_item(lb, lc.name, pex_netlist(px))
+        it.key = tag
+        items[tag] = it
+    for corner, temp in sorted(allowed, key=lambda ct: (ct[1], ct[0])):
+        want = [it for tag, it in items.items()
+                if any(GRADE_CORNERS[c] == (corner, temp) and c not in res[tag]
+                       for c in next(e[4] for e in todo if e[3] == tag))]
+        if not want:
+            continue
+        h = hashlib.sha256("\n".join(sorted(it.key for it in want)).encode()).hexdigest()[:8]
+        got = _corner_robust(want, corner, temp, jobs, tag=f"grade_{corner}_{temp:g}_{h}")
+        for it in want:
+            r = got.get(it.key)
+            checks = next(e[4] for e in todo if e[3] == it.key)
+            rows = ({c: {"error": r} for c in GRADE_CORNERS if GRADE_CORNERS[c] == (corner, temp)}
+                    if isinstance(r, str) else _grade_rows(r, lb.cell(it.cell), corner, temp))
+            for c, row in rows.items():
+                if c in checks:
+                    res[it.key].setdefault(c, row)
+    for e in entries:
+        for c in e[4]:
+            res[e[3]].setdefault(c, {"error": "not run: the bench produced no result"})
+    return res
+
+
+def grade_measures(lab, lab_cell, gds, cell, tag, corners="full", checks=None):
+    """The grader's hook (olkeep.grade_extracted): rows of one cell; see grade_batch."""
+    checks = tuple(checks or GRADE_CORNERS)
+    return grade_batch(lab, [(lab_cell, gds, cell, tag, checks)], corners, jobs=1)[tag]
+
+
 def _f(v, fmt="{:.0f}"):
     return "-" if v is None or (isinstance(v, float) and math.isnan(v)) else fmt.format(v)
 
@@ -566,9 +735,20 @@ def sweep_report(jobs=2):
             r = res[col][it.key]
             row.append(f"{_f(r.eval_ps)} / {_f(r.hold_margin_mV)} / {_f(r.setup_margin_mV)}" + ("" if r.ok else " FAIL"))
         L.append(f"| {it.cell} | " + " | ".join(row) + " |")
-    L += ["", f"Wall time per corner: {min(walls):.0f}-{max(walls):.0f} s with {jobs} sessions."]
+    # the setup invariant (MISSION.md: fast corner, -40 C), asserted here and by `make all`
+    bad = []
+    for it in items:
+        ok, why = setup_verdict(res[("mos_ff", -40)][it.key], it.params["setup_ps"])
+        if not ok:
+            bad.append(f"{it.cell}: {why}")
+    L += ["", f"Setup invariant at mos_ff -40 C (stated setup_ps, evaluates, no false discharge): "
+          + ("**met by every cell**" if not bad else "**FAILED**: " + "; ".join(bad)),
+          "", f"Wall time per corner: {min(walls):.0f}-{max(walls):.0f} s with {jobs} sessions, "
+          f"{sum(walls):.0f} s for all {len(cols)} corners."]
     path = ROOT / "reports" / "sweep.md"
     path.write_text("\n".join(L) + "\n")
+    if bad:
+        raise SystemExit(f"setup invariant failed at mos_ff -40 C: {bad}")
     return path
 
 
