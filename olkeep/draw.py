@@ -9,7 +9,7 @@ import klayout.db as db
 from . import frame
 from . import template as T
 from .place import Placement
-from .route import Routing, metal2_strips
+from .route import Routing
 
 ACT_EXT = T.CNT / 2 + T.CNT_ACT_ENC                       # 0.15: Activ past a contact centre
 ACT_EXT_NARROW = T.SLOT - T.GAT_L / 2 - T.GAT_ACT_S      # 0.12: beside a narrower neighbour's gate
@@ -82,10 +82,16 @@ def _metal(cell, layout, r: Routing, pins):
         m1(r.nodes[(k, ri)], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
         if (k, ri) in r.vias:
             _centred(cell, layout, "Via1", x, y, T.V1, T.V1)
-    for k, lo, hi, net in metal2_strips(r):
-        x = T.slot_x(k)
-        w, h = T.V1_M2_PAD
-        _box(cell, layout, "Metal2", x - w / 2, T.M1_ROWS[lo] - h / 2, x + w / 2, T.M1_ROWS[hi] + h / 2)
+    # Metal2: every pad and horizontal join is as tall as a via pad (M2 endcap), so pads and
+    # joins of a run line up and leave no notch; vertical joins are M2_W wide
+    w, h = T.V1_M2_PAD
+    for (k, ri), net in r.m2.items():
+        x, y = T.slot_x(k), T.M1_ROWS[ri]
+        _centred(cell, layout, "Metal2", x, y, w, h)
+        if r.m2.get((k + 1, ri)) == net:
+            _box(cell, layout, "Metal2", x, y - h / 2, T.slot_x(k + 1), y + h / 2)
+        if r.m2.get((k, ri + 1)) == net:
+            _box(cell, layout, "Metal2", x - w / 2, y, x + w / 2, T.M1_ROWS[ri + 1])
     for net, boxes in shapes.items():
         for b in boxes:
             _box(cell, layout, "Metal1", *b)

@@ -44,7 +44,7 @@ class Routing:
     pin_pads: set = field(default_factory=set)  # {(k, r)}: via-sized Metal1 pad for pin access
     m2: dict = field(default_factory=dict)      # (k, r) -> net on Metal2
     seconds: float = 0.0
-    metal2: int = 0             # Metal2 shapes (vertical strips) used
+    metal2: int = 0             # Metal2 shapes (connected pieces) used
     stats: dict = field(default_factory=dict)
 
 
@@ -219,7 +219,7 @@ class _Grid:
         # contacts where they take no track), pin pads 2
         cost = [(b, 1) for b in X.values()] + [(b, 1) for b in E.values()]
         cost += [(b, 8) for b in V.values()] + [(z3.Not(c), 2) for c in self.c.values()]
-        cost += [(b, 2) for b in self.pp.values()]
+        cost += [(b, 2) for b in self.pp.values()] + [(b, 1) for b in M.values()]
         cost += [(z3.Not(h), 40) for h in self.has_pad.values()]
         self.cost = cost
         self.used, self.via, self.ve, self.m2 = used, via, ve, m2
@@ -241,24 +241,51 @@ class _Grid:
             joins += [ve[(k, r - 1)]] if r > 0 else []
             joins += [used[(k + dk, r)] for dk in (-1, 1) if (k + dk, r) in used]
             s.add(z3.Implies(b, z3.Or(joins)))
+            # a strip or rail strip in the next column would leave a 0.03 um slot beside the
+            # wider pad (M1.b)
+            for dk in (-1, 1):
+                for rr in (r - 1, r):
+                    if (k + dk, rr) in ve:
+                        s.add(z3.Not(z3.And(b, ve[(k + dk, rr)])))
+                if r == 0 and k + dk in self.rb:
+                    s.add(z3.Not(z3.And(b, self.rb[k + dk])))
+                if r == R - 1 and k + dk in self.rt:
+                    s.add(z3.Not(z3.And(b, self.rt[k + dk])))
             if r + 1 < R:   # V1.b: no via on the next row of the same column
                 s.add(z3.Not(z3.And(via[(k, r)], via[(k, r + 1)])))
 
     def _metal2(self, s, M, m2, via):
-        """Metal2 runs vertically in one slot column between two vias (M2.d), two nets never
-        on neighbouring rows of a column, nothing in the neighbouring columns (M2.b)."""
-        for (n, (k, r)), mv in M.items():
-            up, dn = M.get((n, (k, r + 1))), M.get((n, (k, r - 1)))
-            nb = [q for q in (up, dn) if q is not None]
-            s.add(z3.Implies(mv, z3.Or(nb or [z3.BoolVal(False)])))
-            cont = [via[(k, r)]] + ([z3.And(up, dn)] if up is not None and dn is not None else [])
-            s.add(z3.Implies(mv, z3.Or(cont)))
-            if (k, r + 1) in m2:
-                s.add(z3.Implies(mv, z3.Or(z3.Not(m2[(k, r + 1)]), up if up is not None else z3.BoolVal(False))))
-        for (k, r), u in m2.items():
-            for dr in (-1, 0, 1):
-                if (k + 1, r + dr) in m2:
-                    s.add(z3.Not(z3.And(u, m2[(k + 1, r + dr)])))
+        """Metal2 nodes are 0.20 pads (0.29 tall at a via) joined to every used neighbour, so
+        any two used nodes in a 3x3 block are one net (M2.b), a diagonal pair shares a used
+        neighbour (no 0.15 um gap), a node never stands alone, a dead end is a via, and vias
+        keep V1.b (nothing else in their 3x3 block). Metal2 may run both ways."""
+        K, R = self.K, self.R
+        nets = self.nets
+        f = z3.BoolVal(False)
+
+        def u(k, r):
+            return m2.get((k, r), f)
+        for (k, r), us in m2.items():
+            ortho = [(k + 1, r), (k - 1, r), (k, r + 1), (k, r - 1)]
+            for dk in (-1, 0, 1):
+                for dr in (-1, 0, 1):
+                    q = (k + dk, r + dr)
+                    if (dk, dr) <= (0, 0) or q not in m2:
+                        continue
+                    # one net in a 3x3 block
+                    for n in nets:
+                        if (n, (k, r)) in M:
+                            s.add(z3.Implies(M[(n, (k, r))], z3.Or(z3.Not(m2[q]), M.get((n, q), f))))
+                        if (n, q) in M:
+                            s.add(z3.Implies(M[(n, q)], z3.Or(z3.Not(us), M.get((n, (k, r)), f))))
+                    if dk != 0 and dr != 0:   # a diagonal pair shares a used neighbour
+                        s.add(z3.Implies(z3.And(us, m2[q]), z3.Or(u(k + dk, r), u(k, r + dr))))
+                    s.add(z3.Not(z3.And(via[(k, r)], via[q])))   # V1.b
+            nb = [u(*q) for q in ortho]
+            s.add(z3.Implies(us, z3.Or(nb)))                       # never alone
+            # a full 2x2 block leaves a 0.055 x 0.14 hole between its joins (M2.b)
+            s.add(z3.Not(z3.And(us, u(k + 1, r), u(k, r + 1), u(k + 1, r + 1))))
+            s.add(z3.Implies(z3.And(us, z3.AtMost(*nb, 1)), via[(k, r)]))   # a dead end is a via
 
     def _area(self, s, X, used, ve):
         """M1.d per piece of Metal1 (pieces may join only through Activ): a pad has a strip or
@@ -308,6 +335,8 @@ class _Grid:
                 link(("1", k, r), ("2", k, r), V[(n, kr)])
                 if (n, (k, r + 1)) in M:
                     link(("2", k, r), ("2", k, r + 1), z3.And(M[(n, kr)], M[(n, (k, r + 1))]))
+                if (n, (k + 1, r)) in M:
+                    link(("2", k, r), ("2", k + 1, r), z3.And(M[(n, kr)], M[(n, (k + 1, r))]))
             for (row, k), rs in self.contacts.items():
                 if self.p.rows[row][k] == n:
                     for a in rs:
@@ -355,7 +384,7 @@ class _Grid:
                   for (row, k), rs in self.contacts.items()}
         out = Routing(cell, nodes, vedges, rail_edges, pad_row, chosen, vias=vias, pin_pads=pads,
                       m2=m2, seconds=seconds, stats=stats)
-        out.metal2 = len(metal2_strips(out))
+        out.metal2 = len(metal2_pieces(out))
         out.stats["pins_without_pad"] = sorted(q for q, h in self.has_pad.items() if not true(h))
         return out
 
@@ -388,16 +417,22 @@ def _descend(s, cost, cell, nets, timeout_s):
     return best, stats
 
 
-def metal2_strips(routing):
-    """Maximal vertical Metal2 runs: (k, r_lo, r_hi, net)."""
-    out = []
-    for (k, r), net in sorted(routing.m2.items()):
-        if routing.m2.get((k, r - 1)) == net:
+def metal2_pieces(routing):
+    """Connected Metal2 shapes: [(net, [(k, r), ...])]."""
+    seen, out = set(), []
+    for start, net in sorted(routing.m2.items()):
+        if start in seen:
             continue
-        hi = r
-        while routing.m2.get((k, hi + 1)) == net:
-            hi += 1
-        out.append((k, r, hi, net))
+        piece, todo = [], [start]
+        seen.add(start)
+        while todo:
+            k, r = todo.pop()
+            piece.append((k, r))
+            for q in ((k + 1, r), (k - 1, r), (k, r + 1), (k, r - 1)):
+                if routing.m2.get(q) == net and q not in seen:
+                    seen.add(q)
+                    todo.append(q)
+        out.append((net, sorted(piece)))
     return out
 
 
@@ -431,8 +466,9 @@ def check(placement, routing, nets):
             link(("m1", k, r), ("m2", k, r))
     for (k, r), a in m2.items():
         adj.setdefault(("m2", k, r), set())
-        if m2.get((k, r + 1)) == a:
-            link(("m2", k, r), ("m2", k, r + 1))
+        for q in ((k, r + 1), (k + 1, r)):
+            if m2.get(q) == a:
+                link(("m2", k, r), ("m2",) + q)
     for (row, k), rs in routing.contacts.items():
         for a, b in zip(rs, rs[1:]):
             link(("m1", k, a), ("m1", k, b))   # joined through the slot's Activ
