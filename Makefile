@@ -1,6 +1,7 @@
 # Olkeep: `make` builds and grades the library, `make test` runs the tests.
 # Both create the venv on first use (pyenv's Python 3.12, klayout-pex needs it).
 SHELL := /bin/bash
+LABS := lab1 lab2 lab3 lab4 lab5 lab6
 PY312 ?= $(shell ls -d $(HOME)/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -1)
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -8,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all grade bench-grade venv test lab1 stubs bench-gen sweep bench-sim lab1-report clean
+.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean
 all: venv
 	$(PY) -m olkeep all
 
@@ -23,7 +24,7 @@ $(VENV)/.done: requirements.txt
 test: venv
 	@time $(PY) -m pytest -q -n $(JOBS) --dist loadfile --durations=20 tests
 
-LABS := lab1
+
 $(LABS): venv
 	$(PY) -m olkeep.build $@ -j $(JOBS)
 	$(PY) -m olkeep.check $@

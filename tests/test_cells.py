@@ -5,7 +5,7 @@ import pytest
 from olkeep import gen, lab, netlist, place, route
 from olkeep.check import check_lab
 
-LABS = ["lab1"]
+LABS = ["lab1", "lab2", "lab4"]
 ARRANGEMENTS = {"alone", "inv_left", "inv_right", "dff_left", "dff_right", "self",
                 "rows_vdd", "rows_vss"}
 
