@@ -59,7 +59,7 @@ def check_lab(lab, jobs=None):
                       "sites": round(drawn_sites(r["gds"], name), 6), "optimum": r["sites"],
                       "status": r["status"], "lower_bound": r["lower_bound"], "G": r["G"],
                       "place_s": r["place_s"], "route_s": r["route_s"], "metal2": r["metal2"],
-                      "vias": r["vias"]}
+                      "vias": r["vias"], "no_pad": r["route"].get("pins_without_pad", [])}
     times = {"build_s": round(t_build, 1), "drc_s": round(drc_run.seconds, 1) if drc_run else 0,
              "check_s": round(time.time() - t1, 1)}
     return rows, times
@@ -70,42 +70,53 @@ def clean(row):
             and abs(row["sites"] - row["optimum"]) < 1e-6 and row["status"] == "OPTIMAL")
 
 
-def report(lab, rows, times, path):
-    lines = [f"# Reference cell widths: {lab}", "",
-             f"Command: `make {lab}` (or `.venv/bin/python -m olkeep.check {lab} --report`).",
-             f"Stage wall times on this machine: build {times['build_s']} s (cached cells count 0), "
-             f"one kit DRC run for all arrangements {times['drc_s']} s, DRC+LVS stage {times['check_s']} s.",
-             f"Kit static neighbours for comparison (sites): {KIT_NEIGHBOUR.get(lab, '-')}.", "",
-             "| cell | sites | proven optimum (G gate columns) | status | non-solver bound on G | "
-             "place s | route s | Metal2 shapes | vias | DRC (all arrangements) | LVS |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for name, r in rows.items():
-        if "error" in r:
-            lines.append(f"| {name} | - | - | FAILED: {r['error']} | | | | | | | |")
-            continue
-        d = "clean" if not any(r["drc"].values()) else "; ".join(
-            f"{a}: {v}" for a, v in r["drc"].items() if v)
-        lines.append(f"| {name} | {r['sites']:g} | {r['optimum']} (G={r['G']}) | {r['status']} | "
-                     f"{r['lower_bound']} | {r['place_s']} | {r['route_s']} | {r['metal2']} | "
-                     f"{r['vias']} | {d} | {'match' if r['lvs'] else 'MISMATCH'} |")
-    Path(path).write_text("\n".join(lines) + "\n")
+def report(results, path):
+    """results: [(lab, rows, times)] -> one markdown file."""
+    lines = ["# Reference cell widths", "",
+             "Command: `.venv/bin/python -m olkeep.check lab1 lab2 lab3 lab4 lab5 lab6 --report` "
+             "(`make lab1` ... builds and checks one lab). Times are wall seconds on the machine that "
+             "ran it; a cached cell counts 0 in the build time.", ""]
+    for lab, rows, times in results:
+        lines += [f"## {lab}", "",
+                  f"Stage wall times: build {times['build_s']} s, one kit DRC run for all cells in all "
+                  f"arrangements {times['drc_s']} s, DRC+LVS stage {times['check_s']} s. "
+                  f"Kit static neighbours (sites): {KIT_NEIGHBOUR.get(lab, '-')}.", "",
+                  "| cell | sites | proven optimum (G gate columns) | status | non-solver bound on G | "
+                  "place s | route s | Metal2 shapes | vias | pins without access pad | DRC (all arrangements) | LVS |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for name, r in rows.items():
+            if "error" in r:
+                lines.append(f"| {name} | - | - | not built: {r['error']} | | | | | | | | |")
+                continue
+            d = "clean" if not any(r["drc"].values()) else "; ".join(
+                f"{a}: {v}" for a, v in r["drc"].items() if v)
+            lines.append(f"| {name} | {r['sites']:g} | {r['optimum']} (G={r['G']}) | {r['status']} | "
+                         f"{r['lower_bound']} | {r['place_s']} | {r['route_s']} | {r['metal2']} | "
+                         f"{r['vias']} | {', '.join(r['no_pad']) or '-'} | {d} | "
+                         f"{'match' if r['lvs'] else 'MISMATCH'} |")
+        lines.append("")
+    Path(path).write_text("\n".join(lines))
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("lab")
+    ap.add_argument("labs", nargs="+")
     ap.add_argument("-j", "--jobs", type=int, default=None)
     ap.add_argument("--report", action="store_true")
     a = ap.parse_args(argv)
-    rows, times = check_lab(a.lab, a.jobs)
-    for name, r in rows.items():
-        print(f"  {name}: {'OK' if clean(r) else 'FAIL'} "
-              f"{r.get('error') or ''}{'' if 'error' in r else str({k: r[k] for k in ('sites', 'optimum', 'lvs')})}"
-              f"{'' if 'error' in r or not any(r['drc'].values()) else ' DRC ' + str(r['drc'])}")
-    print(f"[stage] {a.lab}: {times}")
+    results, ok = [], True
+    for lab in a.labs:
+        rows, times = check_lab(lab, a.jobs)
+        results.append((lab, rows, times))
+        for name, r in rows.items():
+            ok &= clean(r)
+            print(f"  {name}: {'OK' if clean(r) else 'FAIL'} "
+                  f"{r.get('error') or ''}{'' if 'error' in r else str({k: r[k] for k in ('sites', 'optimum', 'lvs')})}"
+                  f"{'' if 'error' in r or not any(r['drc'].values()) else ' DRC ' + str(r['drc'])}")
+        print(f"[stage] {lab}: {times}")
     if a.report:
-        report(a.lab, rows, times, ROOT / "reports" / "widths.md")
-    raise SystemExit(0 if all(clean(r) for r in rows.values()) else 1)
+        report(results, ROOT / "reports" / "widths.md")
+    raise SystemExit(0 if ok else 1)
 
 
 if __name__ == "__main__":
