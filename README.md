@@ -62,5 +62,22 @@ never committed: `make stubs`.
 ## Reports
 
 `reports/` holds short reports, each with the command that regenerates it: `widths.md`
-(reference widths, proofs, routing), `placement.md` (placer on all 22 cells), `stubs.md` (DRC
-times), `schematic_domino.md` and `schematic_flops.md` (schematic benches).
+(reference widths, proofs, routing, DRC/LVS per lab), `placement.md` (placer on all 22 cells),
+`bench-gen.md` (placer and router times), `stubs.md` (DRC times), `schematic_domino.md` and
+`schematic_flops.md` (schematic benches), `lab1.md` (extracted benches, kit cells alongside),
+`sweep.md` (every corner and temperature), `grades.md` (every reference graded).
+
+## Grading a student
+
+```
+.venv/bin/python -m olkeep grade lab1 path/to/cell.gds|script.py --out build/grade   # or: make grade LAB=lab1 SUB=...
+```
+
+writes `score.md`, `score.json` and a picture of the submission beside the reference for each
+lab cell found in the submission. There is no console script; `python -m olkeep` is the command.
+
+## Status
+
+Reference layouts are generated, DRC and LVS clean for lab 1 (12 cells), lab 2, lab 4 and
+(not reliably within the router's time limit) lab 5's olk_se10_dff. The remaining flip-flops and
+the dual-rail cells are placed (proven optimum) but not yet routed; `reports/widths.md` says which.
