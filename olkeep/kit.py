@@ -222,7 +222,10 @@ def run_ngspice(deck: Path, timeout=600) -> SpiceResult:
                        env=kit_env(), timeout=timeout)
     out = p.stdout + p.stderr
     meas = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(p.stdout)}
-    failed = p.returncode != 0 or re.search(r"^Error|fatal", out, re.M | re.I) is not None
+    # a .meas that finds no crossing prints "Error: measure ..." and is no failure; an aborted
+    # analysis (no operating point, timestep too small) is, even though it prints stray "x = n"
+    failed = p.returncode != 0 or re.search(
+        r"^Error: (?!measure)|fatal|simulation\(s\) aborted|timestep too small", out, re.M | re.I) is not None
     return SpiceResult(ok=not failed, measures=meas, stdout=out, seconds=time.time() - t)
 
 

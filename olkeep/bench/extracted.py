@@ -436,7 +436,9 @@ def run_session(items, corner, temp, vdd=1.2, tag=None):
             if old.get("key") == key:
                 return _parse(items, plans, old["measures"], corner, temp, vdd, old["seconds"])
         res = d.run(OUT / f"{tag}.sp", timeout=3600)
-        if not res.measures:
+        # a session that aborts (e.g. no operating point) still prints stray "x = n" lines:
+        # it counts as failed, is not cached, and the caller re-runs its items one by one
+        if not res.ok or not res.measures:
             raise RuntimeError(f"bench session {tag} failed:\n{res.stdout[-3000:]}")
         cache.write_text(json.dumps({"key": key, "measures": res.measures, "seconds": res.seconds}))
     return _parse(items, plans, res.measures, corner, temp, vdd, res.seconds)
