@@ -10,7 +10,7 @@ upper pSD, NWell), width = `place(load_cell(lab, cell)).sites`.
 Every check GDS (olkeep/arrange.py) holds 8 arrangements per cell, 6 um apart: alone;
 sg13g2_inv_1 left / right; sg13g2_dfrbp_1 left / right; cell|cell|cell; two mirrored rows
 sharing VDD; and two sharing VSS. Both row pairs are `inv|cell|dff|cell` over `cell|dff|cell|inv`.
-The check GDS is flattened because kit.run_drc reports marker boxes in cell-local coordinates.
+The check GDS is flattened, and kit.run_drc runs the kit deck in flat mode, so every marker is in top-cell coordinates.
 A violation that falls outside every arrangement raises an error.
 
 ## DRC time (kit run_drc.py --no_density, deep mode, measured 16 Dec 2026)
