@@ -19,6 +19,7 @@ from . import template
 from .netlist import Cell
 
 ROWS = ("N", "P")
+PHASE2_DET = 3.0   # deterministic-time budget (CP-SAT units) for the routability phase
 KIND_ROW = {"nmos": "N", "pmos": "P"}
 TOL = 1e-6
 
@@ -234,10 +235,13 @@ class _Model:
             if fg[4] == fg[5]:
                 self.m.Add(self.o[f] == 1)
 
-    def solve(self, time_limit, workers):
+    def solve(self, time_limit, workers, det_time=None):
         s = cp_model.CpSolver()
         s.parameters.max_time_in_seconds = time_limit
         s.parameters.num_workers = workers
+        if det_time is not None:   # one worker and a deterministic limit: same answer anywhere
+            s.parameters.max_deterministic_time = det_time
+            s.parameters.num_workers = 1
         st = s.Solve(self.m)
         return s, st
 
@@ -277,7 +281,8 @@ def _route_friendly(fingers, G, start, time_limit, workers):
     """Keep G; minimise the slot span of every signal net and favour P-over-N gates."""
     mod = _Model(fingers, G)
     m = mod.m
-    mod.hint(*start)
+    # no hint from phase 1 (whose parallel workers may return any feasible layout): the
+    # layout must be the same on every machine, so this phase is deterministic
     L = 2 * G
     span = []
     rails = set(template.RAIL_NETS.values())  # rails are reached vertically; span is free
@@ -309,7 +314,7 @@ def _route_friendly(fingers, G, start, time_limit, workers):
     # terminal for the router to join; a net shared only through Activ costs no routing
     terms = [v for n, occ in pos.items() if n not in rails for v, _ in occ]
     m.Minimize(sum(span) - 4 * sum(both) + 6 * sum(terms))
-    s, st = mod.solve(time_limit, workers)
+    s, st = mod.solve(max(time_limit, 30.0), 1, det_time=PHASE2_DET)
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return start
     return mod.read(s)

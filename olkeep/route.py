@@ -23,7 +23,7 @@ from .place import Placement
 
 
 IMPROVE_STEPS = 10
-IMPROVE_S = 4.0
+IMPROVE_RLIMIT = 15_000_000   # z3 resource units per improvement step (about 3 s here)
 MARGIN = {False: 3, True: 1}   # slots a signal / rail net may stray past its terminals
 REACH_STEPS = 16   # reach layers: a net's nodes lie within this many steps of its root
 
@@ -391,8 +391,8 @@ class _Grid:
 
 def _descend(s, cost, cell, nets, timeout_s):
     """First routing z3 finds, then up to IMPROVE_STEPS requests for one at least 10%
-    cheaper, each given IMPROVE_S. A step count rather than a clock keeps the result the same
-    on a slow machine unless a step times out. Returns (model, stats)."""
+    cheaper, each bounded by IMPROVE_RLIMIT of z3 resource units (not the clock, so the result is the same
+    on any machine). Returns (model, stats)."""
     t0 = time.time()
     s.set("timeout", int(timeout_s * 1000))
     res = s.check()
@@ -405,7 +405,10 @@ def _descend(s, cost, cell, nets, timeout_s):
     def price(m):
         return sum(w for b, w in cost if z3.is_true(m.eval(b, model_completion=True)))
     start = now = price(best)
-    s.set("timeout", int(IMPROVE_S * 1000))
+    # improvement steps are bounded by z3's resource count, not the clock, so the routing
+    # (and so the layout) is the same on any machine
+    s.set("timeout", 0)
+    s.set("rlimit", IMPROVE_RLIMIT)
     for _ in range(IMPROVE_STEPS):
         s.add(z3.PbLe(cost, now - max(1, now // 10)))
         if s.check() != z3.sat:
