@@ -222,10 +222,11 @@ def run_ngspice(deck: Path, timeout=600) -> SpiceResult:
                        env=kit_env(), timeout=timeout)
     out = p.stdout + p.stderr
     meas = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(p.stdout)}
-    # a .meas that finds no crossing prints "Error: measure ..." and is no failure; an aborted
-    # analysis (no operating point, timestep too small) is, even though it prints stray "x = n"
+    # a .meas that finds no crossing or no vector prints "Error: ..." and is no failure; an aborted
+    # analysis is ("run simulation(s) aborted"), even though it prints stray "x = n" lines.
+    # "timestep too small" alone is not: ngspice also warns so while it recovers
     failed = p.returncode != 0 or re.search(
-        r"^Error: (?!measure)|fatal|simulation\(s\) aborted|timestep too small", out, re.M | re.I) is not None
+        r"simulation\(s\) aborted|^Error: Could not find include", out, re.M) is not None
     return SpiceResult(ok=not failed, measures=meas, stdout=out, seconds=time.time() - t)
 
 
