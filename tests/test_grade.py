@@ -9,64 +9,29 @@ and setup_ff_m40 / run_150c must say "not run: corner outside CI, run by make al
 asserted by `make all`, which grades every reference at every corner and exits non-zero on a
 failed check).
 """
-import importlib.util
 import json
 import os
-import sys
 from pathlib import Path
 
 import pytest
 
 from olkeep import grade as G
 from olkeep import grade_extracted as gx
-from olkeep import build
 from olkeep.bench.extracted import OUTSIDE_CI
-from olkeep.lab import load_lab
+from gradecases import case_names, make_cases, reference_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lab1"
 OUT = ROOT / "build" / "test_grade"
 SCRIPT_TIMEOUT = 15.0
-NAMES = sorted(p.parent.name for p in CASES.glob("*/expect.json"))
+NAMES = case_names(CASES)
 REF_CELLS = ("olk_dom_buf_k", "olk_dom_and2_k", "olk_dom_and3_k")   # the cells the cases damage
-
-
-def reference_cells():
-    """Build (cached) only the reference cells the cases use, in parallel."""
-    from concurrent.futures import ProcessPoolExecutor
-    lb = load_lab("lab1")
-    todo = [(c.name, str(c.cdl), str(c.sizing)) for c in lb.cells if c.name in REF_CELLS]
-    with ProcessPoolExecutor(max_workers=2) as ex:
-        refs = {r["cell"]: r for r in ex.map(build._one, todo)}
-    bad = {n: r["error"] for n, r in refs.items() if "error" in r}
-    assert not bad, f"reference cells did not build: {bad}"
-    return refs
-
-
-def _load_case(name):
-    sys.path.insert(0, str(CASES))
-    try:
-        spec = importlib.util.spec_from_file_location(f"case_{name}", CASES / name / "case.py")
-        mod = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(mod)
-        return mod
-    finally:
-        sys.path.remove(str(CASES))
-
-
-def make_cases(refs, out):
-    subs = {}
-    for name in NAMES:
-        d = out / "inputs" / name
-        d.mkdir(parents=True, exist_ok=True)
-        subs[name] = _load_case(name).make(refs, d)
-    return subs
 
 
 @pytest.fixture(scope="module")
 def graded():
-    refs = reference_cells()
-    subs = make_cases(refs, OUT)
+    refs = reference_cells("lab1", REF_CELLS)
+    subs = make_cases(CASES, NAMES, refs, OUT)
     escape = OUT / "escaped_by_student.txt"
     escape.unlink(missing_ok=True)
     res = G.grade("lab1", [subs[n] for n in NAMES], OUT / "sheets",

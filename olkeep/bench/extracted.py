@@ -35,10 +35,12 @@ from .. import kit
 from ..lab import load_cell, load_lab
 from .deck import BUILD, Deck, _device_card, ramp, subckt_text, write_include
 from .domino import classify, evaluate, kit_pins, parse_function, static_arcs
+from . import flop_grade
 
 OUT = BUILD / "bench" / "extracted"
 T = 2e-9              # clock cycle of the D and S instances
 T0 = 0.2e-9           # start of the first cycle
+FOOTLESS_FALL_LEAD = 0.15e-9   # footless inputs fall this long before CLKD does (footed stage reset)
 DRV_CELL = "sg13g2_inv_1"  # kit driver for inputs and clock
 DRV = "kit_sch_" + DRV_CELL
 
@@ -116,6 +118,7 @@ class Result:
     setup_ps_fall: float = math.nan
     setup_eval_ok: bool = False
     setup_margin_mV: float = math.nan  # min dyn (late falling input) - VM
+    footless: bool = False             # setup_ps_rise is then the input's lag AFTER CLKD rises
     sim_s: float = 0.0
 
     @property
@@ -199,6 +202,10 @@ def _domino(b, it, i):
     setup = p["setup_ps"] * 1e-12
     ins = pins.base + list(pins.comp)
     zero = {q: 0 for q in pins.base}
+    # footless (lab 2, clock CLKD): no foot, so inputs come from a footed stage: low while
+    # CLKD is low, rising setup_ps AFTER CLKD rises and falling before it falls; the
+    # evaluate delay is timed from the arriving input, as in the schematic bench
+    footless = pins.clock == "CLKD"
 
     def level(pin, vec):
         base = pins.comp.get(pin, pin)
@@ -220,7 +227,14 @@ def _domino(b, it, i):
     b.drive(f"d{i}_clk", f"{inst}_{pins.clock.lower()}", clk, cs)
     t_end = T0 + len(seq) * T + 2e-9            # CLK held low (precharge) 2 ns: leakage
     for q in ins:
-        pts = [(0.0, level(q, zero))] + [(T0 + k * T + T / 4, level(q, v)) for k, v in enumerate(seq)]
+        if footless:
+            pts = [(0.0, 0)]
+            for k, v in enumerate(seq):
+                if level(q, v):
+                    t = T0 + k * T
+                    pts += [(t + T / 2 + setup, 1), (t + T - FOOTLESS_FALL_LEAD, 0)]
+        else:
+            pts = [(0.0, level(q, zero))] + [(T0 + k * T + T / 4, level(q, v)) for k, v in enumerate(seq)]
         b.drive(f"d{i}_{q}", f"{inst}_{q.lower()}", pts, si)
     ck, x = f"v({inst}_{pins.clock.lower()})", f"v({inst}_{o.lower()})"
     for k, v in enumerate(seq):
@@ -228,7 +242,9 @@ def _domino(b, it, i):
         b.m(f"pre{i}k{k} FIND {x} AT={t + T / 2 - 10e-12:.6g}")
         b.m(f"ev{i}k{k} FIND {x} AT={t + T - 10e-12:.6g}")
         if evaluate(outs, v)[o]:
-            b.m(f"de{i}k{k} TRIG {ck} VAL={half} RISE=1 TD={t + T / 4:.6g} TARG {x} VAL={half} RISE=1 TD={t + T / 4:.6g}")
+            up = [q for q in ins if level(q, v)]
+            trig = f"v({inst}_{up[0].lower()})" if footless and up else ck
+            b.m(f"de{i}k{k} TRIG {trig} VAL={half} RISE=1 TD={t + T / 4:.6g} TARG {x} VAL={half} RISE=1 TD={t + T / 4:.6g}")
             b.m(f"dp{i}k{k} TRIG {ck} VAL={half} FALL=1 TD={t + T * 0.9:.6g} TARG {x} VAL={half} FALL=1 TD={t + T * 0.9:.6g}")
     b.m(f"elo{i} INTEG i(vdd_d{i}) FROM={T0 + T:.6g} TO={T0 + 2 * T:.6g}")
     ksw = len(seq) - 2
@@ -247,16 +263,20 @@ def _domino(b, it, i):
         a, z = level(q, vec), level(q, zero)
         # driver input ramps are shifted so the pin edges' 50 % points line up with clk's
         sh = (ramp(cs) - ramp(si)) / 2
-        b.drive(f"s{i}_{q}", f"{inst}_{q.lower()}",
-                [(0.0, z), (e1 - setup + sh, a), (e2 - setup + sh, z)], si)
+        pts = ([(0.0, z), (e1 + setup + sh, a), (e1 + T / 2 - FOOTLESS_FALL_LEAD, z)] if footless
+               else [(0.0, z), (e1 - setup + sh, a), (e2 - setup + sh, z)])
+        b.drive(f"s{i}_{q}", f"{inst}_{q.lower()}", pts, si)
     ck, x = f"v({inst}_{pins.clock.lower()})", f"v({inst}_{o.lower()})"
     dyn = f"v({it.net.node(inst, 'dyn')})"
     q0 = next(q for q in ins if level(q, vec) != level(q, zero))
     qn = f"v({inst}_{q0.lower()})"
     rf = "RISE" if level(q0, vec) else "FALL"
     ff = "FALL" if level(q0, vec) else "RISE"
-    b.m(f"sur{i} TRIG {qn} VAL={half} {rf}=1 TD={e1 - 0.5e-9:.6g} TARG {ck} VAL={half} RISE=1 TD={e1 - 0.5e-9:.6g}")
-    b.m(f"suf{i} TRIG {qn} VAL={half} {ff}=1 TD={e2 - 0.5e-9:.6g} TARG {ck} VAL={half} RISE=1 TD={e2 - 0.5e-9:.6g}")
+    if footless:   # measured lag of the input after CLKD (the stated setup_ps)
+        b.m(f"sur{i} TRIG {ck} VAL={half} RISE=1 TD={e1 - 0.5e-9:.6g} TARG {qn} VAL={half} {rf}=1 TD={e1 - 0.5e-9:.6g}")
+    else:
+        b.m(f"sur{i} TRIG {qn} VAL={half} {rf}=1 TD={e1 - 0.5e-9:.6g} TARG {ck} VAL={half} RISE=1 TD={e1 - 0.5e-9:.6g}")
+        b.m(f"suf{i} TRIG {qn} VAL={half} {ff}=1 TD={e2 - 0.5e-9:.6g} TARG {ck} VAL={half} RISE=1 TD={e2 - 0.5e-9:.6g}")
     b.m(f"sx1{i} FIND {x} AT={e1 + T / 2 - 10e-12:.6g}")
     b.m(f"sx2{i} FIND {x} AT={e2 + T / 2 - 10e-12:.6g}")
     b.m(f"sdm{i} MIN {dyn} FROM={e2 - 0.2e-9:.6g} TO={e2 + T / 2 - 10e-12:.6g}")
@@ -280,7 +300,7 @@ def _domino(b, it, i):
         b.stop = max(b.stop, th + w * 1.02)
     b.m(f"hc{i} WHEN {dyn}=v({vm}) FALL=1")
     b.m(f"hck{i} WHEN v({inst}_{pins.clock.lower()})={half} RISE=1")
-    return dict(kind="domino", outs=outs, o=o, seq=seq, wins=wins, vec=vec)
+    return dict(kind="domino", outs=outs, o=o, seq=seq, wins=wins, vec=vec, footless=footless)
 
 
 def _static(b, it, i):
@@ -385,6 +405,7 @@ def _parse(items, plans, m, corner, temp, vdd, secs):
         e = _v(m, f"elo{i}")
         r.e_low_fJ = -e * vdd * 1e15 if e is not None else math.nan
         # setup
+        r.footless = pl["footless"]
         sur, suf = _v(m, f"sur{i}"), _v(m, f"suf{i}")
         r.setup_ps_rise = sur * 1e12 if sur is not None else math.nan
         r.setup_ps_fall = suf * 1e12 if suf is not None else math.nan
@@ -505,7 +526,9 @@ def setup_verdict(r, setup_ps):
     the stated setup before the evaluate edge (measured at the pins, within SETUP_SLACK_PS)
     still evaluate, and a late-falling input does not discharge dyn below VM."""
     s_fail = [f for f in r.failures if f.startswith("S:")]
-    late = max(r.setup_ps_rise, r.setup_ps_fall)
+    # footed: inputs arrive before CLK; footless: they may lag CLKD by at most setup_ps, and
+    # the bench must not have given them more time than stated either way
+    late = r.setup_ps_rise if r.footless else max(r.setup_ps_rise, r.setup_ps_fall)
     if s_fail:
         return False, "; ".join(s_fail)
     if not r.setup_eval_ok:
@@ -528,7 +551,7 @@ def _grade_rows(r, lc, corner, temp):
             continue
         if check == "delay":
             out[check] = dict(value=round(r.eval_ps, 2), unit="ps", pass_=False if not r.ok else None,
-                              detail=fails or f"CLK->X evaluate, worst vector {r.eval_vector}, {where}; "
+                              detail=fails or f"{'input' if r.footless else 'CLK'}->X evaluate, worst vector {r.eval_vector}, {where}; "
                               f"precharge {r.pre_ps:.1f} ps; pass: at most the reference +10 %")
         elif check == "clock_energy":
             out[check] = dict(value=round(r.e_sw_fJ, 2), unit="fJ", pass_=False if not r.ok else None,
@@ -549,8 +572,10 @@ def _grade_rows(r, lc, corner, temp):
             ok, why = setup_verdict(r, p["setup_ps"])
             out[check] = dict(value=None if math.isnan(r.setup_margin_mV) else round(r.setup_margin_mV, 1),
                               unit="mV", pass_=ok,
-                              detail=(why + " | " if why else "") + f"inputs {r.setup_ps_rise:.0f}/"
-                              f"{r.setup_ps_fall:.0f} ps (rise/fall) before CLK, stated {p['setup_ps']} ps, "
+                              detail=(why + " | " if why else "") + (
+                                  f"inputs rise {r.setup_ps_rise:.0f} ps after CLKD (footless), "
+                                  if r.footless else f"inputs {r.setup_ps_rise:.0f}/"
+                                  f"{r.setup_ps_fall:.0f} ps (rise/fall) before CLK, ") + f"stated {p['setup_ps']} ps, "
                               f"{where}; value: min dyn - VM with a late-falling input; pass: evaluates, "
                               "no false discharge")
         elif check == "run_150c":
@@ -618,9 +643,13 @@ def grade_batch(lab, entries, corners="full", jobs=2):
                 for c in e[4]:
                     res[e[3]].setdefault(c, {"error": f"not run: extraction failed ({msg})"})
     items = {}
+    flops = []
     for lc, gds, cell, tag, checks in todo:
         px = pexes.get(tag)
         if px is None:
+            continue
+        if lc.params.get("kind") in ("ff", "latch"):
+            flops.append((flop_grade.pex_dut(lc, px, cell), lc, tag, checks))
             continue
         if "dyn" not in px.probes:
             for c in checks:
@@ -630,6 +659,14 @@ def grade_batch(lab, entries, corners="full", jobs=2):
         it = lab_item(lb, lc.name, pex_netlist(px))
         it.key = tag
         items[tag] = it
+    # clocked storage cells: their own bench, one (corner, cell) per thread
+    jobs_f = [(d, lc, tag, [c for c in checks if c not in res[tag]], ct)
+              for d, lc, tag, checks in flops for ct in sorted(allowed, key=lambda ct: (ct[1], ct[0]))]
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        for (d, lc, tag, checks, ct), rows in zip(jobs_f, ex.map(
+                lambda j: flop_grade.rows_at(j[0], j[1], j[4][0], j[4][1], j[3]), jobs_f)):
+            for c, row in rows.items():
+                res[tag].setdefault(c, row)
     for corner, temp in sorted(allowed, key=lambda ct: (ct[1], ct[0])):
         want = [it for tag, it in items.items()
                 if any(GRADE_CORNERS[c] == (corner, temp) and c not in res[tag]

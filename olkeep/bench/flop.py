@@ -42,6 +42,7 @@ class Dut:
     load_fF: float = 5.0
     clk_slew_ps: float = 60.0
     params: dict = field(default_factory=dict)
+    subckt: str = ""               # subckt to instantiate when not `name` (extracted wrapper)
 
     @property
     def has_qn(self):
@@ -110,7 +111,7 @@ def _copy(deck, dut, tag, d_edges, d0, vdd):
             args.append(_TIE[p])
         else:
             raise ValueError(f"{dut.name}: bench does not know pin {p}")
-    deck.line(f"Xdut{tag} {' '.join(args)} {dut.name}")
+    deck.line(f"Xdut{tag} {' '.join(args)} {dut.subckt or dut.name}")
     for out in ("Q", "Q_N"):
         if out in dut.pins:
             deck.line(f"Cl{out}{tag} {nodes[out]} 0 {dut.load_fF}f")

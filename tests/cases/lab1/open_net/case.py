@@ -6,10 +6,4 @@ CELL = "olk_dom_and2_k"
 
 
 def make(ref, out):
-    c = damage.Cell(ref[CELL]["gds"], CELL)
-    straps = [p.bbox().to_dtype(c.dbu) for p in c.r("Metal2").merged().each()]
-    assert straps, "the reference has no Metal2 strap"
-    for b in straps:
-        ym = round((b.bottom + b.top) / 2, 2)
-        c.cut("Metal2", b.left - 0.01, ym - 0.15, b.right + 0.01, ym + 0.15)
-    return c.write(out / "submission.gds")
+    return damage.cut_metal2_straps(ref[CELL]["gds"], CELL, out / "submission.gds")

@@ -127,3 +127,25 @@ def stretch(c, x_cut, dx):
         for t in ts:
             if t.trans.disp.x * c.dbu > x_cut:
                 t.trans = db.Trans(t.trans.disp.x + round(dx / c.dbu), t.trans.disp.y)
+
+
+def script_copy(gds, out):
+    """A klayout.db submission script that reads `gds` (reading is allowed) and writes it,
+    unchanged, as its GDS in its own folder."""
+    src = ("import sys\nimport klayout.db as db\nly = db.Layout()\n"
+           f"ly.read({str(gds)!r})\nly.write(sys.argv[1])\n")
+    p = Path(out) / "submission.py"
+    p.write_text(src)
+    return p
+
+
+def cut_metal2_straps(gds, name, path):
+    """Every Metal2 strap cut across its middle (0.30 um gap, each half keeps its via), so
+    the nets the straps carry between the N and P halves fall apart."""
+    c = Cell(gds, name)
+    straps = [p.bbox().to_dtype(c.dbu) for p in c.r("Metal2").merged().each()]
+    assert straps, f"{name} has no Metal2 strap"
+    for b in straps:
+        ym = round((b.bottom + b.top) / 2, 2)
+        c.cut("Metal2", b.left - 0.01, ym - 0.15, b.right + 0.01, ym + 0.15)
+    return c.write(path)
