@@ -11,14 +11,18 @@ export PDK := ihp-sg13g2
 
 .PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean
 all: venv
-	$(PY) -m olkeep all
+	$(VENV)/bin/olkeep all -j $(JOBS)
 
 venv: $(VENV)/.done
-$(VENV)/.done: requirements.txt
+$(VENV)/.done: requirements.txt Makefile
 	@test -n "$(PY312)" || { echo "pyenv Python 3.12 not found"; exit 1; }
 	$(PY312) -m venv $(VENV)
 	$(VENV)/bin/pip install -q uv
 	$(VENV)/bin/uv pip install -q --python $(PY) --compile-bytecode -r requirements.txt
+	@# the console entry `olkeep` (grade, all): this checkout on the venv's path, a 3-line script
+	$(PY) -c "import site; open(site.getsitepackages()[0] + '/olkeep.pth', 'w').write('$(CURDIR)\n')"
+	printf '#!%s\nimport sys\nfrom olkeep.__main__ import main\nsys.exit(main())\n' "$(CURDIR)/$(PY)" > $(VENV)/bin/olkeep
+	chmod +x $(VENV)/bin/olkeep
 	touch $@
 
 test: venv
@@ -55,7 +59,7 @@ clean:
 LAB ?= lab1
 OUT ?= build/grade
 grade: venv
-	$(PY) -m olkeep grade $(LAB) $(SUB) --out $(OUT)
+	$(VENV)/bin/olkeep grade $(LAB) $(SUB) --out $(OUT)
 
 # time to grade one lab1 submission on one core (target < 3 min)
 bench-grade: venv

@@ -14,8 +14,10 @@ bench cannot run is {"error": reason}. The grader puts the reference cells in th
 corners: "full" (every row) or "ci" (typical 27 C and slow 125 C only: setup_ff_m40 and
 run_150c say "not run: corner outside CI, run by make all").
 
-Until that function exists every row says "not run: <reason>" with pass=None: nothing is
-guessed. Which rows need a matching LVS: delay, clock_energy, setup_ff_m40 and run_150c
+Domino cells (labs 1-3) use the domino bench of that module; latches and flip-flops (labs
+4-6, kind ff/latch in lab.yaml) use olkeep.bench.flop_grade (clock-to-Q, energy per clock,
+function at ss/125 C with the hold time, setup at ff/-40 C). If the bench cannot be imported
+every row says "not run: <reason>" with pass=None: nothing is guessed. Which rows need a matching LVS: delay, clock_energy, setup_ff_m40 and run_150c
 compare against the reference, so they run only after LVS matched. hold_ss_125 needs only
 the cell's pins (the bench drives CLK and the inputs and watches the output), so it runs on
 any cell that extracts and carries all its pin labels: that is how a disconnected keeper

@@ -70,11 +70,15 @@ never committed: `make stubs`.
 ## Grading a student
 
 ```
-.venv/bin/python -m olkeep grade lab1 path/to/cell.gds|script.py --out build/grade   # or: make grade LAB=lab1 SUB=...
+.venv/bin/olkeep grade lab1 path/to/cell.gds|script.py --out build/grade   # or: make grade LAB=lab1 SUB=...
 ```
 
 writes `score.md`, `score.json` and a picture of the submission beside the reference for each
-lab cell found in the submission. There is no console script; `python -m olkeep` is the command.
+lab cell found in the submission. `.venv/bin/olkeep` is the venv's console entry (written by
+`make venv`; the same as `.venv/bin/python -m olkeep`). Domino cells (labs 1-2) are graded on
+the domino bench, latches and flip-flops (lab 4 today) on the flop bench (clock-to-Q, energy
+per clock, function and hold time at ss/125 C, setup at ff/-40 C); `tests/cases/<lab>/` holds
+the graded cases.
 
 ## Status
 

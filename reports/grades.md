@@ -1,28 +1,28 @@
 # Reference grades
 
-Each lab's reference cells, built from source and graded as submissions (`make` / `python -m olkeep all`). Not run: checks whose bench has not landed.
+Each lab's reference cells, built from source and graded as submissions (`make` / `python -m olkeep all`, every corner: setup at mos_ff -40 C and the 150 C run included). `make` exits non-zero when a reference fails any check.
 
 | lab | cell | score | failed | not run |
 |---|---|---|---|---|
-| lab1 | olk_dom_buf_k | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_buf_nk | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_and2_k | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_and2_nk | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_and3_k | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_and3_nk | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_or2_k | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_or2_nk | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_or4_k | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_or4_nk | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_ao22_k | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab1 | olk_dom_ao22_nk | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab2 | olk_domfl_and2 | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab3 | olk_dr_xor2 | not built | RouteError: olk_dr_xor2: no routing exists for nets ['A', 'A_N', 'B', 'B_N', 'CL | |
-| lab3 | olk_dr_mux2 | not built | RouteError: olk_dr_mux2: no routing exists for nets ['A0', 'A0_N', 'A1', 'A1_N', | |
-| lab4 | olk_c2mos_latch | not built | RouteError: olk_c2mos_latch: no routing exists for nets ['CLK', 'D', 'Q', 'VDD', | |
+| lab1 | olk_dom_buf_k | 100 / 100 | - | - |
+| lab1 | olk_dom_buf_nk | 100 / 100 | - | - |
+| lab1 | olk_dom_and2_k | 100 / 100 | - | - |
+| lab1 | olk_dom_and2_nk | 100 / 100 | - | - |
+| lab1 | olk_dom_and3_k | 100 / 100 | - | - |
+| lab1 | olk_dom_and3_nk | 100 / 100 | - | - |
+| lab1 | olk_dom_or2_k | 100 / 100 | - | - |
+| lab1 | olk_dom_or2_nk | 100 / 100 | - | - |
+| lab1 | olk_dom_or4_k | 100 / 100 | - | - |
+| lab1 | olk_dom_or4_nk | 100 / 100 | - | - |
+| lab1 | olk_dom_ao22_k | 100 / 100 | - | - |
+| lab1 | olk_dom_ao22_nk | 100 / 100 | - | - |
+| lab2 | olk_domfl_and2 | 75 / 100 | delay, clock_energy, setup_ff_m40, run_150c | - |
+| lab3 | olk_dr_xor2 | not built | RouteError: olk_dr_xor2: z3 found none in 120s for nets ['A', 'A_N', 'B', 'B_N', | |
+| lab3 | olk_dr_mux2 | not built | RouteError: olk_dr_mux2: z3 found none in 120s for nets ['A0', 'A0_N', 'A1', 'A1 | |
+| lab4 | olk_c2mos_latch | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
 | lab4 | olk_tspc_dff | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab5 | olk_tgms_dff | not built | RouteError: olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q',  | |
-| lab5 | olk_se10_dff | not built | RouteError: olk_se10_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q',  | |
-| lab5 | olk_lp16_dff | not built | RouteError: olk_lp16_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q',  | |
+| lab5 | olk_tgms_dff | not built | RouteError: olk_tgms_dff: z3 found none in 120s for nets ['CLK', 'CLK_N', 'D', ' | |
+| lab5 | olk_se10_dff | not built | RouteError: olk_se10_dff: z3 found none in 120s for nets ['CLK', 'CLK_N', 'D', ' | |
+| lab5 | olk_lp16_dff | not built | RouteError: olk_lp16_dff: z3 found none in 120s for nets ['CLK', 'CLK_N', 'D', ' | |
 | lab5 | olk_ppi18_dff | not built | RouteError: olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', | |
-| lab6 | olk_crsa_dff | not built | RouteError: olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q | |
+| lab6 | olk_crsa_dff | not built | RouteError: olk_crsa_dff: z3 found none in 120s for nets ['CLK', 'D', 'D_N', 'Q' | |
