@@ -225,7 +225,7 @@ def _domino(b, it, i):
         t = T0 + k * T
         clk += [(t + T / 2, 1), (t + T, 0)]
     b.drive(f"d{i}_clk", f"{inst}_{pins.clock.lower()}", clk, cs)
-    t_end = T0 + len(seq) * T + 2e-9            # CLK held low (precharge) 2 ns: leakage
+    t_end = T0 + len(seq) * T + 2e-9            # CLK held low (precharge) at the end
     for q in ins:
         if footless:
             pts = [(0.0, 0)]
@@ -249,7 +249,7 @@ def _domino(b, it, i):
     b.m(f"elo{i} INTEG i(vdd_d{i}) FROM={T0 + T:.6g} TO={T0 + 2 * T:.6g}")
     ksw = len(seq) - 2
     b.m(f"esw{i} INTEG i(vdd_d{i}) FROM={T0 + ksw * T:.6g} TO={T0 + (ksw + 1) * T:.6g}")
-    b.m(f"lk{i} FIND i(vdd_d{i}) AT={t_end:.6g}")
+    _leakage(b, it.net, i, {pins.clock: 0} | {q: level(q, zero) for q in ins})
     b.stop = max(b.stop, t_end)
     # ---- S (setup): the inputs' driver edges sit setup before the clock driver's edge
     inst = f"xs{i}"
@@ -303,6 +303,20 @@ def _domino(b, it, i):
     return dict(kind="domino", outs=outs, o=o, seq=seq, wins=wins, vec=vec, footless=footless)
 
 
+def _leakage(b, net, i, levels):
+    """Leakage: a copy of the cell with every input pin on a DC source (levels: pin -> 0/1),
+    so it sits in its steady state from the operating point on; its supply current is read
+    as a mean over the first cycle. (Sampling the switching copy once, as before, read the
+    tail of the last precharge through the long hold run's coarse time steps: 174 nW on
+    or4_k at 27 C, less than at 125 C.)"""
+    inst = f"xl{i}"
+    b.d.line(f"Vdd_l{i} vdd_l{i} 0 {b.vdd}")
+    b.d.line(f"{inst} {_inst_pins(net, inst, f'vdd_l{i}')} {net.subckt}")
+    for q, v in levels.items():
+        b.d.dc_source(f"l{i}_{q}", f"{inst}_{q.lower()}", v * b.vdd)
+    b.m(f"lk{i} AVG i(vdd_l{i}) FROM={T0:.6g} TO={T0 + T:.6g}")
+
+
 def _static(b, it, i):
     net = it.net
     out = net.pins[0]
@@ -333,7 +347,7 @@ def _static(b, it, i):
         b.m(f"kb{i}k{k} TRIG {pn} VAL={half} FALL=1 TD={t + T / 2:.6g} TARG {ol} VAL={half} {e2}=1 TD={t + T / 2:.6g}")
     t = T0 + n * T
     b.m(f"esw{i} INTEG i(vdd_k{i}) FROM={t:.6g} TO={t + T:.6g}")
-    b.m(f"lk{i} FIND i(vdd_k{i}) AT={t + 2 * T:.6g}")
+    _leakage(b, net, i, {q: 0 for q in ins})
     b.stop = max(b.stop, t + 2 * T)
     return dict(kind="static", arcs=arcs)
 
@@ -591,23 +605,24 @@ def _grade_rows(r, lc, corner, temp):
 
 
 def _corner_robust(items, corner, temp, jobs, tag):
-    """run_corner, or item by item when a shared session fails (a broken netlist must
-    not cost the other submissions their rows). {key: Result or error string}."""
-    try:
-        return {r.key: r for r in run_corner(items, corner, temp, jobs, tag=tag)}
-    except Exception:
-        pass
-    out = {}
-
-    def one(it):
+    """{key: Result or error string}: the items split over `jobs` sessions as run_corner does;
+    a session that fails is split in halves until the failing item stands alone, so one
+    broken netlist (a damaged copy with no operating point) costs the others a few extra
+    sessions, not one session each."""
+    def robust(chunk, t):
         try:
-            return run_session([it], corner, temp, tag=f"{tag}_{it.key.replace(':', '_')}")[0]
+            return {r.key: r for r in run_session(chunk, corner, temp, tag=t)}
         except Exception as e:
-            return f"not run: ngspice failed at {corner} {temp:g} C ({str(e).splitlines()[0][:120]})"
-    with ThreadPoolExecutor(max(1, jobs)) as ex:
-        for it, r in zip(items, ex.map(one, items)):
-            out[it.key] = r
-    return out
+            if len(chunk) == 1:
+                return {chunk[0].key: f"not run: ngspice failed at {corner} {temp:g} C "
+                                      f"({str(e).splitlines()[0][:120] if str(e) else type(e).__name__})"}
+        h = len(chunk) // 2
+        return robust(chunk[:h], t + "a") | robust(chunk[h:], t + "b")
+
+    jobs = max(1, min(jobs, len(items)))
+    with ThreadPoolExecutor(jobs) as ex:
+        parts = list(ex.map(lambda k: robust(items[k::jobs], f"{tag}_{k}"), range(jobs)))
+    return {k: v for part in parts for k, v in part.items()}
 
 
 def grade_batch(lab, entries, corners="full", jobs=2):
