@@ -43,6 +43,10 @@ def _period_error(lc):
     return None
 
 
+def _row(value, unit, ok, detail):
+    return {"value": value, "unit": unit, "pass": ok, "detail": detail}
+
+
 def rows_at(dut, lc, corner, temp, checks):
     """{check: row} for the checks measured at (corner, temp); a failed run is {"error"}."""
     want = [c for c in checks if CORNER[c] == (corner, temp)]
@@ -70,26 +74,26 @@ def rows_at(dut, lc, corner, temp, checks):
     out = {}
     for c in want:
         if c == "delay":
-            out[c] = dict(value=tcq, unit="ps", pass_=False if not r.ok else None,
+            out[c] = _row(value=tcq, unit="ps", ok=False if not r.ok else None,
                           detail=fails or f"clock-to-Q from {edge}, worst of rise "
                           f"{r.tcq_rise_ps:.1f} / fall {r.tcq_fall_ps:.1f} ps, {dut.load_fF:g} fF, "
                           f"{where}; pass: at most the reference +10 %")
         elif c == "clock_energy":
             e = r.energy_total()
             v = round(sum(e.values()) / len(e), 2) if e else None
-            out[c] = dict(value=v, unit="fJ", pass_=False if not r.ok or v is None else None,
+            out[c] = _row(value=v, unit="fJ", ok=False if not r.ok or v is None else None,
                           detail=fails or "energy per clock, mean of " + ", ".join(
                               f"{k} {x:.1f}" for k, x in e.items()) + f" fJ (cell supply + its pins), "
                           f"{where}; pass: at most the reference +10 %")
         elif c == "hold_ss_125":
             if not r.ok:
-                out[c] = dict(value=None, unit="ps", pass_=False,
+                out[c] = _row(value=None, unit="ps", ok=False,
                               detail=f"{fails} ({where}, clock low {F.PERIOD * 5e8:g} ns)")
             elif sh is None:
-                out[c] = dict(value=None, unit="ps", pass_=False,
+                out[c] = _row(value=None, unit="ps", ok=False,
                               detail=f"hold search failed at {where}: {sh_err}")
             else:
-                out[c] = dict(value=round(sh[1], 1), unit="ps", pass_=True,
+                out[c] = _row(value=round(sh[1], 1), unit="ps", ok=True,
                               detail=f"hold time {sh[1]:.0f} ps (data may change this long after "
                               f"the capturing edge; push-out {F.PUSH_OUT:g}x), {where}; function "
                               f"run passes with CLK low {F.PERIOD * 5e8:g} ns (half the stated "
@@ -97,21 +101,18 @@ def rows_at(dut, lc, corner, temp, checks):
         elif c == "setup_ff_m40":
             stated = float(lc.params["setup_ps"])
             if not r.ok:
-                out[c] = dict(value=None, unit="ps", pass_=False, detail=f"{fails} ({where})")
+                out[c] = _row(value=None, unit="ps", ok=False, detail=f"{fails} ({where})")
             elif sh is None:
-                out[c] = dict(value=None, unit="ps", pass_=False,
+                out[c] = _row(value=None, unit="ps", ok=False,
                               detail=f"setup search failed at {where}: {sh_err}")
             else:
                 ok = sh[0] <= stated
-                out[c] = dict(value=round(sh[0], 1), unit="ps", pass_=ok,
+                out[c] = _row(value=round(sh[0], 1), unit="ps", ok=ok,
                               detail=f"setup {sh[0]:.0f} ps (push-out {F.PUSH_OUT:g}x), stated "
                               f"{stated:g} ps, {where}; pass: setup <= stated, function run passes")
         elif c == "run_150c":
-            out[c] = dict(value=tcq, unit="ps", pass_=r.ok,
+            out[c] = _row(value=tcq, unit="ps", ok=r.ok,
                           detail=fails or f"reported, {where}: clock-to-Q {r.tcq_rise_ps:.1f} / "
                           f"{r.tcq_fall_ps:.1f} ps, energy/clock spread {r.spread_pct():.0f} %; "
                           "pass: function run passes")
-    for v in out.values():
-        if "pass_" in v:
-            v["pass"] = v.pop("pass_")
     return out
