@@ -729,7 +729,7 @@ def lab1_report(jobs=2):
          "Extraction: klayout-pex 2.5D, `--pdk ihp-sg13g2`, RC unless kpex's check fails (then CC; column `pex`).",
          "Bench (olkeep/bench/extracted.py): inputs and clock through the kit's sg13g2_inv_1 from 96.6 ps (20-80) ramps, "
          "23.4 fF on X. Delay: CLK pin 50 % -> X 50 %, worst minimal evaluating vector; precharge CLK fall -> X fall. "
-         "Energy per 2 ns cycle from the cell's VDD (load included): output staying low / switching; leakage in precharge. "
+         "Energy per 2 ns cycle from the cell's VDD (load included): output staying low / switching; leakage of a copy held in precharge (kit cells: inputs low) by DC sources. "
          "Hold: CLK high, inputs at input_noise_mV DC, margin = dyn - VM of the output inverter (measured at the corner) "
          "at half the low-clock period. Setup: inputs reach 50 % setup_ps (measured at the pins) before CLK; evaluate must "
          "happen, and a late-falling input must not discharge dyn (margin = min dyn - VM). Kit cells: worst sensitised arc "
