@@ -13,6 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import lab as labmod
+from . import template as T
 from .gen import BUILD, generate
 
 CELLS = BUILD / "cells"
@@ -46,7 +47,8 @@ def _one(args):
         meta.unlink(missing_ok=True)
         return {"cell": name, "error": f"{type(e).__name__}: {e}"}
     os.replace(out, gds)     # atomic: a concurrent reader never sees half a GDS
-    out = {"cell": name, "key": key, "gds": str(gds), "sites": p.sites, "G": p.G,
+    out = {"cell": name, "key": key, "gds": str(gds), "sites": p.sites, "G": p.G, "extra": p.extra,
+           "min_sites": T.width_sites(2 * (p.G - p.extra) + 1),
            "status": p.status, "lower_bound": p.lower_bound, "place_s": p.solve_s,
            "route_s": round(r.seconds, 2), "route": r.stats, "metal2": r.metal2,
            "vias": len(r.vias), "wall_s": round(time.time() - t, 2)}

@@ -56,7 +56,8 @@ def check_lab(lab, jobs=None):
             rows[name] = {"error": r["error"]}
             continue
         rows[name] = {"drc": drc_res[name], "lvs": lv[name].match, "lvs_text": lv[name].text,
-                      "sites": round(drawn_sites(r["gds"], name), 6), "optimum": r["sites"],
+                      "sites": round(drawn_sites(r["gds"], name), 6), "optimum": r.get("min_sites", r["sites"]),
+                      "extra": r.get("extra", 0),
                       "status": r["status"], "lower_bound": r["lower_bound"], "G": r["G"],
                       "place_s": r["place_s"], "route_s": r["route_s"], "metal2": r["metal2"],
                       "vias": r["vias"], "no_pad": r["route"].get("pins_without_pad", [])}
@@ -111,7 +112,8 @@ def main(argv=None):
         for name, r in rows.items():
             ok &= clean(r)
             print(f"  {name}: {'OK' if clean(r) else 'FAIL'} "
-                  f"{r.get('error') or ''}{'' if 'error' in r else str({k: r[k] for k in ('sites', 'optimum', 'lvs')})}"
+                  f"{r.get('error') or ''}{'' if 'error' in r else str({k: r[k] for k in ('sites', 'optimum', 'lvs', 'route_s')})}"
+                  f"{' widened by %d gate columns for routing' % r['extra'] if r.get('extra') else ''}"
                   f"{'' if 'error' in r or not any(r['drc'].values()) else ' DRC ' + str(r['drc'])}")
         print(f"[stage] {lab}: {times}")
     if a.report:

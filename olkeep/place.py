@@ -49,6 +49,7 @@ class Placement:
     solve_s: float
     lower_bound: int  # bound on G computed without the solver
     proof_s: float = 0.0  # part of solve_s spent proving G (the rest improves routability)
+    extra: int = 0  # gate columns added beyond the proven minimum G - extra for routing
 
 
 # ---------------------------------------------------------------- folding
@@ -331,7 +332,9 @@ def _build(cell_name, fingers, G, cols, orient, status, solve_s, lb):
                      round(solve_s, 3), lb)
 
 
-def place(cell: Cell, time_limit=10.0, workers=8) -> Placement:
+def place(cell: Cell, time_limit=10.0, workers=8, extra=0) -> Placement:
+    """Proven-minimum G; with extra > 0 the routability phase gets G + extra columns (more
+    room for the router: a cell the router cannot finish at the minimum width)."""
     t0 = time.perf_counter()
     fingers = fingers_of(cell)
     if not fingers:
@@ -346,8 +349,9 @@ def place(cell: Cell, time_limit=10.0, workers=8) -> Placement:
     if lb > G:
         raise PlaceError(f"cell {cell.name}: lower bound {lb} exceeds solver optimum {G}")
     left = max(1.0, time_limit - (time.perf_counter() - t0))
-    cols, orient = _route_friendly(fingers, G, sol, min(left, 5.0), workers)
-    p = _build(cell.name, fingers, G, cols, orient, status, time.perf_counter() - t0, lb)
+    cols, orient = _route_friendly(fingers, G + extra, sol, min(left, 5.0), workers)
+    p = _build(cell.name, fingers, G + extra, cols, orient, status, time.perf_counter() - t0, lb)
+    p.extra = extra
     p.proof_s = round(proof_s, 3)
     check(p, cell)
     return p

@@ -9,9 +9,10 @@ Those two facts are all the spacing the grid needs: a routed cell is M1-clean by
 construction. Poly is fixed by the placement (one straight line per gate column); the router
 chooses on which of the two GATE_PAD_ROWS each column's poly contact sits.
 
-Connectivity: each net has one root (its rail, or the contacts of one slot, or a gate pad);
-reach layers R[t] spread from it over the net's own Metal1, strips, Activ, Via1 and Metal2,
-and every node the net uses must be reached. All variables are Boolean (pure SAT for z3).
+Connectivity: each net has one root (its rail, or the contacts of the slot nearest the middle
+of the net, or a gate pad); reach layers R[t] spread from it over the net's own Metal1,
+strips, Activ, Via1 and Metal2 (one layer also crosses a straight run of SKIPS nodes), and
+every node the net uses must be reached. All variables are Boolean (pure SAT for z3).
 """
 import time
 from dataclasses import dataclass, field
@@ -24,8 +25,31 @@ from .place import Placement
 
 IMPROVE_STEPS = 10
 IMPROVE_RLIMIT = 15_000_000   # z3 resource units per improvement step (about 3 s here)
+SKIPS = (2, 4)    # straight-run lengths that one reach step may cross
 MARGIN = {False: 3, True: 1}   # slots a signal / rail net may stray past its terminals
-REACH_STEPS = 16   # reach layers: a net's nodes lie within this many steps of its root
+# (reach layers, z3 resource units for the first routing): a net's nodes lie within that many
+# reach steps of its root; 60M units are some 40 s here
+TRIES = ((8, 150_000_000), (16, 60_000_000))
+
+
+def _mk(fn, args):
+    """z3 And/Or of Boolean terms through the C API: the Python wrappers' type coercion was
+    most of the model-building time. Same formula as z3.And / z3.Or."""
+    ctx = args[0].ctx
+    arr = (z3.Ast * len(args))(*[a.as_ast() for a in args])
+    return z3.BoolRef(fn(ctx.ref(), len(args), arr), ctx)
+
+
+def _and(*args):
+    return _mk(z3.Z3_mk_and, args)
+
+
+def _implies(a, b):
+    return z3.BoolRef(z3.Z3_mk_implies(a.ctx.ref(), a.as_ast(), b.as_ast()), a.ctx)
+
+
+def _or(args):
+    return _mk(z3.Z3_mk_or, args) if len(args) > 1 else args[0]
 
 
 class RouteError(RuntimeError):
@@ -89,23 +113,24 @@ def terminals(placement: Placement, pins):
     return where, contacts, needs, rails
 
 
-def route(placement: Placement, pins, timeout_s=120.0) -> Routing:
+def route(placement: Placement, pins, timeout_s=120.0, tries=TRIES) -> Routing:
+    """Route or raise RouteError. tries: (reach layers, z3 resource units) in order; the
+    resource bound is the same on any machine, timeout_s (wall) is only a safety net."""
     t0 = time.time()
     where, contacts, needs, rails = terminals(placement, set(pins))
     g = _Grid(placement, where, contacts, needs, rails, set(pins))
-    steps = REACH_STEPS
-    while True:
+    for i, (steps, rlimit) in enumerate(tries):
         s = z3.SolverFor("QF_FD")
         g.build(s, steps)
         try:
-            m, stats = _descend(s, g.cost, placement.cell, g.nets, timeout_s)
+            m, stats = _descend(s, g.cost, placement.cell, g.nets, timeout_s - (time.time() - t0), rlimit)
             break
-        except RouteError as e:
-            # unsat may only mean the reach bound was short: lengthen it once
-            if "no routing exists" in str(e) and steps < 2 * REACH_STEPS:
-                steps *= 2
-                continue
-            raise
+        except RouteError:
+            # a short reach bound may make it unsat, and z3's search differs with the
+            # bound: the next try has another, whatever the failure
+            if i + 1 == len(tries):
+                raise
+    stats["steps"] = steps
     out = g.read(m, placement.cell, time.time() - t0, stats)
     check(placement, out, g.nets)
     return out
@@ -337,6 +362,12 @@ class _Grid:
                     link(("2", k, r), ("2", k, r + 1), z3.And(M[(n, kr)], M[(n, (k, r + 1))]))
                 if (n, (k + 1, r)) in M:
                     link(("2", k, r), ("2", k + 1, r), z3.And(M[(n, kr)], M[(n, (k + 1, r))]))
+                # express links along straight runs: a long run costs few reach layers
+                for d in SKIPS:
+                    for lay, D, dk, dr in (("1", X, 1, 0), ("2", M, 1, 0), ("2", M, 0, 1)):
+                        run = [(n, (k + i * dk, r + i * dr)) for i in range(d + 1)]
+                        if all(q in D for q in run):
+                            link((lay, k, r), (lay, k + d * dk, r + d * dr), _and(*[D[q] for q in run]))
             for (row, k), rs in self.contacts.items():
                 if self.p.rows[row][k] == n:
                     for a in rs:
@@ -352,19 +383,23 @@ class _Grid:
                     if a in root:
                         root[a] = (self.rb if side == "bottom" else self.rt)[k]
             else:
-                slot = next(((row, k) for (row, k) in self.contacts if self.p.rows[row][k] == n), None)
+                # the root sits mid-net, so every node is within half the net's span of it
+                mid = sum(self.window[n]) / 2
+                slots = [(row, k) for (row, k) in self.contacts if self.p.rows[row][k] == n]
+                slot = min(slots, key=lambda rk: (abs(rk[1] - mid), rk), default=None)
                 if slot is not None:
                     for r in self.contacts[slot]:
                         root[("1", slot[1], r)] = self.c[(slot[0], slot[1], r)]
                 else:
-                    k = min(kk for kk, gn in self.gate_of.items() if gn == n)
+                    k = min((kk for kk, gn in self.gate_of.items() if gn == n),
+                            key=lambda kk: (abs(kk - mid), kk))
                     root[("1", k, self.pads[0])] = z3.Not(self.top[k])
                     root[("1", k, self.pads[1])] = self.top[k]
             prev = root
             for t in range(1, steps + 1):
                 cur = {a: z3.Bool(f"R{t}_{n}_{a[0]}_{a[1]}_{a[2]}") for a in nodes}
                 for a in nodes:
-                    s.add(z3.Implies(cur[a], z3.Or([prev[a]] + [z3.And(prev[b], c) for b, c in nbr[a]])))
+                    s.add(_implies(cur[a], _or([prev[a]] + [_and(prev[b], c) for b, c in nbr[a]])))
                 prev = cur
             for a in nodes:
                 s.add(z3.Implies(occ[a], prev[a]))
@@ -389,15 +424,16 @@ class _Grid:
         return out
 
 
-def _descend(s, cost, cell, nets, timeout_s):
+def _descend(s, cost, cell, nets, timeout_s, rlimit):
     """First routing z3 finds, then up to IMPROVE_STEPS requests for one at least 10%
     cheaper, each bounded by IMPROVE_RLIMIT of z3 resource units (not the clock, so the result is the same
     on any machine). Returns (model, stats)."""
     t0 = time.time()
-    s.set("timeout", int(timeout_s * 1000))
+    s.set("timeout", max(1, int(timeout_s * 1000)))
+    s.set("rlimit", rlimit)
     res = s.check()
     if res != z3.sat:
-        why = "no routing exists" if res == z3.unsat else f"z3 found none in {timeout_s:.0f}s"
+        why = "no routing exists" if res == z3.unsat else f"z3 found none within its limits"
         raise RouteError(f"{cell}: {why} for nets {nets}")
     best = s.model()
     first = time.time() - t0
