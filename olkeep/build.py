@@ -64,7 +64,9 @@ def build_lab(lab, jobs=None):
     CELLS.mkdir(parents=True, exist_ok=True)
     todo = [(c.name, str(c.cdl), str(c.sizing)) for c in lb.cells]
     jobs = jobs or os.cpu_count() or 2
-    with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as ex:
+    # one fresh process per cell: z3's global context keeps the terms of earlier cells, which
+    # would make a cell's routing depend on what its worker built before (so on -j)
+    with ProcessPoolExecutor(max_workers=min(jobs, len(todo)), max_tasks_per_child=1) as ex:
         res = list(ex.map(_one, todo))
     return {r["cell"]: r for r in res}
 

@@ -91,7 +91,8 @@ def report(results, path):
                 continue
             d = "clean" if not any(r["drc"].values()) else "; ".join(
                 f"{a}: {v}" for a, v in r["drc"].items() if v)
-            lines.append(f"| {name} | {r['sites']:g} | {r['optimum']} (G={r['G']}) | {r['status']} | "
+            wide = f", drawn {r['extra']} wider for routing" if r.get("extra") else ""
+            lines.append(f"| {name} | {r['sites']:g} | {r['optimum']} (G={r['G'] - r.get('extra', 0)}{wide}) | {r['status']} | "
                          f"{r['lower_bound']} | {r['place_s']} | {r['route_s']} | {r['metal2']} | "
                          f"{r['vias']} | {', '.join(r['no_pad']) or '-'} | {d} | "
                          f"{'match' if r['lvs'] else 'MISMATCH'} |")
