@@ -82,6 +82,9 @@ the graded cases.
 
 ## Status
 
-Reference layouts are generated, DRC and LVS clean for lab 1 (12 cells), lab 2, lab 4 and
-(not reliably within the router's time limit) lab 5's olk_se10_dff. The remaining flip-flops and
-the dual-rail cells are placed (proven optimum) but not yet routed; `reports/widths.md` says which.
+Reference layouts are generated, DRC and LVS clean for lab 1 (12 cells), lab 2, lab 4, lab 3's
+olk_dr_mux2 and lab 5's olk_se10_dff (these two one gate column wider than the proven minimum:
+the minimum placement does not route, so `make lab3` / `make lab5` still report their width).
+olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff and olk_crsa_dff are placed (proven
+optimum) but not routed: the channel between the N and P rows runs out of capacity without
+offset (poly-jog) gate contacts. `reports/widths.md` says which.
