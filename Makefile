@@ -21,7 +21,8 @@ $(VENV)/.done: requirements.txt Makefile
 	$(VENV)/bin/uv pip install -q --python $(PY) --compile-bytecode -r requirements.txt
 	@# the console entry `olkeep` (grade, all): this checkout on the venv's path, a 3-line script
 	$(PY) -c "import site; open(site.getsitepackages()[0] + '/olkeep.pth', 'w').write('$(CURDIR)\n')"
-	printf '#!%s\nimport sys\nfrom olkeep.__main__ import main\nsys.exit(main())\n' "$(CURDIR)/$(PY)" > $(VENV)/bin/olkeep
+	@# the guard: cell builds run in spawned processes, which import the main script again
+	printf '#!%s\nimport sys\nfrom olkeep.__main__ import main\nif __name__ == "__main__":\n    sys.exit(main())\n' "$(CURDIR)/$(PY)" > $(VENV)/bin/olkeep
 	chmod +x $(VENV)/bin/olkeep
 	touch $@
 
