@@ -16,13 +16,13 @@ Each lab's reference cells, built from source and graded as submissions (`make` 
 | lab1 | olk_dom_or4_nk | 100 / 100 | - | - |
 | lab1 | olk_dom_ao22_k | 100 / 100 | - | - |
 | lab1 | olk_dom_ao22_nk | 100 / 100 | - | - |
-| lab2 | olk_domfl_and2 | 75 / 100 | delay, clock_energy, setup_ff_m40, run_150c | - |
-| lab3 | olk_dr_xor2 | not built | RouteError: olk_dr_xor2: z3 found none in 120s for nets ['A', 'A_N', 'B', 'B_N', | |
-| lab3 | olk_dr_mux2 | not built | RouteError: olk_dr_mux2: z3 found none in 120s for nets ['A0', 'A0_N', 'A1', 'A1 | |
-| lab4 | olk_c2mos_latch | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab4 | olk_tspc_dff | 65 / 100 | - | delay, clock_energy, hold_ss_125, setup_ff_m40, run_150c |
-| lab5 | olk_tgms_dff | not built | RouteError: olk_tgms_dff: z3 found none in 120s for nets ['CLK', 'CLK_N', 'D', ' | |
-| lab5 | olk_se10_dff | not built | RouteError: olk_se10_dff: z3 found none in 120s for nets ['CLK', 'CLK_N', 'D', ' | |
-| lab5 | olk_lp16_dff | not built | RouteError: olk_lp16_dff: z3 found none in 120s for nets ['CLK', 'CLK_N', 'D', ' | |
+| lab2 | olk_domfl_and2 | 100 / 100 | - | - |
+| lab3 | olk_dr_xor2 | not built | RouteError: olk_dr_xor2: no routing exists for nets ['A', 'A_N', 'B', 'B_N', 'CL | |
+| lab3 | olk_dr_mux2 | 100 / 100 | - | - |
+| lab4 | olk_c2mos_latch | 100 / 100 | - | - |
+| lab4 | olk_tspc_dff | 100 / 100 | - | - |
+| lab5 | olk_tgms_dff | not built | RouteError: olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q',  | |
+| lab5 | olk_lp16_dff | not built | RouteError: olk_lp16_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q',  | |
 | lab5 | olk_ppi18_dff | not built | RouteError: olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', | |
-| lab6 | olk_crsa_dff | not built | RouteError: olk_crsa_dff: z3 found none in 120s for nets ['CLK', 'D', 'D_N', 'Q' | |
+| lab5 | olk_se10_dff | 100 / 100 | - | - |
+| lab6 | olk_crsa_dff | not built | RouteError: olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q | |
