@@ -21,6 +21,7 @@ OUT_DIR = BUILD / "bench" / "domino"
 REPORT = Path(__file__).resolve().parents[2] / "reports" / "schematic_domino.md"
 PERIOD = 2e-9          # one vector per clock cycle: 1 ns precharge, 1 ns evaluate
 CLOCKS = ("CLK", "CLKD")
+FOOTLESS_FALL_LEAD = 0.15e-9   # footless inputs fall this long before CLKD does (footed stage reset)
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -147,8 +148,8 @@ def simulate_cell(lb, lc, corner="mos_tt", temp=27):
                 # inputs come from a footed stage: low while precharging, rise after CLKD
                 up = t0 + PERIOD / 2 + setup
                 if val:
-                    pts += [(up, 0.0), (up + tin, vdd), (t0 + PERIOD - 0.15e-9, vdd),
-                            (t0 + PERIOD - 0.15e-9 + tin, 0.0)]
+                    pts += [(up, 0.0), (up + tin, vdd), (t0 + PERIOD - FOOTLESS_FALL_LEAD, vdd),
+                            (t0 + PERIOD - FOOTLESS_FALL_LEAD + tin, 0.0)]
             else:
                 tsw = t0 + PERIOD / 4        # change while the foot is off
                 pts += [(tsw, level), (tsw + tin, val * vdd)]

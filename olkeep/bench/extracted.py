@@ -34,13 +34,12 @@ from pathlib import Path
 from .. import kit
 from ..lab import load_cell, load_lab
 from .deck import BUILD, Deck, _device_card, ramp, subckt_text, write_include
-from .domino import classify, evaluate, kit_pins, parse_function, static_arcs
+from .domino import FOOTLESS_FALL_LEAD, classify, evaluate, kit_pins, parse_function, static_arcs
 from . import flop_grade
 
 OUT = BUILD / "bench" / "extracted"
 T = 2e-9              # clock cycle of the D and S instances
 T0 = 0.2e-9           # start of the first cycle
-FOOTLESS_FALL_LEAD = 0.15e-9   # footless inputs fall this long before CLKD does (footed stage reset)
 DRV_CELL = "sg13g2_inv_1"  # kit driver for inputs and clock
 DRV = "kit_sch_" + DRV_CELL
 
