@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean
+.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release
 all: venv
 	$(VENV)/bin/olkeep all -j $(JOBS)
 
@@ -68,3 +68,12 @@ bench-grade: venv
 	@rm -rf build/bench_grade; t=$$(date +%s); \
 	taskset -c 0 $(PY) -m olkeep grade lab1 build/cells/olk_dom_and2_k.gds --out build/bench_grade -j 1 >/dev/null; \
 	echo "grade one lab1 submission, one core: $$(( $$(date +%s) - t )) s (target < 180 s)"
+
+# the one list of unmet figures: print it; check it both ways against what is measured
+unmet: venv
+	$(PY) -m olkeep.unmet --check
+
+# tag a release: make release VERSION=0.1.0 (refused while UNMET.md holds a row)
+release: venv
+	@test -n "$(VERSION)" || { echo "usage: make release VERSION=x.y.z"; exit 2; }
+	$(PY) -m olkeep.release $(VERSION)

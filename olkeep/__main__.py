@@ -12,7 +12,7 @@ import traceback
 from pathlib import Path
 
 from .grade import ROOT, GradeError, grade
-from .grade_sandbox import SCRIPT_TIMEOUT_S
+from .grade.sandbox import SCRIPT_TIMEOUT_S
 
 
 def _cmd_grade(a):
@@ -25,6 +25,16 @@ def _cmd_grade(a):
             print(f"{Path(sub).name}: {s.cell or '(no cell)'} {j['total']}/{j['max_total']}"
                   f"{'  FAIL: ' + ', '.join(bad) if bad else ''}  -> {out}/score.md")
     return 0
+
+
+def _alone_differs(res, lab, jobs):
+    """{cell: "ours vs kit"} where a drc_alone row is not the kit's verdict on the cell by itself."""
+    from concurrent.futures import ThreadPoolExecutor
+    from .grade import drc_alone_vs_kit
+    work = [(s, out) for _, out, sheets in res for s in sheets if s.cell]
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        got = list(ex.map(lambda w: drc_alone_vs_kit(w[0], w[1], ROOT / "build" / "kit_alone" / lab / w[0].cell), work))
+    return {s.cell: f"{o} vs {k}" for (s, _), (o, k) in zip(work, got) if o != k}
 
 
 def _cmd_all(a):
@@ -46,13 +56,16 @@ def _cmd_all(a):
                 lines.append(f"| {lab} | {name} | not built | {r['error'][:80].replace('|', '/')} | |")
         if subs:
             res = grade(lab, subs, ROOT / "build" / "grades" / lab, jobs=a.jobs, refs=refs)
+            differ = _alone_differs(res, lab, a.jobs)
             for _, _, sheets in res:
                 for s in sheets:
                     j = s.as_json()
                     nr = [r.name for r in s.rows if r.pass_ is None]
-                    bad += bool(s.failed())
+                    failed = s.failed() + ([f"drc_alone differs from the kit on the cell alone "
+                                            f"({differ[s.cell]})"] if s.cell in differ else [])
+                    bad += bool(failed)
                     lines.append(f"| {lab} | {s.cell} | {j['total']} / {j['max_total']} | "
-                                 f"{', '.join(s.failed()) or '-'} | {', '.join(nr) or '-'} |")
+                                 f"{', '.join(failed) or '-'} | {', '.join(nr) or '-'} |")
         print(f"[stage] grade {lab}: {len(subs)} cells, {time.time() - t:.1f}s wall")
     out = ROOT / "reports" / "grades.md"
     out.write_text("\n".join(lines) + "\n")

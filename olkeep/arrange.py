@@ -1,16 +1,20 @@
 """Abutment arrangements of a cell with kit neighbours, laid out in one GDS for one DRC run.
 
-Each arrangement is its own subcell, placed GAP apart, so a violation is attributed to an
-arrangement by its bbox. Kit cells appear here only as neighbours, in a check GDS under build/.
+Each arrangement is its own subcell, placed a gap apart, so a violation is attributed to an
+arrangement by its bbox. The gap exceeds the longest reach of any kit rule that can fire on
+the layers drawn (drc_reach: LU.a/LU.b's 20 um tie distance today), so no rule sees one
+arrangement from another: the "alone" copy is checked as if it were alone.
+Kit cells appear here only as neighbours, in a check GDS under build/.
 """
 from pathlib import Path
 
 import klayout.db as db
 
 from . import template as T
+from .drc_reach import longest_reach
 from .frame import kit_layout
 
-GAP = 6.0   # um between arrangements (>= 5); no rule reaches across it
+GAP_MARGIN = 1.0   # um beyond the longest rule reach
 INV, DFF = "sg13g2_inv_1", "sg13g2_dfrbp_1"
 CELL = "<cell>"
 
@@ -56,7 +60,14 @@ def _read_cell(cell_gds, cell_name):
     return ly, c
 
 
-def add_checks(target, cell, neighbours, top_name):
+def gap_for(layout):
+    """um between arrangements in `layout`: past the reach of every rule its layers can fire."""
+    drawn = {(layout.get_info(li).layer, layout.get_info(li).datatype) for li in layout.layer_indexes()
+             if any(not c.shapes(li).is_empty() for c in layout.each_cell())}
+    return longest_reach(drawn)[0] + GAP_MARGIN
+
+
+def add_checks(target, cell, neighbours, top_name, gap):
     """Build `top_name` in target with every arrangement of `cell`. Returns (top, {arr: DBox})."""
     top = target.create_cell(top_name)
     parts = {CELL: cell, **neighbours}
@@ -77,7 +88,7 @@ def add_checks(target, cell, neighbours, top_name):
         t = db.DTrans(0, y - b.bottom)   # stack upwards, GAP between bboxes
         top.insert(db.DCellInstArray(sub.cell_index(), t))
         boxes[arr] = b.moved(0, y - b.bottom)
-        y = boxes[arr].top + GAP
+        y = boxes[arr].top + gap
     return top, boxes
 
 
@@ -103,13 +114,15 @@ def build_batch_gds(cells, out_gds, top_name="batch_checks"):
     target = db.Layout()
     target.dbu = T.DBU
     neigh = _kit_neighbours(target)
-    checks = []
+    checks, cells_in = [], []
     for gds, name in cells:
         src_ly, src = _read_cell(gds, name)
         if abs(src_ly.dbu - T.DBU) > 1e-12:
             raise ValueError(f"{gds}: dbu {src_ly.dbu}, expected {T.DBU}")
-        cell = _import(target, src_ly, src)
-        checks.append((name, *add_checks(target, cell, neigh, f"{name}_checks")))
+        cells_in.append((name, _import(target, src_ly, src)))
+    gap = gap_for(target)
+    for name, cell in cells_in:
+        checks.append((name, *add_checks(target, cell, neigh, f"{name}_checks", gap)))
     if len(checks) == 1 and checks[0][1].name == top_name:
         top, x_of = checks[0][1], {checks[0][0]: 0.0}
     else:
@@ -118,7 +131,7 @@ def build_batch_gds(cells, out_gds, top_name="batch_checks"):
             left = min(b.left for b in boxes.values())
             top.insert(db.DCellInstArray(chk.cell_index(), db.DTrans(x - left, 0)))
             x_of[name] = x - left
-            x += max(b.right for b in boxes.values()) - left + GAP
+            x += max(b.right for b in boxes.values()) - left + gap
     out = Path(out_gds)
     out.parent.mkdir(parents=True, exist_ok=True)
     # only the one top cell and what it uses go into the file

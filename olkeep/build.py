@@ -33,9 +33,10 @@ def _one(args):
     name, cdl, csv = args
     gds, meta = CELLS / f"{name}.gds", CELLS / f"{name}.json"
     key = _key(cdl, csv)
-    if gds.exists() and meta.exists():
+    if meta.exists():
         old = json.loads(meta.read_text())
-        if old.get("key") == key:
+        # placement and routing are deterministic: a failure is as cacheable as a success
+        if old.get("key") == key and ("error" in old or gds.exists()):
             old["cached"] = True
             return old
     t = time.time()
@@ -44,8 +45,9 @@ def _one(args):
         cell, p, r, out = generate(cdl, csv, tmp)
     except Exception as e:   # reported per cell; a failed cell leaves no GDS behind
         gds.unlink(missing_ok=True)
-        meta.unlink(missing_ok=True)
-        return {"cell": name, "error": f"{type(e).__name__}: {e}"}
+        out = {"cell": name, "key": key, "error": f"{type(e).__name__}: {e}"}
+        meta.write_text(json.dumps(out, indent=1))
+        return out
     os.replace(out, gds)     # atomic: a concurrent reader never sees half a GDS
     out = {"cell": name, "key": key, "gds": str(gds), "sites": p.sites, "G": p.G, "extra": p.extra,
            "min_sites": T.width_sites(2 * (p.G - p.extra) + 1),

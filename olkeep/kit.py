@@ -60,6 +60,18 @@ def layer_map() -> Path:
     return kit_file("libs.tech/klayout/tech/sg13g2.lyp")
 
 
+def drc_rule_decks() -> dict:
+    """The rule files run_drc.py runs with --no_density (its table decks and, unless
+    --disable_extra_rules, the maximal deck; density and antenna are separate switches),
+    the layer definitions and the rule-value table they read."""
+    d = kit_file("libs.tech/klayout/tech/drc")
+    tables = sorted(p for sub in ("feol", "beol", "forbidden", "geometry", "pin")
+                    for p in (d / "rule_decks" / sub).glob("*.drc"))
+    return {"definitions": [d / "rule_decks" / "layers_def.drc", d / "ihp-sg13g2.drc"],
+            "rules": tables + [d / "rule_decks" / "sg13g2_maximal.drc"],
+            "table": d / "rule_decks" / "sg13g2_tech_default.json"}
+
+
 def spiceinit() -> Path:
     return kit_file("libs.tech/ngspice/.spiceinit")
 

@@ -21,6 +21,8 @@ import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+import klayout.db as db
+
 from . import kit
 from .lab import load_cell, load_lab
 
@@ -111,6 +113,27 @@ def _key(*parts):
     h = hashlib.sha256(CACHE_VERSION.encode())
     for p in parts:
         h.update(p if isinstance(p, bytes) else str(p).encode())
+    return h.hexdigest()[:16]
+
+
+def layout_key(gds, cell):
+    """A key of a cell's drawn geometry, whatever its name and hierarchy: two GDS that draw the
+    same shapes on the same layers share it (the grader then extracts and simulates them once)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise kit.KitError(f"{gds}: no cell {cell}")
+    h = hashlib.sha256(CACHE_VERSION.encode())
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        info = ly.get_info(li)
+        shapes = db.Region(top.begin_shapes_rec(li))
+        texts = sorted(f"{t.string}@{t.x},{t.y}" for t in db.Texts(top.begin_shapes_rec(li)).each())
+        if shapes.is_empty() and not texts:
+            continue
+        h.update(f"{info.layer}/{info.datatype}:".encode())
+        h.update("|".join(sorted(str(p) for p in shapes.merged().each())).encode())
+        h.update("|".join(texts).encode())
     return h.hexdigest()[:16]
 
 

@@ -48,3 +48,4 @@ def make_cases(cases, names, refs, out):
         d.mkdir(parents=True, exist_ok=True)
         subs[name] = load_case(cases, name).make(refs, d)
     return subs
+

@@ -61,8 +61,11 @@ def test_floating_gate_is_named():
         route.route(place.place(c), c.pins)
 
 
-def test_unroutable_names_nets_and_writes_no_gds(tmp_path):
+def test_unroutable_names_nets_and_writes_no_gds(tmp_path, monkeypatch):
+    # z3 given one resource unit per try finds no routing on any machine, however fast:
+    # the failure rests on a resource count, not on the clock
+    monkeypatch.setattr(route, "TRIES", ((8, 1), (16, 1)))
     cell = lab.load_lab("lab1").cells[0]
     with pytest.raises(route.RouteError, match=r"nets \[.*'CLK'"):
-        gen.generate(cell.cdl, cell.sizing, tmp_path, route_timeout=0.001)
+        gen.generate(cell.cdl, cell.sizing, tmp_path)
     assert not list(tmp_path.glob("*.gds"))

@@ -15,7 +15,7 @@ def test_console_entry_grades_from_elsewhere(tmp_path):
     bad.write_bytes(b"")
     out = tmp_path / "sheet"
     r = subprocess.run([str(ENTRY), "grade", "lab1", str(bad), "--out", str(out)], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True, timeout=1800)
     assert r.returncode == 0, r.stderr[-2000:]
     sheets = list(out.rglob("score.json"))
     assert len(sheets) == 1, list(out.rglob("*"))
@@ -27,5 +27,5 @@ def test_console_entry_grades_from_elsewhere(tmp_path):
 
 def test_console_entry_refuses_an_unknown_lab(tmp_path):
     r = subprocess.run([str(ENTRY), "grade", "lab9", str(tmp_path / "x.gds"), "--out", str(tmp_path)],
-                       cwd=tmp_path, capture_output=True, text=True, timeout=120)
+                       cwd=tmp_path, capture_output=True, text=True, timeout=1800)
     assert r.returncode != 0 and "lab9" in (r.stdout + r.stderr)

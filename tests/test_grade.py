@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 
 from olkeep import grade as G
-from olkeep import grade_extracted as gx
+from olkeep.grade import extracted as gx
 from olkeep.bench.extracted import OUTSIDE_CI
 from gradecases import case_names, make_cases, reference_cells
 
@@ -41,7 +41,7 @@ def graded():
 
 
 def test_every_case_has_a_generator():
-    assert len(NAMES) == 22   # 1 reference + 3 course copies + 11 common faults + 7 bad inputs
+    assert len(NAMES) == 23   # 1 reference + 3 course copies + 12 common faults + 7 bad inputs
     for d in CASES.iterdir():
         if d.is_dir() and d.name != "__pycache__":
             assert (d / "expect.json").is_file() and (d / "case.py").is_file(), d
@@ -120,3 +120,12 @@ def test_lvs_failure_blocks_extracted_rows(graded):
     assert s.row("lvs").pass_ is False
     for n in gx.NEEDS_LVS:
         assert s.row(n).detail == "not run: LVS failed"
+
+
+@pytest.mark.parametrize("name", ["psd_removed", "missing_well_tie", "reference"])
+def test_drc_alone_equals_the_kit_on_the_cell_by_itself(graded, name):
+    """The drc_alone row is the kit's own verdict on the cell run by itself, rule by rule."""
+    res, _ = graded
+    sub, out, sheets = res[name]
+    ours, kit = G.drc_alone_vs_kit(sheets[0], out, OUT / "kit_alone" / name)
+    assert ours == kit

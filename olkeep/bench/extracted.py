@@ -633,9 +633,38 @@ def grade_batch(lab, entries, corners="full", jobs=2):
     wanted. One extraction per entry (parallel), then per corner one run_corner for every
     entry that needs it. corners: "full" or "ci" (CI_CORNERS only; the other rows say so).
     """
-    import hashlib
     from .. import pex as pexmod
     lb = load_lab(lab) if not hasattr(lab, "cells") else lab
+    groups = _same_layout(entries, pexmod.layout_key)
+    res = _grade_unique(lb, [g[0] for g in groups], corners, jobs, pexmod)
+    for rep, *members in groups:
+        got = res[rep[3]]
+        for lc, gds, cell, tag, checks in members:
+            res[tag] = {c: got[c] for c in checks}
+    return res
+
+
+def _same_layout(entries, key):
+    """Entries grouped by (lab cell, drawn geometry): [[representative, *others]]. The
+    representative carries every check the group asks for; a student's copy that draws
+    exactly the reference's shapes is extracted and simulated once."""
+    groups = {}
+    for e in entries:
+        try:
+            k = (e[0].name, key(e[1], e[2]))
+        except Exception:
+            k = ("unique", e[3])       # unreadable: its own extraction reports why
+        groups.setdefault(k, []).append(e)
+    out = []
+    for g in groups.values():
+        union = tuple(dict.fromkeys(c for e in g for c in e[4]))
+        out.append([g[0][:4] + (union,)] + g)
+    return out
+
+
+def _grade_unique(lb, entries, corners, jobs, pexmod):
+    """grade_batch on entries that all draw different layouts."""
+    import hashlib
     res = {e[3]: {} for e in entries}
     allowed = set(GRADE_CORNERS.values()) if corners == "full" else CI_CORNERS
     for lc, gds, cell, tag, checks in entries:
@@ -704,7 +733,7 @@ def grade_batch(lab, entries, corners="full", jobs=2):
 
 
 def grade_measures(lab, lab_cell, gds, cell, tag, corners="full", checks=None):
-    """The grader's hook (olkeep.grade_extracted): rows of one cell; see grade_batch."""
+    """The grader's hook (olkeep.grade.extracted): rows of one cell; see grade_batch."""
     checks = tuple(checks or GRADE_CORNERS)
     return grade_batch(lab, [(lab_cell, gds, cell, tag, checks)], corners, jobs=1)[tag]
 

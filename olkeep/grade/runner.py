@@ -1,8 +1,8 @@
 """Bootstrap that runs ONE untrusted klayout.db submission script (never imported by Olkeep).
 
-    python -I grade_runner.py <script> <folder> <audit-file>
+    python -I runner.py <script> <folder> <audit-file>
 
-Started by grade_sandbox.run_script in a subprocess that already has its rlimits set and its
+Started by sandbox.run_script in a subprocess that already has its rlimits set and its
 cwd in <folder>. Before the script runs, an audit hook is installed: any write, rename,
 delete, chmod or link outside <folder>, any new process and any network connection is
 refused (PermissionError inside the script) and recorded, one JSON line each, in

@@ -7,7 +7,7 @@ from matplotlib.collections import PolyCollection  # noqa: E402
 
 import klayout.db as db  # noqa: E402
 
-from . import template as T  # noqa: E402
+from .. import template as T  # noqa: E402
 
 # drawing order and colours (layer names from template.LAYERS)
 STYLE = [("NWell", "#c8e6c9", 0.5), ("pSD", "#fff59d", 0.35), ("Activ", "#66bb6a", 0.7),

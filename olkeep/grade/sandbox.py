@@ -1,7 +1,7 @@
 """Untrusted submissions in, one checked GDS per lab cell out.
 
 A submission is a GDS file or a klayout.db Python script. A script runs in a subprocess
-(grade_runner.py) from a fresh temporary folder, with rlimits on CPU time, address space,
+(runner.py) from a fresh temporary folder, with rlimits on CPU time, address space,
 file size and open files, a wall-clock timeout, its own process group (killed as a whole),
 and an audit hook refusing and recording writes outside the folder. It must leave exactly
 one .gds in its folder (sys.argv[1] suggests `out.gds`). Any GDS, produced or submitted, is
@@ -26,10 +26,11 @@ import klayout.db as db
 MAX_GDS_BYTES = 32 * 2**20
 MAX_CELLS = 500
 MAX_SHAPES = 2_000_000
-SCRIPT_TIMEOUT_S = 60.0
+SCRIPT_TIMEOUT_S = 60.0    # CPU seconds a script may use: the limit that decides, on any machine
+WALL_FACTOR = 10           # wall clock only catches a script that sleeps: 10x its CPU budget
 SCRIPT_MEM_BYTES = 3 * 2**30
 SCRIPT_FSIZE_BYTES = 64 * 2**20
-RUNNER = Path(__file__).resolve().parent / "grade_runner.py"
+RUNNER = Path(__file__).resolve().parent / "runner.py"
 
 
 class SubmissionError(Exception):
@@ -45,6 +46,11 @@ def _limits(cpu_s, mem, fsize):
         resource.setrlimit(resource.RLIMIT_NOFILE, (256, 256))
         resource.setrlimit(resource.RLIMIT_CORE, (0, 0))
     return apply
+
+
+def _children_cpu():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def _last_line(text):
@@ -68,16 +74,19 @@ def run_script(script, keep_dir, timeout_s=SCRIPT_TIMEOUT_S, mem_bytes=SCRIPT_ME
         cmd = [sys.executable, "-I", "-B", str(RUNNER), str(folder / script.name), str(folder),
                str(audit)]
         t = time.time()
+        cpu0 = _children_cpu()
         p = subprocess.Popen(cmd, cwd=folder, env=env, stdout=subprocess.PIPE,
                              stderr=subprocess.PIPE, text=True,
-                             preexec_fn=_limits(timeout_s + 1, mem_bytes, SCRIPT_FSIZE_BYTES))
+                             preexec_fn=_limits(timeout_s, mem_bytes, SCRIPT_FSIZE_BYTES))
         try:
-            out, err = p.communicate(timeout=timeout_s)
+            out, err = p.communicate(timeout=timeout_s * WALL_FACTOR)
         except subprocess.TimeoutExpired:
             os.killpg(p.pid, signal.SIGKILL)
             p.communicate()
-            raise SubmissionError(f"script did not finish within {timeout_s:.0f} s (killed)")
+            raise SubmissionError(f"script did not finish within {timeout_s * WALL_FACTOR:.0f} s "
+                                  "of wall time (killed; it was waiting, not computing)")
         secs = time.time() - t
+        cpu = _children_cpu() - cpu0
         events = []
         if audit.exists():
             for line in audit.read_text().splitlines():
@@ -89,6 +98,8 @@ def run_script(script, keep_dir, timeout_s=SCRIPT_TIMEOUT_S, mem_bytes=SCRIPT_ME
             what = "; ".join(f"{e['event']}: {e['detail']}" for e in events[:3])
             raise SubmissionError(f"script tried to act outside its folder (refused): {what}")
         if p.returncode != 0:
+            if p.returncode in (-signal.SIGXCPU, -signal.SIGKILL) and cpu >= timeout_s - 0.5:
+                raise SubmissionError(f"script did not finish within {timeout_s:.0f} s of CPU time (killed)")
             if p.returncode < 0:
                 sig = signal.Signals(-p.returncode).name
                 raise SubmissionError(f"script killed by {sig} (time or memory limit)")
