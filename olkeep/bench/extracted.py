@@ -663,8 +663,7 @@ def _same_layout(entries, key):
 
 
 def _grade_unique(lb, entries, corners, jobs, pexmod):
-    """grade_batch on entries that all draw different layouts."""
-    import hashlib
+    """grade_batch on entries that all draw different layouts; prints each stage's wall time."""
     res = {e[3]: {} for e in entries}
     allowed = set(GRADE_CORNERS.values()) if corners == "full" else CI_CORNERS
     for lc, gds, cell, tag, checks in entries:
@@ -672,7 +671,25 @@ def _grade_unique(lb, entries, corners, jobs, pexmod):
             if GRADE_CORNERS[c] not in allowed:
                 res[tag][c] = {"error": OUTSIDE_CI}
     todo = [e for e in entries if any(c not in res[e[3]] for c in e[4])]
+    wall = [("start", time.time())]
+    pexes = _extract_all(lb, todo, res, jobs, pexmod)
+    wall.append(("extraction", time.time()))
+    items, flops = _bench_items(lb, todo, res, pexes)
+    _flop_rows(flops, res, allowed, jobs)
+    wall.append(("flop benches", time.time()))
+    for corner, temp in sorted(allowed, key=lambda ct: (ct[1], ct[0])):
+        _corner_rows(lb, items, todo, res, corner, temp, jobs)
+        wall.append((f"{corner} {temp:g} C", time.time()))
+    for e in entries:
+        for c in e[4]:
+            res[e[3]].setdefault(c, {"error": "not run: the bench produced no result"})
+    print(f"[stage] benches ({len(todo)} layouts): " + ", ".join(
+        f"{n} {t - t0:.1f} s" for (_, t0), (n, t) in zip(wall, wall[1:])))
+    return res
 
+
+def _extract_all(lb, todo, res, jobs, pexmod):
+    """{tag: Pex}; an entry whose extraction fails gets that reason on each of its checks."""
     pexes = {}
     # threads: each extraction is a kpex subprocess (no fork of the grader's threaded process)
     with ThreadPoolExecutor(max(1, min(jobs, len(todo) or 1))) as ex:
@@ -685,8 +702,12 @@ def _grade_unique(lb, entries, corners, jobs, pexmod):
                 msg = str(err).strip().splitlines()[-1][:200] if str(err).strip() else type(err).__name__
                 for c in e[4]:
                     res[e[3]].setdefault(c, {"error": f"not run: extraction failed ({msg})"})
-    items = {}
-    flops = []
+    return pexes
+
+
+def _bench_items(lb, todo, res, pexes):
+    """({tag: domino bench item}, [(flop dut, lab cell, tag, checks)])."""
+    items, flops = {}, []
     for lc, gds, cell, tag, checks in todo:
         px = pexes.get(tag)
         if px is None:
@@ -702,7 +723,11 @@ def _grade_unique(lb, entries, corners, jobs, pexmod):
         it = lab_item(lb, lc.name, pex_netlist(px))
         it.key = tag
         items[tag] = it
-    # clocked storage cells: their own bench, one (corner, cell) per thread
+    return items, flops
+
+
+def _flop_rows(flops, res, allowed, jobs):
+    """Clocked storage cells: their own bench, one (corner, cell) per thread."""
     jobs_f = [(d, lc, tag, [c for c in checks if c not in res[tag]], ct)
               for d, lc, tag, checks in flops for ct in sorted(allowed, key=lambda ct: (ct[1], ct[0]))]
     with ThreadPoolExecutor(max(1, jobs)) as ex:
@@ -710,26 +735,25 @@ def _grade_unique(lb, entries, corners, jobs, pexmod):
                 lambda j: flop_grade.rows_at(j[0], j[1], j[4][0], j[4][1], j[3]), jobs_f)):
             for c, row in rows.items():
                 res[tag].setdefault(c, row)
-    for corner, temp in sorted(allowed, key=lambda ct: (ct[1], ct[0])):
-        want = [it for tag, it in items.items()
-                if any(GRADE_CORNERS[c] == (corner, temp) and c not in res[tag]
-                       for c in next(e[4] for e in todo if e[3] == tag))]
-        if not want:
-            continue
-        h = hashlib.sha256("\n".join(sorted(it.key for it in want)).encode()).hexdigest()[:8]
-        got = _corner_robust(want, corner, temp, jobs, tag=f"grade_{corner}_{temp:g}_{h}")
-        for it in want:
-            r = got.get(it.key)
-            checks = next(e[4] for e in todo if e[3] == it.key)
-            rows = ({c: {"error": r} for c in GRADE_CORNERS if GRADE_CORNERS[c] == (corner, temp)}
-                    if isinstance(r, str) else _grade_rows(r, lb.cell(it.cell), corner, temp))
-            for c, row in rows.items():
-                if c in checks:
-                    res[it.key].setdefault(c, row)
-    for e in entries:
-        for c in e[4]:
-            res[e[3]].setdefault(c, {"error": "not run: the bench produced no result"})
-    return res
+
+
+def _corner_rows(lb, items, todo, res, corner, temp, jobs):
+    """Domino rows of one corner: the items that still need it share that corner's sessions."""
+    import hashlib
+    checks_of = {e[3]: e[4] for e in todo}
+    want = [it for tag, it in items.items()
+            if any(GRADE_CORNERS[c] == (corner, temp) and c not in res[tag] for c in checks_of[tag])]
+    if not want:
+        return
+    h = hashlib.sha256("\n".join(sorted(it.key for it in want)).encode()).hexdigest()[:8]
+    got = _corner_robust(want, corner, temp, jobs, tag=f"grade_{corner}_{temp:g}_{h}")
+    for it in want:
+        r = got.get(it.key)
+        rows = ({c: {"error": r} for c in GRADE_CORNERS if GRADE_CORNERS[c] == (corner, temp)}
+                if isinstance(r, str) else _grade_rows(r, lb.cell(it.cell), corner, temp))
+        for c, row in rows.items():
+            if c in checks_of[it.key]:
+                res[it.key].setdefault(c, row)
 
 
 def grade_measures(lab, lab_cell, gds, cell, tag, corners="full", checks=None):

@@ -52,7 +52,7 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
     One submission writes into `out`; several write into out/<name>/. refs: the result of
     build.build_lab(lab), if the caller already has it.
     """
-    t0 = time.time()
+    stage = _Stages()
     try:
         lb = load_lab(lab)
     except Exception as e:
@@ -70,9 +70,60 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
     cells = [c for _, cs in intake for c in cs]
     if refs is None:
         refs = _references(lb, {c.name for c in cells}, jobs)
+    stage("intake")
+    (drc_res, drc_err), lvs_res = _drc_and_lvs(cells, lcs, out, jobs)
+    stage("drc+lvs")
+    bench, tags = _benches(lb, cells, lvs_res, refs, lcs, corners, jobs)
+    stage("benches")
+    results = []
+    for (inp, cs), s, o in zip(intake, subs, outs):
+        sheets = []
+        if not cs:
+            rows = [inp] + [_not_run(n, "input rejected") for n in CHECK_ORDER[1:]]
+            sheets.append(Sheet(lb.name, None, str(s), rows))
+        for c in cs:
+            ref = refs.get(c.name, {})
+            ref_sites = ref.get("sites") if "error" not in ref else None
+            rows = [inp] + _drc_rows(drc_res.get(c.drc_name, {}), c, drc_err)
+            lres, lerr = lvs_res[id(c)]
+            rows.append(_lvs_row(lres, lerr))
+            rows.append(_width_row(c, ref_sites))
+            rows += _extracted_rows(bench.get(tags[id(c)], {}), bench.get(f"ref_{c.name}", {}),
+                                    bool(lres and lres.match))
+            sheets.append(Sheet(lb.name, c.name, str(s), rows))
+            if png:
+                _png(c, ref, o / f"{c.name}.png", s)
+        _write(sheets, o)
+        results.append((s, o, sheets))
+    stage("sheets")
+    print(f"[stage] grade {lb.name} ({len(cells)} cells): {stage.summary()}")
+    if out.exists():
+        (out / "grade_time_s.txt").write_text(f"{stage.total():.1f}\n{stage.summary()}\n")
+    return results
 
-    drc_res, drc_err = {}, ""
-    lvs_res = {}
+
+class _Stages:
+    """Wall time of each grading stage (printed, and kept beside the sheets)."""
+
+    def __init__(self):
+        self.t0 = self.t = time.time()
+        self.parts = []
+
+    def __call__(self, name):
+        now = time.time()
+        self.parts.append((name, now - self.t))
+        self.t = now
+
+    def total(self):
+        return time.time() - self.t0
+
+    def summary(self):
+        return ", ".join(f"{n} {s:.1f} s" for n, s in self.parts) + f" (total {self.total():.1f} s)"
+
+
+def _drc_and_lvs(cells, lcs, out, jobs):
+    """((drc {name: {arr: {rule: n}}}, drc error), {id(cell): (LvsResult, error)}): one kit
+    DRC run for every cell's arrangements, LVS beside it in parallel."""
     batch = [(str(c.drc_gds), c.drc_name) for c in cells if not c.frame_problem]
 
     def run_batch():
@@ -101,13 +152,14 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         fut_drc = ex.submit(run_batch) if batch else None
         fut_lvs = {id(c): ex.submit(run_lvs, c) for c in cells}
-        if fut_drc:
-            drc_res, drc_err = fut_drc.result()
-        for c in cells:
-            lvs_res[id(c)] = fut_lvs[id(c)].result()
+        drc_out = fut_drc.result() if fut_drc else ({}, "")
+        return drc_out, {id(c): fut_lvs[id(c)].result() for c in cells}
 
-    # every extracted bench of this grading (submitted cells and their references) in one
-    # batch: one extraction per cell, then per corner one set of ngspice sessions
+
+def _benches(lb, cells, lvs_res, refs, lcs, corners, jobs):
+    """({tag: {check: dict}}, {id(cell): tag}): every extracted bench of this grading
+    (submitted cells and their references) in one batch: one extraction per layout, then per
+    corner one set of ngspice sessions."""
     entries, tags = [], {}
     for c in cells:
         lres, _ = lvs_res[id(c)]
@@ -121,31 +173,7 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
         if ref.get("gds") and "error" not in ref:
             entries.append((lcs[name], Path(ref["gds"]), name, f"ref_{name}", gx.CHECKS))
     uniq = list({e[3]: e for e in entries}.values())
-    bench = gx.measure_all(lb.name, uniq, corners, jobs) if uniq else {}
-
-    results = []
-    for (inp, cs), s, o in zip(intake, subs, outs):
-        sheets = []
-        if not cs:
-            rows = [inp] + [_not_run(n, "input rejected") for n in CHECK_ORDER[1:]]
-            sheets.append(Sheet(lb.name, None, str(s), rows))
-        for c in cs:
-            ref = refs.get(c.name, {})
-            ref_sites = ref.get("sites") if "error" not in ref else None
-            rows = [inp] + _drc_rows(drc_res.get(c.drc_name, {}), c, drc_err)
-            lres, lerr = lvs_res[id(c)]
-            rows.append(_lvs_row(lres, lerr))
-            rows.append(_width_row(c, ref_sites))
-            rows += _extracted_rows(bench.get(tags[id(c)], {}), bench.get(f"ref_{c.name}", {}),
-                                    bool(lres and lres.match))
-            sheets.append(Sheet(lb.name, c.name, str(s), rows))
-            if png:
-                _png(c, ref, o / f"{c.name}.png", s)
-        _write(sheets, o)
-        results.append((s, o, sheets))
-    if out.exists():
-        (out / "grade_time_s.txt").write_text(f"{time.time() - t0:.1f}\n")
-    return results
+    return (gx.measure_all(lb.name, uniq, corners, jobs) if uniq else {}), tags
 
 
 def drc_alone_vs_kit(sheet, out, run_dir):
