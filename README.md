@@ -67,6 +67,13 @@ never committed: `make stubs`.
 `schematic_flops.md` (schematic benches), `lab1.md` (extracted benches, kit cells alongside),
 `sweep.md` (every corner and temperature), `grades.md` (every reference graded).
 
+## Unmet figures and releases
+
+`UNMET.md` is the one list of figures not yet met (aim, measured value, command, cause);
+nothing else is skipped or marked expected-to-fail. `.ci/run` prints it before the tests,
+`make unmet` (and `tests/test_unmet.py`) checks it both ways against what is measured
+(`olkeep/unmet.py`), and `make release VERSION=x.y.z` refuses while it holds a row.
+
 ## Grading a student
 
 ```
@@ -74,7 +81,14 @@ never committed: `make stubs`.
 ```
 
 writes `score.md`, `score.json` and a picture of the submission beside the reference for each
-lab cell found in the submission. `.venv/bin/olkeep` is the venv's console entry (written by
+lab cell found in the submission (the grader is `olkeep/grade/`: intake, rows, sheet, sandbox,
+extracted; each stage prints its wall time). The DRC rows put every arrangement of every cell
+into one kit run, spaced farther apart than the longest reach of any kit rule that can fire on
+the drawn layers (`olkeep/drc_reach.py` reads it from the kit's rule decks: LU.a/LU.b, 20 um),
+so `drc_alone` is the kit's verdict on the cell by itself; `make all` and `tests/test_grade.py`
+compare it with a separate kit run on the cell alone. A submitted script may use 60 s of CPU time
+(wall time only catches a script that waits); a layout identical to the reference is extracted
+and simulated once. `.venv/bin/olkeep` is the venv's console entry (written by
 `make venv`; the same as `.venv/bin/python -m olkeep`). Domino cells (labs 1-2) are graded on
 the domino bench, latches and flip-flops (lab 4 today) on the flop bench (clock-to-Q, energy
 per clock, function and hold time at ss/125 C, setup at ff/-40 C); `tests/cases/<lab>/` holds
