@@ -102,3 +102,10 @@ the minimum placement does not route, so `make lab3` / `make lab5` still report 
 olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff and olk_crsa_dff are placed (proven
 optimum) but not routed: the channel between the N and P rows runs out of capacity without
 offset (poly-jog) gate contacts. `reports/widths.md` says which.
+
+Work not yet on main, in this repository's branches: `gen-v2` (generator v2: split-gate
+columns, jogged gate contacts, a ladder of placement models, Via1 access pads on the LEF
+tracks; 19 of 22 cells build there, olk_dr_xor2 and olk_tgms_dff included),
+`views-integration` (LEF, Liberty at the kit's three corners, Verilog models and the
+Verilog == ngspice check and grader row, on today's cells; 13 tests still fail there) and
+`block` (the ORFS block flow, built on gen-v2; routing stops on unreachable pins).
