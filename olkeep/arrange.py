@@ -85,7 +85,7 @@ def add_checks(target, cell, neighbours, top_name, gap):
                 sub.insert(db.DCellInstArray(parts[name].cell_index(), t))
                 x += width[name]
         b = sub.dbbox()
-        t = db.DTrans(0, y - b.bottom)   # stack upwards, GAP between bboxes
+        t = db.DTrans(0, y - b.bottom)   # stack upwards, `gap` between bboxes
         top.insert(db.DCellInstArray(sub.cell_index(), t))
         boxes[arr] = b.moved(0, y - b.bottom)
         y = boxes[arr].top + gap

@@ -48,11 +48,6 @@ def _limits(cpu_s, mem, fsize):
     return apply
 
 
-def _children_cpu():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 def _last_line(text):
     lines = [l.strip() for l in text.strip().splitlines() if l.strip()]
     return lines[-1][:200] if lines else ""
@@ -74,7 +69,6 @@ def run_script(script, keep_dir, timeout_s=SCRIPT_TIMEOUT_S, mem_bytes=SCRIPT_ME
         cmd = [sys.executable, "-I", "-B", str(RUNNER), str(folder / script.name), str(folder),
                str(audit)]
         t = time.time()
-        cpu0 = _children_cpu()
         p = subprocess.Popen(cmd, cwd=folder, env=env, stdout=subprocess.PIPE,
                              stderr=subprocess.PIPE, text=True,
                              preexec_fn=_limits(timeout_s, mem_bytes, SCRIPT_FSIZE_BYTES))
@@ -86,7 +80,6 @@ def run_script(script, keep_dir, timeout_s=SCRIPT_TIMEOUT_S, mem_bytes=SCRIPT_ME
             raise SubmissionError(f"script did not finish within {timeout_s * WALL_FACTOR:.0f} s "
                                   "of wall time (killed; it was waiting, not computing)")
         secs = time.time() - t
-        cpu = _children_cpu() - cpu0
         events = []
         if audit.exists():
             for line in audit.read_text().splitlines():
@@ -98,7 +91,7 @@ def run_script(script, keep_dir, timeout_s=SCRIPT_TIMEOUT_S, mem_bytes=SCRIPT_ME
             what = "; ".join(f"{e['event']}: {e['detail']}" for e in events[:3])
             raise SubmissionError(f"script tried to act outside its folder (refused): {what}")
         if p.returncode != 0:
-            if p.returncode in (-signal.SIGXCPU, -signal.SIGKILL) and cpu >= timeout_s - 0.5:
+            if p.returncode == -signal.SIGXCPU:   # RLIMIT_CPU's soft limit, nothing else sends it
                 raise SubmissionError(f"script did not finish within {timeout_s:.0f} s of CPU time (killed)")
             if p.returncode < 0:
                 sig = signal.Signals(-p.returncode).name
