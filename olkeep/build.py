@@ -15,6 +15,7 @@ from pathlib import Path
 from . import lab as labmod
 from . import template as T
 from .gen import BUILD, generate
+from .place import WallClockError
 
 CELLS = BUILD / "cells"
 GENERATOR = ("cdl.py", "sizing.py", "netlist.py", "place.py", "route.py", "draw.py", "frame.py",
@@ -46,6 +47,8 @@ def _one(args):
     except Exception as e:   # reported per cell; a failed cell leaves no GDS behind
         gds.unlink(missing_ok=True)
         out = {"cell": name, "key": key, "error": f"{type(e).__name__}: {e}"}
+        if isinstance(e, WallClockError):
+            del out["key"]   # not a verdict on the cell: never cached, tried again next time
         meta.write_text(json.dumps(out, indent=1))
         return out
     os.replace(out, gds)     # atomic: a concurrent reader never sees half a GDS

@@ -32,7 +32,7 @@ def place_and_route(cell, route_timeout):
     raise err
 
 
-def generate(cdl_path, sizing_path, out_dir=BUILD / "cells", route_timeout=120.0):
+def generate(cdl_path, sizing_path, out_dir=BUILD / "cells", route_timeout=route.WALL_SAFETY_S):
     """Returns (cell, placement, routing, gds path). Raises PlaceError / RouteError naming
     the device or net it could not handle; no GDS is written then."""
     cell = parse_cdl(cdl_path)

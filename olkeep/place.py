@@ -20,12 +20,20 @@ from .netlist import Cell
 
 ROWS = ("N", "P")
 PHASE2_DET = 3.0   # deterministic-time budget (CP-SAT units) for the routability phase
+# Wall clock never decides a result: proofs and the routability phase are bounded by
+# feasibility and deterministic time; this bound only stops a run gone wrong, and hitting it
+# is an error (WallClockError), never a verdict that would differ on a loaded machine.
+WALL_SAFETY_S = 3600.0
 KIND_ROW = {"nmos": "N", "pmos": "P"}
 TOL = 1e-6
 
 
 class PlaceError(ValueError):
     """A cell that cannot be placed, or whose optimum was not proven."""
+
+
+class WallClockError(PlaceError):
+    """A solver stopped by the wall-clock safety net: its answer would depend on the machine."""
 
 
 @dataclass
@@ -244,6 +252,8 @@ class _Model:
             s.parameters.max_deterministic_time = det_time
             s.parameters.num_workers = 1
         st = s.Solve(self.m)
+        if st == cp_model.UNKNOWN and s.WallTime() >= time_limit * 0.99:
+            raise WallClockError(f"CP-SAT stopped by the {time_limit:.0f} s wall-clock safety net")
         return s, st
 
     def hint(self, cols, orient):
@@ -315,7 +325,9 @@ def _route_friendly(fingers, G, start, time_limit, workers):
     # terminal for the router to join; a net shared only through Activ costs no routing
     terms = [v for n, occ in pos.items() if n not in rails for v, _ in occ]
     m.Minimize(sum(span) - 4 * sum(both) + 6 * sum(terms))
-    s, st = mod.solve(max(time_limit, 30.0), 1, det_time=PHASE2_DET)
+    s, st = mod.solve(WALL_SAFETY_S, 1, det_time=PHASE2_DET)
+    if st == cp_model.FEASIBLE and s.WallTime() >= WALL_SAFETY_S * 0.99:
+        raise WallClockError("routability phase stopped by the wall-clock safety net")
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return start
     return mod.read(s)
@@ -332,7 +344,7 @@ def _build(cell_name, fingers, G, cols, orient, status, solve_s, lb):
                      round(solve_s, 3), lb)
 
 
-def place(cell: Cell, time_limit=10.0, workers=8, extra=0) -> Placement:
+def place(cell: Cell, time_limit=WALL_SAFETY_S, workers=8, extra=0) -> Placement:
     """Proven-minimum G; with extra > 0 the routability phase gets G + extra columns (more
     room for the router: a cell the router cannot finish at the minimum width)."""
     t0 = time.perf_counter()
@@ -341,7 +353,10 @@ def place(cell: Cell, time_limit=10.0, workers=8, extra=0) -> Placement:
         raise PlaceError(f"cell {cell.name}: no devices to place")
     lb = lower_bound(fingers)
     ub = greedy_upper(fingers)
-    G, status, sol = _minimise_columns(fingers, lb, ub, time_limit, workers)
+    try:
+        G, status, sol = _minimise_columns(fingers, lb, ub, time_limit, workers)
+    except WallClockError as e:
+        raise WallClockError(f"cell {cell.name}: minimum width not proven: {e}") from None
     proof_s = time.perf_counter() - t0
     if status != "OPTIMAL":
         raise PlaceError(f"cell {cell.name}: minimum width not proven within {time_limit} s "
@@ -455,7 +470,7 @@ def main(argv=None):
     ap.add_argument("lab", nargs="?")
     ap.add_argument("cell", nargs="?")
     ap.add_argument("--report", action="store_true", help="write reports/placement.md for all labs")
-    ap.add_argument("--time-limit", type=float, default=10.0)
+    ap.add_argument("--time-limit", type=float, default=WALL_SAFETY_S)
     ap.add_argument("--workers", type=int, default=8)
     a = ap.parse_args(argv)
     if a.report:

@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 import z3
 
 from . import template as T
-from .place import Placement
+from .place import WALL_SAFETY_S, Placement, WallClockError
 
 
 IMPROVE_STEPS = 10
@@ -113,7 +113,7 @@ def terminals(placement: Placement, pins):
     return where, contacts, needs, rails
 
 
-def route(placement: Placement, pins, timeout_s=120.0, tries=TRIES) -> Routing:
+def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES) -> Routing:
     """Route or raise RouteError. tries: (reach layers, z3 resource units) in order; the
     resource bound is the same on any machine, timeout_s (wall) is only a safety net."""
     t0 = time.time()
@@ -432,6 +432,9 @@ def _descend(s, cost, cell, nets, timeout_s, rlimit):
     s.set("timeout", max(1, int(timeout_s * 1000)))
     s.set("rlimit", rlimit)
     res = s.check()
+    if res == z3.unknown and any(w in s.reason_unknown() for w in ("timeout", "canceled")):
+        # the wall clock, not the resource count, stopped z3: not a verdict on the cell
+        raise WallClockError(f"{cell}: z3 stopped by the wall-clock safety net ({s.reason_unknown()})")
     if res != z3.sat:
         why = "no routing exists" if res == z3.unsat else f"z3 found none within its limits"
         raise RouteError(f"{cell}: {why} for nets {nets}")
