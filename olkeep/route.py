@@ -432,8 +432,9 @@ def _descend(s, cost, cell, nets, timeout_s, rlimit):
     s.set("timeout", max(1, int(timeout_s * 1000)))
     s.set("rlimit", rlimit)
     res = s.check()
-    if res == z3.unknown and any(w in s.reason_unknown() for w in ("timeout", "canceled")):
+    if res == z3.unknown and timeout_s is not None and time.time() - t0 >= 0.99 * timeout_s:
         # the wall clock, not the resource count, stopped z3: not a verdict on the cell
+        # (z3 says "canceled" for both, so the elapsed time tells them apart)
         raise WallClockError(f"{cell}: z3 stopped by the wall-clock safety net ({s.reason_unknown()})")
     if res != z3.sat:
         why = "no routing exists" if res == z3.unsat else f"z3 found none within its limits"
