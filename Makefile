@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release
+.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release shared
 all: venv
 	$(VENV)/bin/olkeep all -j $(JOBS)
 
@@ -77,3 +77,7 @@ unmet: venv
 release: venv
 	@test -n "$(VERSION)" || { echo "usage: make release VERSION=x.y.z"; exit 2; }
 	$(PY) -m olkeep.release $(VERSION)
+
+# the reference documents (mission, seed paper, measured notes) copied into shared/ with an index
+shared:
+	tools/copy_shared.sh
