@@ -351,6 +351,9 @@ def _static(b, it, i):
     return dict(kind="static", arcs=arcs)
 
 
+MAXSTEP_DIV = 1000
+
+
 def _deck(items, corner, temp, vdd):
     # kpex names its subckt after the cell: two netlists of one cell (e.g. a damaged copy)
     # cannot share a deck, the later definition would silently replace the earlier one
@@ -367,7 +370,10 @@ def _deck(items, corner, temp, vdd):
         d.include(inc)
     b = _Builder(d, vdd)
     plans = [(_domino if it.lab else _static)(b, it, i) for i, it in enumerate(items)]
-    d.set_tran(1e-12, b.stop, maxstep=max(10e-12, b.stop / 4000))
+    # the time step cap only matters on the long, slow hold decays (edges get breakpoints and
+    # ngspice's error control): stop/1000 is within 0.9 mV of stop/8000 on every hold voltage of
+    # the lab 1 ss/125 C session and 4x cheaper than stop/4000 (reports/bench-timestep.md)
+    d.set_tran(1e-12, b.stop, maxstep=max(10e-12, b.stop / MAXSTEP_DIV))
     return d, plans
 
 
