@@ -83,8 +83,30 @@ def measure_grades(report=REPORTS / "grades.md"):
     return got
 
 
+def measure_access(cells=None):
+    """{id: (met, value)} of block-router access (issue 12, olkeep/access.py) on every built
+    reference: `access <cell>` every signal pin has an on-track Via1 point; `metal2 <cell>` no
+    Metal2 in a lab 1 or lab 2 cell; `blockage <cell>` at most 20 % of its Metal2 tracks blocked."""
+    from . import access
+    cells = cells if cells is not None else access.reference_cells()
+    got = {}
+    for lab, cs in cells.items():
+        for name, a in cs.items():
+            if isinstance(a, str):      # not built: its `build` row says so
+                continue
+            none = a.unreachable
+            got[f"access {name}"] = (not none, f"{len(none)} of {len(a.pins)} signal pins without an "
+                                                f"on-track point ({', '.join(none) or '-'})")
+            if lab in ("lab1", "lab2"):
+                got[f"metal2 {name}"] = (a.metal2_area == 0, f"Metal2 on {100 * a.metal2_area:.1f} % of the area")
+            got[f"blockage {name}"] = (a.blockage <= access.BLOCKAGE_AIM,
+                                       f"{a.blocked}/{a.tracks} tracks ({100 * a.blockage:.0f} %)")
+    return got
+
+
 MEASURES = {"build": measure_cells, "width": measure_cells, "report": measure_reports,
-            "grade": measure_grades}
+            "grade": measure_grades, "access": measure_access, "metal2": measure_access,
+            "blockage": measure_access}
 
 
 def measure_all():
