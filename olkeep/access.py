@@ -140,22 +140,26 @@ def _pin_access(name, pin, m1, m2, v1, vias, dbu):
     tx, ty = techlef.tracks("Metal2"), techlef.tracks("Metal1")
     b = pin.bbox()
     out = Pin(name)
+    centres = {v.name: _centres(pin, v.rects["Metal1"][0], dbu) for v in vias}
     for x in _grid(b.left, b.right, tx, dbu):
         for y in _grid(b.bottom, b.top, ty, dbu):
             for via in vias:
-                if _via_fits(via, x, y, pin, m1_other, m2_other, v1, dbu):
+                near = any(c.inside(db.Point(x, y)) for c in centres[via.name])
+                if near and _via_fits(via, x, y, pin, m1_other, m2_other, v1, dbu):
                     out.points.append((round(x * dbu, 3), round(y * dbu, 3), via.name))
                     break
-    out.narrow = all(_fits_nowhere(pin, v.rects["Metal1"][0], dbu) for v in vias)
+    out.narrow = not any(centres.values())
     return out
 
 
-def _fits_nowhere(pin, rect, dbu):
-    """No placement of a box of this size lies inside the pin (erode by half its sides)."""
+def _centres(pin, rect, dbu):
+    """[Polygon] holding every centre at which a box of this size fits in the pin, give or take
+    one dbu: the pin eroded by half the box's sides less one unit (an exact erosion leaves only a
+    degenerate line where the box fits exactly, which the region drops). A prefilter and the
+    narrow-pin test; _via_fits decides exactly."""
     x1, y1, x2, y2 = (round(v / dbu) for v in rect)
     hx, hy = (x2 - x1) // 2, (y2 - y1) // 2
-    # an eroded region keeps a degenerate line where the box fits exactly: erode one unit less
-    return pin.sized(-(hx - 1), -(hy - 1), 2).is_empty()
+    return list(pin.sized(-(hx - 1), -(hy - 1), 2).each())
 
 
 def measure(layout, cell) -> Access:

@@ -21,7 +21,7 @@ OUT = ROOT / "reports" / "pictures"
 NEIGHBOURS = {"lab1": ("sg13g2_and2_1", "sg13g2_or4_1"), "lab2": ("sg13g2_and2_1",),
               "lab3": ("sg13g2_xor2_1", "sg13g2_mux2_1"), "lab4": ("sg13g2_dfrbp_1",),
               "lab5": ("sg13g2_dfrbp_1",), "lab6": ("sg13g2_dfrbp_1",)}
-UM_TO_IN = 0.28          # figure inches per um: one scale for every panel of every lab
+UM_TO_IN = 0.4           # figure inches per um: one scale for every panel of every lab
 DPI = 110
 
 
@@ -64,7 +64,7 @@ def draw_lab(lab, out_dir=OUT):
         ax.tick_params(labelsize=5)
         for t in ax.texts:
             t.set_fontsize(5)
-    fig.suptitle(f"{lab}: reference cells and kit neighbours, same scale (um)", fontsize=8)
+    fig.suptitle(f"{lab}, same scale (um)", fontsize=8)
     fig.tight_layout()
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{lab}.png"

@@ -30,8 +30,19 @@ class ViaDef:
 
 def _blocks(text, kind):
     """(name, header-rest, body) of every `kind NAME ... END NAME` block (case-insensitive kind)."""
-    pat = re.compile(rf"^\s*{kind}\s+(\S+)([^\n]*)\n(.*?)^\s*END\s+\1\b", re.M | re.S | re.I)
-    return [(m.group(1), m.group(2), m.group(3)) for m in pat.finditer(text)]
+    out, cur = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if cur is None:
+            # a header has no ';' (`LAYER x INTEGER ;` in PROPERTYDEFINITIONS is no block)
+            if len(words) >= 2 and words[0].upper() == kind.upper() and ";" not in words:
+                cur = (words[1], " ".join(words[2:]), [])
+        elif words[:2] == ["END", cur[0]]:
+            out.append((cur[0], cur[1], "\n".join(cur[2])))
+            cur = None
+        else:
+            cur[2].append(line)
+    return out
 
 
 @lru_cache(maxsize=None)
@@ -39,6 +50,7 @@ def _text(path=None):
     return open(path or kit.tech_lef()).read()
 
 
+@lru_cache(maxsize=None)
 def tracks(layer, path=None) -> Tracks:
     for name, _, body in _blocks(_text(path), "LAYER"):
         if name == layer:
@@ -52,6 +64,7 @@ def tracks(layer, path=None) -> Tracks:
     raise KeyError(f"layer {layer} not in the tech LEF")
 
 
+@lru_cache(maxsize=None)
 def vias(path=None):
     """Every fixed VIA definition, in LEF order."""
     out = []
