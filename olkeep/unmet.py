@@ -6,7 +6,8 @@ it, so the check runs both ways:
 
 - every figure a measure finds unmet has a row (a cell that does not build, a reference
   wider than its proven optimum, a report line marked **NOT met**, a reference graded below
-  full marks);
+  full marks, a built reference with a signal pin no block router reaches on track, Metal2 in
+  a lab 1/2 cell, or more than 20 % of its Metal2 tracks blocked: olkeep/access.py);
 - every row is still unmet when measured (a row whose figure is met fails the check until
   the row is removed; a row no measure knows fails too).
 

@@ -65,7 +65,11 @@ never committed: `make stubs`.
 (reference widths, proofs, routing, DRC/LVS per lab), `placement.md` (placer on all 22 cells),
 `bench-gen.md` (placer and router times), `stubs.md` (DRC times), `schematic_domino.md` and
 `schematic_flops.md` (schematic benches), `lab1.md` (extracted benches, kit cells alongside),
-`sweep.md` (every corner and temperature), `grades.md` (every reference graded).
+`sweep.md` (every corner and temperature), `grades.md` (every reference graded), `access.md`
+(block-router access: on-track Via1 points per pin and Metal2 track blockage, read with the kit
+tech LEF, kit cells alongside: `python -m olkeep.access --report`; one GDS:
+`python -m olkeep.access <gds> [cell...]`) and `pictures/<lab>.png` (each lab's cells beside
+their kit neighbours, same scale: `python -m olkeep.pictures <lab>`).
 
 ## Unmet figures and releases
 

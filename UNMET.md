@@ -6,7 +6,9 @@ here. `.ci/run` prints this list first; `make release` refuses while it holds a 
 `tests/test_unmet.py` (and `make unmet`) checks it both ways: every figure measured unmet has
 a row, and every row is still unmet when measured (remove a row once its figure is met).
 The `id` names the measure (olkeep/unmet.py): `build`/`width` from the reference builds,
-`report` from a report line marked **NOT met**, `grade` from reports/grades.md.
+`report` from a report line marked **NOT met**, `grade` from reports/grades.md, `access`/`metal2`/
+`blockage` from olkeep/access.py on the built references (every signal pin has an on-track Via1
+point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a cell blocked).
 
 | id | figure | aim | measured | command | cause |
 |---|---|---|---|---|---|
