@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release
+.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release access pictures
 all: venv
 	$(VENV)/bin/olkeep all -j $(JOBS)
 
@@ -68,6 +68,13 @@ bench-grade: venv
 	@rm -rf build/bench_grade; t=$$(date +%s); \
 	taskset -c 0 $(PY) -m olkeep grade lab1 build/cells/olk_dom_and2_k.gds --out build/bench_grade -j 1 >/dev/null; \
 	echo "grade one lab1 submission, one core: $$(( $$(date +%s) - t )) s (target < 180 s)"
+
+# block-router access of every reference cell, kit cells alongside (reports/access.md);
+# one picture per lab of its cells beside their kit neighbours (reports/pictures/<lab>.png)
+access: venv
+	$(PY) -m olkeep.access --report
+pictures: venv
+	$(PY) -m olkeep.pictures $(LABS)
 
 # the one list of unmet figures: print it; check it both ways against what is measured
 unmet: venv

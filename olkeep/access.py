@@ -295,7 +295,8 @@ def write_report(path=REPORT):
         head,
         *[_row(lab, a) for lab, a in built],
         "",
-        "Not built (no layout to measure): " + (", ".join(f"{n} ({lab}: {e[:60]})" for lab, n, e in failed)
+        "Not built (no layout to measure): " + (", ".join(f"{n} ({lab}, {e.split(' for nets')[0]})"
+                                                          for lab, n, e in failed)
                                                or "none") + ".",
         "",
         "## Kit cells (baselines, kit GDS)",

@@ -1,0 +1,55 @@
+# Block-router access of the reference cells
+
+Measured by `python -m olkeep.access --report` (olkeep/access.py) on the built reference
+cells (`olkeep.build.build_lab`, labs 1-6) and, as baselines only, on kit cells read from
+the kit GDS. From the kit tech LEF: Metal2 tracks vertical, pitch 0.48, offset 0.0, width 0.2; Metal1 tracks horizontal, pitch 0.42, offset 0.0; candidate vias: the single-cut DEFAULT Via1 definitions (Via1_XX, Via1_XX_s, Via1_XY, Via1_XY_s, Via1_YX, Via1_YX_s, Via1_YY, Via1_YY_s, Via1_s).
+
+An on-track access point is a (Metal2 track x, Metal1 track y) where one of those vias has its
+Metal1 enclosure inside the pin shape, no other Metal1 within M1.b (0.18), no Metal2 of another
+net within M2.b (0.21) of its Metal2 enclosure and no other Via1 within V1.b (0.22).
+A narrow pin fits no via's Metal1 enclosure anywhere. A Metal2 track over the cell
+(boundary edges included) is blocked when a 0.2 um wire on it, over the row height, comes
+within M2.b of the cell's Metal2. Aims (issue 12): every signal pin at least one point, most two;
+no Metal2 in lab 1 and lab 2 cells; no cell blocks more than 20 % of its tracks.
+
+## Totals
+
+- reference cells (built): 17 cells, 80 signal pins, 2 on-track points, 78 pins with none, 16 narrow, 0 with two or more; 17 use Metal2; 17 block more than 20 % of the Metal2 tracks
+- kit baselines: 7 cells, 25 signal pins, 34 on-track points, 4 pins with none, 0 narrow, 9 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
+- lab 1 and 2 references: 13 cells, 60 signal pins, 2 on-track points, 58 pins with none, 10 narrow, 0 with two or more; 13 use Metal2; 13 block more than 20 % of the Metal2 tracks
+
+## Reference cells
+
+| lab | cell | sites | signal pins | on-track points | pins with none | narrow pins | Metal2 % area | Metal2 tracks blocked | points per pin (* narrow) |
+|---|---|---|---|---|---|---|---|---|---|
+| lab1 | olk_dom_buf_k | 8 | 3 | 0 | 3 | 1 | 25.8 | 8/9 (89 %) | A 0*, CLK 0, X 0 |
+| lab1 | olk_dom_buf_nk | 6 | 3 | 0 | 3 | 0 | 13.6 | 4/7 (57 %) | A 0, CLK 0, X 0 |
+| lab1 | olk_dom_and2_k | 9 | 4 | 0 | 4 | 0 | 25.7 | 9/10 (90 %) | A 0, B 0, CLK 0, X 0 |
+| lab1 | olk_dom_and2_nk | 7 | 4 | 0 | 4 | 0 | 21.8 | 7/8 (88 %) | A 0, B 0, CLK 0, X 0 |
+| lab1 | olk_dom_and3_k | 10 | 5 | 0 | 5 | 0 | 24.1 | 10/11 (91 %) | A 0, B 0, C 0, CLK 0, X 0 |
+| lab1 | olk_dom_and3_nk | 8 | 5 | 0 | 5 | 0 | 22.9 | 8/9 (89 %) | A 0, B 0, C 0, CLK 0, X 0 |
+| lab1 | olk_dom_or2_k | 9 | 4 | 0 | 4 | 1 | 18.0 | 9/10 (90 %) | A 0, B 0*, CLK 0, X 0 |
+| lab1 | olk_dom_or2_nk | 7 | 4 | 0 | 4 | 1 | 14.4 | 6/8 (75 %) | A 0, B 0, CLK 0*, X 0 |
+| lab1 | olk_dom_or4_k | 11 | 6 | 0 | 6 | 3 | 25.9 | 11/12 (92 %) | A 0, B 0, C 0*, CLK 0*, D 0*, X 0 |
+| lab1 | olk_dom_or4_nk | 9 | 6 | 0 | 6 | 2 | 26.6 | 9/10 (90 %) | A 0*, B 0, C 0*, CLK 0, D 0, X 0 |
+| lab1 | olk_dom_ao22_k | 11 | 6 | 1 | 5 | 1 | 20.3 | 9/12 (75 %) | A1 0*, A2 0, B1 0, B2 0, CLK 0, X 1 |
+| lab1 | olk_dom_ao22_nk | 9 | 6 | 1 | 5 | 1 | 18.6 | 8/10 (80 %) | A1 0, A2 0*, B1 0, B2 1, CLK 0, X 0 |
+| lab2 | olk_domfl_and2 | 9 | 4 | 0 | 4 | 0 | 18.3 | 8/10 (80 %) | A 0, B 0, CLKD 0, X 0 |
+| lab3 | olk_dr_mux2 | 18 | 9 | 0 | 9 | 4 | 21.3 | 17/19 (89 %) | A0 0*, A0_N 0, A1 0*, A1_N 0*, CLK 0*, S 0, S_N 0, X 0, X_N 0 |
+| lab4 | olk_c2mos_latch | 7 | 3 | 0 | 3 | 1 | 17.7 | 7/8 (88 %) | CLK 0, D 0*, Q 0 |
+| lab4 | olk_tspc_dff | 9 | 3 | 0 | 3 | 0 | 22.8 | 9/10 (90 %) | CLK 0, D 0, Q 0 |
+| lab5 | olk_se10_dff | 10 | 5 | 0 | 5 | 1 | 19.6 | 9/11 (82 %) | CLK 0*, CLK_N 0, D 0, Q 0, Q_N 0 |
+
+Not built (no layout to measure): olk_dr_xor2 (lab3, RouteError: olk_dr_xor2: no routing exists), olk_tgms_dff (lab5, RouteError: olk_tgms_dff: no routing exists), olk_lp16_dff (lab5, RouteError: olk_lp16_dff: no routing exists), olk_ppi18_dff (lab5, RouteError: olk_ppi18_dff: no routing exists), olk_crsa_dff (lab6, RouteError: olk_crsa_dff: no routing exists).
+
+## Kit cells (baselines, kit GDS)
+
+| lab | cell | sites | signal pins | on-track points | pins with none | narrow pins | Metal2 % area | Metal2 tracks blocked | points per pin (* narrow) |
+|---|---|---|---|---|---|---|---|---|---|
+| kit | sg13g2_inv_1 | 3 | 2 | 7 | 0 | 0 | 0.0 | 0/4 (0 %) | A 1, Y 6 |
+| kit | sg13g2_and2_1 | 5 | 3 | 4 | 0 | 0 | 0.0 | 0/6 (0 %) | A 1, B 1, X 2 |
+| kit | sg13g2_or4_1 | 8 | 5 | 3 | 3 | 0 | 0.0 | 0/9 (0 %) | A 0, B 0, C 0, D 1, X 2 |
+| kit | sg13g2_xor2_1 | 8 | 3 | 3 | 1 | 0 | 0.0 | 0/9 (0 %) | A 1, B 2, X 0 |
+| kit | sg13g2_mux2_1 | 10 | 4 | 6 | 0 | 0 | 0.0 | 0/11 (0 %) | A0 1, A1 2, S 1, X 2 |
+| kit | sg13g2_dfrbp_1 | 29 | 5 | 7 | 0 | 0 | 0.0 | 0/30 (0 %) | CLK 1, D 2, Q 2, Q_N 1, RESET_B 1 |
+| kit | sg13g2_dlhq_1 | 17 | 3 | 4 | 0 | 0 | 0.0 | 0/18 (0 %) | D 1, GATE 1, Q 2 |
