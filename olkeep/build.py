@@ -5,6 +5,7 @@ is a hash of those, written beside the GDS. `python -m olkeep.build lab1 [-j N]`
 wall time of each cell and of the stage.
 """
 import argparse
+import fcntl
 import hashlib
 import json
 import os
@@ -31,7 +32,16 @@ def _key(cdl, csv):
 
 
 def _one(args):
-    name, cdl, csv = args
+    """Build one cell unless the cache holds it. Under a per-cell lock: test workers and make
+    targets asking for the same cell at once route it once, the others read the cache."""
+    name = args[0]
+    CELLS.mkdir(parents=True, exist_ok=True)
+    with open(CELLS / f".{name}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        return _build_one(*args)
+
+
+def _build_one(name, cdl, csv):
     gds, meta = CELLS / f"{name}.gds", CELLS / f"{name}.json"
     key = _key(cdl, csv)
     if meta.exists():
