@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release
+.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release views lef liberty liberty-check bench-char
 all: venv
 	$(VENV)/bin/olkeep all -j $(JOBS)
 
@@ -77,3 +77,9 @@ unmet: venv
 release: venv
 	@test -n "$(VERSION)" || { echo "usage: make release VERSION=x.y.z"; exit 2; }
 	$(PY) -m olkeep.release $(VERSION)
+
+# views of every reference cell that builds (olkeep/views): LEF, Liberty per kit corner
+lef: venv
+	$(PY) -m olkeep.views.lef
+
+views: lef

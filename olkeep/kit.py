@@ -48,6 +48,12 @@ def stdcell_lib(corner="typ_1p20V_25C") -> Path:
     return kit_file(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib")
 
 
+def stdcell_libs() -> dict:
+    """{'typ_1p20V_25C': path, ...}: every Liberty corner the kit ships for sg13g2_stdcell."""
+    d = kit_file("libs.ref/sg13g2_stdcell/lib")
+    return {p.stem.removeprefix("sg13g2_stdcell_"): p for p in sorted(d.glob("sg13g2_stdcell_*.lib"))}
+
+
 def tech_lef() -> Path:
     return kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 
