@@ -9,7 +9,9 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release shared access pictures
+.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release
+.PHONY: shared access pictures
+.PHONY: views lef liberty liberty-check bench-char
 all: venv
 	$(VENV)/bin/olkeep all -j $(JOBS)
 
@@ -88,3 +90,9 @@ release: venv
 # the reference documents (mission, seed paper, measured notes) copied into shared/ with an index
 shared:
 	tools/copy_shared.sh
+
+# views of every reference cell that builds (olkeep/views): LEF, Liberty per kit corner
+lef: venv
+	$(PY) -m olkeep.views.lef
+
+views: lef
