@@ -49,6 +49,9 @@ def write_include(texts, path):
     return path
 
 
+RSHUNT = 1e15   # ohm, every node to ground
+
+
 class Deck:
     def __init__(self, corner="mos_tt", temp=27, vdd=VDD_NOM, title="olkeep bench"):
         if corner not in kit.CORNERS:
@@ -56,6 +59,10 @@ class Deck:
         self.corner, self.temp, self.vdd, self.title = corner, temp, vdd, title
         self.includes, self.body, self.meas = [], [], []
         self.tran = None
+        # a node with no DC path (a damaged copy's floating gate) leaves the matrix singular and
+        # aborts the whole session; 1e15 ohm to ground moves every lab 1 hold voltage at ss/125 C
+        # by <= 0.03 mV (reports/bench-timestep.md)
+        self.rshunt = RSHUNT
 
     def include(self, path):
         self.includes.append(Path(path).resolve())
@@ -90,8 +97,9 @@ class Deck:
         return self
 
     def text(self):
+        opt = ".option noinit" + (f" rshunt={self.rshunt:g}" if self.rshunt else "")
         out = [f"* {self.title}", f".lib {kit.mos_corner_lib()} {self.corner}",
-               f".temp {self.temp}", f".param vdd={self.vdd}", ".option noinit"]
+               f".temp {self.temp}", f".param vdd={self.vdd}", opt]
         out += [f".include {p}" for p in self.includes]
         out += [f"Vvdd vdd 0 {self.vdd}", "Vvss vss 0 0"]
         out += self.body

@@ -9,20 +9,24 @@ import argparse
 import time
 from pathlib import Path
 
+from . import deck
 from . import extracted as ex
 
 ROOT = Path(__file__).resolve().parents[2]
 
 
 def run(divs, corner="mos_ss", temp=125):
+    """{divisor: (measures, seconds)}; divisor 0 is the bench's own divisor without rshunt."""
     items = ex.lab_items("lab1", pex=True, schematic=False, kit_cells=False)
     out = {}
-    for div in divs:
-        old, ex.MAXSTEP_DIV = ex.MAXSTEP_DIV, div
+    for div in list(divs) + [0]:
+        old, ex.MAXSTEP_DIV = ex.MAXSTEP_DIV, div or ex.MAXSTEP_DIV
         try:
             d, _ = ex._deck(items, corner, temp, 1.2)
         finally:
             ex.MAXSTEP_DIV = old
+        if not div:
+            d.rshunt = None
         t = time.time()
         res = d.run(ex.OUT / f"timestep_{corner}_{temp}_{div}.sp", timeout=7200)
         if not res.ok:
@@ -32,6 +36,7 @@ def run(divs, corner="mos_ss", temp=125):
 
 
 def report(out, path):
+    bare = out.pop(0)
     finest = max(out)
     ref = out[finest][0]
     hold = [k for k in ref if k.startswith("hd")]
@@ -45,6 +50,11 @@ def report(out, path):
         diff, k = max((abs(m[k] - ref[k]) * 1e3, k) for k in hold)
         lines.append(f"| {div} | {secs:.0f} | {diff:.2f} | {k} |")
     lines += ["", f"The bench uses stop/{ex.MAXSTEP_DIV} (olkeep/bench/extracted.py MAXSTEP_DIV)."]
+    own = out[ex.MAXSTEP_DIV][0]
+    diff, k = max((abs(own[k] - bare[0][k]) * 1e3, k) for k in hold)
+    lines += ["", f"Every deck ties each node to ground through rshunt = {deck.RSHUNT:g} ohm (olkeep/bench/deck.py), so "
+              "a damaged copy's floating node cannot abort a session: at stop/"
+              f"{ex.MAXSTEP_DIV}, with vs without it, the worst hold-voltage difference is {diff:.3f} mV ({k})."]
     Path(path).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
