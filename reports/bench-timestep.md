@@ -6,9 +6,11 @@ Hold voltages (`hd*`: dyn at the end of each hold window) against stop/8000.
 
 | divisor | wall s | worst hold-voltage difference mV | measure |
 |---|---|---|---|
-| 250 | 91 | 6.44 | hd9kown |
-| 1000 | 157 | 0.83 | hd9kown |
-| 4000 | 535 | 0.04 | hd9kown |
-| 8000 | 832 | 0.00 | hd9kown |
+| 250 | 90 | 6.44 | hd9kown |
+| 1000 | 89 | 0.83 | hd9kown |
+| 4000 | 207 | 0.04 | hd9kown |
+| 8000 | 256 | 0.00 | hd9kown |
 
 The bench uses stop/1000 (olkeep/bench/extracted.py MAXSTEP_DIV).
+
+Every deck ties each node to ground through rshunt = 1e+15 ohm (olkeep/bench/deck.py), so a damaged copy's floating node cannot abort a session: at stop/1000, with vs without it, the worst hold-voltage difference is 0.024 mV (hd5kkeeper_period).
