@@ -70,6 +70,11 @@ never committed: `make stubs`.
 tech LEF, kit cells alongside: `python -m olkeep.access --report`; one GDS:
 `python -m olkeep.access <gds> [cell...]`) and `pictures/<lab>.png` (each lab's cells beside
 their kit neighbours, same scale: `python -m olkeep.pictures <lab>`).
+`bench-timestep.md` says how the extracted bench's time-step cap and its 1e15 ohm node shunt
+move the hold figures (`python -m olkeep.bench.timestep`).
+
+`shared/` holds the reference documents (the mission, the seed paper, the measured notes),
+copied byte for byte by `make shared` (`tools/copy_shared.sh`), with `shared/INDEX.md`.
 
 ## Unmet figures and releases
 
