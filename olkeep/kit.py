@@ -150,8 +150,9 @@ def _read_lyrdb(path: Path) -> dict:
     return out
 
 
-def run_drc(gds: Path, topcell: str, run_dir: Path, timeout=1800) -> DrcResult:
-    """The kit's run_drc.py, always with --no_density, on one top cell, in flat mode."""
+def run_drc(gds: Path, topcell: str, run_dir: Path, timeout=1800, mp=None) -> DrcResult:
+    """The kit's run_drc.py, always with --no_density, on one top cell, in flat mode
+    (mp: the kit's own --mp, worker processes for a big layout)."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.exists():
         raise KitError(f"GDS missing: {gds}")
@@ -160,7 +161,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, timeout=1800) -> DrcResult:
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(script), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density", "--run_mode=flat"]
+           f"--run_dir={run_dir}", "--no_density", "--run_mode=flat"] + ([f"--mp={mp}"] if mp else [])
     # flat mode: every marker is in top-cell coordinates, so it can be placed on the layout
     t = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=timeout)
@@ -184,8 +185,10 @@ class LvsResult:
     extracted: Path | None = None
 
 
-def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout=900) -> LvsResult:
-    """The kit's run_lvs.py. It exits 0 on a mismatch, so the verdict is read from its log."""
+def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout=900,
+            run_mode="flat") -> LvsResult:
+    """The kit's run_lvs.py. It exits 0 on a mismatch, so the verdict is read from its log.
+    run_mode "deep" (hierarchical) is the one for a placed block of cells."""
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     for f in (gds, netlist):
         if not f.exists():
@@ -195,7 +198,7 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout=900) 
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(script), f"--layout={gds}", f"--netlist={netlist}",
-           f"--topcell={topcell}", f"--run_dir={run_dir}"]
+           f"--topcell={topcell}", f"--run_dir={run_dir}", f"--run_mode={run_mode}"]
     t = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=timeout)
     secs = time.time() - t
@@ -208,6 +211,28 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout=900) 
         keep = [l for l in text.splitlines() if re.search(r"ERROR|WARNING|mismatch|FAIL|match", l)]
         text = "\n".join(keep[-60:]) or text[-3000:]
     return LvsResult(match=match, text=text, seconds=secs, extracted=ext)
+
+
+# ---------------------------------------------------------------- OpenROAD-flow-scripts
+def flow_home() -> Path:
+    """ORFS's flow/ directory ($FLOW_HOME)."""
+    p = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (p / "Makefile").exists():
+        raise KitError(f"OpenROAD-flow-scripts not found at {p} (set FLOW_HOME)")
+    return p
+
+
+def orfs_makefile() -> Path:
+    return flow_home() / "Makefile"
+
+
+def orfs_env() -> dict:
+    """Environment for ORFS: the kit's env plus FLOW_HOME; tools come from PATH."""
+    for t in ("openroad", "yosys", "klayout"):
+        _tool(t)
+    env = kit_env()
+    env["FLOW_HOME"] = str(flow_home())
+    return env
 
 
 # ---------------------------------------------------------------- ngspice
