@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release
+.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release block
 all: venv
 	$(VENV)/bin/olkeep all -j $(JOBS)
 
@@ -77,3 +77,10 @@ unmet: venv
 release: venv
 	@test -n "$(VERSION)" || { echo "usage: make release VERSION=x.y.z"; exit 2; }
 	$(PY) -m olkeep.release $(VERSION)
+
+# the comparator block through OpenROAD-flow-scripts ($$FLOW_HOME), then DRC and LVS of its GDS:
+# the kit-only control design and the one with every lab cell that builds (build/block/)
+BLOCK_VARIANTS ?= control olkeep
+block: venv
+	-$(PY) -m olkeep.build $(LABS) -j 3
+	$(PY) -m olkeep.block --variant $(BLOCK_VARIANTS)

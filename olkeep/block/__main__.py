@@ -1,0 +1,98 @@
+"""`python -m olkeep.block`: the comparator block through ORFS, then DRC and LVS of its GDS.
+
+    python -m olkeep.block [--variant control|olkeep ...] [--upto STAGE] [--no-check]
+
+control: every lab cell replaced by its kit equivalent (proves the flow, merge, DRC, LVS).
+olkeep:  every lab cell that built and has LEF/Liberty views; the others replaced, and named.
+Everything goes to build/block/<variant>/ (summary.json, logs/<stage>.log, work/ for ORFS).
+"""
+import argparse
+import json
+import sys
+import time
+
+from .. import kit
+from ..gen import BUILD
+from . import check as C
+from . import config, design, netlist, pins, sim, views
+from .run import STAGES, run_flow
+
+OUT = BUILD / "block"
+
+
+def _models(used_lab_cells):
+    v = kit.pdk_root() / "libs.ref/sg13g2_stdcell/verilog"
+    models = [v / "sg13g2_stdcell.v", v / "sg13g2_udp.v"]
+    if used_lab_cells:
+        own = views.LIB / "olkeep.v"
+        if not own.exists():
+            return None
+        models.append(own)
+    return models
+
+
+def run_variant(variant, upto="finish", do_check=True, log=print):
+    d = OUT / variant
+    d.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    wanted = design.lab_cells_used(design.comparator()[0])
+    if variant == "control":
+        v, missing = config.Views(), {}
+    else:
+        v, missing = views.available(wanted)
+    s = {"variant": variant, "lab_cells": len(wanted), "used": v.cells, "missing": missing}
+    for cell, why in missing.items():
+        log(f"  {cell}: replaced by its kit equivalent ({why})")
+    insts = netlist.write(d / f"{design.TOP}.v", v.cells)
+    s["instances"] = len(insts)
+    log(f"[block] {variant}: {len(insts)} instances, {len(v.cells)} of {len(wanted)} lab cells"
+        f"{' (control: none by design)' if variant == 'control' else ''}")
+    models = _models(v.cells)
+    if models is None:
+        s["function"] = "not run: lib/olkeep.v missing"
+    else:
+        r = sim.run(d / f"{design.TOP}.v", models, d / "sim")
+        s["function"] = {"good": r.good, "bad": r.bad}
+        log(f"[stage] block {variant} function (Icarus): {r.seconds:.1f} s, "
+            f"{r.good} vectors right, {r.bad} wrong")
+    cfg = config.write(d, d / f"{design.TOP}.v", v)
+    fr = run_flow(d, cfg, upto, log)
+    s["stages"] = {k: round(x, 1) for k, x in fr.stages.items()}
+    s["flow_ok"], s["flow_last"] = fr.ok, fr.last
+    if not fr.ok:
+        s["unreachable"] = [p.__dict__ for p in pins.unreachable(d / "logs", insts)]
+        for p in s["unreachable"]:
+            log(f"  unreachable: {p['cell']} {p['pin']} ({p['inst']}): {p['why']}")
+    elif upto == "finish" and do_check:
+        cr = C.check(fr.results, d / "check", v.cells, variant, log)
+        s["drc"] = {"clean": cr.drc.clean, "count": cr.drc.count(),
+                    "rules": {k: len(x) for k, x in cr.drc.violations.items()},
+                    "seconds": round(cr.drc.seconds, 1)}
+        s["lvs"] = {"match": cr.lvs.match, "seconds": round(cr.lvs.seconds, 1)}
+        if not cr.lvs.match:
+            log(cr.lvs.text[-3000:])
+    s["wall_s"] = round(time.time() - t0, 1)
+    (d / "summary.json").write_text(json.dumps(s, indent=1))
+    log(f"[block] {variant}: {s['wall_s']} s wall -> {d / 'summary.json'}")
+    return s
+
+
+def passed(s, upto="finish"):
+    ok = s["flow_ok"] and not (isinstance(s.get("function"), dict) and s["function"]["bad"])
+    if upto == "finish" and "drc" in s:
+        ok = ok and s["drc"]["clean"] and s["lvs"]["match"]
+    return ok
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--variant", nargs="+", default=["control", "olkeep"], choices=["control", "olkeep"])
+    ap.add_argument("--upto", default="finish", choices=STAGES)
+    ap.add_argument("--no-check", action="store_true")
+    a = ap.parse_args(argv)
+    res = [run_variant(v, a.upto, not a.no_check) for v in a.variant]
+    return 0 if all(passed(s, a.upto) for s in res) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+"""Which lab cells the block can use: built (build/cells/<cell>.gds) and described by the
+library views (lib/olkeep.lef, lib/olkeep_{typ,slow,fast}.lib). The others are replaced by
+kit equivalents, each with the reason it is missing."""
+import json
+import re
+from pathlib import Path
+
+from ..build import CELLS
+from .config import Views
+
+ROOT = Path(__file__).resolve().parents[2]
+LIB = ROOT / "lib"
+CORNERS = ("typ", "slow", "fast")
+
+
+def lef_macros(path):
+    return set(re.findall(r"^MACRO\s+(\S+)", Path(path).read_text(), re.M)) if Path(path).exists() else set()
+
+
+def liberty_cells(path):
+    if not Path(path).exists():
+        return set()
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)", Path(path).read_text(), re.M))
+
+
+def _built(cell, cells_dir):
+    """(GDS path or None, reason)."""
+    gds, meta = cells_dir / f"{cell}.gds", cells_dir / f"{cell}.json"
+    if meta.exists():
+        err = json.loads(meta.read_text()).get("error")
+        if err:
+            return None, f"not built: {err[:160]}"
+    if not gds.exists():
+        return None, "not built yet (python -m olkeep.build <lab>)"
+    return gds, ""
+
+
+def available(cells, lib=LIB, cells_dir=CELLS):
+    """(Views of the usable cells, {cell: why it is missing})."""
+    lef = Path(lib) / "olkeep.lef"
+    libs = {c: Path(lib) / f"olkeep_{c}.lib" for c in CORNERS}
+    macros = lef_macros(lef)
+    timed = {c: liberty_cells(p) for c, p in libs.items()}
+    views, missing = Views(lef=lef, libs=libs), {}
+    for cell in sorted(cells):
+        gds, why = _built(cell, Path(cells_dir))
+        if gds is None:
+            missing[cell] = why
+        elif cell not in macros:
+            missing[cell] = f"no LEF macro in {lef.relative_to(ROOT) if lef.is_relative_to(ROOT) else lef}"
+        elif any(cell not in timed[c] for c in CORNERS):
+            missing[cell] = "no Liberty cell at " + ", ".join(c for c in CORNERS if cell not in timed[c])
+        else:
+            views.cells.append(cell)
+            views.gds.append(gds)
+    return views, missing
