@@ -19,3 +19,4 @@ The `id` names the measure (olkeep/unmet.py): `build`/`width` from the reference
 | width olk_se10_dff | reference width equals the placer's proven optimum | 9 sites | 10 sites | `make lab5` | the optimum placement does not route (issue 12) |
 | report lab1.md: extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (keeper) evaluate delay vs kit static AND2 | <= 0.6 | 1.04 | `make lab1-report` | single-finger 0.9 um stacks, 96.6 ps clock slew (issue 14) |
 | report lab1.md: extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (no keeper) evaluate delay vs kit static AND2 | <= 0.6 | 0.90 | `make lab1-report` | as above (issue 14) |
+| report block.md: 22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean | the comparator block with every lab cell, routed, merged GDS DRC and LVS clean | 22 of 22 lab cells | 0 of 22 (17 build; LEF/Liberty views not on main yet) | `.venv/bin/python -m olkeep.block --variant olkeep` | 5 cells do not route (issue 12); views pending (issue 13) |

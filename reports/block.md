@@ -1,0 +1,86 @@
+# The block: a domino 8-bit equality comparator through OpenROAD
+
+```
+make block                                            # build the labs (cached), then both variants
+.venv/bin/python -m olkeep.block --variant control    # kit-only control design
+.venv/bin/python -m olkeep.block --variant olkeep     # every lab cell that builds and has views
+```
+
+Everything goes to `build/block/<variant>/`: the netlist `olk_cmp8.v`, `config.mk` and
+`constraint.sdc` for ORFS, `logs/<stage>.log` (one per stage: synth, floorplan, place, cts, grt,
+route, finish), ORFS's own tree under `work/`, `check/` (CDL, kit DRC and LVS runs) and
+`summary.json`. Each stage prints its wall time.
+
+## Structure (olkeep/block/design.py, written by Python)
+
+- **Input registers**, all rising-edge on `clk`: a[i] and b[i] of bits 0-1 by `olk_tgms_dff`,
+  bits 2-3 by `olk_se10_dff` (its Q_N gives the complement rail), bits 4-5 by `olk_lp16_dff`,
+  bit 6 by `olk_ppi18_dff`, bit 7 by `olk_tspc_dff`. `clk_n` (for the flip-flops that take it,
+  and as the domino clock) comes from one kit `sg13g2_inv_1`; the complement rails of the
+  single-rail flip-flops from kit `sg13g2_inv_1`s.
+- **Per bit, dual-rail domino** (clock `clk_n`: precharge while clk is high, when the registers
+  change; evaluate while clk is low): bits 0-3 `olk_dr_xor2` (X = a^b = ne, X_N = eq), bits 4-6
+  `olk_dr_mux2` (S = b, A1 = a, A0 = !a: X = eq, X_N = ne), bit 7 a dual-rail XOR from lab 1:
+  `olk_dom_ao22_k` (eq = a&b | !a&!b) and `olk_dom_ao22_nk` (ne = a&!b | !a&b).
+- **AND tree of eq** (lab 1, lab 2): `olk_dom_and2_k`(eq0,eq1), `olk_dom_and3_k`(eq2..4),
+  `olk_dom_and3_nk`(eq5..7), then the footless `olk_domfl_and2` on `clkd` (clk_n delayed by two kit
+  `sg13g2_buf_1`, so it precharges after its footed inputs fell), then `olk_dom_and2_nk` -> eq_t.
+- **OR tree of ne**: `olk_dom_or4_k`(ne0..3), `olk_dom_or4_nk`(ne4..7), `olk_dom_or2_k` -> ne_t.
+- **Outputs**: drivers `olk_dom_buf_k`(eq_t), `olk_dom_buf_nk`(ne_t) into the differential
+  `olk_crsa_dff` (D = eq, D_N = ne, SLEEP from a kit `sg13g2_tielo`; Q -> port `eq`, Q_N -> `ne`);
+  dual-rail completion `olk_dom_or2_nk`(eq_t, ne_t) into `olk_c2mos_latch` on `clk_n` (transparent
+  while the domino evaluates, holding while it precharges) -> port `done`.
+- Every one of the 22 lab cells is instantiated (38 lab-cell instances, 16 kit glue cells).
+  A lab cell that is not available (not built, or no LEF/Liberty view) is replaced by its kit
+  equivalent (olkeep/block/kit_equiv.py), and the run names it with the reason; the control
+  design replaces all of them (53 instances, static kit logic and `sg13g2_dfrbp(q)_1`).
+- Hold margin of the output stage is the domino's precharge delay: the crsa flip-flop and the
+  latch capture at the clk edge at which the domino starts to precharge.
+
+Function (Icarus, olkeep/block/sim.py): 118 vectors (every single-bit difference on three
+bases, equal pairs, random pairs), a pair applied at a falling clk edge must give eq/ne two
+falling edges later and done = 1. Control design with the kit's Verilog models: 118 right,
+0 wrong (`tests/test_block.py::test_control_function_in_icarus`; a copy with bit 3's rails
+swapped is caught). The lab-cell design needs lib/olkeep.v (branch views): not yet run.
+
+## ORFS setup (olkeep/block/config.py, run.py)
+
+Synthesis skipped (`SYNTH_NETLIST_FILES`, the netlist is structural); die 100 x 100 um, core
+20..80 um (the platform PDN needs a core of about 60 um), `PLACE_DENSITY` 0.60, 10 ns clock,
+`NUM_CORES` 3. Lab cells through `ADDITIONAL_LEFS`, `ADDITIONAL_GDS` and
+`ADDITIONAL_{TYP,SLOW,FAST}_LIBS` (the ihp-sg13g2 platform ignores `ADDITIONAL_LIBS`), and in
+`DONT_USE_CELLS` so the resizer never picks them. ORFS runs as ONE make invocation: a make
+per stage re-ran every earlier stage (with `SYNTH_NETLIST_FILES` the SDC copy makes later
+results out of date), which had cost 1100 s instead of 190 s; the output is split into stage
+logs at ORFS's step boundaries.
+
+DRC: the kit's `run_drc.py --no_density` (flat, `--mp 3`) on the merged `6_final.gds`.
+LVS: the kit's `run_lvs.py --run_mode=deep` (flat extraction of a placed block does not match)
+against the routed netlist written by OpenROAD `write_cdl -include_fillers` (the layout holds
+the filler and decap cells: decaps are devices, fillers only rails, so they are in the
+schematic, not dropped), on top of the kit's `sg13g2_stdcell.cdl` and the labs' hand-written
+CDLs. Strict port mode: the top pins must match.
+
+## Results
+
+Control design (`.venv/bin/python -m olkeep.block --variant control`, 8-core machine with load
+average about 22 from other jobs):
+
+| stage | synth | floorplan | place | cts | grt | route | finish | LVS | DRC |
+|---|---|---|---|---|---|---|---|---|---|
+| wall s | 11.7 | 10.5 | 16.9 | 8.3 | 33.4 | 45.5 | 16.2 | 8.6 | 91.4 |
+
+53 instances from the netlist (ORFS adds CTS and port buffers and tie copies), routed with
+0 DRC errors in the detailed router, WNS 0 at 10 ns; merged GDS: kit DRC 0 violations, LVS
+"Netlists match" (deep). 242.5 s wall in all.
+
+With lab cells:
+
+- Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef / Liberty are not on main yet (`.venv/bin/python -m olkeep.block --variant olkeep`).
+
+## Tests
+
+`tests/test_block.py` runs the FULL flow of the control design (synth to finish, then DRC and
+LVS; about 4 min on the loaded machine) and of the lab-cell design when any lab cell has its
+views, and checks that the lab-cell result is what the line above states (a figure marked
+not met there is a row of UNMET.md through `olkeep/unmet.py`'s report measure).
