@@ -8,6 +8,7 @@ Everything goes to build/block/<variant>/ (summary.json, logs/<stage>.log, work/
 """
 import argparse
 import json
+import re
 import sys
 import time
 
@@ -55,10 +56,14 @@ def run_variant(variant, upto="finish", do_check=True, log=print):
         s["function"] = {"good": r.good, "bad": r.bad}
         log(f"[stage] block {variant} function (Icarus): {r.seconds:.1f} s, "
             f"{r.good} vectors right, {r.bad} wrong")
-    cfg = config.write(d, d / f"{design.TOP}.v", v)
+    keep = [i.name for i in insts if i.name in design.KEEP]
+    cfg = config.write(d, d / f"{design.TOP}.v", v, keep)
     fr = run_flow(d, cfg, upto, log)
     s["stages"] = {k: round(x, 1) for k, x in fr.stages.items()}
     s["flow_ok"], s["flow_last"] = fr.ok, fr.last
+    final_v = fr.results / "6_final.v"
+    if final_v.exists():     # the glue kept as drawn is still there after the flow
+        s["kept"] = {n: bool(re.search(rf"\b{n}\b", final_v.read_text())) for n in keep}
     if not fr.ok:
         s["unreachable"] = [p.__dict__ for p in pins.unreachable(d / "logs", insts)]
         for p in s["unreachable"]:

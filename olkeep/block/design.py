@@ -30,6 +30,9 @@ REG_OF_BIT = ["olk_tgms_dff", "olk_tgms_dff", "olk_se10_dff", "olk_se10_dff",
 # which dual-rail gate compares bit i: (cell, eq output, ne output)
 CMP_OF_BIT = ["olk_dr_xor2"] * 4 + ["olk_dr_mux2"] * 3 + ["olk_dom_ao22"]
 CLK, CLK_N, CLKD = "clk", "clk_n", "clkd"
+# glue that the flow must keep as drawn: the buffers that delay clkd (remove_buffers would
+# otherwise take them out and the footless stage would lose its delayed clock)
+KEEP = ("clkd_0", "clkd_1")
 
 
 def _register(i, word, insts):
