@@ -9,7 +9,10 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release shared block
+.PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release
+.PHONY: shared access pictures
+.PHONY: views lef liberty liberty-check bench-char
+.PHONY: block
 all: venv
 	$(VENV)/bin/olkeep all -j $(JOBS)
 
@@ -69,6 +72,13 @@ bench-grade: venv
 	taskset -c 0 $(PY) -m olkeep grade lab1 build/cells/olk_dom_and2_k.gds --out build/bench_grade -j 1 >/dev/null; \
 	echo "grade one lab1 submission, one core: $$(( $$(date +%s) - t )) s (target < 180 s)"
 
+# block-router access of every reference cell, kit cells alongside (reports/access.md);
+# one picture per lab of its cells beside their kit neighbours (reports/pictures/<lab>.png)
+access: venv
+	$(PY) -m olkeep.access --report
+pictures: venv
+	$(PY) -m olkeep.pictures $(LABS)
+
 # the one list of unmet figures: print it; check it both ways against what is measured
 unmet: venv
 	$(PY) -m olkeep.unmet --check
@@ -81,6 +91,12 @@ release: venv
 # the reference documents (mission, seed paper, measured notes) copied into shared/ with an index
 shared:
 	tools/copy_shared.sh
+
+# views of every reference cell that builds (olkeep/views): LEF, Liberty per kit corner
+lef: venv
+	$(PY) -m olkeep.views.lef
+
+views: lef
 
 # the comparator block through OpenROAD-flow-scripts ($$FLOW_HOME), then DRC and LVS of its GDS:
 # the kit-only control design and the one with every lab cell that builds (build/block/)

@@ -76,7 +76,7 @@ average about 22 from other jobs):
 
 With lab cells:
 
-- Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef / Liberty are not on main yet (`.venv/bin/python -m olkeep.block --variant olkeep`).
+- Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef is on main but lib/olkeep_{typ,slow,fast}.lib are not yet (`.venv/bin/python -m olkeep.block --variant olkeep`).
 
 ## Tests
 
