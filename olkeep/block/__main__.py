@@ -68,6 +68,10 @@ def run_variant(variant, upto="finish", do_check=True, log=print):
         s["unreachable"] = [p.__dict__ for p in pins.unreachable(d / "logs", insts)]
         for p in s["unreachable"]:
             log(f"  unreachable: {p['cell']} {p['pin']} ({p['inst']}): {p['why']}")
+        # the router names one pin per failing instance; the access measure names them all
+        s["no_access"] = pins.cell_access(v.cells)
+        for cell, bad in s["no_access"].items():
+            log(f"  {cell}: pins without an on-track Via1 access point: {', '.join(bad) or 'none'}")
     elif upto == "finish" and do_check:
         cr = C.check(fr.results, d / "check", v.cells, variant, log)
         s["drc"] = {"clean": cr.drc.clean, "count": cr.drc.count(),
