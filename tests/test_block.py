@@ -26,7 +26,7 @@ def test_design_uses_every_lab_cell():
     insts, _ = design.comparator()
     assert set(design.lab_cells_used(insts)) == ALL_LAB_CELLS
     glue = {i.cell for i in insts if not i.cell.startswith("olk_")}
-    assert glue <= {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_tielo"}
+    assert glue <= {"sg13g2_inv_1", "sg13g2_tielo"}
 
 
 def test_netlist_instantiates_every_available_cell_and_replaces_the_rest():

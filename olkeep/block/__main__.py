@@ -4,6 +4,9 @@
 
 control: every lab cell replaced by its kit equivalent (proves the flow, merge, DRC, LVS).
 olkeep:  every lab cell that built and has LEF/Liberty views; the others replaced, and named.
+reach:   a timing-blind probe while Liberty is missing: every lab cell with a GDS and a LEF
+         macro, no Liberty (no timing, flip-flop clocks are no CTS sinks), up to global route
+         unless --upto says otherwise: can the router reach the cells' pins?
 Everything goes to build/block/<variant>/ (summary.json, logs/<stage>.log, work/ for ORFS).
 """
 import argparse
@@ -40,7 +43,7 @@ def run_variant(variant, upto="finish", do_check=True, log=print):
     if variant == "control":
         v, missing = config.Views(), {}
     else:
-        v, missing = views.available(wanted)
+        v, missing = views.available(wanted, need_liberty=variant != "reach")
     s = {"variant": variant, "lab_cells": len(wanted), "used": v.cells, "missing": missing}
     for cell, why in missing.items():
         log(f"  {cell}: replaced by its kit equivalent ({why})")
@@ -49,7 +52,9 @@ def run_variant(variant, upto="finish", do_check=True, log=print):
     log(f"[block] {variant}: {len(insts)} instances, {len(v.cells)} of {len(wanted)} lab cells"
         f"{' (control: none by design)' if variant == 'control' else ''}")
     models = _models(v.cells)
-    if models is None:
+    if variant == "reach":
+        s["function"] = "not run: reach probe"
+    elif models is None:
         s["function"] = "not run: lib/olkeep.v missing"
     else:
         r = sim.run(d / f"{design.TOP}.v", models, d / "sim")
@@ -57,18 +62,20 @@ def run_variant(variant, upto="finish", do_check=True, log=print):
         log(f"[stage] block {variant} function (Icarus): {r.seconds:.1f} s, "
             f"{r.good} vectors right, {r.bad} wrong")
     keep = [i.name for i in insts if i.name in design.KEEP]
-    cfg = config.write(d, d / f"{design.TOP}.v", v, keep)
+    cfg = config.write(d, d / f"{design.TOP}.v", v)
     fr = run_flow(d, cfg, upto, log)
     s["stages"] = {k: round(x, 1) for k, x in fr.stages.items()}
     s["flow_ok"], s["flow_last"] = fr.ok, fr.last
     final_v = fr.results / "6_final.v"
-    if final_v.exists():     # the glue kept as drawn is still there after the flow
-        s["kept"] = {n: bool(re.search(rf"\b{n}\b", final_v.read_text())) for n in keep}
+    if final_v.exists():     # the clkd delay is still there (CTS may clone it: clkd_0_38)
+        s["kept"] = {n: bool(re.search(rf"\b{n}(_\d+)?\b", final_v.read_text())) for n in keep}
     if not fr.ok:
         s["unreachable"] = [p.__dict__ for p in pins.unreachable(d / "logs", insts)]
         for p in s["unreachable"]:
             log(f"  unreachable: {p['cell']} {p['pin']} ({p['inst']}): {p['why']}")
-        # the router names one pin per failing instance; the access measure names them all
+        # the router stops at the first pin it cannot reach in each instance (a lower bound);
+        # access.py's on-track measure is stricter than the router, which also tries off-track
+        # points (an upper bound)
         s["no_access"] = pins.cell_access(v.cells)
         for cell, bad in s["no_access"].items():
             log(f"  {cell}: pins without an on-track Via1 access point: {', '.join(bad) or 'none'}")
@@ -95,12 +102,16 @@ def passed(s, upto="finish"):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--variant", nargs="+", default=["control", "olkeep"], choices=["control", "olkeep"])
-    ap.add_argument("--upto", default="finish", choices=STAGES)
+    ap.add_argument("--variant", nargs="+", default=["control", "olkeep"],
+                    choices=["control", "olkeep", "reach"])
+    ap.add_argument("--upto", default=None, choices=STAGES, help="default: finish (reach: grt)")
     ap.add_argument("--no-check", action="store_true")
     a = ap.parse_args(argv)
-    res = [run_variant(v, a.upto, not a.no_check) for v in a.variant]
-    return 0 if all(passed(s, a.upto) for s in res) else 1
+    res = []
+    for v in a.variant:
+        upto = a.upto or ("grt" if v == "reach" else "finish")
+        res.append(passed(run_variant(v, upto, not a.no_check), upto))
+    return 0 if all(res) else 1
 
 
 if __name__ == "__main__":

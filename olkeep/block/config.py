@@ -35,36 +35,30 @@ def sdc():
             f"set_output_delay {IO_DELAY_NS} -clock clk [all_outputs]\n")
 
 
-def config_mk(netlist, sdc_file, views, keep_tcl=None):
+def config_mk(netlist, sdc_file, views):
     lines = [f"export DESIGN_NAME = {TOP}", f"export DESIGN_NICKNAME = {TOP}",
              "export PLATFORM = ihp-sg13g2",
              f"export VERILOG_FILES = {netlist}", f"export SYNTH_NETLIST_FILES = {netlist}",
              f"export SDC_FILE = {sdc_file}",
              f"export DIE_AREA = {DIE_AREA}", f"export CORE_AREA = {CORE_AREA}",
              f"export PLACE_DENSITY = {PLACE_DENSITY}"]
-    if keep_tcl:
-        lines.append(f"export PRE_FLOORPLAN_TCL = {keep_tcl}")
     if views.cells:
         lines += [f"export ADDITIONAL_LEFS = {views.lef}",
-                  f"export ADDITIONAL_GDS = {' '.join(map(str, views.gds))}",
-                  f"export ADDITIONAL_TYP_LIBS = {views.libs['typ']}",
-                  f"export ADDITIONAL_SLOW_LIBS = {views.libs['slow']}",
-                  f"export ADDITIONAL_FAST_LIBS = {views.libs['fast']}",
-                  f"export DONT_USE_CELLS += {' '.join(views.cells)}"]
+                  f"export ADDITIONAL_GDS = {' '.join(map(str, views.gds))}"]
+        if views.libs:       # none for the reach probe: LEF and GDS only
+            lines += [f"export ADDITIONAL_TYP_LIBS = {views.libs['typ']}",
+                      f"export ADDITIONAL_SLOW_LIBS = {views.libs['slow']}",
+                      f"export ADDITIONAL_FAST_LIBS = {views.libs['fast']}",
+                      f"export DONT_USE_CELLS += {' '.join(views.cells)}"]
     return "\n".join(lines) + "\n"
 
 
-def write(out_dir, netlist, views, keep=()):
-    """Write constraint.sdc, keep.tcl (dont_touch on the instances named in keep, read before
-    floorplan) and config.mk into out_dir; returns the config.mk path."""
+def write(out_dir, netlist, views):
+    """Write constraint.sdc and config.mk into out_dir; returns the config.mk path."""
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     s = out_dir / "constraint.sdc"
     s.write_text(sdc())
-    k = None
-    if keep:
-        k = out_dir / "keep.tcl"
-        k.write_text(f"set_dont_touch [get_cells {{{' '.join(keep)}}}]\n")
     c = out_dir / "config.mk"
-    c.write_text(config_mk(Path(netlist).resolve(), s, views, k))
+    c.write_text(config_mk(Path(netlist).resolve(), s, views))
     return c

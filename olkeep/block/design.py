@@ -4,7 +4,7 @@ Written as data (instances with pin -> net maps) and printed as a structural Ver
 Every lab cell has a place in the function; a lab cell that is not available (did not build,
 or has no LEF/Liberty view yet) is replaced by its kit equivalent, and the control design
 replaces all of them. Kit cells otherwise appear only as glue: the clock inverter (CLK_N),
-the delayed clock buffers (CLKD), ties and the complement inverters of single-rail flops.
+the delayed clock inverter pair (CLKD), ties and the complement inverters of single-rail flops.
 
 Timing scheme: every flip-flop is rising-edge on clk. The domino logic is clocked by clk_n, so
 it precharges while clk is high (the input registers' outputs settle then) and evaluates while
@@ -30,8 +30,9 @@ REG_OF_BIT = ["olk_tgms_dff", "olk_tgms_dff", "olk_se10_dff", "olk_se10_dff",
 # which dual-rail gate compares bit i: (cell, eq output, ne output)
 CMP_OF_BIT = ["olk_dr_xor2"] * 4 + ["olk_dr_mux2"] * 3 + ["olk_dom_ao22"]
 CLK, CLK_N, CLKD = "clk", "clk_n", "clkd"
-# glue that the flow must keep as drawn: the buffers that delay clkd (remove_buffers would
-# otherwise take them out and the footless stage would lose its delayed clock)
+# glue that must come out of the flow as drawn: the delay of clkd. Two inverters, not two
+# buffers: global placement's remove_buffers takes buffers out (measured), and dont_touch on
+# them stops CTS (ODB-0370: repair_clock_inverters must reconnect the clock inverter's loads)
 KEEP = ("clkd_0", "clkd_1")
 
 
@@ -92,9 +93,9 @@ def _trees(eq, ne, insts):
 def comparator():
     """The design in lab cells plus glue: [Inst], ports {name: direction}."""
     insts = [Inst("clkinv", "sg13g2_inv_1", {"A": CLK, "Y": CLK_N}),
-             # CLKD = clk_n delayed by two buffers: the footless stage precharges after its inputs fell
-             Inst("clkd_0", "sg13g2_buf_1", {"A": CLK_N, "X": "clkd_m"}),
-             Inst("clkd_1", "sg13g2_buf_1", {"A": "clkd_m", "X": CLKD})]
+             # CLKD = clk_n delayed by two inverters: the footless stage precharges after its inputs fell
+             Inst("clkd_0", "sg13g2_inv_1", {"A": CLK_N, "Y": "clkd_m"}),
+             Inst("clkd_1", "sg13g2_inv_1", {"A": "clkd_m", "Y": CLKD})]
     eq, ne = [], []
     for i in range(BITS):
         a, an = _register(i, "a", insts)

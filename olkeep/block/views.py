@@ -35,8 +35,9 @@ def _built(cell, cells_dir):
     return gds, ""
 
 
-def available(cells, lib=LIB, cells_dir=CELLS):
-    """(Views of the usable cells, {cell: why it is missing})."""
+def available(cells, lib=LIB, cells_dir=CELLS, need_liberty=True):
+    """(Views of the usable cells, {cell: why it is missing}). need_liberty=False: cells with
+    a GDS and a LEF macro are usable (the timing-blind reach probe), and no Liberty is given."""
     lef = Path(lib) / "olkeep.lef"
     libs = {c: Path(lib) / f"olkeep_{c}.lib" for c in CORNERS}
     macros = lef_macros(lef)
@@ -48,9 +49,11 @@ def available(cells, lib=LIB, cells_dir=CELLS):
             missing[cell] = why
         elif cell not in macros:
             missing[cell] = f"no LEF macro in {lef.relative_to(ROOT) if lef.is_relative_to(ROOT) else lef}"
-        elif any(cell not in timed[c] for c in CORNERS):
+        elif need_liberty and any(cell not in timed[c] for c in CORNERS):
             missing[cell] = "no Liberty cell at " + ", ".join(c for c in CORNERS if cell not in timed[c])
         else:
             views.cells.append(cell)
             views.gds.append(gds)
+    if not need_liberty:
+        views.libs = {}
     return views, missing
