@@ -113,6 +113,7 @@ def test_block_with_lab_cells_is_what_the_report_states():
         assert s["function"]["bad"] == 0, s["function"]
     if s["flow_ok"]:
         assert s["drc"]["clean"] and s["lvs"]["match"], (s["drc"], s["lvs"])
+        assert all(s["kept"].values()), s["kept"]     # the clkd delay survived the flow
     met = len(s["used"]) == len(ALL_LAB_CELLS) and s["flow_ok"]
     line = _report_line()
     assert (NOT_MET in line) == (not met), line

@@ -95,6 +95,7 @@ def run_variant(variant, upto="finish", do_check=True, log=print):
 
 def passed(s, upto="finish"):
     ok = s["flow_ok"] and not (isinstance(s.get("function"), dict) and s["function"]["bad"])
+    ok = ok and all(s.get("kept", {}).values())
     if upto == "finish" and "drc" in s:
         ok = ok and s["drc"]["clean"] and s["lvs"]["match"]
     return ok
