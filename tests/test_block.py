@@ -118,3 +118,23 @@ def test_block_with_lab_cells_is_what_the_report_states():
     line = _report_line()
     assert (NOT_MET in line) == (not met), line
     assert f"measured: {len(s['used'])} of {len(ALL_LAB_CELLS)} lab cells" in line, (line, s.get("missing"))
+
+
+def test_views_name_what_is_missing(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for c in ("olk_a", "olk_b", "olk_c"):
+        (cells / f"{c}.gds").write_bytes(b"")
+    (cells / "olk_d.json").write_text('{"error": "RouteError: no routing exists"}')
+    lib = tmp_path / "lib"
+    lib.mkdir()
+    (lib / "olkeep.lef").write_text("MACRO olk_a\nEND olk_a\nMACRO olk_b\nEND olk_b\n")
+    for corner in views.CORNERS:
+        (lib / f"olkeep_{corner}.lib").write_text('library (x) {\n  cell (olk_a) {\n  }\n}\n')
+    v, missing = views.available(["olk_a", "olk_b", "olk_c", "olk_d"], lib, cells)
+    assert v.cells == ["olk_a"]
+    assert [g.name for g in v.gds] == ["olk_a.gds", "olk_b.gds"]     # every LEF macro's GDS
+    assert missing["olk_b"].startswith("no Liberty") and "LEF" in missing["olk_c"]
+    assert missing["olk_d"].startswith("not built: RouteError")
+    v, missing = views.available(["olk_a", "olk_b"], lib, cells, need_liberty=False)
+    assert v.cells == ["olk_a", "olk_b"] and not v.libs and not missing

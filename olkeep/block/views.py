@@ -49,11 +49,13 @@ def available(cells, lib=LIB, cells_dir=CELLS, need_liberty=True):
             missing[cell] = why
         elif cell not in macros:
             missing[cell] = f"no LEF macro in {lef.relative_to(ROOT) if lef.is_relative_to(ROOT) else lef}"
-        elif need_liberty and any(cell not in timed[c] for c in CORNERS):
-            missing[cell] = "no Liberty cell at " + ", ".join(c for c in CORNERS if cell not in timed[c])
         else:
-            views.cells.append(cell)
+            # the GDS merge wants a GDS for every LEF macro, used or not
             views.gds.append(gds)
+            if need_liberty and any(cell not in timed[c] for c in CORNERS):
+                missing[cell] = "no Liberty cell at " + ", ".join(c for c in CORNERS if cell not in timed[c])
+            else:
+                views.cells.append(cell)
     if not need_liberty:
         views.libs = {}
     return views, missing
