@@ -4,8 +4,8 @@
 
 control: every lab cell replaced by its kit equivalent (proves the flow, merge, DRC, LVS).
 olkeep:  every lab cell that built and has LEF/Liberty views; the others replaced, and named.
-reach:   a timing-blind probe while Liberty is missing: every lab cell with a GDS and a LEF
-         macro, no Liberty (no timing, flip-flop clocks are no CTS sinks), up to global route
+reach:   a timing-blind probe while Liberty is missing: every lab cell built in this tree,
+         with a LEF written for it now by olkeep.views.lef, no Liberty (no timing, flip-flop clocks are no CTS sinks), up to global route
          unless --upto says otherwise: can the router reach the cells' pins?
 Everything goes to build/block/<variant>/ (summary.json, logs/<stage>.log, work/ for ORFS).
 """
@@ -42,8 +42,11 @@ def run_variant(variant, upto="finish", do_check=True, log=print):
     wanted = design.lab_cells_used(design.comparator()[0])
     if variant == "control":
         v, missing = config.Views(), {}
+    elif variant == "reach":       # a LEF written now for the cells built now
+        views.fresh_lef(d / "lib")
+        v, missing = views.available(wanted, lib=d / "lib", need_liberty=False)
     else:
-        v, missing = views.available(wanted, need_liberty=variant != "reach")
+        v, missing = views.available(wanted)
     s = {"variant": variant, "lab_cells": len(wanted), "used": v.cells, "missing": missing}
     for cell, why in missing.items():
         log(f"  {cell}: replaced by its kit equivalent ({why})")

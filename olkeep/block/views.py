@@ -59,3 +59,12 @@ def available(cells, lib=LIB, cells_dir=CELLS, need_liberty=True):
     if not need_liberty:
         views.libs = {}
     return views, missing
+
+
+def fresh_lef(out_dir):
+    """The project's LEF writer (olkeep.views.lef) run on the cells built in this tree, into
+    out_dir/olkeep.lef: the reach probe then sees exactly the GDS it merges."""
+    from ..views.lef import write_lef
+    from ..views.roles import built_cells
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    return write_lef(built_cells(), Path(out_dir) / "olkeep.lef")

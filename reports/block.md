@@ -80,28 +80,32 @@ average about 22 from other jobs):
 0 DRC errors in the detailed router, WNS 0 at 10 ns; merged GDS: kit DRC 0 violations, LVS
 "Netlists match" (deep). 242.5 s wall in all.
 
-With lab cells, reach probe (`.venv/bin/python -m olkeep.block --variant reach`: main's 17
-built cells from lib/olkeep.lef and their GDS, no Liberty yet, so no timing and the
-flip-flops' clocks are no CTS sinks): synth 7.9 s, floorplan 12.7 s, place 12.2 s, cts 8.3 s,
-then global route stops at pin access (106.8 s) with `DRT-0073 No access point` on 21
+With lab cells, reach probe (`.venv/bin/python -m olkeep.block --variant reach`: the 17 cells
+built in this tree, with a LEF written for them by `olkeep.views.lef` at the start of the run
+into `build/block/reach/lib/`, and their GDS; no Liberty yet, so no timing and the
+flip-flops' clocks are no CTS sinks): synth 9.8 s, floorplan 11.9 s, place 16.3 s, cts 9.4 s,
+then global route stops at pin access (150.9 s) with `DRT-0073 No access point` on 22
 instances. The router stops at the first pin it cannot reach in each instance, so this is a
 lower bound; 16 of the 17 cells have at least one such pin (only `olk_dom_buf_nk` has none):
 
 | cell | pin (instances) | access measure (olkeep/access.py) |
 |---|---|---|
-| olk_dom_and2_k, _and2_nk, _and3_k, _and3_nk, _or2_k, _or2_nk, _or4_k, _buf_k, olk_domfl_and2 | X (one each) | no on-track Via1 point on X |
+| olk_dom_and2_k, _and2_nk, _and3_k, _and3_nk, _or2_k, _or2_nk, _or4_k, _buf_k | X (one each) | no on-track Via1 point on X |
+| olk_domfl_and2 | CLKD | no on-track Via1 point |
 | olk_dom_ao22_k | A1 | narrow: no Via1 Metal1 enclosure fits A1 anywhere |
 | olk_dom_ao22_nk | A1 | no on-track Via1 point |
 | olk_dom_or4_nk | A | narrow |
 | olk_dr_mux2 | X (cmp4, cmp5, cmp6) | no on-track Via1 point |
-| olk_se10_dff | Q_N (reg_a2, reg_b2, reg_b3) | no on-track Via1 point |
+| olk_se10_dff | Q_N (reg_a2, reg_a3, reg_b2, reg_b3) | no on-track Via1 point |
 | olk_tspc_dff | Q (reg_a7, reg_b7) | no on-track Via1 point |
 | olk_c2mos_latch | Q | no on-track Via1 point |
 
 Each of these cells' own Metal2 blocks 6-17 of the 8-19 Metal2 tracks over it. The access
 measure (stricter than the router, which also tries off-track points) finds 78 of the 80
-signal pins of the 17 cells without an on-track Via1 point (`reports/access.md`). This is the
-generator's to fix (branch gen-v2, issue 12); no cell is edited for the block.
+signal pins of the 17 cells without an on-track Via1 point (`reports/access.md`). Which pin
+the router names first depends on the placement (an earlier run named `olk_domfl_and2` X and
+three `olk_se10_dff`). This is the generator's to fix (branch gen-v2, issue 12); no cell is
+edited for the block.
 
 - Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef is on main but lib/olkeep_{typ,slow,fast}.lib are not yet (`.venv/bin/python -m olkeep.block --variant olkeep`).
 
