@@ -107,8 +107,7 @@ def _report_line():
 def test_block_with_lab_cells_is_what_the_report_states():
     for lab in all_labs():
         build_lab(lab)
-    v, _ = views.available(ALL_LAB_CELLS)
-    s = B.run_variant("olkeep") if v.cells else {"used": [], "flow_ok": False}
+    s = B.run_variant("olkeep")       # no flow when no lab cell has its views
     if isinstance(s.get("function"), dict):
         assert s["function"]["bad"] == 0, s["function"]
     if s["flow_ok"]:

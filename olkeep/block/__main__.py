@@ -50,6 +50,11 @@ def run_variant(variant, upto="finish", do_check=True, log=print):
     s = {"variant": variant, "lab_cells": len(wanted), "used": v.cells, "missing": missing}
     for cell, why in missing.items():
         log(f"  {cell}: replaced by its kit equivalent ({why})")
+    if variant != "control" and not v.cells:    # it would be the control design again
+        log(f"[block] {variant}: no lab cell is available; flow not run")
+        s.update(flow_ok=False, flow_last=None, wall_s=round(time.time() - t0, 1))
+        (d / "summary.json").write_text(json.dumps(s, indent=1))
+        return s
     insts = netlist.write(d / f"{design.TOP}.v", v.cells)
     s["instances"] = len(insts)
     log(f"[block] {variant}: {len(insts)} instances, {len(v.cells)} of {len(wanted)} lab cells"
