@@ -107,6 +107,20 @@ the router names first depends on the placement (an earlier run named `olk_domfl
 three `olk_se10_dff`). This is the generator's to fix (branch gen-v2, issue 12); no cell is
 edited for the block.
 
+Generator v2 probe: the same steps (LEF by `olkeep.views.lef.write_lef`, netlist, ORFS to
+global route, no Liberty) on the 15 cells that branch gen-v2 had built at its commit ca1cd37
+(GDS copied from its build; labs 1-2 Metal1-only from generator v2, lab 4 from v1): synth
+6.9 s, floorplan 8.9 s, place 11.8 s, cts 6.3 s, global route stops at pin access (36.1 s)
+on 12 instances: `olk_dom_and3_k` C, `olk_dom_and3_nk` C, `olk_dom_and2_nk` A,
+`olk_dom_ao22_k` A1, `olk_dom_ao22_nk` CLK, `olk_dom_or2_nk` CLK, `olk_dom_buf_k` CLK,
+`olk_dom_or4_k` D, `olk_dom_or4_nk` B (all narrow: single 0.16 um Metal1 bars, e.g. and3_k C
+is `RECT 2.62 1.57 3.305 1.73`; a Via1 needs about 0.21 x 0.29 um of Metal1), and the v1 cells
+`olk_c2mos_latch` Q, `olk_tspc_dff` Q (x2) (no on-track point). The v2 cells carry no Metal2,
+so they block no Metal2 track. The access measure calls 61 of their 66 signal pins narrow, yet
+the router reached most of them (it may let the via's Metal1 stick out of the pin where there
+is room): the measure is an upper bound, the router's first-failing-pin list a lower bound.
+In a tree with gen-v2 merged, `python -m olkeep.block --variant reach` repeats this.
+
 - Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef is on main but lib/olkeep_{typ,slow,fast}.lib are not yet (`.venv/bin/python -m olkeep.block --variant olkeep`).
 
 ## Tests
