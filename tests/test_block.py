@@ -29,6 +29,13 @@ def test_design_uses_every_lab_cell():
     assert glue <= {"sg13g2_inv_1", "sg13g2_tielo"}
 
 
+def test_no_instance_is_named_like_a_net():
+    insts, ports = design.comparator()
+    for got in (insts, netlist.realise(insts, set())):
+        nets = {n.split("[")[0] for i in got for n in i.pins.values()} | {p.split("[")[0] for p in ports}
+        assert not {i.name for i in got} & nets
+
+
 def test_netlist_instantiates_every_available_cell_and_replaces_the_rest():
     insts, _ = design.comparator()
     some = {"olk_dom_and2_k", "olk_dr_mux2", "olk_tspc_dff"}

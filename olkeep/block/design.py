@@ -85,7 +85,7 @@ def _trees(eq, ne, insts):
     _gate(insts, "or_b", "olk_dom_or4_nk", "u_b", ne[4:8])
     _gate(insts, "or_c", "olk_dom_or2_k", "ne_t", ["u_a", "u_b"])
     # dual-rail completion: exactly one of eq_t/ne_t rises in every evaluate phase
-    _gate(insts, "done", "olk_dom_or2_nk", "done_t", ["eq_t", "ne_t"])
+    _gate(insts, "cmpl", "olk_dom_or2_nk", "done_t", ["eq_t", "ne_t"])
     _gate(insts, "drv_eq", "olk_dom_buf_k", "eq_d", ["eq_t"])
     _gate(insts, "drv_ne", "olk_dom_buf_nk", "ne_d", ["ne_t"])
 

@@ -83,7 +83,8 @@ def run(netlist, models, work, vecs=None):
     tb.write_text(testbench(vecs or vectors()))
     t = time.time()
     exe = work / "tb.vvp"
-    c = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(netlist),
+    # -gspecify: the models' path delays apply (the lab cells' come from their Liberty)
+    c = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(tb), str(netlist),
                         *map(str, models)], capture_output=True, text=True)
     if c.returncode:
         return SimResult(0, 1, c.stdout + c.stderr, time.time() - t)
