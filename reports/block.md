@@ -47,7 +47,11 @@ Function (Icarus, olkeep/block/sim.py): 118 vectors (every single-bit difference
 bases, equal pairs, random pairs), a pair applied at a falling clk edge must give eq/ne two
 falling edges later and done = 1. Control design with the kit's Verilog models: 118 right,
 0 wrong (`tests/test_block.py::test_control_function_in_icarus`; a copy with bit 3's rails
-swapped is caught). The lab-cell design needs lib/olkeep.v (branch views): not yet run.
+swapped is caught). The lab-cell design needs lib/olkeep.v (branch views), not on main yet.
+Preview with the views helper's not yet committed lib/olkeep.v (copied at 18:36 into
+build/preview/): the design with the 17 built lab cells (5 kit stand-ins) gives 118 right,
+0 wrong, also with the models' path delays (`iverilog -gspecify`). That run found an instance
+named `done` colliding with the port `done` (now `cmpl`; a test checks names).
 
 ## ORFS setup (olkeep/block/config.py, run.py)
 
@@ -120,6 +124,13 @@ so they block no Metal2 track. The access measure calls 61 of their 66 signal pi
 the router reached most of them (it may let the via's Metal1 stick out of the pin where there
 is room): the measure is an upper bound, the router's first-failing-pin list a lower bound.
 In a tree with gen-v2 merged, `python -m olkeep.block --variant reach` repeats this.
+
+Preview with the views helper's not yet committed olkeep_typ.lib (copied at 18:36, used for
+all three corners) and main's LEF: the flow passes synth, floorplan, place and CTS (one tree on
+clk, 37 sinks: the domino CLK pins have rising/falling_edge arcs and count as register sinks;
+`repair_clock_inverters` gives each clk_n sink its own copy of the clock inverter; the clkd
+pair survives as `clkd_0_51`/`clkd_1_52`; WNS 0, clk period_min 1.58 ns), then stops at the
+same pin access.
 
 - Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef is on main but lib/olkeep_{typ,slow,fast}.lib are not yet (`.venv/bin/python -m olkeep.block --variant olkeep`).
 
