@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 
 BITS = 8
 TOP = "olk_cmp8"
+OUTPUTS = ("eq", "ne", "done")
 
 
 @dataclass
@@ -109,7 +110,7 @@ def comparator():
                                                   "SLEEP": "sleep", "Q": "eq", "Q_N": "ne"}))
     insts.append(Inst("lat_done", "olk_c2mos_latch", {"D": "done_t", "CLK": CLK_N, "Q": "done"}))
     ports = {CLK: "input", f"a[{BITS - 1}:0]": "input", f"b[{BITS - 1}:0]": "input",
-             "eq": "output", "ne": "output", "done": "output"}
+             **{o: "output" for o in OUTPUTS}}
     return insts, ports
 
 

@@ -19,7 +19,7 @@ def realise(insts, available):
 
 
 def _prune(insts):
-    ports = {"eq", "ne", "done"}
+    ports = set(D.OUTPUTS)
     while True:
         used = {n for i in insts for p, n in i.pins.items() if p not in OUTPUT_PINS} | ports
         dead = [i for i in insts if i.cell.startswith("sg13g2_")
@@ -30,7 +30,7 @@ def _prune(insts):
 
 
 def _is_port(net):
-    return "[" in net or net in ("clk", "eq", "ne", "done")
+    return "[" in net or net in (D.CLK, *D.OUTPUTS)
 
 
 def verilog(insts, ports, top=D.TOP):

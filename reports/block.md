@@ -78,11 +78,12 @@ average about 22 from other jobs):
 
 | stage | synth | floorplan | place | cts | grt | route | finish | LVS | DRC |
 |---|---|---|---|---|---|---|---|---|---|
-| wall s | 11.7 | 10.5 | 16.9 | 8.3 | 33.4 | 45.5 | 16.2 | 8.6 | 91.4 |
+| wall s | 5.7 | 6.9 | 9.7 | 6.5 | 16.7 | 35.3 | 13.6 | 9.9 | 97.3 |
 
 53 instances from the netlist (ORFS adds CTS and port buffers and tie copies), routed with
 0 DRC errors in the detailed router, WNS 0 at 10 ns; merged GDS: kit DRC 0 violations, LVS
-"Netlists match" (deep). 242.5 s wall in all.
+"Netlists match" (deep); Icarus 118 right, 0 wrong. 201.8 s wall in all (an earlier run on a
+busier machine: 242.5 s).
 
 With lab cells, reach probe (`.venv/bin/python -m olkeep.block --variant reach`: the 17 cells
 built in this tree, with a LEF written for them by `olkeep.views.lef` at the start of the run
@@ -137,6 +138,7 @@ same pin access.
 ## Tests
 
 `tests/test_block.py` runs the FULL flow of the control design (synth to finish, then DRC and
-LVS; about 4 min on the loaded machine) and of the lab-cell design when any lab cell has its
+LVS): the file took 4.9 min on the loaded 8-core machine and 8.7 min on 2 cores
+(`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py`, load average above 20) and of the lab-cell design when any lab cell has its
 views, and checks that the lab-cell result is what the line above states (a figure marked
 not met there is a row of UNMET.md through `olkeep/unmet.py`'s report measure).
