@@ -36,6 +36,23 @@ def test_no_instance_is_named_like_a_net():
         assert not {i.name for i in got} & nets
 
 
+def _dangling(insts):
+    """Instances none of whose outputs has a load or is a port."""
+    used = {n for i in insts for p, n in i.pins.items() if p not in netlist.OUTPUT_PINS}
+    used |= set(design.OUTPUTS)
+    return [i.name for i in insts
+            if not any(n in used for p, n in i.pins.items() if p in netlist.OUTPUT_PINS)]
+
+
+def test_no_output_drives_nothing_whatever_is_available():
+    # ORFS removes an instance that drives nothing: a lab cell would silently leave the block
+    insts, _ = design.comparator()
+    every = set(design.lab_cells_used(insts))
+    for avail in [set(), every] + [every - {c} for c in sorted(every)]:
+        got = netlist.realise(insts, avail)
+        assert not _dangling(got), (sorted(every - avail), _dangling(got))
+
+
 def test_netlist_instantiates_every_available_cell_and_replaces_the_rest():
     insts, _ = design.comparator()
     some = {"olk_dom_and2_k", "olk_dr_mux2", "olk_tspc_dff"}

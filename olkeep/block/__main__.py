@@ -19,7 +19,7 @@ import time
 from .. import kit
 from ..gen import BUILD
 from . import check as C
-from . import config, design, netlist, pins, sim, views
+from . import config, design, netlist, pins, placed, sim, views
 from .run import STAGES, run_flow
 
 OUT = BUILD / "block"
@@ -119,6 +119,10 @@ def run_variant(variant, upto="finish", do_check=True, log=print):
              flow_last=fr.last, kept=_kept(fr, insts))
     if not fr.ok:
         _unreachable(s, d, insts, v.cells, log)
+        if (fr.results / "4_cts.odb").exists() and fr.last in ("grt", "route"):
+            r = placed.placed_drc(d, d / "config.mk", fr.results, v, log)
+            s["placed_drc"] = {"clean": r.clean, "count": r.count(),
+                               "rules": {k: len(x) for k, x in r.violations.items()}}
     elif upto == "finish" and do_check:
         _check(s, fr, d, v.cells, variant, log)
     return _save(s, d, t0, log)

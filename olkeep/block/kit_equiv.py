@@ -7,7 +7,6 @@ TIEHI = "reset_b"      # net of the kit flip-flops' RESET_B (held inactive by a 
 _GATES = {"buf": "sg13g2_buf_1", "and2": "sg13g2_and2_1", "and3": "sg13g2_and3_1",
           "or2": "sg13g2_or2_1", "or4": "sg13g2_or4_1"}
 _DFF_Q = ("olk_tgms_dff", "olk_lp16_dff", "olk_ppi18_dff", "olk_tspc_dff")
-_DFF_QN = ("olk_se10_dff", "olk_crsa_dff")
 
 
 def _domino(inst, kind):
@@ -40,9 +39,11 @@ def equivalent(inst):
     if c in _DFF_Q:
         return [Inst(f"{n}_k", "sg13g2_dfrbpq_1",
                      {"D": p["D"], "CLK": p["CLK"], "RESET_B": TIEHI, "Q": p["Q"]})]
-    if c in _DFF_QN:
-        pins = {"D": p["D"], "CLK": p["CLK"], "RESET_B": TIEHI, "Q": p["Q"]}
-        if "Q_N" in p:
-            pins["Q_N"] = p["Q_N"]
-        return [Inst(f"{n}_k", "sg13g2_dfrbp_1", pins)]
+    if c == "olk_se10_dff":
+        return [Inst(f"{n}_k", "sg13g2_dfrbp_1",
+                     {"D": p["D"], "CLK": p["CLK"], "RESET_B": TIEHI, "Q": p["Q"], "Q_N": p["Q_N"]})]
+    if c == "olk_crsa_dff":   # differential input: Q from D and Q_N from D_N, each registered
+        return [Inst(f"{n}_k", "sg13g2_dfrbpq_1", {"D": p["D"], "CLK": p["CLK"], "RESET_B": TIEHI, "Q": p["Q"]}),
+                Inst(f"{n}_kn", "sg13g2_dfrbpq_1",
+                     {"D": p["D_N"], "CLK": p["CLK"], "RESET_B": TIEHI, "Q": p["Q_N"]})]
     raise KeyError(f"no kit equivalent for {c}")

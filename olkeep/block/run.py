@@ -56,9 +56,9 @@ class FlowResult:
         return self._dir("logs")
 
 
-def make_cmd(config, work, target):
+def make_cmd(config, work, *targets):
     return ["make", "-f", str(kit.orfs_makefile()), f"DESIGN_CONFIG={config}",
-            f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}", target]
+            f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}", *targets]
 
 
 def run_flow(variant_dir, config, upto="finish", log=print):
