@@ -25,7 +25,7 @@ route, finish), ORFS's own tree under `work/`, `check/` (CDL, kit DRC and LVS ru
   `olk_dom_ao22_k` (eq = a&b | !a&!b) and `olk_dom_ao22_nk` (ne = a&!b | !a&b).
 - **AND tree of eq** (lab 1, lab 2): `olk_dom_and2_k`(eq0,eq1), `olk_dom_and3_k`(eq2..4),
   `olk_dom_and3_nk`(eq5..7), then the footless `olk_domfl_and2` on `clkd` (clk_n delayed by two kit
-  `sg13g2_buf_1`, so it precharges after its footed inputs fell), then `olk_dom_and2_nk` -> eq_t.
+  `sg13g2_inv_1`, so it precharges after its footed inputs fell), then `olk_dom_and2_nk` -> eq_t.
 - **OR tree of ne**: `olk_dom_or4_k`(ne0..3), `olk_dom_or4_nk`(ne4..7), `olk_dom_or2_k` -> ne_t.
 - **Outputs**: drivers `olk_dom_buf_k`(eq_t), `olk_dom_buf_nk`(ne_t) into the differential
   `olk_crsa_dff` (D = eq, D_N = ne, SLEEP from a kit `sg13g2_tielo`; Q -> port `eq`, Q_N -> `ne`);
@@ -39,7 +39,11 @@ route, finish), ORFS's own tree under `work/`, `check/` (CDL, kit DRC and LVS ru
 - Every one of the 22 lab cells is instantiated (38 lab-cell instances, 16 kit glue cells).
   A lab cell that is not available (not built, or no LEF/Liberty view) is replaced by its kit
   equivalent (olkeep/block/kit_equiv.py), and the run names it with the reason; the control
-  design replaces all of them (53 instances, static kit logic and `sg13g2_dfrbp(q)_1`).
+  design replaces all of them (55 instances, static kit logic and `sg13g2_dfrbp(q)_1`; the
+  differential crsa flip-flop by two `sg13g2_dfrbpq_1`, one for D and one for D_N: with a
+  single flip-flop `ne_d` drove nothing and ORFS's floorplan removed `olk_dom_buf_nk` from
+  the block, "Removed 1 unused instances"; a test now checks that no instance drives nothing,
+  whatever is available).
 - Hold margin of the output stage is the domino's precharge delay: the crsa flip-flop and the
   latch capture at the clk edge at which the domino starts to precharge.
 
@@ -78,27 +82,25 @@ average about 22 from other jobs):
 
 | stage | synth | floorplan | place | cts | grt | route | finish | LVS | DRC |
 |---|---|---|---|---|---|---|---|---|---|
-| wall s | 5.7 | 6.9 | 9.7 | 6.5 | 16.7 | 35.3 | 13.6 | 9.9 | 97.3 |
+| wall s | 8.3 | 9.2 | 11.7 | 7.1 | 23.7 | 30.9 | 11.8 | 6.7 | 67.7 |
 
-53 instances from the netlist (ORFS adds CTS and port buffers and tie copies), routed with
+55 instances from the netlist (ORFS adds CTS and port buffers and tie copies), routed with
 0 DRC errors in the detailed router, WNS 0 at 10 ns; merged GDS: kit DRC 0 violations, LVS
-"Netlists match" (deep); Icarus 118 right, 0 wrong. 201.8 s wall in all (an earlier run on a
-busier machine: 242.5 s).
+"Netlists match" (deep); Icarus 118 right, 0 wrong. 177.3 s wall in all (earlier runs on a
+busier machine: 201.8 s and 242.5 s).
 
 With lab cells, reach probe (`.venv/bin/python -m olkeep.block --variant reach`: the 17 cells
 built in this tree, with a LEF written for them by `olkeep.views.lef` at the start of the run
 into `build/block/reach/lib/`, and their GDS; no Liberty yet, so no timing and the
-flip-flops' clocks are no CTS sinks): synth 9.8 s, floorplan 11.9 s, place 16.3 s, cts 9.4 s,
-then global route stops at pin access (150.9 s) with `DRT-0073 No access point` on 22
-instances. The router stops at the first pin it cannot reach in each instance, so this is a
-lower bound; 16 of the 17 cells have at least one such pin (only `olk_dom_buf_nk` has none):
+flip-flops' clocks are no CTS sinks; 55 instances, 23 of them lab cells): synth 8.0 s,
+floorplan 8.4 s, place 9.8 s, cts 5.7 s, then global route stops at pin access (120.3 s) with
+`DRT-0073 No access point` on all 23 lab-cell instances. The router stops at the first pin it
+cannot reach in each instance, so this is a lower bound; every one of the 17 cells has one:
 
 | cell | pin (instances) | access measure (olkeep/access.py) |
 |---|---|---|
-| olk_dom_and2_k, _and2_nk, _and3_k, _and3_nk, _or2_k, _or2_nk, _or4_k, _buf_k | X (one each) | no on-track Via1 point on X |
-| olk_domfl_and2 | CLKD | no on-track Via1 point |
+| olk_dom_and2_k, _and2_nk, _and3_k, _and3_nk, _or2_k, _or2_nk, _or4_k, _buf_k, _buf_nk, _ao22_nk, olk_domfl_and2 | X (one each) | no on-track Via1 point on X |
 | olk_dom_ao22_k | A1 | narrow: no Via1 Metal1 enclosure fits A1 anywhere |
-| olk_dom_ao22_nk | A1 | no on-track Via1 point |
 | olk_dom_or4_nk | A | narrow |
 | olk_dr_mux2 | X (cmp4, cmp5, cmp6) | no on-track Via1 point |
 | olk_se10_dff | Q_N (reg_a2, reg_a3, reg_b2, reg_b3) | no on-track Via1 point |
@@ -108,9 +110,19 @@ lower bound; 16 of the 17 cells have at least one such pin (only `olk_dom_buf_nk
 Each of these cells' own Metal2 blocks 6-17 of the 8-19 Metal2 tracks over it. The access
 measure (stricter than the router, which also tries off-track points) finds 78 of the 80
 signal pins of the 17 cells without an on-track Via1 point (`reports/access.md`). Which pin
-the router names first depends on the placement (an earlier run named `olk_domfl_and2` X and
-three `olk_se10_dff`). This is the generator's to fix (branch gen-v2, issue 12); no cell is
-edited for the block.
+the router names first depends on the placement (earlier runs named `olk_domfl_and2` CLKD or
+X, `olk_dom_ao22_nk` A1). This is the generator's to fix (branch gen-v2, issue 12); no cell
+is edited for the block.
+
+Placed-block DRC (`olkeep/block/placed.py`, run by the same command when routing stops): the
+cells as placed after CTS, with the platform's fillers and decaps (OpenROAD
+`filler_placement`: 194 added), the power grid and no signal wires, merged by ORFS's own
+`def2stream.py` with its `klayout.lyt`: kit `run_drc.py --no_density` 0 violations (82.4 s),
+566 instances, all 23 lab-cell instances in both row orientations next to fillers, decaps,
+kit cells and each other. (A first, hand-run merge with the DEF outside ORFS's results folder
+gave 1951 violations: the lyt's LEF paths are relative to the DEF, so KLayout did not read our
+LEF and placed flipped cells as if 0 um tall, overlapping; the module writes the DEF beside
+6_final.def.)
 
 Generator v2 probe: the same steps (LEF by `olkeep.views.lef.write_lef`, netlist, ORFS to
 global route, no Liberty) on the 15 cells that branch gen-v2 had built at its commit ca1cd37
@@ -138,7 +150,10 @@ same pin access.
 ## Tests
 
 `tests/test_block.py` runs the FULL flow of the control design (synth to finish, then DRC and
-LVS): the file took 4.9 min on the loaded 8-core machine and 8.7 min on 2 cores
-(`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py`, load average above 20) and of the lab-cell design when any lab cell has its
-views, and checks that the lab-cell result is what the line above states (a figure marked
-not met there is a row of UNMET.md through `olkeep/unmet.py`'s report measure).
+LVS) and of the lab-cell design when any lab cell has its views, and checks that the lab-cell
+result is what the line above states (a figure marked not met there is a row of UNMET.md
+through `olkeep/unmet.py`'s report measure). With today's main (no Liberty, so only the
+control runs the flow) the file took 4.9 min on the loaded 8-core machine and 8.7 min on 2
+cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py`, load average above
+20). Once the Liberty lands, the lab-cell flow adds about 3 min while it stops at global route
+and about the control's time once it routes; the reach probe is not run by the tests.
