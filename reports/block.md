@@ -1,7 +1,8 @@
 # The block: a domino 8-bit equality comparator through OpenROAD
 
 ```
-make block                                            # build the labs (cached), then both variants
+make block                                            # build the labs (cached), then control and olkeep
+make block BLOCK_VARIANTS=reach                       # or any of control olkeep reach
 .venv/bin/python -m olkeep.block --variant control    # kit-only control design
 .venv/bin/python -m olkeep.block --variant olkeep     # every lab cell that builds and has views
 .venv/bin/python -m olkeep.block --variant reach      # LEF + GDS only, no Liberty: to global route
