@@ -134,6 +134,8 @@ def test_block_with_lab_cells_is_what_the_report_states():
     s = B.run_variant("olkeep")       # no flow when no lab cell has its views
     if isinstance(s.get("function"), dict):
         assert s["function"]["bad"] == 0, s["function"]
+    if "placed_drc" in s:      # routing stopped: the placed cells must still sit DRC-clean
+        assert s["placed_drc"]["clean"], s["placed_drc"]
     if s["flow_ok"]:
         assert s["drc"]["clean"] and s["lvs"]["match"], (s["drc"], s["lvs"])
         assert all(s["kept"].values()), s["kept"]     # the clkd delay survived the flow
