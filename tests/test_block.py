@@ -154,10 +154,10 @@ def test_views_name_what_is_missing(tmp_path):
     lib = tmp_path / "lib"
     lib.mkdir()
     (lib / "olkeep.lef").write_text("MACRO olk_a\nEND olk_a\nMACRO olk_b\nEND olk_b\n")
-    for corner in views.CORNERS:
+    for corner in ("typ", "slow"):    # no fast Liberty yet
         (lib / f"olkeep_{corner}.lib").write_text('library (x) {\n  cell (olk_a) {\n  }\n}\n')
     v, missing = views.available(["olk_a", "olk_b", "olk_c", "olk_d"], lib, cells)
-    assert v.cells == ["olk_a"]
+    assert v.cells == ["olk_a"] and sorted(v.libs) == ["slow", "typ"]
     assert [g.name for g in v.gds] == ["olk_a.gds", "olk_b.gds"]     # every LEF macro's GDS
     assert missing["olk_b"].startswith("no Liberty") and "LEF" in missing["olk_c"]
     assert missing["olk_d"].startswith("not built: RouteError")

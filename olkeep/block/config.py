@@ -46,10 +46,8 @@ def config_mk(netlist, sdc_file, views):
         lines += [f"export ADDITIONAL_LEFS = {views.lef}",
                   f"export ADDITIONAL_GDS = {' '.join(map(str, views.gds))}"]
         if views.libs:       # none for the reach probe: LEF and GDS only
-            lines += [f"export ADDITIONAL_TYP_LIBS = {views.libs['typ']}",
-                      f"export ADDITIONAL_SLOW_LIBS = {views.libs['slow']}",
-                      f"export ADDITIONAL_FAST_LIBS = {views.libs['fast']}",
-                      f"export DONT_USE_CELLS += {' '.join(views.cells)}"]
+            lines += [f"export ADDITIONAL_{c.upper()}_LIBS = {p}" for c, p in sorted(views.libs.items())]
+            lines.append(f"export DONT_USE_CELLS += {' '.join(views.cells)}")
     return "\n".join(lines) + "\n"
 
 

@@ -52,12 +52,14 @@ def available(cells, lib=LIB, cells_dir=CELLS, need_liberty=True):
         else:
             # the GDS merge wants a GDS for every LEF macro, used or not
             views.gds.append(gds)
-            if need_liberty and any(cell not in timed[c] for c in CORNERS):
-                missing[cell] = "no Liberty cell at " + ", ".join(c for c in CORNERS if cell not in timed[c])
+            if need_liberty and cell not in timed["typ"]:
+                missing[cell] = f"no Liberty cell in {libs['typ'].name}"
             else:
                 views.cells.append(cell)
-    if not need_liberty:
-        views.libs = {}
+    # ORFS times the ihp-sg13g2 flow with the typical Liberty only (slow/fast are read when
+    # CORNERS is set); a corner file is passed on when it holds every cell used
+    views.libs = {c: p for c, p in libs.items() if need_liberty and views.cells
+                  and all(x in timed[c] for x in views.cells)}
     return views, missing
 
 
