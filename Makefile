@@ -12,6 +12,7 @@ export PDK := ihp-sg13g2
 .PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release
 .PHONY: shared access pictures
 .PHONY: views lef liberty liberty-check bench-char
+.PHONY: block
 all: venv
 	$(VENV)/bin/olkeep all -j $(JOBS)
 
@@ -96,3 +97,10 @@ lef: venv
 	$(PY) -m olkeep.views.lef
 
 views: lef
+
+# the comparator block through OpenROAD-flow-scripts ($$FLOW_HOME), then DRC and LVS of its GDS:
+# the kit-only control design and the one with every lab cell that builds (build/block/)
+BLOCK_VARIANTS ?= control olkeep
+block: venv
+	-$(PY) -m olkeep.build $(LABS) -j 3
+	$(PY) -m olkeep.block --variant $(BLOCK_VARIANTS)

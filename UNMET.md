@@ -68,3 +68,4 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | blockage olk_tspc_dff | lab4 olk_tspc_dff: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 9/10 tracks (90 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
 | access olk_se10_dff | lab5 olk_se10_dff: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 5 of 5 signal pins without an on-track point (CLK, CLK_N, D, Q, Q_N) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | blockage olk_se10_dff | lab5 olk_se10_dff: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 9/11 tracks (82 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
+| report block.md: 22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean | the comparator block with every lab cell, routed, merged GDS DRC and LVS clean | 22 of 22 lab cells | 0 of 22 (17 build; LEF on main, Liberty not yet) | `.venv/bin/python -m olkeep.block --variant olkeep` | 5 cells do not route (issue 12); views pending (issue 13) |
