@@ -20,7 +20,12 @@ from .gen import BUILD
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_NEIGHBOUR = {"lab1": "sg13g2_and2_1 5, sg13g2_or4_1 8", "lab3": "sg13g2_xor2_1 8, sg13g2_mux2_1 10",
-                 "lab5": "sg13g2_dfrbp_1 29"}
+                 "lab4": "sg13g2_dlhq_1 (latch), sg13g2_dfrbp_1 29", "lab5": "sg13g2_dfrbp_1 29",
+                 "lab6": "sg13g2_dfrbp_1 29"}
+MODELS_NOTE = ("Models (olkeep/place.py, reports/placement.md): ST split gates + tight stacks, T tight "
+               "stacks, S split gates, C one gate net per column, all nodes contacted. A cell is built "
+               "from the richest model whose proven-minimum placements route; 'proven optimum' is "
+               "that model's. Routing is Metal1 only (no Via1, no Metal2).")
 
 
 def drawn_sites(gds, name):
@@ -60,7 +65,8 @@ def check_lab(lab, jobs=None):
                       "extra": r.get("extra", 0),
                       "status": r["status"], "lower_bound": r["lower_bound"], "G": r["G"],
                       "place_s": r["place_s"], "route_s": r["route_s"], "metal2": r["metal2"],
-                      "vias": r["vias"], "no_pad": r["route"].get("pins_without_pad", [])}
+                      "vias": r["vias"], "model": r.get("model", "?"),
+                      "failed": r["route"].get("failed", [])}
     times = {"build_s": round(t_build, 1), "drc_s": round(drc_run.seconds, 1) if drc_run else 0,
              "check_s": round(time.time() - t1, 1)}
     return rows, times
@@ -76,25 +82,28 @@ def report(results, path):
     lines = ["# Reference cell widths", "",
              "Command: `.venv/bin/python -m olkeep.check lab1 lab2 lab3 lab4 lab5 lab6 --report` "
              "(`make lab1` ... builds and checks one lab). Times are wall seconds on the machine that "
-             "ran it; a cached cell counts 0 in the build time.", ""]
+             "ran it; a cached cell counts 0 in the build time.", "", MODELS_NOTE, ""]
     for lab, rows, times in results:
         lines += [f"## {lab}", "",
                   f"Stage wall times: build {times['build_s']} s, one kit DRC run for all cells in all "
                   f"arrangements {times['drc_s']} s, DRC+LVS stage {times['check_s']} s. "
                   f"Kit static neighbours (sites): {KIT_NEIGHBOUR.get(lab, '-')}.", "",
-                  "| cell | sites | proven optimum (G gate columns) | status | non-solver bound on G | "
-                  "place s | route s | Metal2 shapes | vias | pins without access pad | DRC (all arrangements) | LVS |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "| cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | "
+                  "place s | route s | Metal2 shapes | DRC (all arrangements) | LVS |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for name, r in rows.items():
             if "error" in r:
-                lines.append(f"| {name} | - | - | not built: {r['error']} | | | | | | | | |")
+                lines.append(f"| {name} | - | - | - | not built: {r['error'][:300]} | | | | | |")
                 continue
             d = "clean" if not any(r["drc"].values()) else "; ".join(
                 f"{a}: {v}" for a, v in r["drc"].items() if v)
-            wide = f", drawn {r['extra']} wider for routing" if r.get("extra") else ""
-            lines.append(f"| {name} | {r['sites']:g} | {r['optimum']} (G={r['G'] - r.get('extra', 0)}{wide}) | {r['status']} | "
-                         f"{r['lower_bound']} | {r['place_s']} | {r['route_s']} | {r['metal2']} | "
-                         f"{r['vias']} | {', '.join(r['no_pad']) or '-'} | {d} | "
+            tried = {}
+            for m, w, why in r.get("failed", []):
+                key = (m, w, "poly test" if why == "poly" else "router: no routing")
+                tried[key] = tried.get(key, 0) + 1
+            tried_s = "; ".join(f"{m} {w}: {why} x{n}" for (m, w, why), n in tried.items()) or "-"
+            lines.append(f"| {name} | {r['sites']:g} | {r['model']} | {r['optimum']} | {tried_s} | "
+                         f"{r['place_s']} | {r['route_s']} | {r['metal2']} | {d} | "
                          f"{'match' if r['lvs'] else 'MISMATCH'} |")
         lines.append("")
     Path(path).write_text("\n".join(lines))

@@ -10,26 +10,37 @@ from .sizing import apply_sizing
 BUILD = Path(__file__).resolve().parent.parent / "build"
 
 
-WIDEN = (0, 1, 2)   # extra gate columns tried, in order, when the router finds no routing
+PATTERNS = 6      # placements (distinct gate patterns) tried per model at its proven width
+FULL_ROUTES = 2   # of those, how many the full router may try (each costs seconds)
 
 
-def place_and_route(cell, route_timeout):
-    """The proven-minimum placement first; only if that cannot be routed, one or two more
-    gate columns (labs whose cells route at the minimum never reach the fallback)."""
-    failed_s = 0.0
-    for extra in WIDEN:
-        p = place.place(cell, extra=extra)
-        t = time.time()
-        try:
-            # a widened cell gets one short try each: most of them do not route at all
-            tries = route.TRIES if extra == 0 else route.TRIES[:1]
-            r = route.route(p, cell.pins, timeout_s=route_timeout, tries=tries)
-        except route.RouteError as e:
-            err, failed_s = e, failed_s + time.time() - t
-            continue
-        r.stats["failed_tries_s"] = round(failed_s, 2)   # router time spent on narrower tries
-        return p, r
-    raise err
+def place_and_route(cell, route_timeout, ladder=place.LADDER):
+    """Placement models richest first (place.LADDER). In each, placements at the model's
+    proven-minimum width are tried in the placer's order: a quick poly test first, then the
+    full router. The first that routes is the cell's; its model is recorded with the width
+    it proves. Every verdict rests on z3 / CP-SAT work counts, never on the clock."""
+    failed, failed_s, err = [], 0.0, None
+    for model in ladder:
+        routed = 0
+        for p in place.placements(cell, model, PATTERNS):
+            t = time.time()
+            if not route.poly_feasible(p, cell.pins):
+                failed.append((model, p.sites, "poly"))
+                failed_s += time.time() - t
+                continue
+            try:
+                r = route.route(p, cell.pins, timeout_s=route_timeout)
+            except route.RouteError as e:
+                err, failed_s = e, failed_s + time.time() - t
+                failed.append((model, p.sites, str(e)[:120]))
+                routed += 1
+                if routed >= FULL_ROUTES:
+                    break
+                continue
+            r.stats["failed_tries_s"] = round(failed_s, 2)
+            r.stats["failed"] = failed
+            return p, r
+    raise err or route.RouteError(f"{cell.name}: no placement passed the poly test in any model")
 
 
 def generate(cdl_path, sizing_path, out_dir=BUILD / "cells", route_timeout=route.WALL_SAFETY_S):
@@ -50,8 +61,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
     t = time.time()
     cell, p, r, gds = generate(a.cdl, a.sizing, a.out)
-    print(f"{cell.name}: {p.sites} sites (G={p.G}, {p.status} in {p.solve_s:.2f}s), "
-          f"routed in {r.seconds:.1f}s {r.stats}, Metal2 shapes {r.metal2} -> {gds} ({time.time() - t:.1f}s)")
+    print(f"{cell.name}: {p.sites} sites (model {p.model}, {p.status} in {p.solve_s:.2f}s), "
+          f"routed in {r.seconds:.1f}s {r.stats} -> {gds} ({time.time() - t:.1f}s)")
 
 
 if __name__ == "__main__":

@@ -1,55 +1,50 @@
-"""z3 track router for poly and Metal1 inside the row.
+"""z3 router for poly and Metal1 inside the row (Metal1 only: no Via1, no Metal2).
 
-The Metal1 grid has a node at every slot x (template.slot_x) on every row of
-template.M1_ROWS. A used node is a Metal1 pad of M1_PAD_W x M1_PAD_H; pads of x-neighbours
-overlap, so two x-adjacent nodes of one net are joined and of two nets would short:
-the model forbids that. Nodes on neighbouring rows are 0.34 apart, so their pads keep M1.b
-whatever their nets, and join only through a drawn vertical strip (an edge variable).
-Those two facts are all the spacing the grid needs: a routed cell is M1-clean by
-construction. Poly is fixed by the placement (one straight line per gate column); the router
-chooses on which of the two GATE_PAD_ROWS each column's poly contact sits.
+Nodes are Metal1 pads (M1_PAD_W x M1_PAD_H) at (x, row): x from geom (every contacted
+diffusion, every gate line, pad offsets), rows template.M1_ROWS. Two pads of one row nearer
+than M1_CLOSE touch or clash: both used means one net, joined; farther ones join only through
+a drawn wire. Nodes of neighbouring rows keep M1.b whatever their nets and join through a
+strip. Poly: each gate part picks one pad candidate from geom (line run + pad + contact);
+candidates that would break Gat.b are never both picked. A routed cell is clean by
+construction for poly and Metal1 spacing; connectivity is checked again after solving.
 
-Connectivity: each net has one root (its rail, or the contacts of the slot nearest the middle
-of the net, or a gate pad); reach layers R[t] spread from it over the net's own Metal1,
-strips, Activ, Via1 and Metal2 (one layer also crosses a straight run of SKIPS nodes), and
-every node the net uses must be reached. All variables are Boolean (pure SAT for z3).
+Connectivity: reach layers R[t] spread from each net's root (its rail, or the contacts of a
+diffusion near the middle of the net, or a gate part) over its Metal1, contacts (joined
+through Activ) and gate poly; every used node and every gate part must be reached. All
+variables are Boolean (pure SAT for z3), bounded by z3's resource count, never the clock.
 """
 import time
 from dataclasses import dataclass, field
 
 import z3
 
+from . import geom as GM
 from . import template as T
 from .place import WALL_SAFETY_S, Placement, WallClockError
 
-
 IMPROVE_STEPS = 10
-IMPROVE_RLIMIT = 15_000_000   # z3 resource units per improvement step (about 3 s here)
-SKIPS = (2, 4)    # straight-run lengths that one reach step may cross
-MARGIN = {False: 3, True: 1}   # slots a signal / rail net may stray past its terminals
-# (reach layers, z3 resource units for the first routing): a net's nodes lie within that many
-# reach steps of its root; 60M units are some 40 s here
-TRIES = ((8, 150_000_000), (16, 60_000_000))
+IMPROVE_RLIMIT = 15_000_000
+MARGIN = {False: 0.8, True: 0.3}   # um a signal / rail net may stray past its terminals
+# (reach layers, z3 resource units for the first routing)
+TRIES = ((10, 150_000_000), (18, 60_000_000))
 
 
 def _mk(fn, args):
-    """z3 And/Or of Boolean terms through the C API: the Python wrappers' type coercion was
-    most of the model-building time. Same formula as z3.And / z3.Or."""
     ctx = args[0].ctx
     arr = (z3.Ast * len(args))(*[a.as_ast() for a in args])
     return z3.BoolRef(fn(ctx.ref(), len(args), arr), ctx)
 
 
 def _and(*args):
-    return _mk(z3.Z3_mk_and, args)
-
-
-def _implies(a, b):
-    return z3.BoolRef(z3.Z3_mk_implies(a.ctx.ref(), a.as_ast(), b.as_ast()), a.ctx)
+    return _mk(z3.Z3_mk_and, args) if len(args) > 1 else args[0]
 
 
 def _or(args):
     return _mk(z3.Z3_mk_or, args) if len(args) > 1 else args[0]
+
+
+def _implies(a, b):
+    return z3.BoolRef(z3.Z3_mk_implies(a.ctx.ref(), a.as_ast(), b.as_ast()), a.ctx)
 
 
 class RouteError(RuntimeError):
@@ -59,342 +54,291 @@ class RouteError(RuntimeError):
 @dataclass
 class Routing:
     cell: str
-    nodes: dict                 # (k, r) -> net
-    vedges: set                 # {(k, r)}: strip between (k, r) and (k, r+1)
-    rail_edges: set             # {(k, "bottom"|"top")}: strip from row 0 / last row to that rail
-    pad_row: dict               # gate column k -> row index of its poly contact
-    contacts: dict              # (row 'N'|'P', k) -> [row indices of diffusion contacts]
-    vias: set = field(default_factory=set)      # {(k, r)}: Via1 at that node
-    pin_pads: set = field(default_factory=set)  # {(k, r)}: via-sized Metal1 pad for pin access
-    m2: dict = field(default_factory=dict)      # (k, r) -> net on Metal2
+    nodes: dict                 # (x, r) -> net
+    joins: set                  # {((x1, r), (x2, r))}: same-row Metal1 joined (bar)
+    vedges: set                 # {(x, r)}: strip between (x, r) and (x, r+1)
+    rail_edges: set             # {(x, "bottom"|"top")}
+    pads: list                  # geom.Cand chosen: contact pads and poly bars
+    contacts: dict              # (row, k) -> (x, [row indices])
     seconds: float = 0.0
-    metal2: int = 0             # Metal2 shapes (connected pieces) used
+    metal2: int = 0
+    vias: set = field(default_factory=set)
     stats: dict = field(default_factory=dict)
-
-
-def _slot_w(placement, row, k):
-    """Smallest finger width touching diffusion slot k (contacts must fit all of them)."""
-    ws = [f.w for j in (k - 1, k + 1) if 0 <= j < len(placement.rows[row])
-          for f in [placement.rows[row][j]] if f is not None]
-    return min(ws) if ws else 0.0
-
-
-def terminals(placement: Placement, pins):
-    """Fixed Metal1 features: diffusion contact groups and gate columns, per net."""
-    rows_y = list(T.M1_ROWS)
-    y0 = {"N": T.N_ACT_Y0, "P": T.P_ACT_Y0}
-    where = {}   # net -> list of ("diff", row, k) / ("gate", k)
-    for row in ("N", "P"):
-        for k, s in enumerate(placement.rows[row]):
-            if k % 2 == 0 and s is not None:
-                where.setdefault(s, []).append(("diff", row, k))
-    for k in range(1, 2 * placement.G, 2):
-        gates = {f.gate for row in ("N", "P") for f in [placement.rows[row][k]] if f is not None}
-        if len(gates) > 1:
-            raise RouteError(f"gate column {k} carries two gate nets {sorted(gates)}")
-        for g in gates:
-            where.setdefault(g, []).append(("gate", k))
-    rails = {T.RAIL_NETS["bottom"]: "bottom", T.RAIL_NETS["top"]: "top"}
-    contacts, needs = {}, set()
-    for net, locs in where.items():
-        if len(locs) > 1 or net in pins or net in rails:
-            needs.add(net)
-    for net, locs in where.items():
-        for loc in locs:
-            if loc[0] == "diff" and net in needs:
-                _, row, k = loc
-                ys = T.contact_rows(y0[row], _slot_w(placement, row, k))
-                contacts[(row, k)] = [rows_y.index(y) for y in ys]
-            if loc[0] == "gate" and net not in needs:
-                raise RouteError(f"net {net}: a gate driven by nothing (not a pin, no diffusion)")
-    for p in pins:
-        if p not in where and p not in rails:
-            raise RouteError(f"pin {p} touches no device")
-    return where, contacts, needs, rails
+    geom: object = None         # the geom.Geometry routed
 
 
 def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES) -> Routing:
-    """Route or raise RouteError. tries: (reach layers, z3 resource units) in order; the
-    resource bound is the same on any machine, timeout_s (wall) is only a safety net."""
     t0 = time.time()
-    where, contacts, needs, rails = terminals(placement, set(pins))
-    g = _Grid(placement, where, contacts, needs, rails, set(pins))
+    try:
+        g = GM.build(placement, set(pins))
+    except ValueError as e:
+        raise RouteError(str(e)) from None
+    where, _ = GM.needs_metal(placement, set(pins))
+    for n, locs in where.items():
+        if n not in g.needs and all(l[0] == "gate" for l in locs):
+            raise RouteError(f"net {n}: a gate driven by nothing (not a pin, no diffusion)")
+    for q in pins:
+        if q not in where:
+            raise RouteError(f"pin {q} touches no device")
     for i, (steps, rlimit) in enumerate(tries):
         s = z3.SolverFor("QF_FD")
-        g.build(s, steps)
+        grid = _Grid(g, set(pins))
+        grid.build(s, steps)
         try:
-            m, stats = _descend(s, g.cost, placement.cell, g.nets, timeout_s - (time.time() - t0), rlimit)
+            m, stats = _descend(s, grid.cost, placement.cell, grid.nets,
+                                timeout_s - (time.time() - t0), rlimit)
             break
         except RouteError:
-            # a short reach bound may make it unsat, and z3's search differs with the
-            # bound: the next try has another, whatever the failure
             if i + 1 == len(tries):
                 raise
     stats["steps"] = steps
-    out = g.read(m, placement.cell, time.time() - t0, stats)
-    check(placement, out, g.nets)
+    out = grid.read(m, placement.cell, time.time() - t0, stats)
+    check(g, out, grid.nets)
+    out.geom = g
     return out
 
 
 class _Grid:
-    """The routing problem as Boolean variables: x[n, node] Metal1 of net n, e[n, node] a
-    strip from node up to the next row, mv[n, node] Metal2, v[n, node] Via1, and per net the
-    reach layers R[t][node] (node joined to the net's root within t steps)."""
-
-    def __init__(self, placement, where, contacts, needs, rails, pins):
-        self.p, self.where, self.contacts, self.rails = placement, where, contacts, rails
-        self.nets = sorted(needs)
-        self.pins = [q for q in sorted(pins) if q in needs and q not in rails]
-        self.K, self.R = 2 * placement.G + 1, len(T.M1_ROWS)
-        self.pads = [T.M1_ROWS.index(y) for y in T.GATE_PAD_ROWS]
-        # a net stays within MARGIN slots of the span of its terminals (a rail net: of its
-        # contacts); wider detours never help in a row this small
+    def __init__(self, g: GM.Geometry, pins):
+        self.g, self.p = g, g.p
+        self.nets = sorted(g.needs)
+        self.rails = {T.RAIL_NETS["bottom"]: "bottom", T.RAIL_NETS["top"]: "top"}
+        self.R = len(T.M1_ROWS)
+        self.all_nodes = [(x, r) for r in range(self.R) for x in g.xs_nodes[r]]
+        # terminals per net: x of its contacts and gate parts
+        term = {}
+        for (row, k), (x, _) in g.diff.items():
+            term.setdefault(self.p.rows[row][k], []).append(x)
+        for part in g.parts:
+            term.setdefault(part.net, []).append(part.x)
         self.window = {}
-        for net in self.nets:
-            ks = [loc[-1] for loc in where[net]]
-            mg = MARGIN[net in rails]
-            self.window[net] = (max(min(ks) - mg, 0), min(max(ks) + mg, self.K - 1))
-        self.gate_of = {}
-        for k in range(1, self.K, 2):
-            gs = [f.gate for row in ("N", "P") for f in [placement.rows[row][k]] if f is not None]
-            if gs:
-                self.gate_of[k] = gs[0]
+        for n in self.nets:
+            xs = term.get(n, [])
+            if not xs:
+                raise RouteError(f"net {n} has no terminal")
+            mg = MARGIN[n in self.rails]
+            self.window[n] = (min(xs) - mg, max(xs) + mg)
 
     def nodes(self, net=None):
-        for k in range(self.K):
-            for r in range(self.R):
-                if net is None or self.window[net][0] <= k <= self.window[net][1]:
-                    yield (k, r)
+        for x, r in self.all_nodes:
+            if net is None or self.window[net][0] - 1e-9 <= x <= self.window[net][1] + 1e-9:
+                yield (x, r)
 
     def build(self, s, steps):
         B = z3.Bool
-        K, R, nets = self.K, self.R, self.nets
-        X = self.x = {(n, kr): B(f"x_{n}_{kr[0]}_{kr[1]}") for n in nets for kr in self.nodes(n)}
-        M = self.mv = {(n, kr): B(f"m_{n}_{kr[0]}_{kr[1]}") for n in nets for kr in self.nodes(n)}
-        V = self.v = {(n, kr): B(f"v_{n}_{kr[0]}_{kr[1]}") for n in nets for kr in self.nodes(n)}
-        E = self.e = {(n, (k, r)): B(f"e_{n}_{k}_{r}") for n in nets for (k, r) in self.nodes(n)
-                      if r + 1 < R}
-        f = z3.BoolVal(False)
-
-        def at(d, n, kr):
-            return d.get((n, kr), f)
-
-        def any_(d, kr):
-            return z3.Or([d[(n, kr)] for n in nets if (n, kr) in d] or [f])
-        used = {kr: any_(X, kr) for kr in self.nodes()}
-        m2 = {kr: any_(M, kr) for kr in self.nodes()}
-        via = {kr: any_(V, kr) for kr in self.nodes()}
-        ve = {(k, r): any_(E, (k, r)) for (k, r) in self.nodes() if r + 1 < R}
-        self.rb = {k: B(f"rb_{k}") for k in range(K)}
-        self.rt = {k: B(f"rt_{k}") for k in range(K)}
-        self.top = {k: B(f"pad_{k}") for k in self.gate_of}
-        for kr in self.nodes():
-            for d in (X, M):
-                vs = [d[(n, kr)] for n in nets if (n, kr) in d]
-                if len(vs) > 1:
-                    s.add(z3.AtMost(*vs, 1))
-        # Metal1: x-neighbours never of two nets; strips and vias join their own net
-        for (n, (k, r)), xv in X.items():
-            if k + 1 < K:
-                s.add(z3.Implies(xv, z3.Or(z3.Not(used[(k + 1, r)]), at(X, n, (k + 1, r)))))
-        for (n, (k, r)), ev in E.items():
-            s.add(z3.Implies(ev, z3.And(X[(n, (k, r))], at(X, n, (k, r + 1)))))
-            if (k + 1, r) in ve:          # two strips side by side leave an M1.b slot
-                s.add(z3.Not(z3.And(ev, ve[(k + 1, r)])))
-        for (n, kr), vv in V.items():
-            s.add(z3.Implies(vv, z3.And(X[(n, kr)], M[(n, kr)])))
-        for (n, kr), mv in M.items():       # Metal2 at a via carries the via's net
-            s.add(z3.Implies(z3.And(mv, via[kr]), V[(n, kr)]))
-        # rails: strips from row 0 / the last row, never side by side
-        bot, top_ = T.RAIL_NETS["bottom"], T.RAIL_NETS["top"]
-        for k in range(K):
-            s.add(z3.Implies(self.rb[k], at(X, bot, (k, 0))))
-            s.add(z3.Implies(self.rt[k], at(X, top_, (k, R - 1))))
-            if k + 1 < K:
-                s.add(z3.Not(z3.And(self.rb[k], self.rb[k + 1])))
-                s.add(z3.Not(z3.And(self.rt[k], self.rt[k + 1])))
+        nets, R, g = self.nets, self.R, self.g
+        F = z3.BoolVal(False)
+        X = self.x = {(n, v): B(f"x_{n}_{v[0]}_{v[1]}") for n in nets for v in self.nodes(n)}
+        byn = {}
+        for (n, v), b in X.items():
+            byn.setdefault(v, []).append((n, b))
+        used = self.used = {v: _or([b for _, b in byn[v]]) if v in byn else F for v in self.all_nodes}
+        for v, lst in byn.items():
+            if len(lst) > 1:
+                s.add(z3.AtMost(*[b for _, b in lst], 1))
+        # same-row pairs: close ones touch (one net); consecutive far ones may get a wire
+        self.close, self.wires = [], {}
+        for r in range(R):
+            xs = g.xs_nodes[r]
+            for i, a in enumerate(xs):
+                for b in xs[i + 1:]:
+                    if b - a < GM.M1_CLOSE - 1e-9:
+                        self.close.append(((a, r), (b, r)))
+                    else:
+                        if b == xs[i + 1]:
+                            for n in nets:
+                                if (n, (a, r)) in X and (n, (b, r)) in X:
+                                    w = self.wires[(n, (a, r), (b, r))] = B(f"h_{n}_{a}_{b}_{r}")
+                                    s.add(_implies(w, _and(X[(n, (a, r))], X[(n, (b, r))])))
+                        break
+        for va, vb in self.close:
+            for n in nets:
+                if (n, va) in X:
+                    s.add(_implies(X[(n, va)], z3.Or(z3.Not(used[vb]), X.get((n, vb), F))))
+                if (n, vb) in X:
+                    s.add(_implies(X[(n, vb)], z3.Or(z3.Not(used[va]), X.get((n, va), F))))
+        # strips between rows at one x
+        E = self.e = {}
+        for n in nets:
+            for (x, r) in self.nodes(n):
+                if r + 1 < R and (n, (x, r + 1)) in X:
+                    e = E[(n, (x, r))] = B(f"e_{n}_{x}_{r}")
+                    s.add(_implies(e, _and(X[(n, (x, r))], X[(n, (x, r + 1))])))
+        ve = self.ve = {}
+        for (n, v), e in E.items():
+            ve.setdefault(v, []).append(e)
+        ve = self.ve = {v: _or(l) for v, l in ve.items()}
+        for r in range(R - 1):
+            xs = sorted(x for (x, rr) in ve if rr == r)
+            for i, a in enumerate(xs):
+                for b in xs[i + 1:]:
+                    if b - a < GM.STRIP_CLOSE - 1e-9:
+                        s.add(z3.Not(z3.And(ve[(a, r)], ve[(b, r)])))
+        # rails
+        bot, top = T.RAIL_NETS["bottom"], T.RAIL_NETS["top"]
+        self.rb = {x: B(f"rb_{x}") for x in g.xs_nodes[0] if (bot, (x, 0)) in X}
+        self.rt = {x: B(f"rt_{x}") for x in g.xs_nodes[R - 1] if (top, (x, R - 1)) in X}
+        for d, net, r in ((self.rb, bot, 0), (self.rt, top, R - 1)):
+            xs = sorted(d)
+            for x in xs:
+                s.add(_implies(d[x], X[(net, (x, r))]))
+            for i, a in enumerate(xs):
+                for b in xs[i + 1:]:
+                    if b - a < GM.STRIP_CLOSE - 1e-9:
+                        s.add(z3.Not(z3.And(d[a], d[b])))
         for net, side in self.rails.items():
             if net in nets:
-                s.add(z3.Or(list((self.rb if side == "bottom" else self.rt).values())))
-        # diffusion contacts: each contacted slot picks one or more of the rows that fit
+                d = self.rb if side == "bottom" else self.rt
+                if not d:
+                    raise RouteError(f"net {net}: no node can reach its rail")
+                s.add(_or(list(d.values())))
+        # diffusion contacts
         self.c = {}
-        for (row, k), rs in self.contacts.items():
+        for (row, k), (x, rs) in g.diff.items():
             net = self.p.rows[row][k]
+            lits = []
             for r in rs:
+                if (net, (x, r)) not in X:
+                    continue
                 c = self.c[(row, k, r)] = B(f"c_{row}_{k}_{r}")
-                s.add(z3.Implies(c, X[(net, (k, r))]))
-            s.add(z3.Or([self.c[(row, k, r)] for r in rs]))
-        # gate pads on one of the two pad rows
-        for k, gnet in self.gate_of.items():
-            lo, hi = (k, self.pads[0]), (k, self.pads[1])
-            s.add(z3.If(self.top[k], X[(gnet, hi)], X[(gnet, lo)]))
-        # pin access: a via-sized Metal1 pad on every signal pin, for a Metal2 track above
-        self.pp = {(q, kr): B(f"pp_{q}_{kr[0]}_{kr[1]}") for q in self.pins for kr in self.nodes(q)}
-        for (q, kr), b in self.pp.items():
-            s.add(z3.Implies(b, X[(q, kr)]))
-        # wanted on every pin, required on none: where the neighbours leave no room the pin
-        # keeps its plain Metal1 (counted in stats as pins_without_pad)
-        self.has_pad = {q: z3.Or([b for (qq, _), b in self.pp.items() if qq == q]) for q in self.pins}
-        big = {kr: z3.Or(via[kr], any_(self.pp, kr)) for kr in self.nodes()}
-        self._big_pads(s, used, ve, via, big)
-        self._metal2(s, M, m2, via)
-        self._area(s, X, used, ve)
-        self._reach(s, steps, X, M, V, E)
-        # cost: Metal1 nodes and strips, vias dear, a contact row left out costs 2 (more
-        # contacts where they take no track), pin pads 2
+                s.add(_implies(c, X[(net, (x, r))]))
+                lits.append(c)
+            if not lits:
+                raise RouteError(f"net {net}: diffusion at {row}{k} has no usable contact node")
+            s.add(_or(lits))
+        # poly pads: one per part, conflicting pairs never both
+        self.pad = {c.id: B(f"pad_{c.id}") for c in g.cands}
+        for part in g.parts:
+            mine = [self.pad[c.id] for c in g.cands if c.part == part.id and c.x is not None
+                    and (part.net, (c.x, c.row)) in X]
+            if len(mine) > 1:
+                s.add(z3.AtMost(*mine, 1))
+        for c in g.cands:
+            if c.x is None:
+                continue
+            v = (g.parts[c.part].net, (c.x, c.row))
+            if v in X:
+                s.add(_implies(self.pad[c.id], X[v]))
+            else:
+                s.add(z3.Not(self.pad[c.id]))
+        for a, b in g.conflicts:
+            s.add(z3.Not(z3.And(self.pad[a], self.pad[b])))
+        for n in nets:   # every net is on Metal1 somewhere (a pin's label, a gate's contact)
+            s.add(_or([b for (nn, _), b in X.items() if nn == n]))
+        self._area(s)
+        self._reach(s, steps)
         cost = [(b, 1) for b in X.values()] + [(b, 1) for b in E.values()]
-        cost += [(b, 8) for b in V.values()] + [(z3.Not(c), 2) for c in self.c.values()]
-        cost += [(b, 2) for b in self.pp.values()] + [(b, 1) for b in M.values()]
-        cost += [(z3.Not(h), 40) for h in self.has_pad.values()]
+        cost += [(b, 1) for b in self.wires.values()]
+        cost += [(z3.Not(c), 2) for c in self.c.values()]
         self.cost = cost
-        self.used, self.via, self.ve, self.m2 = used, via, ve, m2
 
-    def _big_pads(self, s, used, ve, via, big):
-        """A via pad or pin pad (0.29 x 0.21) reaches within M1.b of its eight neighbours."""
-        R = self.R
-        for (k, r), b in big.items():
-            for dk in (-1, 1):
-                for dr in (-1, 1):
-                    if (k + dk, r + dr) in used:
-                        s.add(z3.Implies(b, z3.Not(used[(k + dk, r + dr)])))
-            for dr in (-1, 1):
-                if (k, r + dr) in used:
-                    e = ve[(k, r)] if dr == 1 else ve[(k, r - 1)]
-                    s.add(z3.Implies(b, z3.Or(z3.Not(used[(k, r + dr)]), e)))
-            # M1.d: a big pad never stands alone
-            joins = [ve[(k, r)]] if r + 1 < R else []
-            joins += [ve[(k, r - 1)]] if r > 0 else []
-            joins += [used[(k + dk, r)] for dk in (-1, 1) if (k + dk, r) in used]
-            s.add(z3.Implies(b, z3.Or(joins)))
-            # a strip or rail strip in the next column would leave a 0.03 um slot beside the
-            # wider pad (M1.b)
-            for dk in (-1, 1):
-                for rr in (r - 1, r):
-                    if (k + dk, rr) in ve:
-                        s.add(z3.Not(z3.And(b, ve[(k + dk, rr)])))
-                if r == 0 and k + dk in self.rb:
-                    s.add(z3.Not(z3.And(b, self.rb[k + dk])))
-                if r == R - 1 and k + dk in self.rt:
-                    s.add(z3.Not(z3.And(b, self.rt[k + dk])))
-            if r + 1 < R:   # V1.b: no via on the next row of the same column
-                s.add(z3.Not(z3.And(via[(k, r)], via[(k, r + 1)])))
+    def _joined(self, va, vb, n):
+        """Literal: nodes va, vb (same row) joined in Metal1 by net n."""
+        X, F = self.x, z3.BoolVal(False)
+        w = self.wires.get((n, va, vb))
+        if w is not None:
+            return w
+        if (n, va) in self.x and (n, vb) in self.x and abs(va[0] - vb[0]) < GM.M1_CLOSE - 1e-9:
+            return _and(X[(n, va)], X[(n, vb)])
+        return F
 
-    def _metal2(self, s, M, m2, via):
-        """Metal2 nodes are 0.20 pads (0.29 tall at a via) joined to every used neighbour, so
-        any two used nodes in a 3x3 block are one net (M2.b), a diagonal pair shares a used
-        neighbour (no 0.15 um gap), a node never stands alone, a dead end is a via, and vias
-        keep V1.b (nothing else in their 3x3 block). Metal2 may run both ways."""
-        K, R = self.K, self.R
-        nets = self.nets
-        f = z3.BoolVal(False)
+    def _area(self, s):
+        """M1.d: each Metal1 piece holds 0.09 um2. Sufficient local rule: a used node has a
+        strip or a rail strip, or lies in a row run of two or three joined nodes spanning
+        enough, or is joined to a node with a strip."""
+        R, F = self.R, z3.BoolVal(False)
+        nb = {}
+        for va, vb in self.close:
+            nb.setdefault(va, []).append(vb)
+            nb.setdefault(vb, []).append(va)
+        for (n, va, vb) in self.wires:
+            nb.setdefault(va, []).append(vb)
+            nb.setdefault(vb, []).append(va)
 
-        def u(k, r):
-            return m2.get((k, r), f)
-        for (k, r), us in m2.items():
-            ortho = [(k + 1, r), (k - 1, r), (k, r + 1), (k, r - 1)]
-            for dk in (-1, 0, 1):
-                for dr in (-1, 0, 1):
-                    q = (k + dk, r + dr)
-                    if (dk, dr) <= (0, 0) or q not in m2:
-                        continue
-                    # one net in a 3x3 block
-                    for n in nets:
-                        if (n, (k, r)) in M:
-                            s.add(z3.Implies(M[(n, (k, r))], z3.Or(z3.Not(m2[q]), M.get((n, q), f))))
-                        if (n, q) in M:
-                            s.add(z3.Implies(M[(n, q)], z3.Or(z3.Not(us), M.get((n, (k, r)), f))))
-                    if dk != 0 and dr != 0:   # a diagonal pair shares a used neighbour
-                        s.add(z3.Implies(z3.And(us, m2[q]), z3.Or(u(k + dk, r), u(k, r + dr))))
-                    s.add(z3.Not(z3.And(via[(k, r)], via[q])))   # V1.b
-            nb = [u(*q) for q in ortho]
-            s.add(z3.Implies(us, z3.Or(nb)))                       # never alone
-            # a full 2x2 block leaves a 0.055 x 0.14 hole between its joins (M2.b)
-            s.add(z3.Not(z3.And(us, u(k + 1, r), u(k, r + 1), u(k + 1, r + 1))))
-            s.add(z3.Implies(z3.And(us, z3.AtMost(*nb, 1)), via[(k, r)]))   # a dead end is a via
+        def grown(n, v):
+            x, r = v
+            lits = [e for e in (self.e.get((n, (x, r))), self.e.get((n, (x, r - 1)))) if e is not None]
+            if r == 0 and x in self.rb and n == T.RAIL_NETS["bottom"]:
+                lits.append(self.rb[x])
+            if r == R - 1 and x in self.rt and n == T.RAIL_NETS["top"]:
+                lits.append(self.rt[x])
+            return lits
+        need = T.M1_AREA / T.M1_PAD_H - T.M1_PAD_W   # centre span of a row piece holding M1.d
 
-    def _area(self, s, X, used, ve):
-        """M1.d per piece of Metal1 (pieces may join only through Activ): a pad has a strip or
-        rail strip, or is in a run of three pads; and a signal net has three pads at least."""
-        K, R = self.K, self.R
+        def span(*vs):
+            return max(v[0] for v in vs) - min(v[0] for v in vs) >= need - 1e-9
 
-        def grown(k, r):
-            g = [ve[(k, r)]] if (k, r) in ve else []
-            g += [ve[(k, r - 1)]] if (k, r - 1) in ve else []
-            g += [self.rb[k]] if r == 0 else []
-            g += [self.rt[k]] if r == R - 1 else []
-            return z3.Or(g)
+        def jn(a, b, n):
+            return self._joined(*sorted((a, b)), n)
+        for (n, v), b in self.x.items():
+            ok = grown(n, v)
+            near = [u for u in nb.get(v, []) if not z3.is_false(jn(v, u, n))]
+            for u in near:
+                j = jn(v, u, n)
+                if span(v, u):
+                    ok.append(j)
+                    continue
+                ok += [_and(j, gu) for gu in grown(n, u)]
+                for w in nb.get(u, []):
+                    if w != v and span(v, u, w) and not z3.is_false(jn(u, w, n)):
+                        ok.append(_and(j, jn(u, w, n)))
+            for i, u in enumerate(near):
+                for w in near[i + 1:]:
+                    if span(u, v, w):
+                        ok.append(_and(jn(v, u, n), jn(v, w, n)))
+            s.add(_implies(b, _or(ok) if ok else F))
 
-        def u(k, r):
-            return used.get((k, r), z3.BoolVal(False))
-        for (k, r), us in used.items():
-            ok = [grown(k, r), z3.And(u(k - 1, r), u(k + 1, r))]
-            for dk in (-1, 1):
-                kk = k + dk
-                if (kk, r) in used:
-                    ok.append(z3.And(u(kk, r), z3.Or(grown(kk, r), u(kk + dk, r))))
-            s.add(z3.Implies(us, z3.Or(ok)))
+    def _reach(self, s, steps):
+        g, R, X, F = self.g, self.R, self.x, z3.BoolVal(False)
         for n in self.nets:
-            if n not in self.rails:
-                s.add(z3.AtLeast(*[b for (nn, _), b in X.items() if nn == n], 3))
-
-    def _reach(self, s, steps, X, M, V, E):
-        """Connectivity: R[t][node] holds only if the node is a root or has a neighbour of its
-        net reached at t-1; every used node of the net must be reached at the last layer."""
-        K, R = self.K, self.R
-        for n in self.nets:
-            nodes = [("1",) + kr for kr in self.nodes(n)] + [("2",) + kr for kr in self.nodes(n)]
-            occ = {("1",) + kr: X[(n, kr)] for kr in self.nodes(n)}
-            occ.update({("2",) + kr: M[(n, kr)] for kr in self.nodes(n)})
+            nodes = [("1",) + v for v in self.nodes(n)]
+            parts = [pt for pt in g.parts if pt.net == n]
+            nodes += [("g", pt.id, 0) for pt in parts]
+            occ = {("1",) + v: X[(n, v)] for v in self.nodes(n)}
+            occ.update({("g", pt.id, 0): z3.BoolVal(True) for pt in parts})
             nbr = {a: [] for a in nodes}
 
             def link(a, b, cond):
-                if a in nbr and b in nbr:
+                if a in nbr and b in nbr and not z3.is_false(cond):
                     nbr[a].append((b, cond))
                     nbr[b].append((a, cond))
-            for kr in self.nodes(n):
-                k, r = kr
-                if (n, (k + 1, r)) in X:
-                    link(("1", k, r), ("1", k + 1, r), z3.And(X[(n, kr)], X[(n, (k + 1, r))]))
-                if (n, kr) in E:
-                    link(("1", k, r), ("1", k, r + 1), E[(n, kr)])
-                link(("1", k, r), ("2", k, r), V[(n, kr)])
-                if (n, (k, r + 1)) in M:
-                    link(("2", k, r), ("2", k, r + 1), z3.And(M[(n, kr)], M[(n, (k, r + 1))]))
-                if (n, (k + 1, r)) in M:
-                    link(("2", k, r), ("2", k + 1, r), z3.And(M[(n, kr)], M[(n, (k + 1, r))]))
-                # express links along straight runs: a long run costs few reach layers
-                for d in SKIPS:
-                    for lay, D, dk, dr in (("1", X, 1, 0), ("2", M, 1, 0), ("2", M, 0, 1)):
-                        run = [(n, (k + i * dk, r + i * dr)) for i in range(d + 1)]
-                        if all(q in D for q in run):
-                            link((lay, k, r), (lay, k + d * dk, r + d * dr), _and(*[D[q] for q in run]))
-            for (row, k), rs in self.contacts.items():
-                if self.p.rows[row][k] == n:
-                    for a in rs:
-                        for b in rs:
-                            if a < b:   # contacts of one slot join through its Activ
-                                link(("1", k, a), ("1", k, b), z3.And(self.c[(row, k, a)], self.c[(row, k, b)]))
-            # roots
-            root = {a: z3.BoolVal(False) for a in nodes}
+            for va, vb in self.close:
+                link(("1",) + va, ("1",) + vb, self._joined(va, vb, n))
+            for (nn, va, vb), w in self.wires.items():
+                if nn == n:
+                    link(("1",) + va, ("1",) + vb, w)
+            for (nn, (x, r)), e in self.e.items():
+                if nn == n:
+                    link(("1", x, r), ("1", x, r + 1), e)
+            for (row, k), (x, rs) in g.diff.items():
+                if self.p.rows[row][k] != n:
+                    continue
+                ok = [r for r in rs if (row, k, r) in self.c]
+                for a in ok:
+                    for b in ok:
+                        if a < b:
+                            link(("1", x, a), ("1", x, b), z3.And(self.c[(row, k, a)], self.c[(row, k, b)]))
+            for c in g.cands:
+                if g.parts[c.part].net == n:
+                    other = ("g", c.other, 0) if c.x is None else ("1", c.x, c.row)
+                    link(("g", c.part, 0), other, self.pad[c.id])
+            root = {a: F for a in nodes}
             if n in self.rails:
-                side = self.rails[n]
-                for k in range(K):
-                    a = ("1", k, 0) if side == "bottom" else ("1", k, R - 1)
-                    if a in root:
-                        root[a] = (self.rb if side == "bottom" else self.rt)[k]
+                d, r0 = (self.rb, 0) if self.rails[n] == "bottom" else (self.rt, R - 1)
+                for x, b in d.items():
+                    root[("1", x, r0)] = b
             else:
-                # the root sits mid-net, so every node is within half the net's span of it
                 mid = sum(self.window[n]) / 2
-                slots = [(row, k) for (row, k) in self.contacts if self.p.rows[row][k] == n]
-                slot = min(slots, key=lambda rk: (abs(rk[1] - mid), rk), default=None)
-                if slot is not None:
-                    for r in self.contacts[slot]:
-                        root[("1", slot[1], r)] = self.c[(slot[0], slot[1], r)]
+                slots = [(row, k) for (row, k) in g.diff if self.p.rows[row][k] == n]
+                if slots:
+                    row, k = min(slots, key=lambda rk: (abs(g.diff[rk][0] - mid), rk))
+                    x, rs = g.diff[(row, k)]
+                    for r in rs:
+                        if (row, k, r) in self.c:
+                            root[("1", x, r)] = self.c[(row, k, r)]
                 else:
-                    k = min((kk for kk, gn in self.gate_of.items() if gn == n),
-                            key=lambda kk: (abs(kk - mid), kk))
-                    root[("1", k, self.pads[0])] = z3.Not(self.top[k])
-                    root[("1", k, self.pads[1])] = self.top[k]
+                    pt = min(parts, key=lambda q: (abs(q.x - mid), q.id))
+                    root[("g", pt.id, 0)] = z3.BoolVal(True)
             prev = root
             for t in range(1, steps + 1):
                 cur = {a: z3.Bool(f"R{t}_{n}_{a[0]}_{a[1]}_{a[2]}") for a in nodes}
@@ -402,42 +346,37 @@ class _Grid:
                     s.add(_implies(cur[a], _or([prev[a]] + [_and(prev[b], c) for b, c in nbr[a]])))
                 prev = cur
             for a in nodes:
-                s.add(z3.Implies(occ[a], prev[a]))
+                s.add(_implies(occ[a], prev[a]))
 
     def read(self, m, cell, seconds, stats):
         def true(b):
             return z3.is_true(m.eval(b, model_completion=True))
-        nodes = {kr: n for (n, kr), b in self.x.items() if true(b)}
-        vedges = {kr for (n, kr), b in self.e.items() if true(b)}
-        m2 = {kr: n for (n, kr), b in self.mv.items() if true(b)}
-        vias = {kr for (n, kr), b in self.v.items() if true(b)}
-        pads = {kr for (q, kr), b in self.pp.items() if true(b)}
-        rail_edges = {(k, "bottom") for k, b in self.rb.items() if true(b)}
-        rail_edges |= {(k, "top") for k, b in self.rt.items() if true(b)}
-        pad_row = {k: self.pads[1] if true(t) else self.pads[0] for k, t in self.top.items()}
-        chosen = {(row, k): [r for r in rs if true(self.c[(row, k, r)])]
-                  for (row, k), rs in self.contacts.items()}
-        out = Routing(cell, nodes, vedges, rail_edges, pad_row, chosen, vias=vias, pin_pads=pads,
-                      m2=m2, seconds=seconds, stats=stats)
-        out.metal2 = len(metal2_pieces(out))
-        out.stats["pins_without_pad"] = sorted(q for q, h in self.has_pad.items() if not true(h))
-        return out
+        nodes = {v: n for (n, v), b in self.x.items() if true(b)}
+        joins = set()
+        for va, vb in self.close:
+            if va in nodes and nodes.get(vb) == nodes[va]:
+                joins.add((va, vb))
+        joins |= {(va, vb) for (n, va, vb), w in self.wires.items() if true(w)}
+        vedges = {v for (n, v), e in self.e.items() if true(e)}
+        rails = {(x, "bottom") for x, b in self.rb.items() if true(b)}
+        rails |= {(x, "top") for x, b in self.rt.items() if true(b)}
+        pads = [c for c in self.g.cands if true(self.pad[c.id])]
+        contacts = {(row, k): (x, [r for r in rs if (row, k, r) in self.c and true(self.c[(row, k, r)])])
+                    for (row, k), (x, rs) in self.g.diff.items()}
+        return Routing(cell, nodes, joins, vedges, rails, pads, contacts, seconds=seconds, stats=stats)
 
 
 def _descend(s, cost, cell, nets, timeout_s, rlimit):
-    """First routing z3 finds, then up to IMPROVE_STEPS requests for one at least 10%
-    cheaper, each bounded by IMPROVE_RLIMIT of z3 resource units (not the clock, so the result is the same
-    on any machine). Returns (model, stats)."""
+    """First routing z3 finds, then up to IMPROVE_STEPS requests for a cheaper one, each
+    bounded by z3's resource count (not the clock). Returns (model, stats)."""
     t0 = time.time()
     s.set("timeout", max(1, int(timeout_s * 1000)))
     s.set("rlimit", rlimit)
     res = s.check()
     if res == z3.unknown and timeout_s is not None and time.time() - t0 >= 0.99 * timeout_s:
-        # the wall clock, not the resource count, stopped z3: not a verdict on the cell
-        # (z3 says "canceled" for both, so the elapsed time tells them apart)
         raise WallClockError(f"{cell}: z3 stopped by the wall-clock safety net ({s.reason_unknown()})")
     if res != z3.sat:
-        why = "no routing exists" if res == z3.unsat else f"z3 found none within its limits"
+        why = "no routing exists" if res == z3.unsat else "z3 found none within its limits"
         raise RouteError(f"{cell}: {why} for nets {nets}")
     best = s.model()
     first = time.time() - t0
@@ -445,8 +384,6 @@ def _descend(s, cost, cell, nets, timeout_s, rlimit):
     def price(m):
         return sum(w for b, w in cost if z3.is_true(m.eval(b, model_completion=True)))
     start = now = price(best)
-    # improvement steps are bounded by z3's resource count, not the clock, so the routing
-    # (and so the layout) is the same on any machine
     s.set("timeout", 0)
     s.set("rlimit", IMPROVE_RLIMIT)
     for _ in range(IMPROVE_STEPS):
@@ -460,69 +397,51 @@ def _descend(s, cost, cell, nets, timeout_s, rlimit):
     return best, stats
 
 
-def metal2_pieces(routing):
-    """Connected Metal2 shapes: [(net, [(k, r), ...])]."""
-    seen, out = set(), []
-    for start, net in sorted(routing.m2.items()):
-        if start in seen:
-            continue
-        piece, todo = [], [start]
-        seen.add(start)
-        while todo:
-            k, r = todo.pop()
-            piece.append((k, r))
-            for q in ((k + 1, r), (k - 1, r), (k, r + 1), (k, r - 1)):
-                if routing.m2.get(q) == net and q not in seen:
-                    seen.add(q)
-                    todo.append(q)
-        out.append((net, sorted(piece)))
-    return out
-
-
-def check(placement, routing, nets):
-    """Independent re-check: no short between x-neighbours, strips and vias join one net,
-    every net one connected piece over Metal1, Via1, Metal2 and its rail."""
+def check(g, routing, nets):
+    """Independent re-check: joins and strips within one net, every net one piece over
+    Metal1, contacts (through Activ), gate poly and its rail."""
+    n = routing.nodes
     R = len(T.M1_ROWS)
-    n, m2 = routing.nodes, routing.m2
-    for (k, r), a in n.items():
-        b = n.get((k + 1, r))
-        if b is not None and b != a:
-            raise RouteError(f"{routing.cell}: {a} and {b} short at slot {k} row {r}")
-    for (k, r) in routing.vedges:
-        if (k, r) not in n or n.get((k, r)) != n.get((k, r + 1)):
-            raise RouteError(f"{routing.cell}: strip at slot {k} row {r} joins different nets")
-    for kr in routing.vias:
-        if kr not in n or n[kr] != m2.get(kr):
-            raise RouteError(f"{routing.cell}: via at {kr} joins different nets")
+    for va, vb in routing.joins:
+        if n.get(va) != n.get(vb) or va not in n:
+            raise RouteError(f"{routing.cell}: Metal1 join {va}-{vb} between nets")
+    for r in range(R):
+        xs = sorted(x for (x, rr) in n if rr == r)
+        for a, b in zip(xs, xs[1:]):
+            if b - a < GM.M1_CLOSE - 1e-9 and n[(a, r)] != n[(b, r)]:
+                raise RouteError(f"{routing.cell}: {n[(a, r)]} and {n[(b, r)]} short at row {r}")
+    for (x, r) in routing.vedges:
+        if n.get((x, r)) != n.get((x, r + 1)) or (x, r) not in n:
+            raise RouteError(f"{routing.cell}: strip at {x} row {r} joins different nets")
     adj = {}
 
     def link(a, b):
         adj.setdefault(a, set()).add(b)
         adj.setdefault(b, set()).add(a)
-    for (k, r), a in n.items():
-        adj.setdefault(("m1", k, r), set())
-        if n.get((k + 1, r)) == a:
-            link(("m1", k, r), ("m1", k + 1, r))
-        if (k, r) in routing.vedges:
-            link(("m1", k, r), ("m1", k, r + 1))
-        if (k, r) in routing.vias:
-            link(("m1", k, r), ("m2", k, r))
-    for (k, r), a in m2.items():
-        adj.setdefault(("m2", k, r), set())
-        for q in ((k, r + 1), (k + 1, r)):
-            if m2.get(q) == a:
-                link(("m2", k, r), ("m2",) + q)
-    for (row, k), rs in routing.contacts.items():
+    for v in n:
+        adj.setdefault(("m1",) + v, set())
+    for va, vb in routing.joins:
+        link(("m1",) + va, ("m1",) + vb)
+    for (x, r) in routing.vedges:
+        link(("m1", x, r), ("m1", x, r + 1))
+    for (row, k), (x, rs) in routing.contacts.items():
         for a, b in zip(rs, rs[1:]):
-            link(("m1", k, a), ("m1", k, b))   # joined through the slot's Activ
-    for k, side in routing.rail_edges:
-        link(("m1", k, 0 if side == "bottom" else R - 1), ("rail", side))
+            link(("m1", x, a), ("m1", x, b))
+    for c in routing.pads:
+        link(("g", c.part), ("g", c.other) if c.x is None else ("m1", c.x, c.row))
+    for x, side in routing.rail_edges:
+        link(("m1", x, 0 if side == "bottom" else R - 1), ("rail", side))
     for net in nets:
-        mine = {("m1",) + kr for kr, v in n.items() if v == net}
-        mine |= {("m2",) + kr for kr, v in m2.items() if v == net}
-        if not mine:
-            raise RouteError(f"{routing.cell}: net {net} has no Metal1")
-        start = next(iter(sorted(mine)))
+        mine = {("m1",) + v for v, vn in n.items() if vn == net}
+        mine |= {("g", pt.id) for pt in g.parts if pt.net == net}
+        for (row, k), (x, rs) in routing.contacts.items():
+            if g.p.rows[row][k] == net:
+                if not rs:
+                    raise RouteError(f"{routing.cell}: diffusion {row}{k} of {net} has no contact")
+                mine |= {("m1", x, r) for r in rs}
+        if net in T.RAIL_NETS.values():
+            mine.add(("rail", "bottom" if net == T.RAIL_NETS["bottom"] else "top"))
+        start = next(iter(sorted(mine, key=str)))
         seen, todo = {start}, [start]
         while todo:
             for q in adj.get(todo.pop(), ()):
@@ -531,3 +450,30 @@ def check(placement, routing, nets):
                     todo.append(q)
         if not mine <= seen:
             raise RouteError(f"{routing.cell}: net {net} is open")
+
+
+def poly_feasible(placement: Placement, pins, rlimit=20_000_000):
+    """A quick necessary test before routing: can every gate part get a contact pad, or a
+    poly bar to a neighbour of its net that has one, with no two picks breaking Gat.b?
+    Metal1 is ignored. False when geom finds a part with no room, or z3 proves none."""
+    try:
+        g = GM.build(placement, set(pins))
+    except ValueError:
+        return False
+    s = z3.SolverFor("QF_FD")
+    s.set("rlimit", rlimit)
+    pick = {c.id: z3.Bool(f"p{c.id}") for c in g.cands}
+    pads = {q.id: [pick[c.id] for c in g.cands if c.part == q.id and c.x is not None] for q in g.parts}
+    has = {q.id: _or(pads[q.id]) if pads[q.id] else z3.BoolVal(False) for q in g.parts}
+    for q in g.parts:
+        ok = [has[q.id]]
+        for c in g.cands:
+            if c.x is None and q.id in (c.part, c.other):
+                o = c.other if c.part == q.id else c.part
+                ok.append(z3.And(pick[c.id], has[o]))
+        s.add(_or(ok))
+        if len(pads[q.id]) > 1:
+            s.add(z3.AtMost(*pads[q.id], 1))
+    for a, b in g.conflicts:
+        s.add(z3.Not(z3.And(pick[a], pick[b])))
+    return s.check() == z3.sat

@@ -114,3 +114,17 @@ W_DRAW_MIN = CNT + 2 * CNT_ACT_ENC   # 0.30: Cnt.a + 2*Cnt.c, a diffusion contac
 M2_AREA = 0.144     # M2.d (um^2)
 V1_M1_PAD = (V1 + 2 * V1_M1_ENDCAP, V1 + 2 * V1_M1_ENC)   # 0.29 x 0.21: endcap in x
 V1_M2_PAD = (V1 + 2 * V1_M2_ENC, V1 + 2 * V1_M2_ENDCAP)   # 0.20 x 0.29: endcap in y
+
+# ---- placement in um (generator v2): gate columns at free x positions ----
+ACT_EDGE = X0 - CNT / 2 - CNT_ACT_ENC                  # 0.11: Activ edge inside the cell edge
+GATE_TO_ACT_END = GAT_L / 2 + CNT_ACT_GAT_S + CNT + CNT_ACT_ENC   # 0.405: gate centre to a contacted Activ end
+EDGE_GATE = ACT_EDGE + GATE_TO_ACT_END                 # 0.515: first gate centre from the cell edge
+CONT_PITCH = POLY_PITCH                                # 0.51: gates sharing a contacted diffusion
+TIGHT_PITCH = GAT_L + GAT_S                            # 0.31: gates sharing an uncontacted diffusion (Gat.b)
+BREAK_PITCH = 2 * GATE_TO_ACT_END + ACT_S              # 1.02: two contacted Activ ends with Act.b between
+XU = 0.005                                             # placer x unit (um): every pitch above is a multiple
+
+
+def width_sites_x(x_last):
+    """Sites needed when the last gate centre is at x_last (um)."""
+    return int(ceil((x_last + EDGE_GATE) / SITE - 1e-9))

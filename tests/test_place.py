@@ -6,7 +6,8 @@ import pytest
 
 from olkeep import template
 from olkeep.netlist import Cell, Device
-from olkeep.place import Finger, PlaceError, check, fold, lower_bound, fingers_of, place
+from olkeep import place as placemod
+from olkeep.place import LADDER, PlaceError, check, fold, lower_bound, fingers_of, place
 
 
 def nmos(name, d, g, s, w=0.5, nf=1):
@@ -42,14 +43,14 @@ def rows_text(p, r):
 def test_inverter_is_one_column():
     p = place(inv())
     assert (p.G, p.status) == (1, "OPTIMAL")
-    assert p.sites == template.width_sites(3)
+    assert p.sites == template.width_sites_x(template.EDGE_GATE) == 3
     assert p.rows["N"][1].gate == p.rows["P"][1].gate == "A"
     assert {p.rows["N"][0], p.rows["N"][2]} == {"Y", "VSS"}
 
 
 def test_nand2_two_columns_shared_gates():
-    p = place(nand2())
-    assert p.G == 2 and p.lower_bound == 2
+    p = place(nand2(), "C")
+    assert p.G == 2 and p.lower_bound == p.sites == 4
     for k in (1, 3):  # both columns carry a gate in both rows, aligned
         assert p.rows["N"][k].gate == p.rows["P"][k].gate
     assert p.rows["P"][2] == "Y" or p.rows["P"][2] == "VDD"
@@ -59,16 +60,27 @@ def test_domino_and2_keeper():
     # N row: NA,NB,NF chain (3) + NINV shares VSS with NF -> 4 columns, no break.
     # P row: PKEEP(gate Y) cannot sit over any N gate -> needs its own column: G = 5.
     # Gates: CLK(1N,1P) A B dyn(1,1) Y(0,1) -> bound 5.
-    p = place(domino_and2_keeper())
+    p = place(domino_and2_keeper(), "C")
     assert p.status == "OPTIMAL" and p.G == 5
-    assert p.lower_bound <= p.G
+    assert p.lower_bound <= p.sites == template.width_sites(2 * 5 + 1)
+
+
+def test_tight_stack_and_split_gates_narrow_the_domino():
+    # N stack NA-NB-NF shares n1 and n2 with nothing else: 0.31 pitch, no contact there;
+    # split columns put the N-only gates A, B under P fingers of other gates
+    c = domino_and2_keeper()
+    widths = {m: place(c, m).sites for m in LADDER}
+    assert widths["ST"] <= widths["T"] <= widths["C"] and widths["ST"] <= widths["S"] <= widths["C"]
+    assert widths["ST"] < widths["C"]
+    p = place(c, "T")
+    assert p.tight and all(p.rows[r][k] in {"n1", "n2"} for r, k in p.tight)
 
 
 def test_wide_device_is_folded():
     c = Cell("wide", ["A", "Y", "VDD", "VSS"],
              [nmos("N0", "Y", "A", "VSS", w=2.0), pmos("P0", "Y", "A", "VDD", w=1.0)])
     assert fold(c.devices[0]) == 3  # 2.0 / 0.90
-    p = place(c)
+    p = place(c, "C")
     fs = [v for v in p.rows["N"][1::2] if v]
     assert len(fs) == 3 and all(abs(f.w - 2.0 / 3) < 1e-6 for f in fs)
     assert p.G == 3  # three N fingers share diffusion Y/VSS alternately, no breaks
@@ -78,16 +90,19 @@ def test_wide_device_is_folded():
 def test_lower_bound_counts_breaks():
     # two N devices with disjoint nets must be separated by a break column
     c = Cell("brk", ["A", "B"], [nmos("N0", "a", "A", "b"), nmos("N1", "c", "B", "d")])
-    assert lower_bound(fingers_of(c)) == 3
-    p = place(c)
-    assert p.G == 3 and p.rows["N"][3] is None
+    # 0.515 + 1.02 (break) + 0.515 = 2.05 um -> 5 sites
+    assert lower_bound(fingers_of(c), "C") == 5
+    p = place(c, "C")
+    assert p.G == 3 and p.rows["N"][3] is None and p.sites == 5
 
 
 def test_nonsupply_nets_are_general():
     # a "pmos" between two signal nets and an nmos tied to a signal-level rail
     c = Cell("tg", ["A", "B", "EN", "ENB"], [nmos("N0", "A", "EN", "B"), pmos("P0", "B", "ENB", "A")])
-    p = place(c)
+    p = place(c, "C")
     assert p.G == 2  # different gate nets cannot share a column
+    q = place(c, "S")
+    assert q.G == 1 and q.split(1)  # unless the poly is cut between the rows
 
 
 def test_check_catches_corruption():
@@ -109,7 +124,7 @@ def test_check_catches_corruption():
     with pytest.raises(PlaceError):
         check(q, c)
     q = copy.deepcopy(p)
-    q.sites += 1
+    q.xs[1] = q.xs[0] + template.TIGHT_PITCH     # Y/VDD are contacted: 0.51 at least
     with pytest.raises(PlaceError):
         check(q, c)
 
@@ -125,12 +140,14 @@ def test_unplaceable_device_names_it():
         place(c)
 
 
-def test_unproven_optimum_names_cell():
-    # many disjoint devices with a near-zero time limit cannot be proven optimal
+def test_unproven_optimum_names_cell(monkeypatch):
+    # many disjoint devices with a near-zero deterministic-time budget cannot be proven
+    # optimal (a CP-SAT work count, the same on any machine)
+    monkeypatch.setattr(placemod, "PROOF_DET", 0.001)
     devs = [nmos(f"N{i}", f"a{i}", f"g{i % 3}", f"b{i // 2}") for i in range(18)]
     devs += [pmos(f"P{i}", f"c{i}", f"g{i % 4}", f"b{i // 3}") for i in range(18)]
     with pytest.raises(PlaceError, match="hard: minimum width not proven"):
-        place(Cell("hard", [], devs), time_limit=0.001, workers=1)
+        place(Cell("hard", [], devs), workers=1)
 
 
 # ---- brute force: an independent optimum for tiny cells ----
@@ -178,10 +195,12 @@ def test_optimum_matches_brute_force(seed):
         d, s = rnd.sample(nets, 2)
         devs.append(mk(f"M{i}", d, rnd.choice(gates), s))
     c = Cell(f"rnd{seed}", [], devs)
-    p = place(c)
+    p = place(c, "C")   # model C is the slot model: every pitch a multiple of 0.51
     assert p.status == "OPTIMAL"
-    assert p.G == _brute_G(c)
-    assert p.lower_bound <= p.G
+    assert p.sites == template.width_sites(2 * _brute_G(c) + 1)
+    assert p.lower_bound <= p.sites
+    for m in LADDER:    # richer models are never wider
+        assert place(c, m).sites <= p.sites
 
 
 # ---- every lab cell ----
@@ -195,8 +214,10 @@ def _lab_cells():
 def test_lab_cell_proven_optimal(lab_name, cell_name):
     from olkeep import lab
     cell = lab.load_cell(lab_name, cell_name)
-    p = place(cell)   # proof time is reported (reports/placement.md), not a verdict: load-dependent
-    assert p.status == "OPTIMAL"
-    assert p.lower_bound <= p.G
-    assert p.sites == template.width_sites(2 * p.G + 1)
-    check(p, cell)
+    models = LADDER if lab_name in ("lab1", "lab2") else ("C",)
+    for m in models:
+        p = place(cell, m)   # proof time is reported (reports/placement.md), not a verdict
+        assert p.status == "OPTIMAL" and p.model == m
+        assert p.lower_bound <= p.sites
+        assert p.sites == template.width_sites_x(p.xs[-1]) or p.sites > template.width_sites_x(p.xs[-1])
+        check(p, cell)
