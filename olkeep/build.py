@@ -19,7 +19,7 @@ from .place import WallClockError
 
 CELLS = BUILD / "cells"
 GENERATOR = ("cdl.py", "sizing.py", "netlist.py", "place.py", "geom.py", "route.py", "draw.py",
-             "frame.py", "template.py", "gen.py")
+             "frame.py", "template.py", "gen.py", "v1/place.py", "v1/route.py", "v1/draw.py")
 
 
 def _key(cdl, csv):
@@ -53,7 +53,7 @@ def _one(args):
         return out
     os.replace(out, gds)     # atomic: a concurrent reader never sees half a GDS
     out = {"cell": name, "key": key, "gds": str(gds), "sites": p.sites, "G": p.G, "extra": p.extra,
-           "min_sites": p.sites - p.extra, "model": p.model,
+           "min_sites": p.min_sites, "model": p.model,
            "status": p.status, "lower_bound": p.lower_bound, "place_s": p.solve_s,
            "route_s": round(r.seconds, 2), "route": r.stats, "metal2": r.metal2,
            "vias": len(r.vias), "wall_s": round(time.time() - t, 2)}

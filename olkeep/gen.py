@@ -3,7 +3,7 @@ import argparse
 import time
 from pathlib import Path
 
-from . import draw, place, route
+from . import draw, place, route, template
 from .cdl import parse_cdl
 from .sizing import apply_sizing
 
@@ -43,14 +43,46 @@ def place_and_route(cell, route_timeout, ladder=place.LADDER):
     raise err or route.RouteError(f"{cell.name}: no placement passed the poly test in any model")
 
 
+METAL1_ONLY_LABS = ("lab1", "lab2")   # never built with Metal2 (issue 12): no v1 fallback
+V1_WIDEN = (0, 1, 2)
+
+
+def v1_place_and_route(cell, route_timeout):
+    """Generator v1 (slot grid, Metal1 + Metal2; olkeep/v1): its proven-minimum placement,
+    widened by one or two gate columns only when that does not route, as before issue 12."""
+    from .v1 import place as p1, route as r1
+    err = None
+    for extra in V1_WIDEN:
+        p = p1.place(cell, extra=extra)
+        try:
+            tries = r1.TRIES if extra == 0 else r1.TRIES[:1]
+            r = r1.route(p, cell.pins, timeout_s=route_timeout, tries=tries)
+        except route.RouteError as e:
+            err = e
+            continue
+        p.model, p.min_sites = "v1", template.width_sites(2 * (p.G - extra) + 1)
+        return p, r
+    raise err
+
+
 def generate(cdl_path, sizing_path, out_dir=BUILD / "cells", route_timeout=route.WALL_SAFETY_S):
     """Returns (cell, placement, routing, gds path). Raises PlaceError / RouteError naming
-    the device or net it could not handle; no GDS is written then."""
+    the device or net it could not handle; no GDS is written then. Cells of labs outside
+    METAL1_ONLY_LABS that v2 cannot route are built by v1 (with Metal2)."""
     cell = parse_cdl(cdl_path)
     apply_sizing(cell, sizing_path)
-    p, r = place_and_route(cell, route_timeout)
-    gds = draw.draw(p, r, cell.pins, Path(out_dir) / f"{cell.name}.gds")
-    return cell, p, r, gds
+    out = Path(out_dir) / f"{cell.name}.gds"
+    try:
+        p, r = place_and_route(cell, route_timeout)
+    except route.RouteError as e:
+        if Path(cdl_path).resolve().parent.name in METAL1_ONLY_LABS:
+            raise
+        from .v1 import draw as d1
+        p, r = v1_place_and_route(cell, route_timeout)
+        r.stats["v2_error"] = str(e)[:200]
+        return cell, p, r, d1.draw(p, r, cell.pins, out)
+    p.min_sites = p.sites - p.extra
+    return cell, p, r, draw.draw(p, r, cell.pins, out)
 
 
 def main(argv=None):

@@ -647,8 +647,11 @@ def _report(path, workers):
             nf = len(fingers_of(cell))
             cols = []
             for m in LADDER:
-                W, _, lb, ps = prove(cell, m, workers)
-                cols.append(f"{W} ({lb}, {ps:.2f})")
+                try:
+                    W, _, lb, ps = prove(cell, m, workers)
+                    cols.append(f"{W} ({lb}, {ps:.2f})")
+                except PlaceError as e:   # reported, not hidden: the proof ran out of its budget
+                    cols.append("not proven: " + str(e).split(": ", 1)[-1][:60])
             rows.append(f"| {name} | {cell.name} | {len(cell.devices)} | {nf} | " + " | ".join(cols) + " |")
             print(rows[-1], flush=True)
     with open(path, "w") as fh:

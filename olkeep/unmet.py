@@ -44,16 +44,39 @@ def _builds():
     return {name: r for lab in all_labs() for name, r in build_lab(lab).items()}
 
 
+# issue 12's width aims (sites) for single cells, and for lab 1's twelve cells together
+SITE_AIMS = {"olk_tgms_dff": 14, "olk_lp16_dff": 14, "olk_ppi18_dff": 16, "olk_crsa_dff": 18,
+             "olk_dr_xor2": 16, "olk_dr_mux2": 16}
+LAB1_SUM_AIM = 84
+NO_METAL2_LABS = ("lab1", "lab2")
+
+
 def measure_cells(built=None):
-    """{id: (met, value)}: every reference cell builds, and at its proven optimum width."""
-    built = built if built is not None else _builds()
+    """{id: (met, value)}: every reference cell builds, at its proven optimum width, within
+    its width aim; lab 1's sum; no Metal2 in lab 1 and 2 cells."""
+    if built is None:
+        from .build import build_lab
+        from .lab import all_labs
+        by_lab = {lab: build_lab(lab) for lab in all_labs()}
+    else:
+        by_lab = {"?": built}
     got = {}
-    for name, r in built.items():
-        ok = "error" not in r
-        got[f"build {name}"] = (ok, "builds" if ok else r["error"][:120])
-        if ok:
+    for lab, cells in by_lab.items():
+        for name, r in cells.items():
+            ok = "error" not in r
+            got[f"build {name}"] = (ok, "builds" if ok else r["error"][:120])
+            if not ok:
+                continue
             opt = r.get("min_sites", r["sites"])
             got[f"width {name}"] = (r["sites"] <= opt, f"{r['sites']} sites (optimum {opt})")
+            if name in SITE_AIMS:
+                got[f"sites {name}"] = (r["sites"] <= SITE_AIMS[name], f"{r['sites']} sites")
+            if lab in NO_METAL2_LABS:
+                got[f"metal2 {name}"] = (r.get("metal2", 0) == 0, f"{r.get('metal2', 0)} Metal2 shapes")
+    lab1 = by_lab.get("lab1", {})
+    if lab1 and all("error" not in r for r in lab1.values()):
+        total = sum(r["sites"] for r in lab1.values())
+        got["sites lab1"] = (total <= LAB1_SUM_AIM, f"{total} sites")
     return got
 
 
@@ -83,7 +106,8 @@ def measure_grades(report=REPORTS / "grades.md"):
     return got
 
 
-MEASURES = {"build": measure_cells, "width": measure_cells, "report": measure_reports,
+MEASURES = {"build": measure_cells, "width": measure_cells, "sites": measure_cells,
+            "metal2": measure_cells, "report": measure_reports,
             "grade": measure_grades}
 
 

@@ -47,6 +47,21 @@ def test_width_is_proven_optimum(checked):
         assert r["lower_bound"] <= r["G"], name
 
 
+def test_no_metal2_or_via1(checked):
+    # the router is Metal1 only: no cell of any lab carries Metal2 or Via1 (issue 12)
+    import klayout.db as db
+    from olkeep import template as T
+    from olkeep.build import CELLS
+    _, rows = checked
+    for name in rows:
+        ly = db.Layout()
+        ly.read(str(CELLS / f"{name}.gds"))
+        top = ly.cell(name)
+        for layer in ("Metal2", "Via1"):
+            li = ly.find_layer(*T.LAYERS[layer])
+            assert li is None or top.begin_shapes_rec(li).at_end(), (name, layer)
+
+
 def _cell(cards, pins):
     c = netlist.Cell("t", pins)
     for i, (kind, d, g, s, w) in enumerate(cards):
