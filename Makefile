@@ -10,6 +10,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release
+.PHONY: shared access pictures
+.PHONY: views lef liberty liberty-check bench-char
 all: venv
 	$(VENV)/bin/olkeep all -j $(JOBS)
 
@@ -69,6 +71,13 @@ bench-grade: venv
 	taskset -c 0 $(PY) -m olkeep grade lab1 build/cells/olk_dom_and2_k.gds --out build/bench_grade -j 1 >/dev/null; \
 	echo "grade one lab1 submission, one core: $$(( $$(date +%s) - t )) s (target < 180 s)"
 
+# block-router access of every reference cell, kit cells alongside (reports/access.md);
+# one picture per lab of its cells beside their kit neighbours (reports/pictures/<lab>.png)
+access: venv
+	$(PY) -m olkeep.access --report
+pictures: venv
+	$(PY) -m olkeep.pictures $(LABS)
+
 # the one list of unmet figures: print it; check it both ways against what is measured
 unmet: venv
 	$(PY) -m olkeep.unmet --check
@@ -77,3 +86,13 @@ unmet: venv
 release: venv
 	@test -n "$(VERSION)" || { echo "usage: make release VERSION=x.y.z"; exit 2; }
 	$(PY) -m olkeep.release $(VERSION)
+
+# the reference documents (mission, seed paper, measured notes) copied into shared/ with an index
+shared:
+	tools/copy_shared.sh
+
+# views of every reference cell that builds (olkeep/views): LEF, Liberty per kit corner
+lef: venv
+	$(PY) -m olkeep.views.lef
+
+views: lef
