@@ -9,6 +9,7 @@ import fcntl
 import hashlib
 import json
 import os
+import resource
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -19,7 +20,7 @@ from .gen import BUILD, generate
 from .place import WallClockError
 
 CELLS = BUILD / "cells"
-GENERATOR = ("cdl.py", "sizing.py", "netlist.py", "place.py", "geom.py", "route.py", "draw.py",
+GENERATOR = ("cdl.py", "sizing.py", "netlist.py", "effort.py", "place.py", "geom.py", "route.py", "draw.py",
              "frame.py", "template.py", "gen.py", "v1/place.py", "v1/route.py", "v1/draw.py")
 
 
@@ -56,7 +57,8 @@ def _build_one(name, cdl, csv):
         cell, p, r, out = generate(cdl, csv, tmp)
     except Exception as e:   # reported per cell; a failed cell leaves no GDS behind
         gds.unlink(missing_ok=True)
-        out = {"cell": name, "key": key, "error": f"{type(e).__name__}: {e}"}
+        out = {"cell": name, "key": key, "error": f"{type(e).__name__}: {e}",
+               "wall_s": round(time.time() - t, 2), "cpu_s": _cpu_s()}
         if isinstance(e, WallClockError):
             del out["key"]   # not a verdict on the cell: never cached, tried again next time
         meta.write_text(json.dumps(out, indent=1))
@@ -66,11 +68,17 @@ def _build_one(name, cdl, csv):
            "min_sites": p.min_sites, "model": p.model,
            "status": p.status, "lower_bound": p.lower_bound, "place_s": p.solve_s,
            "route_s": round(r.seconds, 2), "route": r.stats, "metal2": r.metal2,
-           "vias": len(r.vias), "wall_s": round(time.time() - t, 2)}
+           "vias": len(r.vias), "wall_s": round(time.time() - t, 2), "cpu_s": _cpu_s()}
     mtmp = tmp / f"{name}.json"
     mtmp.write_text(json.dumps(out, indent=1))
     os.replace(mtmp, meta)
     return out
+
+
+def _cpu_s():
+    """CPU seconds of this process (one fresh process per cell: the cell's build)."""
+    ru = resource.getrusage(resource.RUSAGE_SELF)
+    return round(ru.ru_utime + ru.ru_stime, 2)
 
 
 def build_lab(lab, jobs=None):

@@ -25,7 +25,12 @@ KIT_NEIGHBOUR = {"lab1": "sg13g2_and2_1 5, sg13g2_or4_1 8", "lab3": "sg13g2_xor2
 MODELS_NOTE = ("Models (olkeep/place.py, reports/placement.md): ST split gates + tight stacks, T tight "
                "stacks, S split gates, C one gate net per column, all nodes contacted. A cell is built "
                "from the richest model whose proven-minimum placements route; 'proven optimum' is "
-               "that model's. Routing is Metal1 only (no Via1, no Metal2).")
+               "that model's; a model whose proof its deterministic budget leaves UNKNOWN is refused, never "
+               "claimed optimal. v2 routes Metal1 only (no Via1, no Metal2). Model v1 is the old slot "
+               "generator (olkeep/v1, Metal1 + Metal2), used for cells of labs 3-6 that v2 cannot "
+               "build, at v1's proven optimum (widened by gate columns only where that does not route). "
+               "Every build is bounded by a work budget (olkeep/effort.py; `effort` = units used, "
+               "about CPU seconds), `cpu s` is the measured CPU time of the cell's build process.")
 
 
 def drawn_sites(gds, name):
@@ -58,14 +63,15 @@ def check_lab(lab, jobs=None):
     rows = {}
     for name, r in built.items():
         if "error" in r:
-            rows[name] = {"error": r["error"]}
+            rows[name] = {"error": r["error"], "cpu_s": r.get("cpu_s")}
             continue
         rows[name] = {"drc": drc_res[name], "lvs": lv[name].match, "lvs_text": lv[name].text,
                       "sites": round(drawn_sites(r["gds"], name), 6), "optimum": r.get("min_sites", r["sites"]),
                       "extra": r.get("extra", 0),
                       "status": r["status"], "lower_bound": r["lower_bound"], "G": r["G"],
                       "place_s": r["place_s"], "route_s": r["route_s"], "metal2": r["metal2"],
-                      "vias": r["vias"], "model": r.get("model", "?"),
+                      "vias": r["vias"], "model": r.get("model", "?"), "cpu_s": r.get("cpu_s"),
+                      "effort": r["route"].get("effort"),
                       "failed": r["route"].get("failed", [])}
     times = {"build_s": round(t_build, 1), "drc_s": round(drc_run.seconds, 1) if drc_run else 0,
              "check_s": round(time.time() - t1, 1)}
@@ -89,21 +95,23 @@ def report(results, path):
                   f"arrangements {times['drc_s']} s, DRC+LVS stage {times['check_s']} s. "
                   f"Kit static neighbours (sites): {KIT_NEIGHBOUR.get(lab, '-')}.", "",
                   "| cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | "
-                  "place s | route s | Metal2 shapes | DRC (all arrangements) | LVS |",
-                  "|---|---|---|---|---|---|---|---|---|---|"]
+                  "place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for name, r in rows.items():
             if "error" in r:
-                lines.append(f"| {name} | - | - | - | not built: {r['error'][:300]} | | | | | |")
+                lines.append(f"| {name} | - | - | - | not built: {r['error'][:400].replace('|', '/')} | | | | "
+                             f"{r.get('cpu_s')} | | | |")
                 continue
             d = "clean" if not any(r["drc"].values()) else "; ".join(
                 f"{a}: {v}" for a, v in r["drc"].items() if v)
             tried = {}
             for m, w, why in r.get("failed", []):
-                key = (m, w, "poly test" if why == "poly" else "router: no routing")
+                key = (m, w, "poly test" if why == "poly" else "proof UNKNOWN within its budget"
+                       if w is None else "router: no routing")
                 tried[key] = tried.get(key, 0) + 1
             tried_s = "; ".join(f"{m} {w}: {why} x{n}" for (m, w, why), n in tried.items()) or "-"
             lines.append(f"| {name} | {r['sites']:g} | {r['model']} | {r['optimum']} | {tried_s} | "
-                         f"{r['place_s']} | {r['route_s']} | {r['metal2']} | {d} | "
+                         f"{r['place_s']} | {r['route_s']} | {r['effort']} | {r['cpu_s']} | {r['metal2']} | {d} | "
                          f"{'match' if r['lvs'] else 'MISMATCH'} |")
         lines.append("")
     Path(path).write_text("\n".join(lines))

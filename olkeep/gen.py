@@ -5,62 +5,84 @@ from pathlib import Path
 
 from . import draw, place, route, template
 from .cdl import parse_cdl
+from .effort import Effort, EffortSpent
 from .sizing import apply_sizing
 
 BUILD = Path(__file__).resolve().parent.parent / "build"
 
 
-PATTERNS = 6      # placements (distinct gate patterns) tried per model at its proven width
-FULL_ROUTES = 2   # of those, how many the full router may try (each costs seconds)
+PATTERNS = 3      # placements (distinct gate patterns) tried per model at its proven width
+# One work budget per cell (olkeep/effort.py units; a unit is a CP-SAT deterministic second or
+# 5M z3 resource units, about 1-2 CPU s here): CELL_UNITS bounds a cell's build to ~90 s of CPU
+# on one core, with the same verdict on any machine. In labs with the v1 fallback, V1_UNITS of
+# it are kept for v1 and v2's model ladder gets the rest.
+CELL_UNITS = 45.0
+V1_UNITS = 20.0
 
 
-def place_and_route(cell, route_timeout, ladder=place.LADDER):
+def place_and_route(cell, route_timeout, ladder=place.LADDER, effort=None):
     """Placement models richest first (place.LADDER). In each, placements at the model's
     proven-minimum width are tried in the placer's order: a quick poly test first, then the
-    full router. The first that routes is the cell's; its model is recorded with the width
-    it proves. Every verdict rests on z3 / CP-SAT work counts, never on the clock."""
-    failed, failed_s, err = [], 0.0, None
+    full router on the first that passes it. A model is refused (and the next one tried) when
+    its proof is left UNKNOWN by its budget, when no placement passes the poly test, or when
+    the full router refuses that placement. Every verdict rests on solver work counts charged
+    to one budget (`effort`), never on the clock."""
+    effort = effort or Effort(CELL_UNITS)
+    failed, t0 = [], time.time()
     for model in ladder:
-        routed = 0
-        for p in place.placements(cell, model, PATTERNS):
-            t = time.time()
-            if not route.poly_feasible(p, cell.pins):
-                failed.append((model, p.sites, "poly"))
-                failed_s += time.time() - t
-                continue
-            try:
-                r = route.route(p, cell.pins, timeout_s=route_timeout)
-            except route.RouteError as e:
-                err, failed_s = e, failed_s + time.time() - t
-                failed.append((model, p.sites, str(e)[:120]))
-                routed += 1
-                if routed >= FULL_ROUTES:
-                    break
-                continue
-            r.stats["failed_tries_s"] = round(failed_s, 2)
-            r.stats["failed"] = failed
+        try:
+            got = _try_model(cell, model, route_timeout, effort, failed)
+        except (place.ProofUnknown, EffortSpent) as e:
+            failed.append((model, None, str(e).split(": ", 1)[-1][:120]))
+            got = None
+        if got:
+            p, r = got
+            r.stats.update(failed=failed, failed_tries_s=round(time.time() - t0 - r.seconds, 2),
+                           effort=effort.used)
             return p, r
-    raise err or route.RouteError(f"{cell.name}: no placement passed the poly test in any model")
+        if effort.left <= 0:
+            break
+    why = "work budget spent" if effort.left <= 0 else "every model refused"
+    raise route.RouteError(f"{cell.name}: no placement model routes ({why}; {effort.used:g} of "
+                           f"{effort.total:g} units): {failed}")
+
+
+def _try_model(cell, model, route_timeout, effort, failed):
+    """(placement, routing) in one model, or None after recording why it was refused."""
+    for p in place.placements(cell, model, PATTERNS, effort):
+        if not route.poly_feasible(p, cell.pins, effort=effort):
+            failed.append((model, p.sites, "poly"))
+            continue
+        try:
+            return p, route.route(p, cell.pins, timeout_s=route_timeout, effort=effort)
+        except route.RouteError as e:
+            failed.append((model, p.sites, str(e)[:120]))
+            return None
+    return None
 
 
 METAL1_ONLY_LABS = ("lab1", "lab2")   # never built with Metal2 (issue 12): no v1 fallback
 V1_WIDEN = (0, 1, 2)
 
 
-def v1_place_and_route(cell, route_timeout):
+def v1_place_and_route(cell, route_timeout, effort=None):
     """Generator v1 (slot grid, Metal1 + Metal2; olkeep/v1): its proven-minimum placement,
     widened by one or two gate columns only when that does not route, as before issue 12."""
     from .v1 import place as p1, route as r1
+    effort = effort or Effort(V1_UNITS)
     err = None
     for extra in V1_WIDEN:
-        p = p1.place(cell, extra=extra)
         try:
+            p = p1.place(cell, extra=extra, effort=effort)
             tries = r1.TRIES if extra == 0 else r1.TRIES[:1]
-            r = r1.route(p, cell.pins, timeout_s=route_timeout, tries=tries)
-        except route.RouteError as e:
-            err = e
+            r = r1.route(p, cell.pins, timeout_s=route_timeout, tries=tries, effort=effort)
+        except (route.RouteError, EffortSpent) as e:
+            err = route.RouteError(f"{cell.name} (v1, {extra} extra columns): {e}")
+            if effort.left <= 0:
+                break
             continue
         p.model, p.min_sites = "v1", template.width_sites(2 * (p.G - extra) + 1)
+        r.stats["effort"] = effort.used
         return p, r
     raise err
 
@@ -72,13 +94,15 @@ def generate(cdl_path, sizing_path, out_dir=BUILD / "cells", route_timeout=route
     cell = parse_cdl(cdl_path)
     apply_sizing(cell, sizing_path)
     out = Path(out_dir) / f"{cell.name}.gds"
+    fallback = Path(cdl_path).resolve().parent.name not in METAL1_ONLY_LABS
+    v2 = Effort(CELL_UNITS - V1_UNITS * fallback)
     try:
-        p, r = place_and_route(cell, route_timeout)
+        p, r = place_and_route(cell, route_timeout, effort=v2)
     except route.RouteError as e:
-        if Path(cdl_path).resolve().parent.name in METAL1_ONLY_LABS:
+        if not fallback:
             raise
         from .v1 import draw as d1
-        p, r = v1_place_and_route(cell, route_timeout)
+        p, r = v1_place_and_route(cell, route_timeout, Effort(CELL_UNITS - v2.used))
         r.stats["v2_error"] = str(e)[:200]
         return cell, p, r, d1.draw(p, r, cell.pins, out)
     p.min_sites = p.sites - p.extra

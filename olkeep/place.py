@@ -24,11 +24,16 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from . import template
+from .effort import Effort, EffortSpent, unlimited
 from .netlist import Cell
 
 ROWS = ("N", "P")
 PHASE2_DET = 3.0   # deterministic-time budget (CP-SAT units) for the routability phase
-PROOF_DET = 600.0  # deterministic-time budget of one width's feasibility proof
+PROOF_DET = 10.0   # deterministic-time budget of one width's feasibility proof
+PROOF_UNITS = 15.0  # and of one model's whole proof (all widths), olkeep/effort.py units
+# Every CP-SAT call runs on ONE worker with a deterministic-time limit, charged to the cell's
+# work budget (olkeep/effort.py): the same answer on every machine. A proof that runs out of
+# its budget is no proof: the model's width is UNKNOWN (ProofUnknown), never claimed optimal.
 # Wall clock never decides a result: proofs and the routability phase are bounded by
 # feasibility and deterministic time; this bound only stops a run gone wrong, and hitting it
 # is an error (WallClockError), never a verdict that would differ on a loaded machine.
@@ -53,6 +58,10 @@ LADDER = ("ST", "T", "S", "C")
 
 class PlaceError(ValueError):
     """A cell that cannot be placed, or whose optimum was not proven."""
+
+
+class ProofUnknown(PlaceError):
+    """A width neither proven feasible nor infeasible within the deterministic budget."""
 
 
 class WallClockError(PlaceError):
@@ -349,12 +358,14 @@ class _Model:
             if fg[4] == fg[5]:
                 self.m.Add(self.o[f] == 1)
 
-    def solve(self, workers, det_time):
+    def solve(self, det_time, effort=None):
+        effort = effort or unlimited()
         s = cp_model.CpSolver()
         s.parameters.max_time_in_seconds = WALL_SAFETY_S
-        s.parameters.num_workers = workers
-        s.parameters.max_deterministic_time = det_time
+        s.parameters.num_workers = 1
+        s.parameters.max_deterministic_time = effort.det(det_time)
         st = s.Solve(self.m)
+        effort.spend_det(s.deterministic_time)
         if st == cp_model.UNKNOWN and s.WallTime() >= WALL_SAFETY_S * 0.99:
             raise WallClockError(f"CP-SAT stopped by the {WALL_SAFETY_S:.0f} s wall-clock safety net")
         return s, st
@@ -399,12 +410,11 @@ def _routability(mod, pins):
     m.Minimize(sum(span) + 4 * sum(terms) - 4 * sum(both) + 12 * sum(mod.split.values()))
 
 
-def _solve_width(fingers, W, model, pins, workers, det_time, phase2=False):
+def _solve_width(fingers, W, model, pins, effort, det_time, phase2=False):
     mod = _Model(fingers, max_columns(fingers), W, model, pins)
     if phase2:
         _routability(mod, pins)
-        return mod, *mod.solve(1, det_time)
-    return mod, *mod.solve(workers, det_time)
+    return mod, *mod.solve(det_time, effort)
 
 
 def _positions(fingers, cols, orient, G, tight):
@@ -457,8 +467,18 @@ def _build(cell_name, fingers, cols, orient, G, W, status, solve_s, lb, model, p
                      tight=tight, tight_nets=tn)
 
 
-def prove(cell: Cell, model="ST", workers=8):
-    """(proven minimum sites, fingers, lower bound, proof seconds) for one model."""
+def prove(cell: Cell, model="ST", effort=None):
+    """(proven minimum sites, fingers, lower bound, proof seconds) for one model. Raises
+    ProofUnknown when a width is left undecided by its deterministic budget."""
+    effort = effort or unlimited()
+    cap = Effort(min(PROOF_UNITS, effort.left))
+    try:
+        return _prove(cell, model, cap)
+    finally:
+        effort.spend_det(cap.used)
+
+
+def _prove(cell, model, effort):
     t0 = time.perf_counter()
     fingers = fingers_of(cell)
     if not fingers:
@@ -467,26 +487,31 @@ def prove(cell: Cell, model="ST", workers=8):
     W = lb
     while True:
         try:
-            mod, s, st = _solve_width(fingers, W, model, cell.pins, workers, PROOF_DET)
+            mod, s, st = _solve_width(fingers, W, model, cell.pins, effort, PROOF_DET)
+        except EffortSpent as e:
+            raise ProofUnknown(f"cell {cell.name}: minimum width not proven: model {model}, "
+                               f"UNKNOWN at {W} sites ({e})") from None
         except WallClockError as e:
             raise WallClockError(f"cell {cell.name}: minimum width not proven: {e}") from None
         if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             return W, fingers, lb, time.perf_counter() - t0
         if st != cp_model.INFEASIBLE:
-            raise PlaceError(f"cell {cell.name}: minimum width not proven: model {model}, "
-                             f"status {s.StatusName(st)} at {W} sites")
+            raise ProofUnknown(f"cell {cell.name}: minimum width not proven: model {model}, "
+                               f"{s.StatusName(st)} at {W} sites (deterministic budget "
+                               f"{PROOF_DET:g} per width, {effort.total:g} per model)")
         W += 1
         if W > lb + 4 * len(fingers) + 4:
             raise AssertionError("no feasible width: the model is wrong")
 
 
-def place(cell: Cell, model="ST", workers=8, extra=0, time_limit=None) -> Placement:
+def place(cell: Cell, model="ST", effort=None, extra=0) -> Placement:
     """Proven-minimum width in `model`, then an arrangement at that width for the router."""
     t0 = time.perf_counter()
-    W, fingers, lb, proof_s = prove(cell, model, workers)
-    mod, s, st = _solve_width(fingers, W + extra, model, cell.pins, workers, PHASE2_DET, phase2=True)
+    effort = effort or unlimited()
+    W, fingers, lb, proof_s = prove(cell, model, effort)
+    mod, s, st = _solve_width(fingers, W + extra, model, cell.pins, effort, PHASE2_DET, phase2=True)
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        mod, s, st = _solve_width(fingers, W + extra, model, cell.pins, workers, PROOF_DET)
+        mod, s, st = _solve_width(fingers, W + extra, model, cell.pins, effort, PROOF_DET)
     cols, orient, G, tset = mod.read(s)
     p = _build(cell.name, fingers, cols, orient, G, W + extra, "OPTIMAL",
                time.perf_counter() - t0, lb, model, cell.pins, tset)
@@ -495,16 +520,17 @@ def place(cell: Cell, model="ST", workers=8, extra=0, time_limit=None) -> Placem
     return p
 
 
-def placements(cell: Cell, model="ST", limit=6, workers=8):
+def placements(cell: Cell, model="ST", limit=6, effort=None):
     """Up to `limit` placements at the proven-minimum width of `model`, best for routing
     first, each with a gate pattern (gate net per column and row) the earlier ones did not
     have. Deterministic: one worker, deterministic-time limits."""
     t0 = time.perf_counter()
-    W, fingers, lb, proof_s = prove(cell, model, workers)
+    effort = effort or unlimited()
+    W, fingers, lb, proof_s = prove(cell, model, effort)
     mod = _Model(fingers, max_columns(fingers), W, model, cell.pins)
     _routability(mod, cell.pins)
     for _ in range(limit):
-        s, st = mod.solve(1, PHASE2_DET)
+        s, st = mod.solve(PHASE2_DET, effort)
         if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             return
         cols, orient, G, tset = mod.read(s)
@@ -627,7 +653,7 @@ def render(p: Placement):
     return "\n".join(lines)
 
 
-def _report(path, workers):
+def _report(path):
     from . import lab
     rows = ["# Placement: proven minimum widths", "",
             "Regenerate: `.venv/bin/python -m olkeep.place --report`", "",
@@ -648,7 +674,7 @@ def _report(path, workers):
             cols = []
             for m in LADDER:
                 try:
-                    W, _, lb, ps = prove(cell, m, workers)
+                    W, _, lb, ps = prove(cell, m, Effort(PROOF_UNITS))
                     cols.append(f"{W} ({lb}, {ps:.2f})")
                 except PlaceError as e:   # reported, not hidden: the proof ran out of its budget
                     cols.append("not proven: " + str(e).split(": ", 1)[-1][:60])
@@ -664,10 +690,9 @@ def main(argv=None):
     ap.add_argument("cell", nargs="?")
     ap.add_argument("--report", action="store_true", help="write reports/placement.md for all labs")
     ap.add_argument("--model", default="ST", choices=sorted(MODELS))
-    ap.add_argument("--workers", type=int, default=8)
     a = ap.parse_args(argv)
     if a.report:
-        _report("reports/placement.md", a.workers)
+        _report("reports/placement.md")
         return
     if not a.lab:
         ap.error("give a lab (and optionally a cell) or --report")
@@ -676,7 +701,7 @@ def main(argv=None):
     for n in names:
         cell = lab.load_cell(a.lab, n)
         print(f"== {cell.name}")
-        print(render(place(cell, a.model, a.workers)))
+        print(render(place(cell, a.model)))
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ import z3
 
 from . import geom as GM
 from . import template as T
+from .effort import EffortSpent, unlimited, z3_used
 from .place import WALL_SAFETY_S, Placement, WallClockError
 
 IMPROVE_STEPS = 10
@@ -67,8 +68,11 @@ class Routing:
     geom: object = None         # the geom.Geometry routed
 
 
-def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES) -> Routing:
+def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES, effort=None) -> Routing:
+    """Every z3 check is bounded by its resource count, charged to `effort` (the cell's
+    work budget): a try left undecided when the budget is spent is a refusal (RouteError)."""
     t0 = time.time()
+    effort = effort or unlimited()
     try:
         g = GM.build(placement, set(pins))
     except ValueError as e:
@@ -86,7 +90,7 @@ def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES) -> R
         grid.build(s, steps)
         try:
             m, stats = _descend(s, grid.cost, placement.cell, grid.nets,
-                                timeout_s - (time.time() - t0), rlimit)
+                                timeout_s - (time.time() - t0), rlimit, effort)
             break
         except RouteError:
             if i + 1 == len(tries):
@@ -366,13 +370,24 @@ class _Grid:
         return Routing(cell, nodes, joins, vedges, rails, pads, contacts, seconds=seconds, stats=stats)
 
 
-def _descend(s, cost, cell, nets, timeout_s, rlimit):
+def _check(s, rlimit, effort):
+    """s.check() under min(rlimit, what the budget has left); the work is charged."""
+    try:
+        s.set("rlimit", effort.rlimit(rlimit))
+    except EffortSpent:
+        return z3.unknown
+    before = z3_used(s)
+    res = s.check()
+    effort.spend_z3(z3_used(s) - before)
+    return res
+
+
+def _descend(s, cost, cell, nets, timeout_s, rlimit, effort):
     """First routing z3 finds, then up to IMPROVE_STEPS requests for a cheaper one, each
     bounded by z3's resource count (not the clock). Returns (model, stats)."""
     t0 = time.time()
     s.set("timeout", max(1, int(timeout_s * 1000)))
-    s.set("rlimit", rlimit)
-    res = s.check()
+    res = _check(s, rlimit, effort)
     if res == z3.unknown and timeout_s is not None and time.time() - t0 >= 0.99 * timeout_s:
         raise WallClockError(f"{cell}: z3 stopped by the wall-clock safety net ({s.reason_unknown()})")
     if res != z3.sat:
@@ -385,10 +400,9 @@ def _descend(s, cost, cell, nets, timeout_s, rlimit):
         return sum(w for b, w in cost if z3.is_true(m.eval(b, model_completion=True)))
     start = now = price(best)
     s.set("timeout", 0)
-    s.set("rlimit", IMPROVE_RLIMIT)
     for _ in range(IMPROVE_STEPS):
         s.add(z3.PbLe(cost, now - max(1, now // 10)))
-        if s.check() != z3.sat:
+        if _check(s, IMPROVE_RLIMIT, effort) != z3.sat:
             break
         best = s.model()
         now = price(best)
@@ -452,7 +466,7 @@ def check(g, routing, nets):
             raise RouteError(f"{routing.cell}: net {net} is open")
 
 
-def poly_feasible(placement: Placement, pins, rlimit=20_000_000):
+def poly_feasible(placement: Placement, pins, rlimit=20_000_000, effort=None):
     """A quick necessary test before routing: can every gate part get a contact pad, or a
     poly bar to a neighbour of its net that has one, with no two picks breaking Gat.b?
     Metal1 is ignored. False when geom finds a part with no room, or z3 proves none."""
@@ -460,8 +474,8 @@ def poly_feasible(placement: Placement, pins, rlimit=20_000_000):
         g = GM.build(placement, set(pins))
     except ValueError:
         return False
+    effort = effort or unlimited()
     s = z3.SolverFor("QF_FD")
-    s.set("rlimit", rlimit)
     pick = {c.id: z3.Bool(f"p{c.id}") for c in g.cands}
     pads = {q.id: [pick[c.id] for c in g.cands if c.part == q.id and c.x is not None] for q in g.parts}
     has = {q.id: _or(pads[q.id]) if pads[q.id] else z3.BoolVal(False) for q in g.parts}
@@ -476,4 +490,4 @@ def poly_feasible(placement: Placement, pins, rlimit=20_000_000):
             s.add(z3.AtMost(*pads[q.id], 1))
     for a, b in g.conflicts:
         s.add(z3.Not(z3.And(pick[a], pick[b])))
-    return s.check() == z3.sat
+    return _check(s, rlimit, effort) == z3.sat

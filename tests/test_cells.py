@@ -48,11 +48,15 @@ def test_width_is_proven_optimum(checked):
 
 
 def test_no_metal2_or_via1(checked):
-    # the router is Metal1 only: no cell of any lab carries Metal2 or Via1 (issue 12)
+    # v2 routes Metal1 only; lab 1 and 2 cells are never built by v1: no Metal2, no Via1
+    # (issue 12). Other labs' Metal2 is measured by olkeep/access.py (UNMET.md rows).
     import klayout.db as db
     from olkeep import template as T
     from olkeep.build import CELLS
-    _, rows = checked
+    lab_name, rows = checked
+    if lab_name not in gen.METAL1_ONLY_LABS:
+        assert all(r.get("model") == "v1" for r in rows.values() if r.get("metal2")), rows
+        return
     for name in rows:
         ly = db.Layout()
         ly.read(str(CELLS / f"{name}.gds"))

@@ -140,14 +140,20 @@ def test_unplaceable_device_names_it():
         place(c)
 
 
-def test_unproven_optimum_names_cell(monkeypatch):
+def test_unproven_optimum_is_unknown_not_optimal(monkeypatch):
     # many disjoint devices with a near-zero deterministic-time budget cannot be proven
     # optimal (a CP-SAT work count, the same on any machine)
     monkeypatch.setattr(placemod, "PROOF_DET", 0.001)
     devs = [nmos(f"N{i}", f"a{i}", f"g{i % 3}", f"b{i // 2}") for i in range(18)]
     devs += [pmos(f"P{i}", f"c{i}", f"g{i % 4}", f"b{i // 3}") for i in range(18)]
-    with pytest.raises(PlaceError, match="hard: minimum width not proven"):
-        place(Cell("hard", [], devs), workers=1)
+    with pytest.raises(placemod.ProofUnknown, match="hard: minimum width not proven"):
+        place(Cell("hard", [], devs))
+    # a whole model's proof is capped too (PROOF_UNITS), and so is a cell's budget
+    monkeypatch.setattr(placemod, "PROOF_DET", 20.0)
+    from olkeep.effort import Effort
+    e = Effort(0.001)
+    with pytest.raises(placemod.ProofUnknown, match="UNKNOWN"):
+        placemod.prove(Cell("hard", [], devs), "ST", e)
 
 
 # ---- brute force: an independent optimum for tiny cells ----
@@ -214,9 +220,17 @@ def _lab_cells():
 def test_lab_cell_proven_optimal(lab_name, cell_name):
     from olkeep import lab
     cell = lab.load_cell(lab_name, cell_name)
-    models = LADDER if lab_name in ("lab1", "lab2") else ("C",)
-    for m in models:
-        p = place(cell, m)   # proof time is reported (reports/placement.md), not a verdict
+    # lab 1/2 cells: every model proven within its deterministic budget. Labs 3-6: the
+    # split-gate models (reports/placement.md has all four); a width the budget leaves
+    # undecided is ProofUnknown, never an optimum (olk_ppi18_dff today)
+    small = lab_name in ("lab1", "lab2")
+    for m in LADDER if small else ("ST", "S"):
+        try:
+            p = place(cell, m)
+        except placemod.ProofUnknown as e:   # no claim: the build refuses this model
+            assert not small, e
+            assert "UNKNOWN" in str(e) and cell_name in str(e)
+            continue
         assert p.status == "OPTIMAL" and p.model == m
         assert p.lower_bound <= p.sites
         assert p.sites == template.width_sites_x(p.xs[-1]) or p.sites > template.width_sites_x(p.xs[-1])

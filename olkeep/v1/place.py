@@ -28,7 +28,8 @@ KIND_ROW = {"nmos": "N", "pmos": "P"}
 TOL = 1e-6
 
 
-from ..place import PlaceError, WallClockError  # noqa: E402  (one set of errors for both)
+from ..place import PROOF_DET, PlaceError, WallClockError  # noqa: E402  (one set of errors for both)
+from ..effort import EffortSpent, unlimited  # noqa: E402
 
 
 @dataclass
@@ -239,14 +240,15 @@ class _Model:
             if fg[4] == fg[5]:
                 self.m.Add(self.o[f] == 1)
 
-    def solve(self, time_limit, workers, det_time=None):
+    def solve(self, time_limit, workers, det_time=None, effort=None):
+        # one worker and a deterministic limit charged to the cell's budget: same answer anywhere
+        effort = effort or unlimited()
         s = cp_model.CpSolver()
         s.parameters.max_time_in_seconds = time_limit
-        s.parameters.num_workers = workers
-        if det_time is not None:   # one worker and a deterministic limit: same answer anywhere
-            s.parameters.max_deterministic_time = det_time
-            s.parameters.num_workers = 1
+        s.parameters.num_workers = 1
+        s.parameters.max_deterministic_time = effort.det(det_time if det_time is not None else PROOF_DET)
         st = s.Solve(self.m)
+        effort.spend_det(s.deterministic_time)
         if st == cp_model.UNKNOWN and s.WallTime() >= time_limit * 0.99:
             raise WallClockError(f"CP-SAT stopped by the {time_limit:.0f} s wall-clock safety net")
         return s, st
@@ -263,7 +265,7 @@ class _Model:
         return cols, orient
 
 
-def _minimise_columns(fingers, lb, ub, time_limit, workers):
+def _minimise_columns(fingers, lb, ub, time_limit, workers, effort=None):
     """Try G = lb, lb+1, ... with exactly G columns. Every G below the answer is proven
     infeasible, so the first feasible G is the proven optimum. Small fixed-G models
     find and refute far faster than one model minimising G over ub columns."""
@@ -273,7 +275,10 @@ def _minimise_columns(fingers, lb, ub, time_limit, workers):
         if left <= 0:
             return G, "UNKNOWN", None
         mod = _Model(fingers, G)
-        s, st = mod.solve(left, workers)
+        try:
+            s, st = mod.solve(left, workers, effort=effort)
+        except EffortSpent:
+            return G, "UNKNOWN", None
         if st == cp_model.INFEASIBLE:
             continue
         if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -283,7 +288,7 @@ def _minimise_columns(fingers, lb, ub, time_limit, workers):
     raise AssertionError("greedy upper bound was not feasible")
 
 
-def _route_friendly(fingers, G, start, time_limit, workers):
+def _route_friendly(fingers, G, start, time_limit, workers, effort=None):
     """Keep G; minimise the slot span of every signal net and favour P-over-N gates."""
     mod = _Model(fingers, G)
     m = mod.m
@@ -320,7 +325,7 @@ def _route_friendly(fingers, G, start, time_limit, workers):
     # terminal for the router to join; a net shared only through Activ costs no routing
     terms = [v for n, occ in pos.items() if n not in rails for v, _ in occ]
     m.Minimize(sum(span) - 4 * sum(both) + 6 * sum(terms))
-    s, st = mod.solve(WALL_SAFETY_S, 1, det_time=PHASE2_DET)
+    s, st = mod.solve(WALL_SAFETY_S, 1, det_time=PHASE2_DET, effort=effort)
     if st == cp_model.FEASIBLE and s.WallTime() >= WALL_SAFETY_S * 0.99:
         raise WallClockError("routability phase stopped by the wall-clock safety net")
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -339,7 +344,7 @@ def _build(cell_name, fingers, G, cols, orient, status, solve_s, lb):
                      round(solve_s, 3), lb)
 
 
-def place(cell: Cell, time_limit=WALL_SAFETY_S, workers=8, extra=0) -> Placement:
+def place(cell: Cell, time_limit=WALL_SAFETY_S, workers=1, extra=0, effort=None) -> Placement:
     """Proven-minimum G; with extra > 0 the routability phase gets G + extra columns (more
     room for the router: a cell the router cannot finish at the minimum width)."""
     t0 = time.perf_counter()
@@ -349,17 +354,17 @@ def place(cell: Cell, time_limit=WALL_SAFETY_S, workers=8, extra=0) -> Placement
     lb = lower_bound(fingers)
     ub = greedy_upper(fingers)
     try:
-        G, status, sol = _minimise_columns(fingers, lb, ub, time_limit, workers)
+        G, status, sol = _minimise_columns(fingers, lb, ub, time_limit, workers, effort)
     except WallClockError as e:
         raise WallClockError(f"cell {cell.name}: minimum width not proven: {e}") from None
     proof_s = time.perf_counter() - t0
     if status != "OPTIMAL":
-        raise PlaceError(f"cell {cell.name}: minimum width not proven within {time_limit} s "
+        raise PlaceError(f"cell {cell.name}: minimum width not proven within its deterministic budget "
                          f"(status {status} at G={G})")
     if lb > G:
         raise PlaceError(f"cell {cell.name}: lower bound {lb} exceeds solver optimum {G}")
     left = max(1.0, time_limit - (time.perf_counter() - t0))
-    cols, orient = _route_friendly(fingers, G + extra, sol, min(left, 5.0), workers)
+    cols, orient = _route_friendly(fingers, G + extra, sol, min(left, 5.0), workers, effort)
     p = _build(cell.name, fingers, G + extra, cols, orient, status, time.perf_counter() - t0, lb)
     p.extra = extra
     p.proof_s = round(proof_s, 3)

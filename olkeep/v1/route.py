@@ -52,7 +52,8 @@ def _or(args):
     return _mk(z3.Z3_mk_or, args) if len(args) > 1 else args[0]
 
 
-from ..route import RouteError  # noqa: E402  (one error for both generators)
+from ..effort import unlimited  # noqa: E402
+from ..route import RouteError, _check  # noqa: E402  (one error and one bounded check for both)
 
 
 @dataclass
@@ -112,17 +113,19 @@ def terminals(placement: Placement, pins):
     return where, contacts, needs, rails
 
 
-def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES) -> Routing:
+def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES, effort=None) -> Routing:
     """Route or raise RouteError. tries: (reach layers, z3 resource units) in order; the
     resource bound is the same on any machine, timeout_s (wall) is only a safety net."""
     t0 = time.time()
+    effort = effort or unlimited()
     where, contacts, needs, rails = terminals(placement, set(pins))
     g = _Grid(placement, where, contacts, needs, rails, set(pins))
     for i, (steps, rlimit) in enumerate(tries):
         s = z3.SolverFor("QF_FD")
         g.build(s, steps)
         try:
-            m, stats = _descend(s, g.cost, placement.cell, g.nets, timeout_s - (time.time() - t0), rlimit)
+            m, stats = _descend(s, g.cost, placement.cell, g.nets, timeout_s - (time.time() - t0), rlimit,
+                                effort)
             break
         except RouteError:
             # a short reach bound may make it unsat, and z3's search differs with the
@@ -423,14 +426,13 @@ class _Grid:
         return out
 
 
-def _descend(s, cost, cell, nets, timeout_s, rlimit):
+def _descend(s, cost, cell, nets, timeout_s, rlimit, effort):
     """First routing z3 finds, then up to IMPROVE_STEPS requests for one at least 10%
     cheaper, each bounded by IMPROVE_RLIMIT of z3 resource units (not the clock, so the result is the same
     on any machine). Returns (model, stats)."""
     t0 = time.time()
     s.set("timeout", max(1, int(timeout_s * 1000)))
-    s.set("rlimit", rlimit)
-    res = s.check()
+    res = _check(s, rlimit, effort)   # charged to the cell's work budget (olkeep/effort.py)
     if res == z3.unknown and timeout_s is not None and time.time() - t0 >= 0.99 * timeout_s:
         # the wall clock, not the resource count, stopped z3: not a verdict on the cell
         # (z3 says "canceled" for both, so the elapsed time tells them apart)
@@ -447,10 +449,9 @@ def _descend(s, cost, cell, nets, timeout_s, rlimit):
     # improvement steps are bounded by z3's resource count, not the clock, so the routing
     # (and so the layout) is the same on any machine
     s.set("timeout", 0)
-    s.set("rlimit", IMPROVE_RLIMIT)
     for _ in range(IMPROVE_STEPS):
         s.add(z3.PbLe(cost, now - max(1, now // 10)))
-        if s.check() != z3.sat:
+        if _check(s, IMPROVE_RLIMIT, effort) != z3.sat:
             break
         best = s.model()
         now = price(best)

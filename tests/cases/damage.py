@@ -149,3 +149,16 @@ def cut_metal2_straps(gds, name, path):
         ym = round((b.bottom + b.top) / 2, 2)
         c.cut("Metal2", b.left - 0.01, ym - 0.15, b.right + 0.01, ym + 0.15)
     return c.write(path)
+
+
+def cut_metal1_at_middle(gds, name, path, gap=0.30):
+    """Every Metal1 shape crossing the row's middle (between the N and P halves) cut across
+    it (a `gap` um band), so the nets joined there through Metal1 fall apart. For cells whose
+    N-P connections run on Metal1 only (generator v2, issue 12), in place of the Metal2 straps."""
+    c = Cell(gds, name)
+    ym = T.HEIGHT / 2
+    m1 = c.r("Metal1").merged()
+    crossing = m1 & c.box(-1, ym - gap / 2, 1000, ym + gap / 2)
+    assert not crossing.is_empty(), f"{name} has no Metal1 across its middle"
+    c.cut("Metal1", -1, ym - gap / 2, 1000, ym + gap / 2)
+    return c.write(path)
