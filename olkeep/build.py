@@ -98,12 +98,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("labs", nargs="+")
     ap.add_argument("-j", "--jobs", type=int, default=None)
+    ap.add_argument("--bench", help="write a table of each cell's work units and CPU time here")
     a = ap.parse_args(argv)
-    bad = 0
+    bad, table = 0, []
     for lab in a.labs:
         t = time.time()
         res = build_lab(lab, a.jobs)
         for name, r in res.items():
+            table.append(_bench_row(lab, name, r))
             if "error" in r:
                 bad += 1
                 print(f"  {name}: FAILED {r['error']}")
@@ -111,7 +113,30 @@ def main(argv=None):
                 print(f"  {name}: {r['sites']} sites, route {r['route_s']}s, Metal2 {r['metal2']}"
                       f"{' (cached)' if r.get('cached') else ''}")
         print(f"[stage] build {lab}: {time.time() - t:.1f}s wall")
+    if a.bench:
+        Path(a.bench).write_text("\n".join(BENCH_HEAD + table) + "\n")
     raise SystemExit(1 if bad else 0)
+
+
+BENCH_HEAD = [
+    "# Generator bench: what each reference cell's build costs", "",
+    "Command: `.venv/bin/python -m olkeep.build lab1 lab2 lab3 lab4 lab5 lab6 -j 3 --bench "
+    "reports/bench-gen.md` (from the build records under build/cells; `rm -rf build/cells` first "
+    "to measure from scratch). Each cell is built in its own process on one core; `CPU s` is that "
+    "process's CPU time, `wall s` its wall time on the shared machine. Every solver call is bounded "
+    "by the cell's work budget (olkeep/effort.py, olkeep/gen.py CELL_UNITS / V1_UNITS), so a "
+    "cell's verdict is the same on any machine; `work units` is the part used by the engine that "
+    "built it (v2, or v1 after v2 refused).", "",
+    "| lab | cell | built | sites | model | work units | CPU s | wall s |",
+    "|---|---|---|---|---|---|---|---|"]
+
+
+def _bench_row(lab, name, r):
+    """One line of the generator bench: what the cell's build cost (from its build record)."""
+    if "error" in r:
+        return f"| {lab} | {name} | refused: {r['error'][:160].replace('|', '/')} | - | - | - | {r.get('cpu_s')} | {r.get('wall_s')} |"
+    return (f"| {lab} | {name} | yes | {r['sites']} | {r['model']} | {r['route'].get('effort')} | "
+            f"{r.get('cpu_s')} | {r.get('wall_s')} |")
 
 
 if __name__ == "__main__":

@@ -12,12 +12,13 @@ BUILD = Path(__file__).resolve().parent.parent / "build"
 
 
 PATTERNS = 3      # placements (distinct gate patterns) tried per model at its proven width
-# One work budget per cell (olkeep/effort.py units; a unit is a CP-SAT deterministic second or
-# 5M z3 resource units, about 1-2 CPU s here): CELL_UNITS bounds a cell's build to ~90 s of CPU
-# on one core, with the same verdict on any machine. In labs with the v1 fallback, V1_UNITS of
-# it are kept for v1 and v2's model ladder gets the rest.
-CELL_UNITS = 45.0
-V1_UNITS = 20.0
+# One work budget per cell (olkeep/effort.py units: a CP-SAT deterministic second or 5M z3
+# resource units; 1-2.8 CPU s each on the shared 8-core machine, see reports/bench-gen.md).
+# CELL_UNITS bounds a cell's build, with the same verdict on any machine. In labs with the
+# v1 fallback, V1_UNITS of it are kept for v1 (olk_dr_mux2 needs 36.6 there) and v2's model
+# ladder gets the rest; lab 1/2 cells give v2 all of it.
+CELL_UNITS = 42.0
+V1_UNITS = 37.0
 
 
 def place_and_route(cell, route_timeout, ladder=place.LADDER, effort=None):

@@ -246,11 +246,20 @@ def _candidates(g: Geometry, own):
     for a in g.cands:
         for b in g.cands:
             if a.id < b.id and {a.part, a.other} != {b.part, b.other}:
-                if clash(a.shapes, b.shapes, g.parts[a.part].net == g.parts[b.part].net):
+                if clash(a.shapes, b.shapes, g.parts[a.part].net == g.parts[b.part].net) or \
+                        _cont_clash(a.cont, b.cont):
                     g.conflicts.add((a.id, b.id))
     for part in g.parts:
         if not any(part.id in (c.part, c.other) for c in g.cands):
             raise ValueError(f"{g.p.cell}: gate {part.net} at x={part.x} has no room for a contact pad")
+
+
+def _cont_clash(ca, cb):
+    """Two gate contacts nearer than Cnt.b break it whatever their nets: overlapping ones
+    merge into a contact bar (CntB rules), touching or close ones break Cnt.b."""
+    if ca is None or cb is None:
+        return False
+    return box_dist(ca, cb) < T.CNT_S - 1e-9 or (ca != cb and box_dist(ca, cb) == 0)
 
 
 def _pad_xs(g, part):

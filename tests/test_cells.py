@@ -44,7 +44,8 @@ def test_width_is_proven_optimum(checked):
         assert r["status"] == "OPTIMAL", name
         assert r["sites"] == int(r["sites"]), name
         assert r["sites"] == r["optimum"], name
-        assert r["lower_bound"] <= r["G"], name
+        # v2's bound is in sites, v1's (slot model) in gate columns
+        assert r["lower_bound"] <= (r["G"] if r["model"] == "v1" else r["sites"]), name
 
 
 def test_no_metal2_or_via1(checked):
@@ -83,7 +84,8 @@ def test_floating_gate_is_named():
 def test_unroutable_names_nets_and_writes_no_gds(tmp_path, monkeypatch):
     # z3 given one resource unit per try finds no routing on any machine, however fast:
     # the failure rests on a resource count, not on the clock
-    monkeypatch.setattr(route, "TRIES", ((8, 1), (16, 1)))
+    orig = route.route
+    monkeypatch.setattr(route, "route", lambda p, pins, **k: orig(p, pins, **{**k, "tries": ((8, 1), (16, 1))}))
     cell = lab.load_lab("lab1").cells[0]
     with pytest.raises(route.RouteError, match=r"nets \[.*'CLK'"):
         gen.generate(cell.cdl, cell.sizing, tmp_path)

@@ -17,7 +17,7 @@ def make(ref, out):
     T = damage.T
     w = c.boundary().width()
     rows = ((T.SUBTIE_ACTIV[1] + 0.01, T.HEIGHT / 2), (T.HEIGHT / 2, T.WELLTIE_ACTIV[0] - 0.01))
-    best = None
+    cands = []
     for k in range(1, int(round(w / 0.005))):
         x = round(k * 0.005, 3)
         if any(_crosses(c, n, x, -1, 5) for n in ("Cont", "Via1")):
@@ -27,9 +27,13 @@ def make(ref, out):
         breaks = sum(not _crosses(c, "Activ", x, *r) for r in rows)
         inner = min(x, w - x)          # prefer a break inside the cell, not at its edge
         poly = _crosses(c, "GatPoly", x, -1, 5)
-        score = (breaks, not poly, inner)
-        if breaks and (best is None or score > best[0]):
-            best = (score, x)
-    assert best, "no column to widen at"
-    damage.stretch(c, best[1], T.SITE)
-    return c.write(out / "submission.gds")
+        if breaks:
+            cands.append(((breaks, not poly, inner), x))
+    # best first; stretch() refuses a column a contact edge lies within 1 nm of: take the next
+    for _, x in sorted(cands, reverse=True):
+        try:
+            damage.stretch(c, x, T.SITE)
+        except ValueError:
+            continue
+        return c.write(out / "submission.gds")
+    raise AssertionError("no column to widen at")
