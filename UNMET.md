@@ -12,56 +12,30 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 
 | id | figure | aim | measured | command | cause |
 |---|---|---|---|---|---|
-| build olk_dr_xor2 | lab 3 dual-rail XOR2 reference builds (routed, DRC/LVS clean) | builds | RouteError: no routing exists | `make lab3` | channel out of capacity without poly routing (issue 12) |
-| build olk_tgms_dff | lab 5 16T TG master-slave FF builds | builds | RouteError: no routing exists | `make lab5` | issue 12 |
-| build olk_lp16_dff | lab 5 16T low-power FF builds | builds | RouteError: no routing exists | `make lab5` | issue 12 |
-| build olk_ppi18_dff | lab 5 18T push-pull-isolation FF builds | builds | RouteError: no routing exists | `make lab5` | issue 12 |
-| build olk_crsa_dff | lab 6 21T charge-recycling SAFF builds | builds | RouteError: no routing exists | `make lab6` | issue 12 |
+| build olk_dr_xor2 | lab 3 dual-rail XOR2 reference builds (routed, DRC/LVS clean) | builds | RouteError: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits for nets ['A', 'A_N', 'B', ' | `make lab3` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
+| build olk_tgms_dff | lab 5 16T TG master-slave FF builds | builds | RouteError: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
+| build olk_lp16_dff | lab 5 16T low-power FF builds | builds | RouteError: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits for nets ['CLK', 'CLK_N',  | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
+| build olk_ppi18_dff | lab 5 18T push-pull-isolation FF builds | builds | RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'V | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
+| build olk_crsa_dff | lab 6 21T charge-recycling SAFF builds | builds | RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', | `make lab6` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
 | sites lab1 | lab 1's twelve reference cells, total width (issue 12) | <= 84 sites | 96 sites | `make lab1` | Metal1-only routing finds no routing for the split-gate (ST) placements (76 sites in all) with today's sizing (0.90 um N stacks, 1.06 um P fingers leave no channel room for split-column pads); or2_k/nk and or4_k fall back to model C |
 | sites olk_dr_mux2 | lab 3 dual-rail MUX2 width (issue 12) | <= 16 sites | 18 sites | `make lab3` | built by the v1 fallback (Metal2, widened); v2 does not route it Metal1-only |
-| width olk_dr_mux2 | reference width equals the placer's proven optimum | 16 sites | 18 sites | `make lab3` | the optimum placement does not route (issue 12) |
-| width olk_se10_dff | reference width equals the placer's proven optimum | 9 sites | 10 sites | `make lab5` | the optimum placement does not route (issue 12) |
-| report lab1.md: extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (keeper) evaluate delay vs kit static AND2 | <= 0.6 | 1.04 | `make lab1-report` | single-finger 0.9 um stacks, 96.6 ps clock slew (issue 14) |
-| report lab1.md: extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (no keeper) evaluate delay vs kit static AND2 | <= 0.6 | 0.90 | `make lab1-report` | as above (issue 14) |
+| width olk_dr_mux2 | reference width equals the placer's proven optimum | 16 sites | 18 sites (optimum 16) | `make lab3` | the optimum placement does not route (issue 12) |
+| width olk_se10_dff | reference width equals the placer's proven optimum | 9 sites | 10 sites (optimum 9) | `make lab5` | the optimum placement does not route (issue 12) |
+| report lab1.md: extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (keeper) evaluate delay vs kit static AND2 | <= 0.6 | Target (extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C): 164.3 ps vs kit rise 158.5 ps / fall 135.3 ps: ratio 1.04 to the kit's ris | `make lab1-report` | single-finger 0.9 um stacks, 96.6 ps clock slew (issue 14) |
+| report lab1.md: extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (no keeper) evaluate delay vs kit static AND2 | <= 0.6 | Target (extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C): 142.6 ps vs kit rise 158.5 ps / fall 135.3 ps: ratio 0.90 to the kit's ri | `make lab1-report` | as above (issue 14) |
 | access olk_dom_buf_k | lab1 olk_dom_buf_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (A, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_buf_k | lab1 olk_dom_buf_k: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 8/9 tracks (89 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_buf_k | lab1 olk_dom_buf_k: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 25.8 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
 | access olk_dom_buf_nk | lab1 olk_dom_buf_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (A, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_buf_nk | lab1 olk_dom_buf_nk: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 4/7 tracks (57 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_buf_nk | lab1 olk_dom_buf_nk: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 13.6 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
 | access olk_dom_and2_k | lab1 olk_dom_and2_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 4 signal pins without an on-track point (A, B, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_and2_k | lab1 olk_dom_and2_k: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 9/10 tracks (90 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_and2_k | lab1 olk_dom_and2_k: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 25.7 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
 | access olk_dom_and2_nk | lab1 olk_dom_and2_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 4 signal pins without an on-track point (A, B, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_and2_nk | lab1 olk_dom_and2_nk: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 7/8 tracks (88 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_and2_nk | lab1 olk_dom_and2_nk: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 21.8 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
 | access olk_dom_and3_k | lab1 olk_dom_and3_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 5 of 5 signal pins without an on-track point (A, B, C, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_and3_k | lab1 olk_dom_and3_k: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 10/11 tracks (91 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_and3_k | lab1 olk_dom_and3_k: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 24.1 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
 | access olk_dom_and3_nk | lab1 olk_dom_and3_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 5 of 5 signal pins without an on-track point (A, B, C, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_and3_nk | lab1 olk_dom_and3_nk: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 8/9 tracks (89 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_and3_nk | lab1 olk_dom_and3_nk: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 22.9 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
 | access olk_dom_or2_k | lab1 olk_dom_or2_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 4 signal pins without an on-track point (A, B, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_or2_k | lab1 olk_dom_or2_k: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 9/10 tracks (90 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_or2_k | lab1 olk_dom_or2_k: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 18.0 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
 | access olk_dom_or2_nk | lab1 olk_dom_or2_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 4 signal pins without an on-track point (A, B, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_or2_nk | lab1 olk_dom_or2_nk: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 6/8 tracks (75 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_or2_nk | lab1 olk_dom_or2_nk: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 14.4 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
 | access olk_dom_or4_k | lab1 olk_dom_or4_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 6 of 6 signal pins without an on-track point (A, B, C, CLK, D, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_or4_k | lab1 olk_dom_or4_k: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 11/12 tracks (92 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_or4_k | lab1 olk_dom_or4_k: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 25.9 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
 | access olk_dom_or4_nk | lab1 olk_dom_or4_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 6 of 6 signal pins without an on-track point (A, B, C, CLK, D, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_or4_nk | lab1 olk_dom_or4_nk: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 9/10 tracks (90 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_or4_nk | lab1 olk_dom_or4_nk: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 26.6 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
-| access olk_dom_ao22_k | lab1 olk_dom_ao22_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 5 of 6 signal pins without an on-track point (A1, A2, B1, B2, CLK) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_ao22_k | lab1 olk_dom_ao22_k: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 9/12 tracks (75 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_ao22_k | lab1 olk_dom_ao22_k: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 20.3 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
-| access olk_dom_ao22_nk | lab1 olk_dom_ao22_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 5 of 6 signal pins without an on-track point (A1, A2, B1, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_dom_ao22_nk | lab1 olk_dom_ao22_nk: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 8/10 tracks (80 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_dom_ao22_nk | lab1 olk_dom_ao22_nk: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 18.6 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
+| access olk_dom_ao22_k | lab1 olk_dom_ao22_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 6 of 6 signal pins without an on-track point (A1, A2, B1, B2, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
+| access olk_dom_ao22_nk | lab1 olk_dom_ao22_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 6 of 6 signal pins without an on-track point (A1, A2, B1, B2, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | access olk_domfl_and2 | lab2 olk_domfl_and2: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 4 signal pins without an on-track point (A, B, CLKD, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_domfl_and2 | lab2 olk_domfl_and2: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 8/10 tracks (80 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| metal2 olk_domfl_and2 | lab2 olk_domfl_and2: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 18.3 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
 | access olk_dr_mux2 | lab3 olk_dr_mux2: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 9 of 9 signal pins without an on-track point (A0, A0_N, A1, A1_N, CLK, S, S_N, X, X_N) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | blockage olk_dr_mux2 | lab3 olk_dr_mux2: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 17/19 tracks (89 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
 | access olk_c2mos_latch | lab4 olk_c2mos_latch: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (CLK, D, Q) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
@@ -69,4 +43,4 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | access olk_tspc_dff | lab4 olk_tspc_dff: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (CLK, D, Q) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | blockage olk_tspc_dff | lab4 olk_tspc_dff: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 9/10 tracks (90 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
 | access olk_se10_dff | lab5 olk_se10_dff: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 5 of 5 signal pins without an on-track point (CLK, CLK_N, D, Q, Q_N) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_se10_dff | lab5 olk_se10_dff: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 9/11 tracks (82 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
+| blockage olk_se10_dff | lab5 olk_se10_dff: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 10/11 tracks (91 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |

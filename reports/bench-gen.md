@@ -1,21 +1,28 @@
-# Generator benchmark (make bench-gen)
+# Generator bench: what each reference cell's build costs
 
-Command: `make bench-gen` — placer on all 22 cells (reports/placement.md), then every lab 1 cell built from scratch on one process (`.venv/bin/python -m olkeep.build lab1 -j 1`). Measured 2026-12-16 on the 8-core machine while other jobs ran; whole target 4 min 01 s wall.
+Command: `.venv/bin/python -m olkeep.build lab1 lab2 lab3 lab4 lab5 lab6 -j 3 --bench reports/bench-gen.md` (from the build records under build/cells; `rm -rf build/cells` first to measure from scratch). Each cell is built in its own process on one core; `CPU s` is that process's CPU time, `wall s` its wall time on the shared machine. Every solver call is bounded by the cell's work budget (olkeep/effort.py, olkeep/gen.py CELL_UNITS / V1_UNITS), so a cell's verdict is the same on any machine; `work units` is the part used by the engine that built it (v2, or v1 after v2 refused).
 
-Targets: placement proven optimal in under 10 s per cell (all 22: see placement.md, proof <= 0.6 s); routing under 60 s per lab 1 cell on one core.
-
-```
-  olk_dom_buf_k: 8 sites, route 15.56s, Metal2 4
-  olk_dom_buf_nk: 6 sites, route 8.68s, Metal2 2
-  olk_dom_and2_k: 9 sites, route 15.99s, Metal2 3
-  olk_dom_and2_nk: 7 sites, route 15.84s, Metal2 2
-  olk_dom_and3_k: 10 sites, route 41.85s, Metal2 4
-  olk_dom_and3_nk: 8 sites, route 18.52s, Metal2 4
-  olk_dom_or2_k: 9 sites, route 17.78s, Metal2 3
-  olk_dom_or2_nk: 7 sites, route 11.69s, Metal2 2
-  olk_dom_or4_k: 11 sites, route 17.79s, Metal2 3
-  olk_dom_or4_nk: 9 sites, route 13.37s, Metal2 3
-  olk_dom_ao22_k: 11 sites, route 14.43s, Metal2 5
-  olk_dom_ao22_nk: 9 sites, route 16.62s, Metal2 4
-[stage] build lab1: 211.6s wall
-```
+| lab | cell | built | sites | model | work units | CPU s | wall s |
+|---|---|---|---|---|---|---|---|
+| lab1 | olk_dom_buf_k | yes | 7 | T | 8.0 | 15.29 | 16.71 |
+| lab1 | olk_dom_buf_nk | yes | 5 | ST | 3.92 | 7.38 | 7.42 |
+| lab1 | olk_dom_and2_k | yes | 8 | T | 5.49 | 13.13 | 13.36 |
+| lab1 | olk_dom_and2_nk | yes | 6 | T | 4.85 | 8.45 | 8.48 |
+| lab1 | olk_dom_and3_k | yes | 9 | T | 9.2 | 16.48 | 16.11 |
+| lab1 | olk_dom_and3_nk | yes | 7 | T | 10.14 | 16.98 | 15.98 |
+| lab1 | olk_dom_or2_k | yes | 9 | C | 13.34 | 29.98 | 31.0 |
+| lab1 | olk_dom_or2_nk | yes | 7 | C | 18.37 | 26.14 | 27.61 |
+| lab1 | olk_dom_or4_k | yes | 11 | C | 39.22 | 69.15 | 75.83 |
+| lab1 | olk_dom_or4_nk | yes | 9 | T | 9.31 | 20.95 | 22.37 |
+| lab1 | olk_dom_ao22_k | yes | 10 | T | 18.3 | 33.03 | 35.0 |
+| lab1 | olk_dom_ao22_nk | yes | 8 | T | 6.24 | 13.93 | 14.11 |
+| lab2 | olk_domfl_and2 | yes | 8 | T | 9.68 | 22.21 | 21.12 |
+| lab3 | olk_dr_xor2 | refused: RouteError: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits for nets ['A', 'A_N', 'B', 'B_N', 'CLK', 'VDD', 'VSS', 'X', 'X_N', ' | - | - | - | 107.74 | 117.99 |
+| lab3 | olk_dr_mux2 | yes | 18 | v1 | 36.64 | 105.13 | 110.41 |
+| lab4 | olk_c2mos_latch | yes | 7 | v1 | 9.32 | 35.33 | 35.2 |
+| lab4 | olk_tspc_dff | yes | 9 | v1 | 10.17 | 41.01 | 41.2 |
+| lab5 | olk_tgms_dff | refused: RouteError: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 's1', 's3'] | - | - | - | 98.9 | 322.36 |
+| lab5 | olk_se10_dff | yes | 10 | v1 | 25.27 | 78.89 | 237.36 |
+| lab5 | olk_lp16_dff | refused: RouteError: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 's1' | - | - | - | 99.3 | 218.71 |
+| lab5 | olk_ppi18_dff | refused: RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 'mp', 's1' | - | - | - | 110.8 | 274.76 |
+| lab6 | olk_crsa_dff | refused: RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', 'SLEEP', 'VDD', 'VSS', 'rn', 'sn', 'vv' | - | - | - | 114.76 | 165.77 |

@@ -2,66 +2,68 @@
 
 Command: `.venv/bin/python -m olkeep.check lab1 lab2 lab3 lab4 lab5 lab6 --report` (`make lab1` ... builds and checks one lab). Times are wall seconds on the machine that ran it; a cached cell counts 0 in the build time.
 
+Models (olkeep/place.py, reports/placement.md): ST split gates + tight stacks, T tight stacks, S split gates, C one gate net per column, all nodes contacted. A cell is built from the richest model whose proven-minimum placements route; 'proven optimum' is that model's; a model whose proof its deterministic budget leaves UNKNOWN is refused, never claimed optimal. v2 routes Metal1 only (no Via1, no Metal2). Model v1 is the old slot generator (olkeep/v1, Metal1 + Metal2), used for cells of labs 3-6 that v2 cannot build, at v1's proven optimum (widened by gate columns only where that does not route). Every build is bounded by a work budget (olkeep/effort.py; `effort` = units used, about CPU seconds), `cpu s` is the measured CPU time of the cell's build process.
+
 ## lab1
 
-Stage wall times: build 4.9 s, one kit DRC run for all cells in all arrangements 27.1 s, DRC+LVS stage 27.2 s. Kit static neighbours (sites): sg13g2_and2_1 5, sg13g2_or4_1 8.
+Stage wall times: build 44.0 s, one kit DRC run for all cells in all arrangements 145.4 s, DRC+LVS stage 175.2 s. Kit static neighbours (sites): sg13g2_and2_1 5, sg13g2_or4_1 8.
 
-| cell | sites | proven optimum (G gate columns) | status | non-solver bound on G | place s | route s | Metal2 shapes | vias | pins without access pad | DRC (all arrangements) | LVS |
+| cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_dom_buf_k | 8 | 8 (G=6) | OPTIMAL | 6 | 0.106 | 10.04 | 2 | 5 | A | clean | match |
-| olk_dom_buf_nk | 6 | 6 (G=4) | OPTIMAL | 4 | 0.045 | 8.63 | 2 | 4 | - | clean | match |
-| olk_dom_and2_k | 9 | 9 (G=7) | OPTIMAL | 7 | 0.269 | 20.62 | 2 | 6 | - | clean | match |
-| olk_dom_and2_nk | 7 | 7 (G=5) | OPTIMAL | 5 | 0.068 | 16.31 | 2 | 4 | - | clean | match |
-| olk_dom_and3_k | 10 | 10 (G=8) | OPTIMAL | 8 | 0.577 | 19.86 | 3 | 9 | - | clean | match |
-| olk_dom_and3_nk | 8 | 8 (G=6) | OPTIMAL | 6 | 0.09 | 12.87 | 4 | 7 | - | clean | match |
-| olk_dom_or2_k | 9 | 9 (G=7) | OPTIMAL | 7 | 0.317 | 12.98 | 4 | 9 | B | clean | match |
-| olk_dom_or2_nk | 7 | 7 (G=5) | OPTIMAL | 5 | 0.071 | 18.38 | 2 | 5 | CLK | clean | match |
-| olk_dom_or4_k | 11 | 11 (G=9) | OPTIMAL | 9 | 0.611 | 15.69 | 4 | 10 | C, CLK, D | clean | match |
-| olk_dom_or4_nk | 9 | 9 (G=7) | OPTIMAL | 7 | 0.107 | 15.36 | 3 | 8 | A, C | clean | match |
-| olk_dom_ao22_k | 11 | 11 (G=9) | OPTIMAL | 9 | 1.979 | 10.89 | 4 | 9 | A1 | clean | match |
-| olk_dom_ao22_nk | 9 | 9 (G=7) | OPTIMAL | 7 | 0.138 | 13.63 | 3 | 6 | A2 | clean | match |
+| olk_dom_buf_k | 7 | T | 7 | ST 6: poly test x3 | 0.595 | 15.03 | 8.0 | 15.29 | 0 | clean | match |
+| olk_dom_buf_nk | 5 | ST | 5 | - | 0.161 | 7.16 | 3.92 | 7.38 | 0 | clean | match |
+| olk_dom_and2_k | 8 | T | 8 | ST 6: poly test x3 | 2.573 | 9.41 | 5.49 | 13.13 | 0 | clean | match |
+| olk_dom_and2_nk | 6 | T | 6 | ST 5: poly test x2 | 0.336 | 7.42 | 4.85 | 8.45 | 0 | clean | match |
+| olk_dom_and3_k | 9 | T | 9 | ST 6: poly test x3 | 7.901 | 5.84 | 9.2 | 16.48 | 0 | clean | match |
+| olk_dom_and3_nk | 7 | T | 7 | ST 6: poly test x3 | 0.594 | 14.11 | 10.14 | 16.98 | 0 | clean | match |
+| olk_dom_or2_k | 9 | C | 9 | ST 6: poly test x3; T 8: router: no routing x1; S 7: poly test x3 | 4.222 | 16.23 | 13.34 | 29.98 | 0 | clean | match |
+| olk_dom_or2_nk | 7 | C | 7 | ST 6: router: no routing x1; T 6: router: no routing x1; S 6: poly test x3 | 0.207 | 7.57 | 18.37 | 26.14 | 0 | clean | match |
+| olk_dom_or4_k | 11 | C | 11 | ST 8: poly test x3; T 10: poly test x1; T 10: router: no routing x1; S 8: poly test x3 | 6.941 | 15.16 | 39.22 | 69.15 | 0 | clean | match |
+| olk_dom_or4_nk | 9 | T | 9 | ST 8: poly test x3 | 4.755 | 12.05 | 9.31 | 20.95 | 0 | clean | match |
+| olk_dom_ao22_k | 10 | T | 10 | ST 7: poly test x3 | 14.949 | 16.17 | 18.3 | 33.03 | 0 | clean | match |
+| olk_dom_ao22_nk | 8 | T | 8 | ST 7: poly test x3 | 2.357 | 8.68 | 6.24 | 13.93 | 0 | clean | match |
 
 ## lab2
 
-Stage wall times: build 1.2 s, one kit DRC run for all cells in all arrangements 10.5 s, DRC+LVS stage 10.5 s. Kit static neighbours (sites): -.
+Stage wall times: build 2.4 s, one kit DRC run for all cells in all arrangements 32.5 s, DRC+LVS stage 32.5 s. Kit static neighbours (sites): -.
 
-| cell | sites | proven optimum (G gate columns) | status | non-solver bound on G | place s | route s | Metal2 shapes | vias | pins without access pad | DRC (all arrangements) | LVS |
+| cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_domfl_and2 | 9 | 9 (G=7) | OPTIMAL | 7 | 0.312 | 9.64 | 3 | 8 | - | clean | match |
+| olk_domfl_and2 | 8 | T | 8 | ST 6: poly test x3 | 2.532 | 17.11 | 9.68 | 22.21 | 0 | clean | match |
 
 ## lab3
 
-Stage wall times: build 89.1 s, one kit DRC run for all cells in all arrangements 9.5 s, DRC+LVS stage 9.6 s. Kit static neighbours (sites): sg13g2_xor2_1 8, sg13g2_mux2_1 10.
+Stage wall times: build 5.3 s, one kit DRC run for all cells in all arrangements 45.7 s, DRC+LVS stage 45.8 s. Kit static neighbours (sites): sg13g2_xor2_1 8, sg13g2_mux2_1 10.
 
-| cell | sites | proven optimum (G gate columns) | status | non-solver bound on G | place s | route s | Metal2 shapes | vias | pins without access pad | DRC (all arrangements) | LVS |
+| cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_dr_xor2 | - | - | not built: RouteError: olk_dr_xor2: no routing exists for nets ['A', 'A_N', 'B', 'B_N', 'CLK', 'VDD', 'VSS', 'X', 'X_N', 'dyn', 'dyn_n', 'foot', 'nb', 'nbn'] | | | | | | | | |
-| olk_dr_mux2 | 18 | 16 (G=14, drawn 1 wider for routing) | OPTIMAL | 14 | 6.673 | 19.12 | 7 | 15 | A0, A1, A1_N, CLK | clean | match |
+| olk_dr_xor2 | - | - | - | not built: RouteError: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits for nets ['A', 'A_N', 'B', 'B_N', 'CLK', 'VDD', 'VSS', 'X', 'X_N', 'dyn', 'dyn_n', 'foot', 'nb', 'nbn'] | | | | 107.74 | | | |
+| olk_dr_mux2 | 18 | v1 | 16 | - | 9.325 | 40.72 | 36.64 | 105.13 | 6 | clean | match |
 
 ## lab4
 
-Stage wall times: build 1.6 s, one kit DRC run for all cells in all arrangements 10.7 s, DRC+LVS stage 10.7 s. Kit static neighbours (sites): -.
+Stage wall times: build 5.0 s, one kit DRC run for all cells in all arrangements 21.0 s, DRC+LVS stage 21.1 s. Kit static neighbours (sites): sg13g2_dlhq_1 (latch), sg13g2_dfrbp_1 29.
 
-| cell | sites | proven optimum (G gate columns) | status | non-solver bound on G | place s | route s | Metal2 shapes | vias | pins without access pad | DRC (all arrangements) | LVS |
+| cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_c2mos_latch | 7 | 7 (G=5) | OPTIMAL | 5 | 0.038 | 27.37 | 3 | 6 | D | clean | match |
-| olk_tspc_dff | 9 | 9 (G=7) | OPTIMAL | 7 | 0.116 | 15.83 | 4 | 8 | - | clean | match |
+| olk_c2mos_latch | 7 | v1 | 7 | - | 0.062 | 20.52 | 9.32 | 35.33 | 3 | clean | match |
+| olk_tspc_dff | 9 | v1 | 9 | - | 0.214 | 24.7 | 10.17 | 41.01 | 4 | clean | match |
 
 ## lab5
 
-Stage wall times: build 57.5 s, one kit DRC run for all cells in all arrangements 9.3 s, DRC+LVS stage 9.3 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
+Stage wall times: build 4.1 s, one kit DRC run for all cells in all arrangements 16.6 s, DRC+LVS stage 16.6 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
 
-| cell | sites | proven optimum (G gate columns) | status | non-solver bound on G | place s | route s | Metal2 shapes | vias | pins without access pad | DRC (all arrangements) | LVS |
+| cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_tgms_dff | - | - | not built: RouteError: olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 's1', 's3'] | | | | | | | | |
-| olk_se10_dff | 10 | 9 (G=7, drawn 1 wider for routing) | OPTIMAL | 7 | 0.662 | 18.2 | 6 | 14 | CLK | clean | match |
-| olk_lp16_dff | - | - | not built: RouteError: olk_lp16_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 's1', 'sa'] | | | | | | | | |
-| olk_ppi18_dff | - | - | not built: RouteError: olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 'mp', 's1', 's3'] | | | | | | | | |
+| olk_tgms_dff | - | - | - | not built: RouteError: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 's1', 's3'] | | | | 98.9 | | | |
+| olk_se10_dff | 10 | v1 | 9 | - | 2.416 | 48.93 | 25.27 | 78.89 | 5 | clean | match |
+| olk_lp16_dff | - | - | - | not built: RouteError: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 's1', 'sa'] | | | | 99.3 | | | |
+| olk_ppi18_dff | - | - | - | not built: RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 'mp', 's1', 's3'] | | | | 110.8 | | | |
 
 ## lab6
 
-Stage wall times: build 72.3 s, one kit DRC run for all cells in all arrangements 0 s, DRC+LVS stage 0.0 s. Kit static neighbours (sites): -.
+Stage wall times: build 2.3 s, one kit DRC run for all cells in all arrangements 0 s, DRC+LVS stage 0.0 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
 
-| cell | sites | proven optimum (G gate columns) | status | non-solver bound on G | place s | route s | Metal2 shapes | vias | pins without access pad | DRC (all arrangements) | LVS |
+| cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_crsa_dff | - | - | not built: RouteError: olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', 'SLEEP', 'VDD', 'VSS', 'rn', 'sn', 'vv', 'x', 'y', 'z'] | | | | | | | | |
+| olk_crsa_dff | - | - | - | not built: RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', 'SLEEP', 'VDD', 'VSS', 'rn', 'sn', 'vv', 'x', 'y', 'z'] | | | | 114.76 | | | |
