@@ -43,18 +43,43 @@ def _metal(cell, layout, r: Routing, pins):
         else:
             m1(r.nodes[(x, R - 1)], x - T.M1_W / 2, T.M1_ROWS[R - 1], x + T.M1_W / 2, T.HEIGHT)
     for net, boxes in shapes.items():
+        piece = _pin_piece(boxes, r, net) if net in pins else []
         for b in boxes:
             _box(cell, layout, "Metal1", *b)
-            if net in pins:
-                _box(cell, layout, "Metal1.pin", *b)
+        for b in piece:
+            _box(cell, layout, "Metal1.pin", *b)
     for net in pins:
-        at = sorted(v for v, n in r.nodes.items() if n == net)
+        piece = _pin_piece(shapes.get(net, []), r, net)
+        at = sorted(v for v, n in r.nodes.items() if n == net and _inside(v, piece))
         if not at:
             raise ValueError(f"pin {net} has no Metal1 to carry its label")
         x, ri = at[len(at) // 2]
         t = db.DText(net, db.DTrans(T.snap(x), T.M1_ROWS[ri]))
         t.size = T.PIN_LABEL_SIZE
         cell.shapes(layout.layer(*T.LAYERS["Metal1.text"])).insert(t)
+
+
+def _touch(a, b):
+    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
+
+
+def _inside(v, boxes):
+    x, y = v[0], T.M1_ROWS[v[1]]
+    return any(b[0] - 1e-9 <= x <= b[2] + 1e-9 and b[1] - 1e-9 <= y <= b[3] + 1e-9 for b in boxes)
+
+
+def _pin_piece(boxes, r, net):
+    """The one Metal1 piece of a pin net that carries its pin shape and label: the piece with
+    the most nodes. A net may have more pieces, joined through diffusion or poly; a pin shape
+    on each would be a LEF port the block router could not use as one (must-join pins)."""
+    comps = []
+    for b in boxes:
+        hit = [c for c in comps if any(_touch(b, o) for o in c)]
+        merged = [b] + [o for c in hit for o in c]
+        comps = [c for c in comps if c not in hit] + [merged]
+    nodes = [v for v, n in r.nodes.items() if n == net]
+    return max(comps, key=lambda c: (sum(_inside(v, c) for v in nodes), -min(o[0] for o in c)),
+               default=[])
 
 
 def draw(p: Placement, r: Routing, pins, out_gds: Path):
