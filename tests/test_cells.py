@@ -44,7 +44,27 @@ def test_width_is_proven_optimum(checked):
         assert r["status"] == "OPTIMAL", name
         assert r["sites"] == int(r["sites"]), name
         assert r["sites"] == r["optimum"], name
-        assert r["lower_bound"] <= r["G"], name
+        # v2's bound is in sites, v1's (slot model) in gate columns
+        assert r["lower_bound"] <= (r["G"] if r["model"] == "v1" else r["sites"]), name
+
+
+def test_no_metal2_or_via1(checked):
+    # v2 routes Metal1 only; lab 1 and 2 cells are never built by v1: no Metal2, no Via1
+    # (issue 12). Other labs' Metal2 is measured by olkeep/access.py (UNMET.md rows).
+    import klayout.db as db
+    from olkeep import template as T
+    from olkeep.build import CELLS
+    lab_name, rows = checked
+    if lab_name not in gen.METAL1_ONLY_LABS:
+        assert all(r.get("model") == "v1" for r in rows.values() if r.get("metal2")), rows
+        return
+    for name in rows:
+        ly = db.Layout()
+        ly.read(str(CELLS / f"{name}.gds"))
+        top = ly.cell(name)
+        for layer in ("Metal2", "Via1"):
+            li = ly.find_layer(*T.LAYERS[layer])
+            assert li is None or top.begin_shapes_rec(li).at_end(), (name, layer)
 
 
 def _cell(cards, pins):
@@ -64,7 +84,8 @@ def test_floating_gate_is_named():
 def test_unroutable_names_nets_and_writes_no_gds(tmp_path, monkeypatch):
     # z3 given one resource unit per try finds no routing on any machine, however fast:
     # the failure rests on a resource count, not on the clock
-    monkeypatch.setattr(route, "TRIES", ((8, 1), (16, 1)))
+    orig = route.route
+    monkeypatch.setattr(route, "route", lambda p, pins, **k: orig(p, pins, **{**k, "tries": ((8, 1), (16, 1))}))
     cell = lab.load_lab("lab1").cells[0]
     with pytest.raises(route.RouteError, match=r"nets \[.*'CLK'"):
         gen.generate(cell.cdl, cell.sizing, tmp_path)
