@@ -26,10 +26,21 @@ def make_stub(cell_name, sites, out_gds, supplies=("VSS", "VDD")):
 
 
 def stub_sites(lab, name):
-    """The width the placer proves optimal for the reference cell."""
+    """The narrowest width the placer proves for the reference cell: the first model of the
+    ladder whose proof its deterministic budget decides (a richer model is never wider; the
+    reference itself may be wider when that placement does not route: reports/widths.md), else
+    generator v1's proof, as gen.py builds such a cell."""
+    from . import place
     from .lab import load_cell
-    from .place import place
-    return place(load_cell(lab, name)).sites
+    cell = load_cell(lab, name)
+    for model in place.LADDER:
+        try:
+            return place.prove(cell, model)[0]
+        except place.ProofUnknown:
+            continue
+    # as gen.py: a cell no v2 model proves is built by generator v1, whose column model proves it
+    from .v1 import place as p1
+    return p1.place(cell).sites
 
 
 def make_lab_stubs(lab, out_dir=None):
