@@ -82,4 +82,17 @@ release: venv
 lef: venv
 	$(PY) -m olkeep.views.lef
 
-views: lef
+# Liberty at the kit's three corners from our ngspice runs (cached by extracted netlist + deck),
+# then lib/olkeep.v from the typ Liberty
+liberty: venv
+	$(PY) -m olkeep.views liberty -j 3
+
+views: lef liberty
+
+# our characterizer on kit cells vs the kit's typ Liberty -> reports/liberty-vs-kit.md
+liberty-check: venv
+	$(PY) -m olkeep.views kit-check -j 3
+
+# characterization wall time per corner, cache ignored (3 ngspice sessions: a shared machine)
+bench-char: venv
+	$(PY) -m olkeep.views liberty -j 3 --force --check

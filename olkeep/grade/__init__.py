@@ -16,6 +16,7 @@ max_points, detail}. pass is True/False, or None when the check did not run (det
   width              sites, against the reference's placer-proven optimum; wider loses points,
                      a width that is not a whole number of sites fails
   delay ... run_150c the extraction benches (grade/extracted.py), vs the reference cell
+  verilog_match      the extracted cell against our Verilog model (grade/vmatch.py, typ)
 
 All cells of all submissions go into ONE kit DRC run (drc.check_cells); LVS runs in parallel.
 """
@@ -33,6 +34,7 @@ from . import extracted as gx
 from .intake import _intake
 from .rows import alone_rule_counts, _drc_rows, _extracted_rows, _lvs_row, _width_row
 from .sandbox import SCRIPT_TIMEOUT_S
+from .vmatch import verilog_row
 from .sheet import CHECK_ORDER, POINTS, Row, Sheet, _not_run, _write, sheet_md  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -75,6 +77,9 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
     stage("drc+lvs")
     bench, tags = _benches(lb, cells, lvs_res, refs, lcs, corners, jobs)
     stage("benches")
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        vrows = dict(zip([id(c) for c in cells], ex.map(lambda c: verilog_row(lb.name, c, tags[id(c)]), cells)))
+    stage("verilog_match")
     results = []
     for (inp, cs), s, o in zip(intake, subs, outs):
         sheets = []
@@ -90,6 +95,7 @@ def grade(lab, submissions, out, jobs=2, script_timeout=SCRIPT_TIMEOUT_S, refs=N
             rows.append(_width_row(c, ref_sites))
             rows += _extracted_rows(bench.get(tags[id(c)], {}), bench.get(f"ref_{c.name}", {}),
                                     bool(lres and lres.match))
+            rows.append(vrows[id(c)])
             sheets.append(Sheet(lb.name, c.name, str(s), rows))
             if png:
                 _png(c, ref, o / f"{c.name}.png", s)

@@ -4,10 +4,10 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 CHECK_ORDER = ("input", "drc_alone", "drc_abut_inv_1", "drc_abut_dfrbp_1", "lvs", "width",
-               "delay", "clock_energy", "hold_ss_125", "setup_ff_m40", "run_150c")
+               "delay", "clock_energy", "hold_ss_125", "setup_ff_m40", "run_150c", "verilog_match")
 POINTS = {"input": 0, "drc_alone": 15, "drc_abut_inv_1": 10, "drc_abut_dfrbp_1": 10, "lvs": 20,
           "width": 10, "delay": 10, "clock_energy": 5, "hold_ss_125": 10, "setup_ff_m40": 5,
-          "run_150c": 5}
+          "run_150c": 5, "verilog_match": 5}
 WIDTH_PENALTY_PER_SITE = 4          # points lost per site wider than the optimum
 EXTRACTED_TOLERANCE = 0.10          # delay / clock energy may exceed the reference by 10 %
 ARR_OF = {"drc_alone": ("alone",),

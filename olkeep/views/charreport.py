@@ -1,0 +1,52 @@
+"""reports/characterization.md: what the Liberty offers per cell and corner, what failed, and
+the wall time per corner (the run that wrote it)."""
+from pathlib import Path
+
+from . import corners as C
+from .liberty import passing_rectangle
+
+ROOT = Path(__file__).resolve().parents[2]
+REPORT = ROOT / "reports" / "characterization.md"
+AIM_MIN = 10.0     # all cells, three corners, minutes (on 8 cores)
+
+
+def write(runs, walls, jobs, forced, problems):
+    """runs: {corner: [cell dicts]}; walls: {corner: s}."""
+    slews, loads = C.indices()
+    total = sum(walls.values()) / 60
+    L = ["# Characterization of the reference cells", "",
+         "Regenerate: `make liberty` (cached by extracted netlist + deck); the wall time below comes from "
+         f"{'`make bench-char` (cache ignored)' if forced else 'the run that wrote this file'}: "
+         f"{jobs} ngspice sessions at a time on a shared 8-core machine. One session per cell and corner holds "
+         "every table point as its own instance; constraints take 3 more small sessions per searched pin "
+         "(olkeep/views/constraints.py).", "",
+         "| corner | kit name | cells | wall s |", "|---|---|---|---|"]
+    for cn, w in walls.items():
+        L.append(f"| {cn} | {C.corner(cn).kit_name} | {len(runs[cn])} | {w:.0f} |")
+    met = total <= AIM_MIN
+    L += ["", f"Wall time (characterization of all cells, three corners, under {AIM_MIN:g} min): "
+          f"{total:.1f} min{'' if len(walls) == 3 else ' for ' + ', '.join(walls)}: "
+          f"{'met' if met else '**NOT met**'}.", "",
+          "## What each Liberty offers", "",
+          "A table point fails when the output does not reach 10 % / 90 % of VDD (or a flip-flop does not "
+          "capture). Each arc offers the largest rectangle of the kit's slews x loads that passed; the input's "
+          "max_transition and the output's max_capacitance say where it stops.", "",
+          "| corner | cell | arc | slews x loads | max slew ns | max load pF | first failure |", "|---|---|---|---|---|---|---|"]
+    restricted = []
+    for cn, cells in runs.items():
+        for c in sorted(cells, key=lambda c: c["target"].name):
+            for aid, a in sorted(c["char"]["arcs"].items()):
+                ni, nj = passing_rectangle(a["points"])
+                fails = [f for *_, f in a["points"] if f]
+                L.append(f"| {cn} | {c['target'].name} | {aid} | {ni} x {nj} | {slews[ni - 1]:g} | {loads[nj - 1]:g} | "
+                         f"{(fails[0][0] if fails else '-').replace('|', '/')} |")
+                if (ni, nj) != (7, 7):
+                    restricted.append((cn, c["target"].name, aid, ni, nj))
+    L += [""]
+    for cn, name, aid, ni, nj in restricted:
+        L.append(f"- Restricted ({name} {aid} works at every kit slew and load, {cn}): offers {ni} x {nj} "
+                 f"(slew <= {slews[ni - 1]:g} ns, load <= {loads[nj - 1]:g} pF): **NOT met**.")
+    if problems:
+        L += ["", "## Not characterized", ""] + [f"- {p}" for p in sorted(problems)]
+    REPORT.write_text("\n".join(L) + "\n")
+    return REPORT

@@ -1,0 +1,146 @@
+"""Validation of the characterizer against something we did not write: the kit's own cells
+(sg13g2_inv_1, and2_1, or4_1, dfrbp_1: their GDS through the same klayout-pex flow, the same
+char.py decks) compared with the kit's typ Liberty at every table point.
+
+    python -m olkeep.views kit-check     -> reports/liberty-vs-kit.md  (make liberty-check)
+
+Kit cells are baselines only: nothing of them goes into lib/.
+"""
+import statistics
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import char, libparse
+from . import corners as C
+from .targets import KIT_BASELINES, kit_target
+
+ROOT = Path(__file__).resolve().parents[2]
+REPORT = ROOT / "reports" / "liberty-vs-kit.md"
+AIM = {"median": 5.0, "worst": 10.0}      # % on delay and transition tables
+KINDS = (("cell_rise", "rise", 0), ("cell_fall", "fall", 0), ("rise_transition", "rise", 1),
+         ("fall_transition", "fall", 1))
+POWER = (("rise_power", "rise", 2), ("fall_power", "fall", 2))
+
+
+def _kit_timing(cell, out, pin):
+    o = cell.find("pin", out)
+    for g in o.all("timing"):
+        if g.attr("related_pin") == pin and g.attr("timing_type") in ("combinational", "rising_edge", None):
+            return g
+    return None
+
+
+def _kit_power(cell, out, pin):
+    o = cell.find("pin", out)
+    for g in o.all("internal_power"):
+        if g.attr("related_pin") == pin and g.attr("when") is None:
+            return g
+    return None
+
+
+def compare(t, r):
+    """[(kind, cell, arc, i, j, ours, kit, error %)] at every table point."""
+    kit = C.kit_library("typ").find("cell", t.name)
+    rows = []
+    for aid, a in sorted(r["arcs"].items()):
+        pin, outs = aid.split(">")
+        for o in outs.split("/"):
+            suf = "" if o == outs.split("/")[0] else f":{o}"
+            tm, pw = _kit_timing(kit, o, pin), _kit_power(kit, o, pin)
+            for kinds, grp, scale in ((KINDS, tm, 1e9), (POWER, pw, 1e12)):
+                if grp is None:
+                    continue
+                for kind, key, idx in kinds:
+                    g = grp.find(kind)
+                    if g is None:
+                        continue
+                    _, _, vals = libparse.table(g)
+                    for i, j, got, fail in a["points"]:
+                        if key + suf in got and vals[i][j] != 0:
+                            ours = got[key + suf][idx] * scale
+                            rows.append((kind, t.name, f"{pin}>{o}", i, j, ours, vals[i][j],
+                                         100 * (ours - vals[i][j]) / abs(vals[i][j])))
+    for p, (cr, cf) in sorted(r["caps"].items()):
+        kp = kit.find("pin", p)
+        for kind, ours in (("rise_capacitance", cr), ("fall_capacitance", cf)):
+            kv = float(kp.attr(kind))
+            rows.append(("pin capacitance", t.name, p, 0, 0, ours * 1e12, kv, 100 * (ours * 1e12 - kv) / kv))
+    return rows
+
+
+def _pct(xs, q):
+    xs = sorted(xs)
+    k = (len(xs) - 1) * q
+    lo = int(k)
+    return xs[lo] + (xs[min(lo + 1, len(xs) - 1)] - xs[lo]) * (k - lo)
+
+
+def stats(rows):
+    """{kind: (n, median |e|, p90 |e|, worst |e|, worst row)}."""
+    out = {}
+    for kind in dict.fromkeys(r[0] for r in rows):
+        es = [r for r in rows if r[0] == kind]
+        ab = [abs(r[7]) for r in es]
+        worst = max(es, key=lambda r: abs(r[7]))
+        out[kind] = (len(es), statistics.median(ab), _pct(ab, 0.9), abs(worst[7]), worst)
+    return out
+
+
+def report(jobs=3):
+    t0 = time.time()
+    corner = C.corner("typ")
+    tg = [kit_target(n) for n in KIT_BASELINES]
+    with ThreadPoolExecutor(jobs) as ex:
+        res = list(ex.map(lambda t: char.run(t, corner), tg))
+    rows = [x for t, r in zip(tg, res) for x in compare(t, r)]
+    st = stats(rows)
+    slews, loads = C.indices()
+    L = ["# Our characterizer on the kit's own cells vs the kit's typ Liberty", "",
+         f"Regenerate: `make liberty-check` (`.venv/bin/python -m olkeep.views kit-check`), "
+         f"{time.time() - t0:.0f} s wall here. Cells: {', '.join(KIT_BASELINES)}, each from the kit GDS "
+         "through the same klayout-pex flow (olkeep/pex.py) and the same decks as our cells "
+         "(olkeep/views/char.py), at the kit's typ corner "
+         f"({corner.kit_name}: {corner.mos}, {corner.vdd:g} V, {corner.temp:g} C), on the kit's 7 x 7 "
+         "indices; compared with libs.ref/sg13g2_stdcell/lib at every table point. "
+         "Error = (ours - kit) / kit; statistics over |error|.", "",
+         f"Aim: median <= {AIM['median']:g} % and worst <= {AIM['worst']:g} % on delay and transition tables.", "",
+         "| table kind | points | median % | 90th pct % | worst % | worst at | aim |",
+         "|---|---|---|---|---|---|---|"]
+    verdicts = []
+    for kind, (n, med, p90, worst, w) in st.items():
+        aimed = kind in [k for k, _, _ in KINDS]
+        ok = med <= AIM["median"] and worst <= AIM["worst"]
+        if aimed:
+            verdicts.append((kind, med, worst, ok))
+        where = f"{w[1]} {w[2]} slew {slews[w[3]]:g} ns, load {loads[w[4]]:g} pF" if "capacitance" not in kind else f"{w[1]} {w[2]}"
+        L.append(f"| {kind} | {n} | {med:.1f} | {p90:.1f} | {worst:.1f} | {where} "
+                 f"(ours {w[5]:.4g}, kit {w[6]:.4g}) | {('met' if ok else '**NOT met**') if aimed else '-'} |")
+    L += ["", "Per cell and arc (delay and transition tables, median / worst |error| %):", "",
+          "| cell | arc | cell_rise | cell_fall | rise_transition | fall_transition |", "|---|---|---|---|---|---|"]
+    for cell, arc in dict.fromkeys((r[1], r[2]) for r in rows if r[0] in [k for k, _, _ in KINDS]):
+        cols = []
+        for kind, _, _ in KINDS:
+            es = [abs(r[7]) for r in rows if r[1] == cell and r[2] == arc and r[0] == kind]
+            cols.append(f"{statistics.median(es):.1f} / {max(es):.1f}" if es else "-")
+        L.append(f"| {cell} | {arc} | " + " | ".join(cols) + " |")
+    L += ["", "## Where the differences come from (explained, not tuned away)", "",
+          "- Stimulus: our inputs are ideal linear ramps with the index as their 20-80 % time. The kit's "
+          "release notes (libs.ref/sg13g2_stdcell/doc/ReleaseNotes.txt, rev 0.1.0) say the kit was "
+          "characterized with a 'buf_1' active driver on every input pin: a real gate's output edge has the "
+          "same 20-80 % time but a slower start and tail than a ramp. The errors follow that: largest where the "
+          "input slew is comparable to the output transition (the table's diagonal), and of opposite sign in "
+          "the first column (0.001 pF, where the output is faster than the input).",
+          "- Parasitics: ours are klayout-pex 2.5D (RC, CC where kpex's own check rejects RC); the kit used "
+          "its QRC deck (release notes, rev 0.1.0).",
+          "- Simulator settings: ours, ngspice-45 with the kit's PSP models, reltol 1e-4, trtol 1, 50 ps "
+          "maximum step: delays within 0.6 % and transitions within 2.5 % of a 2 ps / reltol 1e-4 run "
+          "(measured on kit inv_1, see olkeep/views/char.py).",
+          "- Internal power is not an aim here: the kit's convention (which part of the supply charge it "
+          "assigns to the load) is not documented; ours subtracts C_load x VDD^2 from a rising output's "
+          "supply energy.", "",
+          "Summary: " + "; ".join(f"{k} median {m:.1f} %, worst {w:.1f} %: {'met' if ok else 'NOT met'}"
+                                  for k, m, w, ok in verdicts) + "."]
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text("\n".join(L) + "\n")
+    return REPORT, verdicts
