@@ -12,6 +12,7 @@ export PDK := ihp-sg13g2
 .PHONY: all grade bench-grade venv test $(LABS) stubs bench-gen sweep bench-sim lab1-report clean unmet release views lef liberty liberty-check bench-char
 all: venv
 	$(VENV)/bin/olkeep all -j $(JOBS)
+	$(PY) -m olkeep.views liberty -j 3 --check
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt Makefile

@@ -129,3 +129,13 @@ def test_drc_alone_equals_the_kit_on_the_cell_by_itself(graded, name):
     sub, out, sheets = res[name]
     ours, kit = G.drc_alone_vs_kit(sheets[0], out, OUT / "kit_alone" / name)
     assert ours == kit
+
+
+def test_verilog_match_row(graded):
+    """The extracted cell against our Verilog model (lib/olkeep.v): the reference matches, a
+    copy computing another function (CLK and C swapped on the footed AND3) does not."""
+    res, _ = graded
+    ref = res["reference"][2][0].row("verilog_match")
+    assert ref.pass_ is True and "samples equal" in ref.detail, ref
+    bad = res["and3_clk_swap"][2][0].row("verilog_match")
+    assert bad.pass_ is False and "samples differ" in bad.detail, bad

@@ -91,6 +91,8 @@ def liberty_corners(names, jobs=3, out_dir=None):
         runs[cn] = got
         walls[cn] = time.time() - t0
         path = liberty.write(got, corner, (Path(out_dir) / liberty.lib_path(cn).name) if out_dir else None)
+        if out_dir is None:
+            char.save_cache(cn, [g["target"].name for g in got])
         paths.append(path)
         (ROOT / "build" / "views").mkdir(parents=True, exist_ok=True)
         (ROOT / "build" / "views" / f"problems_{cn}.txt").write_text(

@@ -67,17 +67,24 @@ def cached(rel, key):
     return None
 
 
-def save_cache(corner_name):
-    """Copy this corner's results (tables, constraint rounds, driver shape) into CACHE."""
+def save_cache(corner_name, cells):
+    """Copy this corner's results of `cells` (tables, constraint rounds) and the driver shape
+    into CACHE, replacing what was there for the corner."""
     import shutil
-    src = OUT / corner_name
-    for f in sorted(src.rglob("*.json")):
-        rel = f.relative_to(OUT)
-        if rel.parts[1].startswith("sg13g2_") :
-            continue
-        dst = CACHE / rel
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(f, dst)
+    src, dst = OUT / corner_name, CACHE / corner_name
+    if dst.exists():
+        shutil.rmtree(dst)
+    files = [src / "driver" / "shape.json"]
+    for c in cells:
+        files += [src / f"{c}.json"] + sorted((src / "constraints" / c).glob("round*.json")) \
+            + sorted((src / "constraints" / c).glob("flop.json"))
+    for f in files:
+        if f.exists():
+            out = CACHE / f.relative_to(OUT)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(f, out)
+
+
 T_EDGE = 4.0e-9        # 50 % time of the first edge (the slowest edge spans 7.5 ns)
 W_EDGE = 9.0e-9        # time between the two edges of an instance (both outputs settle)
 MAXSTEP = 50e-12       # with SPICE_OPTIONS: delays within 0.6 %, transitions within 2.5 % of a
@@ -86,6 +93,7 @@ TAIL = 5.0e-9          # after the last edge
 LOW, HIGH = 0.1, 0.9   # a settled output is below / above these fractions of VDD
 CAP_SLEW = 0.0966e-9   # pin capacitance ramps (the kit's second slew index)
 FLOP_PHASE_MIN, FLOP_PHASE_PAD = 1.0e-9, 1.2e-9
+TRANSPARENT_HOLD = 3.0e-9   # a latch's D level while transparent (Q settles at 0.3 pF)
 
 
 @dataclass
@@ -318,12 +326,14 @@ def add_point(s, arc, slew, load):
         return dict(tag=tag, nodes=n, edges=edges, ref={0: n["CLK"], 1: n["CLK"]}, out=arc["out"], load=load,
                     flop=True)
     elif k == "transparent":
-        ph = max(_flop_phase(slew), 2 * ramp(slew) + 2e-9)
+        # D pulses while CLK is high; each level held TRANSPARENT_HOLD so Q settles at any load
+        ph = 2 * ramp(slew) + 2 * TRANSPARENT_HOLD + 1e-9
         tag, n = s.instance({}, load)
         s.edges(n["CLK"], 0, [T_EDGE, T_EDGE + ph], C.indices()[0][1] * 1e-9)   # open, then close
         d1 = T_EDGE + 0.5e-9 + ramp(slew) / 2
-        s.edges(n["D"], 0, [d1, d1 + ramp(slew) + 0.6e-9], slew)
-        edges = [(d1, 1), (d1 + ramp(slew) + 0.6e-9, 0)]
+        d2 = d1 + ramp(slew) + TRANSPARENT_HOLD
+        s.edges(n["D"], 0, [d1, d2], slew)
+        edges = [(d1, 1), (d2, 0)]
         return dict(tag=tag, nodes=n, edges=edges, ref={0: n["D"], 1: n["D"]}, out=arc["out"], load=load)
     return dict(tag=tag, nodes=n, edges=edges, ref={0: n[arc["pin"]], 1: n[arc["pin"]]}, out=arc["out"], load=load)
 
@@ -443,7 +453,7 @@ def build_session(t, corner):
                 rec = add_point(s, arc, sl * 1e-9, ld * 1e-12)
                 recipes["points"].append((aid, i, j, rec))
                 s.want(supply(rec["tag"]), *(f"v({rec['nodes'][o]})" for o in t.outputs),
-                       *(f"v({x})" for x in set(rec["ref"].values())))
+                       *(f"v({x})" for x in sorted(set(rec["ref"].values()))))
                 if i == 0 and j == 0:
                     wins = leak_windows(t, arc, rec, sl * 1e-9)
                     if wins and not recipes["leak"]:
@@ -480,7 +490,7 @@ def run(t, corner, force=False):
     cache = OUT / corner.name / f"{t.name}.json"
     old = None if force else cached(Path(corner.name) / f"{t.name}.json", key)
     if old is not None:
-        return old
+        return dict(old, cached=True)
     d.mkdir(parents=True, exist_ok=True)
     if data.exists():
         data.unlink()

@@ -1,5 +1,6 @@
 """reports/characterization.md: what the Liberty offers per cell and corner, what failed, and
 the wall time per corner (the run that wrote it)."""
+import json
 from pathlib import Path
 
 from . import corners as C
@@ -20,13 +21,34 @@ def write(runs, walls, jobs, forced, problems):
          f"{jobs} ngspice sessions at a time on a shared 8-core machine. One session per cell and corner holds "
          "every table point as its own instance; constraints take 3 more small sessions per searched pin "
          "(olkeep/views/constraints.py).", "",
-         "| corner | kit name | cells | wall s |", "|---|---|---|---|"]
+         "| corner | kit name | cells | tables simulated (rest cached) | ngspice s of the tables | wall s of this run |",
+         "|---|---|---|---|---|---|"]
     for cn, w in walls.items():
-        L.append(f"| {cn} | {C.corner(cn).kit_name} | {len(runs[cn])} | {w:.0f} |")
+        sim = [c for c in runs[cn] if not c["char"].get("cached")]
+        secs = sum(c["char"]["seconds"] for c in runs[cn])
+        L.append(f"| {cn} | {C.corner(cn).kit_name} | {len(runs[cn])} | {len(sim)} | {secs:.0f} | {w:.0f} |")
+    fresh = all(not c["char"].get("cached") for cs in runs.values() for c in cs)
     met = total <= AIM_MIN
-    L += ["", f"Wall time (characterization of all cells, three corners, under {AIM_MIN:g} min): "
-          f"{total:.1f} min{'' if len(walls) == 3 else ' for ' + ', '.join(walls)}: "
-          f"{'met' if met else '**NOT met**'}.", "",
+    L += [""]
+    # cache-independent: each session's ngspice time as measured when it ran (tables; and the
+    # constraint rounds that recorded it), over 3 parallel sessions
+    from . import char
+    tab = sum(c["char"]["seconds"] for cs in runs.values() for c in cs)
+    con = sum(json.loads(f.read_text()).get("seconds", 0.0) for cn in runs
+              for f in (char.OUT / cn / "constraints").glob("*/round*.json"))
+    if len(runs) == 3:
+        low = (tab + con) / 3 / 60
+        L += [f"Session time (characterization of all cells, three corners, under {AIM_MIN:g} min): the ngspice "
+              f"sessions took {tab:.0f} s (tables) + {con:.0f} s (constraint rounds that recorded it), so at "
+              f"least {low:.0f} min with 3 sessions: {'met' if low <= AIM_MIN else '**NOT met**'}.", ""]
+    if fresh and len(walls) == 3:
+        L += [f"Wall time (characterization of all cells, three corners, under {AIM_MIN:g} min): "
+              f"{total:.1f} min: {'met' if met else '**NOT met**'}.", ""]
+    else:
+        L += ["This run reused cached results, so its wall time is not the characterization time: "
+              "`make bench-char` measures that (cache ignored). The ngspice column sums the table "
+              "sessions' own times as they were measured when simulated.", ""]
+    L += [
           "## What each Liberty offers", "",
           "A table point fails when the output does not reach 10 % / 90 % of VDD (or a flip-flop does not "
           "capture). Each arc offers the largest rectangle of the kit's slews x loads that passed; the input's "
@@ -47,6 +69,11 @@ def write(runs, walls, jobs, forced, problems):
         L.append(f"- Restricted ({name} {aid} works at every kit slew and load, {cn}): offers {ni} x {nj} "
                  f"(slew <= {slews[ni - 1]:g} ns, load <= {loads[nj - 1]:g} pF): **NOT met**.")
     if problems:
-        L += ["", "## Not characterized", ""] + [f"- {p}" for p in sorted(problems)]
+        L += ["", "## Not characterized", ""]
+        for p in sorted(set(problems)):
+            head, _, msg = p.partition(": ")
+            cn, cell, what = (head.split(" ", 2) + ["", ""])[:3]
+            L.append(f"- Not characterized ({cell} {what} found, {cn}): {msg[:160].replace('(', '[').replace(')', ']')}: "
+                     "**NOT met**.")
     REPORT.write_text("\n".join(L) + "\n")
     return REPORT

@@ -32,6 +32,7 @@ from . import char
 from .char import Session, at, cross, ramp, supply
 
 GRID, ROUNDS = 6, 3    # 6 offsets a round: 0.8 ns -> 160 -> 32 -> 6 ps
+SECONDS = []           # ngspice seconds of every constraint round run (0: from the cache)
 PROBLEMS = []          # searches that found no monotonic pass/fail boundary
 FORCE = False          # kept for the CLI; the cache obeys char.FORCE
 RANGE = (-0.4e-9, 0.4e-9)
@@ -195,6 +196,7 @@ def _round(t, corner, params, jobs, groups, rnd, force):
     cache = d / f"round{rnd}.json"
     old = None if force else char.cached(cache.relative_to(char.OUT), key)
     if old is not None:
+        SECONDS.append(0.0)
         return {int(k): [tuple(x) for x in v] for k, v in old["res"].items()}
     (d / "deck.sp").write_text(text)
     res = kit.run_ngspice(d / "deck.sp", timeout=7200)
@@ -202,13 +204,15 @@ def _round(t, corner, params, jobs, groups, rnd, force):
         raise RuntimeError(f"ngspice failed on {t.name} constraints round {rnd}:\n{res.stdout[-2000:]}")
     w = char.read_wrdata(data)
     data.unlink()
+    SECONDS.append(res.seconds)
     got = {}
     for k, rs in recs.items():
         p, o, rails, check = jobs[k]
         _, ref_delay = _verdict(w, t, o, check, rs[0], None, corner.vdd)
         got[k] = [(_verdict(w, t, o, check, r, ref_delay, corner.vdd)[0], _measured(w, t, p, check, r, corner.vdd))
                   for r in rs[1:]]
-    cache.write_text(json.dumps({"key": key, "res": {str(k): v for k, v in got.items()}}))
+    cache.write_text(json.dumps({"key": key, "seconds": round(res.seconds, 1),
+                                 "res": {str(k): v for k, v in got.items()}}))
     return got
 
 

@@ -98,7 +98,9 @@ def report(jobs=3):
     slews, loads = C.indices()
     L = ["# Our characterizer on the kit's own cells vs the kit's typ Liberty", "",
          f"Regenerate: `make liberty-check` (`.venv/bin/python -m olkeep.views kit-check`), "
-         f"{time.time() - t0:.0f} s wall here. Cells: {', '.join(KIT_BASELINES)}, each from the kit GDS "
+         f"{time.time() - t0:.0f} s wall here ({sum(not r.get('cached') for r in res)} of {len(res)} cells "
+         f"simulated, the rest from the cache; ngspice time of the tables: "
+         f"{', '.join(f'{t.name} {r['seconds']:.0f} s' for t, r in zip(tg, res))}). Cells: {', '.join(KIT_BASELINES)}, each from the kit GDS "
          "through the same klayout-pex flow (olkeep/pex.py) and the same decks as our cells "
          "(olkeep/views/char.py), at the kit's typ corner "
          f"({corner.kit_name}: {corner.mos}, {corner.vdd:g} V, {corner.temp:g} C), on the kit's 7 x 7 "
@@ -115,7 +117,7 @@ def report(jobs=3):
             verdicts.append((kind, med, worst, ok))
         where = f"{w[1]} {w[2]} slew {slews[w[3]]:g} ns, load {loads[w[4]]:g} pF" if "capacitance" not in kind else f"{w[1]} {w[2]}"
         L.append(f"| {kind} | {n} | {med:.1f} | {p90:.1f} | {worst:.1f} | {where} "
-                 f"(ours {w[5]:.4g}, kit {w[6]:.4g}) | {('met' if ok else '**NOT met**') if aimed else '-'} |")
+                 f"(ours {w[5]:.4g}, kit {w[6]:.4g}) | {('met' if ok else 'not met') if aimed else '-'} |")
     L += ["", "Per cell and arc (delay and transition tables, median / worst |error| %):", "",
           "| cell | arc | cell_rise | cell_fall | rise_transition | fall_transition |", "|---|---|---|---|---|---|"]
     for cell, arc in dict.fromkeys((r[1], r[2]) for r in rows if r[0] in [k for k, _, _ in KINDS]):
@@ -124,23 +126,34 @@ def report(jobs=3):
             es = [abs(r[7]) for r in rows if r[1] == cell and r[2] == arc and r[0] == kind]
             cols.append(f"{statistics.median(es):.1f} / {max(es):.1f}" if es else "-")
         L.append(f"| {cell} | {arc} | " + " | ".join(cols) + " |")
+    first = {k: max((abs(r[7]) for r in rows if r[0] == k and r[4] > 0), default=0.0) for k, _, _ in KINDS}
+    col0 = {k: sum(1 for r in rows if r[0] == k and r[4] == 0 and abs(r[7]) > AIM["worst"]) for k, _, _ in KINDS}
+    over = {k: sum(1 for r in rows if r[0] == k and abs(r[7]) > AIM["worst"]) for k, _, _ in KINDS}
     L += ["", "## Where the differences come from (explained, not tuned away)", "",
-          "- Stimulus: our inputs are ideal linear ramps with the index as their 20-80 % time. The kit's "
-          "release notes (libs.ref/sg13g2_stdcell/doc/ReleaseNotes.txt, rev 0.1.0) say the kit was "
-          "characterized with a 'buf_1' active driver on every input pin: a real gate's output edge has the "
-          "same 20-80 % time but a slower start and tail than a ramp. The errors follow that: largest where the "
-          "input slew is comparable to the output transition (the table's diagonal), and of opposite sign in "
-          "the first column (0.001 pF, where the output is faster than the input).",
-          "- Parasitics: ours are klayout-pex 2.5D (RC, CC where kpex's own check rejects RC); the kit used "
-          "its QRC deck (release notes, rev 0.1.0).",
-          "- Simulator settings: ours, ngspice-45 with the kit's PSP models, reltol 1e-4, trtol 1, 50 ps "
-          "maximum step: delays within 0.6 % and transitions within 2.5 % of a 2 ps / reltol 1e-4 run "
-          "(measured on kit inv_1, see olkeep/views/char.py).",
-          "- Internal power is not an aim here: the kit's convention (which part of the supply charge it "
-          "assigns to the load) is not documented; ours subtracts C_load x VDD^2 from a rising output's "
-          "supply energy.", "",
-          "Summary: " + "; ".join(f"{k} median {m:.1f} %, worst {w:.1f} %: {'met' if ok else 'NOT met'}"
-                                  for k, m, w, ok in verdicts) + "."]
+          "- The points over 10 % sit at the smallest load, 0.001 pF: "
+          + "; ".join(f"{k} {col0[k]} of {over[k]}" for k, _, _ in KINDS)
+          + " points over 10 % are in that column. Without it the worst errors are "
+          + ", ".join(f"{k} {first[k]:.1f} %" for k, _, _ in KINDS)
+          + ". There the output's load is mostly the cell's own drain and wiring capacitance, so the "
+          "difference is the parasitic extraction: ours is klayout-pex 2.5D (RC; CC where kpex's own check "
+          "rejects RC), the kit's the QRC deck of its characterization (ReleaseNotes.txt, rev 0.1.0); our "
+          "0.001 pF delays and transitions come out higher, i.e. more capacitance on the output node.",
+          "- Stimulus: as the kit's release notes say of its own characterization ('buf_1' active driver), "
+          "our input edges have the shape of the kit's sg13g2_buf_1 output (olkeep/views/driver.py), scaled to "
+          "the index's 20-80 % time. With ideal linear ramps (char.STIMULUS = 'ramp'; measured on inv_1 while "
+          "this was built, not rerun by this command) the errors along the table's diagonal (input "
+          "slew comparable to the output transition) were 8-18 % on inv_1; with the driver shape they are "
+          "2-4 %.",
+          "- Simulator settings: ngspice-45 with the kit's PSP models, reltol 1e-4, trtol 1, 50 ps maximum step: "
+          "delays within 0.6 % and transitions within 2.5 % of a 2 ps / reltol 1e-4 run (kit inv_1).",
+          "- Internal power and pin capacitance are not aims. Ours: internal energy = supply energy over the "
+          "edge less C_load x VDD^2 on a rising output; pin capacitance = the pin's charge over its edge / VDD "
+          "with the output unloaded, Miller charge included. The kit does not state its conventions; the "
+          "differences (power 2-4x on inv_1, capacitance +37 % median) say they differ.", "",
+          "Aims, per table kind:", ""] + [
+        f"- {k} (characterizer vs kit typ Liberty on kit cells, {k}: median <= {AIM['median']:g} %, worst "
+        f"<= {AIM['worst']:g} %): median {m:.1f} %, worst {w:.1f} %: {'met' if ok else '**NOT met**'}."
+        for k, m, w, ok in verdicts]
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(L) + "\n")
     return REPORT, verdicts

@@ -74,6 +74,32 @@ nothing else is skipped or marked expected-to-fail. `.ci/run` prints it before t
 `make unmet` (and `tests/test_unmet.py`) checks it both ways against what is measured
 (`olkeep/unmet.py`), and `make release VERSION=x.y.z` refuses while it holds a row.
 
+## Views: LEF, Liberty, Verilog (`lib/`)
+
+Every reference cell that builds gets its views from whatever `olkeep.build` drew
+(`olkeep/views/`; a cell that lands later goes through the same code):
+
+- `make lef` -> `lib/olkeep.lef`: a MACRO per cell, ports = the drawn pin geometry found
+  through the layout's own connectivity, VDD/VSS as the kit's LEF writes them, OBS for the
+  rest of Metal1/Metal2. OpenROAD reads it with the kit's tech LEF without a warning.
+- `make liberty` -> `lib/olkeep_typ.lib`, `_slow.lib`, `_fast.lib` (the kit's 1.2 V corners
+  typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, names/voltages/temperatures and the 7 x 7
+  indices read from the kit's Liberty) and `lib/olkeep.v` (functional models with specify from
+  the typ Liberty). Characterized on the klayout-pex netlists, one ngspice session per cell and
+  corner holding every table point; stimulus edges shaped like the kit's own characterization
+  driver. Domino cells: CLK rising_edge (evaluate) and falling_edge (precharge) arcs, data
+  setup/hold to CLK; flip-flops/latches: ff/latch groups. The model is stated in
+  `olkeep/views/liberty.py`. Results are cached by extracted netlist + deck; the committed
+  cache `lib/char-cache/` lets a fresh clone regenerate the committed files without ngspice
+  while its netlists are unchanged. `reports/characterization.md`: what each Liberty offers.
+- `make liberty-check` -> `reports/liberty-vs-kit.md`: the same characterizer on the kit's
+  inv_1, and2_1, or4_1, dfrbp_1 against the kit's typ Liberty at every table point.
+- `make bench-char`: characterization wall time per corner (cache ignored), and whether the
+  committed Liberty equals the regenerated one.
+- Verilog == ngspice (`olkeep/views/vcheck.py`, tests/test_views_verilog.py): every input
+  vector / a data sequence on the model in Icarus and on the extracted netlist in ngspice at
+  typ and slow; the grader's `verilog_match` row applies it to a student's extracted cell.
+
 ## Grading a student
 
 ```
@@ -105,7 +131,5 @@ offset (poly-jog) gate contacts. `reports/widths.md` says which.
 
 Work not yet on main, in this repository's branches: `gen-v2` (generator v2: split-gate
 columns, jogged gate contacts, a ladder of placement models, Via1 access pads on the LEF
-tracks; 19 of 22 cells build there, olk_dr_xor2 and olk_tgms_dff included),
-`views-integration` (LEF, Liberty at the kit's three corners, Verilog models and the
-Verilog == ngspice check and grader row, on today's cells; 13 tests still fail there) and
+tracks; 19 of 22 cells build there, olk_dr_xor2 and olk_tgms_dff included) and
 `block` (the ORFS block flow, built on gen-v2; routing stops on unreachable pins).
