@@ -9,8 +9,8 @@ Per cell, from its GDS (whatever olkeep.build drew) and its roles (roles.py):
         (rail and its straps). ANTENNAGATEAREA (inputs: W x L of the gates on the net, from
         the CDL) and ANTENNADIFFAREA (outputs: diffusion the net contacts, from the layout).
   OBS   the rest of Metal1 and all of Metal2 that is not a port.
-Nets come from the layout's own connectivity (Metal1 - Via1 - Metal2, labels on the text
-layers), so a pin's port is exactly its drawn pin geometry. Numbers are written on the
+Nets come from the layout's own connectivity (GatPoly/diffusion - Cont - Metal1 - Via1 - Metal2,
+labels on the text layers), so a pin's port is exactly its drawn pin geometry. Numbers are written on the
 0.001 um grid in a fixed format, pins in CDL order: the file is byte-for-byte reproducible.
 
     python -m olkeep.views.lef [--out lib/olkeep.lef] [--check]
@@ -67,12 +67,14 @@ class CellGeometry:
         diff = self.raw["Activ"] - self.raw["GatPoly"]
         l2n.register(diff, "diff")
         m1, m2, v1, cont = (self.raw[n] for n in ("Metal1", "Metal2", "Via1", "Cont"))
-        for a in (m1, m2, v1, cont, diff):
+        poly = self.raw["GatPoly"]
+        for a in (m1, m2, v1, cont, diff, poly):
             l2n.connect(a)
         l2n.connect(m1, v1)
         l2n.connect(v1, m2)
         l2n.connect(cont, m1)
         l2n.connect(cont, diff)
+        l2n.connect(cont, poly)    # a net may run through poly (generator v2 routes there)
         l2n.connect(m1, texts["Metal1.text"])
         l2n.connect(m2, texts["Metal2.text"])
         l2n.extract_netlist()
