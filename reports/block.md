@@ -139,12 +139,16 @@ the router reached most of them (it may let the via's Metal1 stick out of the pi
 is room): the measure is an upper bound, the router's first-failing-pin list a lower bound.
 In a tree with gen-v2 merged, `python -m olkeep.block --variant reach` repeats this.
 
-Preview with the views helper's not yet committed olkeep_typ.lib (copied at 18:36, used for
-all three corners) and main's LEF: the flow passes synth, floorplan, place and CTS (one tree on
-clk, 37 sinks: the domino CLK pins have rising/falling_edge arcs and count as register sinks;
-`repair_clock_inverters` gives each clk_n sink its own copy of the clock inverter; the clkd
-pair survives as `clkd_0_51`/`clkd_1_52`; WNS 0, clk period_min 1.58 ns), then stops at the
-same pin access.
+Preview of the lab-cell variant itself (`.venv/bin/python -m olkeep.block --variant olkeep`
+with the views helper's not yet committed lib/olkeep.v, olkeep_typ.lib and olkeep_slow.lib
+copied into lib/ for the run, then removed; main's LEF): 55 instances, 17 of 22 lab cells;
+Icarus 118 right, 0 wrong with the lab cells' models; synth 8.5 s, floorplan 11.5 s, place
+28.0 s, cts 7.0 s (one tree on clk, 39 sinks: the domino CLK pins have rising/falling_edge
+arcs and count as register sinks; `repair_clock_inverters` gives each clk_n sink its own copy
+of the clock inverter; an earlier preview saw the clkd pair survive as `clkd_0_51`/`clkd_1_52`;
+WNS 0, clk period_min 1.58 ns), then global route stops at pin access (162.9 s) on all 23
+lab-cell instances, the same pins as the reach probe but `olk_dom_ao22_nk` A1 and
+`olk_domfl_and2` X; placed-block DRC 0 violations (97.9 s); 320.6 s wall.
 
 - Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef is on main but lib/olkeep_{typ,slow,fast}.lib are not yet (`.venv/bin/python -m olkeep.block --variant olkeep`).
 
