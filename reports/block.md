@@ -126,18 +126,33 @@ LEF and placed flipped cells as if 0 um tall, overlapping; the module writes the
 6_final.def.)
 
 Generator v2 probe: the same steps (LEF by `olkeep.views.lef.write_lef`, netlist, ORFS to
-global route, no Liberty) on the 15 cells that branch gen-v2 had built at its commit ca1cd37
-(GDS copied from its build; labs 1-2 Metal1-only from generator v2, lab 4 from v1): synth
-6.9 s, floorplan 8.9 s, place 11.8 s, cts 6.3 s, global route stops at pin access (36.1 s)
-on 12 instances: `olk_dom_and3_k` C, `olk_dom_and3_nk` C, `olk_dom_and2_nk` A,
-`olk_dom_ao22_k` A1, `olk_dom_ao22_nk` CLK, `olk_dom_or2_nk` CLK, `olk_dom_buf_k` CLK,
-`olk_dom_or4_k` D, `olk_dom_or4_nk` B (all narrow: single 0.16 um Metal1 bars, e.g. and3_k C
-is `RECT 2.62 1.57 3.305 1.73`; a Via1 needs about 0.21 x 0.29 um of Metal1), and the v1 cells
-`olk_c2mos_latch` Q, `olk_tspc_dff` Q (x2) (no on-track point). The v2 cells carry no Metal2,
-so they block no Metal2 track. The access measure calls 61 of their 66 signal pins narrow, yet
-the router reached most of them (it may let the via's Metal1 stick out of the pin where there
-is room): the measure is an upper bound, the router's first-failing-pin list a lower bound.
-In a tree with gen-v2 merged, `python -m olkeep.block --variant reach` repeats this.
+global route, no Liberty) on the cells that branch gen-v2 had built (GDS copied from its
+build folder; labs 1-2 Metal1-only from generator v2, the others from v1). At its checkpoint
+53798d8 (17 cells, built 19:21-19:46): synth 7.1 s, floorplan 8.0 s, place 10.3 s, cts 6.2 s,
+global route stops at pin access (70.0 s) on 19 of the 23 lab-cell instances; only
+`olk_dom_and2_k`, `olk_domfl_and2`, `olk_dom_or2_nk` and `olk_dom_buf_nk` are reached:
+
+| cell | first unreachable pin (instances) | access measure |
+|---|---|---|
+| olk_dom_and2_nk, _and3_nk, _or2_k | A | narrow |
+| olk_dom_and3_k, _ao22_nk | CLK | narrow |
+| olk_dom_ao22_k | A2 | narrow |
+| olk_dom_buf_k | A | narrow |
+| olk_dom_or4_k | B | narrow |
+| olk_dom_or4_nk | C | narrow |
+| olk_dr_mux2 (v1) | X (3) | no on-track Via1 point |
+| olk_se10_dff (v1) | Q (4) | no on-track Via1 point |
+| olk_tspc_dff (v1) | Q (2) | no on-track Via1 point |
+| olk_c2mos_latch (v1) | Q | no on-track Via1 point |
+
+The narrow pins are single 0.16 um Metal1 bars (at ca1cd37, e.g. and3_k C was
+`RECT 2.62 1.57 3.305 1.73`; a Via1 needs about 0.21 x 0.29 um of Metal1). The v2 cells
+carry no Metal2, so they block no Metal2 track. The access measure calls almost every v2 pin
+narrow (61 of 66 at ca1cd37), yet the router reaches many of them (it may let the via's
+Metal1 stick out of the pin where there is room): the measure is an upper bound, the
+router's first-failing-pin list a lower bound. At the earlier commit ca1cd37 (15 cells) it
+stopped on 12 instances. In a tree with gen-v2 merged, `python -m olkeep.block --variant
+reach` repeats this.
 
 Preview of the lab-cell variant itself (`.venv/bin/python -m olkeep.block --variant olkeep`
 with the views helper's not yet committed lib/olkeep.v, olkeep_typ.lib and olkeep_slow.lib
