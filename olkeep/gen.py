@@ -3,43 +3,111 @@ import argparse
 import time
 from pathlib import Path
 
-from . import draw, place, route
+from . import draw, place, route, template
 from .cdl import parse_cdl
+from .effort import Effort, EffortSpent
 from .sizing import apply_sizing
 
 BUILD = Path(__file__).resolve().parent.parent / "build"
 
 
-WIDEN = (0, 1, 2)   # extra gate columns tried, in order, when the router finds no routing
+PATTERNS = 3      # placements (distinct gate patterns) tried per model at its proven width
+# One work budget per cell (olkeep/effort.py units: a CP-SAT deterministic second or 5M z3
+# resource units; 1-2.8 CPU s each on the shared 8-core machine, see reports/bench-gen.md).
+# CELL_UNITS bounds a cell's build, with the same verdict on any machine. In labs with the
+# v1 fallback, V1_UNITS of it are kept for v1 (olk_dr_mux2 needs 36.6 there) and v2's model
+# ladder gets the rest; lab 1/2 cells give v2 all of it.
+CELL_UNITS = 42.0
+V1_UNITS = 37.0
 
 
-def place_and_route(cell, route_timeout):
-    """The proven-minimum placement first; only if that cannot be routed, one or two more
-    gate columns (labs whose cells route at the minimum never reach the fallback)."""
-    failed_s = 0.0
-    for extra in WIDEN:
-        p = place.place(cell, extra=extra)
-        t = time.time()
+def place_and_route(cell, route_timeout, ladder=place.LADDER, effort=None):
+    """Placement models richest first (place.LADDER). In each, placements at the model's
+    proven-minimum width are tried in the placer's order: a quick poly test first, then the
+    full router on the first that passes it. A model is refused (and the next one tried) when
+    its proof is left UNKNOWN by its budget, when no placement passes the poly test, or when
+    the full router refuses that placement. Every verdict rests on solver work counts charged
+    to one budget (`effort`), never on the clock."""
+    effort = effort or Effort(CELL_UNITS)
+    failed, t0 = [], time.time()
+    for model in ladder:
         try:
-            # a widened cell gets one short try each: most of them do not route at all
-            tries = route.TRIES if extra == 0 else route.TRIES[:1]
-            r = route.route(p, cell.pins, timeout_s=route_timeout, tries=tries)
-        except route.RouteError as e:
-            err, failed_s = e, failed_s + time.time() - t
+            got = _try_model(cell, model, route_timeout, effort, failed)
+        except (place.ProofUnknown, EffortSpent) as e:
+            failed.append((model, None, str(e).split(": ", 1)[-1][:120]))
+            got = None
+        if got:
+            p, r = got
+            r.stats.update(failed=failed, failed_tries_s=round(time.time() - t0 - r.seconds, 2),
+                           effort=effort.used)
+            return p, r
+        if effort.left <= 0:
+            break
+    why = "work budget spent" if effort.left <= 0 else "every model refused"
+    raise route.RouteError(f"{cell.name}: no placement model routes ({why}; {effort.used:g} of "
+                           f"{effort.total:g} units): {failed}")
+
+
+def _try_model(cell, model, route_timeout, effort, failed):
+    """(placement, routing) in one model, or None after recording why it was refused."""
+    for p in place.placements(cell, model, PATTERNS, effort):
+        if not route.poly_feasible(p, cell.pins, effort=effort):
+            failed.append((model, p.sites, "poly"))
             continue
-        r.stats["failed_tries_s"] = round(failed_s, 2)   # router time spent on narrower tries
+        try:
+            return p, route.route(p, cell.pins, timeout_s=route_timeout, effort=effort)
+        except route.RouteError as e:
+            failed.append((model, p.sites, str(e)[:120]))
+            return None
+    return None
+
+
+METAL1_ONLY_LABS = ("lab1", "lab2")   # never built with Metal2 (issue 12): no v1 fallback
+V1_WIDEN = (0, 1, 2)
+
+
+def v1_place_and_route(cell, route_timeout, effort=None):
+    """Generator v1 (slot grid, Metal1 + Metal2; olkeep/v1): its proven-minimum placement,
+    widened by one or two gate columns only when that does not route, as before issue 12."""
+    from .v1 import place as p1, route as r1
+    effort = effort or Effort(V1_UNITS)
+    err = None
+    for extra in V1_WIDEN:
+        try:
+            p = p1.place(cell, extra=extra, effort=effort)
+            tries = r1.TRIES if extra == 0 else r1.TRIES[:1]
+            r = r1.route(p, cell.pins, timeout_s=route_timeout, tries=tries, effort=effort)
+        except (route.RouteError, EffortSpent) as e:
+            err = route.RouteError(f"{cell.name} (v1, {extra} extra columns): {e}")
+            if effort.left <= 0:
+                break
+            continue
+        p.model, p.min_sites = "v1", template.width_sites(2 * (p.G - extra) + 1)
+        r.stats["effort"] = effort.used
         return p, r
     raise err
 
 
 def generate(cdl_path, sizing_path, out_dir=BUILD / "cells", route_timeout=route.WALL_SAFETY_S):
     """Returns (cell, placement, routing, gds path). Raises PlaceError / RouteError naming
-    the device or net it could not handle; no GDS is written then."""
+    the device or net it could not handle; no GDS is written then. Cells of labs outside
+    METAL1_ONLY_LABS that v2 cannot route are built by v1 (with Metal2)."""
     cell = parse_cdl(cdl_path)
     apply_sizing(cell, sizing_path)
-    p, r = place_and_route(cell, route_timeout)
-    gds = draw.draw(p, r, cell.pins, Path(out_dir) / f"{cell.name}.gds")
-    return cell, p, r, gds
+    out = Path(out_dir) / f"{cell.name}.gds"
+    fallback = Path(cdl_path).resolve().parent.name not in METAL1_ONLY_LABS
+    v2 = Effort(CELL_UNITS - V1_UNITS * fallback)
+    try:
+        p, r = place_and_route(cell, route_timeout, effort=v2)
+    except route.RouteError as e:
+        if not fallback:
+            raise
+        from .v1 import draw as d1
+        p, r = v1_place_and_route(cell, route_timeout, Effort(CELL_UNITS - v2.used))
+        r.stats["v2_error"] = str(e)[:200]
+        return cell, p, r, d1.draw(p, r, cell.pins, out)
+    p.min_sites = p.sites - p.extra
+    return cell, p, r, draw.draw(p, r, cell.pins, out)
 
 
 def main(argv=None):
@@ -50,8 +118,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
     t = time.time()
     cell, p, r, gds = generate(a.cdl, a.sizing, a.out)
-    print(f"{cell.name}: {p.sites} sites (G={p.G}, {p.status} in {p.solve_s:.2f}s), "
-          f"routed in {r.seconds:.1f}s {r.stats}, Metal2 shapes {r.metal2} -> {gds} ({time.time() - t:.1f}s)")
+    print(f"{cell.name}: {p.sites} sites (model {p.model}, {p.status} in {p.solve_s:.2f}s), "
+          f"routed in {r.seconds:.1f}s {r.stats} -> {gds} ({time.time() - t:.1f}s)")
 
 
 if __name__ == "__main__":
