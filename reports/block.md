@@ -93,29 +93,35 @@ busier machine: 201.8 s and 242.5 s).
 With lab cells, reach probe (`.venv/bin/python -m olkeep.block --variant reach`: the 17 cells
 built in this tree, with a LEF written for them by `olkeep.views.lef` at the start of the run
 into `build/block/reach/lib/`, and their GDS; no Liberty yet, so no timing and the
-flip-flops' clocks are no CTS sinks; 55 instances, 23 of them lab cells): synth 8.0 s,
-floorplan 8.4 s, place 9.8 s, cts 5.7 s, then global route stops at pin access (120.3 s) with
-`DRT-0073 No access point` on all 23 lab-cell instances. The router stops at the first pin it
-cannot reach in each instance, so this is a lower bound; every one of the 17 cells has one:
+flip-flops' clocks are no CTS sinks; 55 instances, 23 of them lab cells).
 
-| cell | pin (instances) | access measure (olkeep/access.py) |
+On main after the generator v2 merge (0046933; labs 1-2 Metal1-only from v2, lab 3 mux2,
+lab 4 and lab 5 se10 from v1): synth 7.2 s, floorplan 8.1 s, place 10.4 s, cts 5.9 s, then
+global route stops at pin access (68.1 s) with `DRT-0073 No access point` on 20 of the 23
+lab-cell instances; only `olk_dom_and2_k`, `olk_dom_buf_nk` and `olk_domfl_and2` are reached.
+The router stops at the first pin it cannot reach in each instance, so this is a lower bound:
+
+| cell | first unreachable pin (instances) | access measure (olkeep/access.py) |
 |---|---|---|
-| olk_dom_and2_k, _and2_nk, _and3_k, _and3_nk, _or2_k, _or2_nk, _or4_k, _buf_k, _buf_nk, _ao22_nk, olk_domfl_and2 | X (one each) | no on-track Via1 point on X |
-| olk_dom_ao22_k | A1 | narrow: no Via1 Metal1 enclosure fits A1 anywhere |
-| olk_dom_or4_nk | A | narrow |
-| olk_dr_mux2 | X (cmp4, cmp5, cmp6) | no on-track Via1 point |
-| olk_se10_dff | Q_N (reg_a2, reg_a3, reg_b2, reg_b3) | no on-track Via1 point |
-| olk_tspc_dff | Q (reg_a7, reg_b7) | no on-track Via1 point |
-| olk_c2mos_latch | Q | no on-track Via1 point |
+| olk_dom_and2_nk, _and3_nk, _or2_k, _buf_k | A | narrow: no Via1 Metal1 enclosure fits the pin anywhere |
+| olk_dom_and3_k, _ao22_nk, _or2_nk | CLK | narrow |
+| olk_dom_ao22_k | A2 | narrow |
+| olk_dom_or4_k | B | narrow |
+| olk_dom_or4_nk | C | narrow |
+| olk_dr_mux2 (v1) | X (cmp4, cmp5, cmp6) | no on-track Via1 point |
+| olk_se10_dff (v1) | Q (reg_a2, reg_a3, reg_b2, reg_b3) | no on-track Via1 point |
+| olk_tspc_dff (v1) | Q (reg_a7, reg_b7) | no on-track Via1 point |
+| olk_c2mos_latch (v1) | Q | no on-track Via1 point |
 
-Each of these cells' own Metal2 blocks 6-17 of the 8-19 Metal2 tracks over it. The access
-measure (stricter than the router, which also tries off-track points) finds 78 of the 80
-signal pins of the 17 cells without an on-track Via1 point (`reports/access.md`). Which pin
-the router names first depends on the placement (earlier runs named `olk_domfl_and2` CLKD or
-X, `olk_dom_ao22_nk` A1). This is the generator's to fix (branch gen-v2, issue 12); no cell
-is edited for the block.
+Before the merge (generator v1 cells with Metal2 straps) the same probe stopped on all 23:
+the first pin was X for most domino cells, A1 of `olk_dom_ao22_k` and A of `olk_dom_or4_nk`
+(narrow), and the same v1 flip-flop and latch pins; those cells' own Metal2 blocked 6-17 of
+the 8-19 Metal2 tracks over them. The access measure is stricter than the router (which may
+let the via's Metal1 stick out of the pin where there is room, and tries off-track points):
+an upper bound. This is the generator's to fix (issue 12); no cell is edited for the block.
 
-Placed-block DRC (`olkeep/block/placed.py`, run by the same command when routing stops): the
+Placed-block DRC (`olkeep/block/placed.py`, run by the same command when routing stops; on
+main after the v2 merge: 0 violations, 70.1 s; the figures below are from before it): the
 cells as placed after CTS, with the platform's fillers and decaps (OpenROAD
 `filler_placement`: 194 added), the power grid and no signal wires, merged by ORFS's own
 `def2stream.py` with its `klayout.lyt`: kit `run_drc.py --no_density` 0 violations (82.4 s),
@@ -165,7 +171,7 @@ WNS 0, clk period_min 1.58 ns), then global route stops at pin access (162.9 s) 
 lab-cell instances, the same pins as the reach probe but `olk_dom_ao22_nk` A1 and
 `olk_domfl_and2` X; placed-block DRC 0 violations (97.9 s); 320.6 s wall.
 
-- Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef is on main but lib/olkeep_{typ,slow,fast}.lib are not yet (`.venv/bin/python -m olkeep.block --variant olkeep`).
+- Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef is on main but lib/olkeep_{typ,slow,fast}.lib are not yet (`.venv/bin/python -m olkeep.block --variant olkeep`); with views the flow stops at global route on unreachable pins (reach probe above).
 
 ## Tests
 
