@@ -93,29 +93,35 @@ busier machine: 201.8 s and 242.5 s).
 With lab cells, reach probe (`.venv/bin/python -m olkeep.block --variant reach`: the 17 cells
 built in this tree, with a LEF written for them by `olkeep.views.lef` at the start of the run
 into `build/block/reach/lib/`, and their GDS; no Liberty yet, so no timing and the
-flip-flops' clocks are no CTS sinks; 55 instances, 23 of them lab cells): synth 8.0 s,
-floorplan 8.4 s, place 9.8 s, cts 5.7 s, then global route stops at pin access (120.3 s) with
-`DRT-0073 No access point` on all 23 lab-cell instances. The router stops at the first pin it
-cannot reach in each instance, so this is a lower bound; every one of the 17 cells has one:
+flip-flops' clocks are no CTS sinks; 55 instances, 23 of them lab cells).
 
-| cell | pin (instances) | access measure (olkeep/access.py) |
+On main after the generator v2 merge (0046933; labs 1-2 Metal1-only from v2, lab 3 mux2,
+lab 4 and lab 5 se10 from v1): synth 7.2 s, floorplan 8.1 s, place 10.4 s, cts 5.9 s, then
+global route stops at pin access (68.1 s) with `DRT-0073 No access point` on 20 of the 23
+lab-cell instances; only `olk_dom_and2_k`, `olk_dom_buf_nk` and `olk_domfl_and2` are reached.
+The router stops at the first pin it cannot reach in each instance, so this is a lower bound:
+
+| cell | first unreachable pin (instances) | access measure (olkeep/access.py) |
 |---|---|---|
-| olk_dom_and2_k, _and2_nk, _and3_k, _and3_nk, _or2_k, _or2_nk, _or4_k, _buf_k, _buf_nk, _ao22_nk, olk_domfl_and2 | X (one each) | no on-track Via1 point on X |
-| olk_dom_ao22_k | A1 | narrow: no Via1 Metal1 enclosure fits A1 anywhere |
-| olk_dom_or4_nk | A | narrow |
-| olk_dr_mux2 | X (cmp4, cmp5, cmp6) | no on-track Via1 point |
-| olk_se10_dff | Q_N (reg_a2, reg_a3, reg_b2, reg_b3) | no on-track Via1 point |
-| olk_tspc_dff | Q (reg_a7, reg_b7) | no on-track Via1 point |
-| olk_c2mos_latch | Q | no on-track Via1 point |
+| olk_dom_and2_nk, _and3_nk, _or2_k, _buf_k | A | narrow: no Via1 Metal1 enclosure fits the pin anywhere |
+| olk_dom_and3_k, _ao22_nk, _or2_nk | CLK | narrow |
+| olk_dom_ao22_k | A2 | narrow |
+| olk_dom_or4_k | B | narrow |
+| olk_dom_or4_nk | C | narrow |
+| olk_dr_mux2 (v1) | X (cmp4, cmp5, cmp6) | no on-track Via1 point |
+| olk_se10_dff (v1) | Q (reg_a2, reg_a3, reg_b2, reg_b3) | no on-track Via1 point |
+| olk_tspc_dff (v1) | Q (reg_a7, reg_b7) | no on-track Via1 point |
+| olk_c2mos_latch (v1) | Q | no on-track Via1 point |
 
-Each of these cells' own Metal2 blocks 6-17 of the 8-19 Metal2 tracks over it. The access
-measure (stricter than the router, which also tries off-track points) finds 78 of the 80
-signal pins of the 17 cells without an on-track Via1 point (`reports/access.md`). Which pin
-the router names first depends on the placement (earlier runs named `olk_domfl_and2` CLKD or
-X, `olk_dom_ao22_nk` A1). This is the generator's to fix (branch gen-v2, issue 12); no cell
-is edited for the block.
+Before the merge (generator v1 cells with Metal2 straps) the same probe stopped on all 23:
+the first pin was X for most domino cells, A1 of `olk_dom_ao22_k` and A of `olk_dom_or4_nk`
+(narrow), and the same v1 flip-flop and latch pins; those cells' own Metal2 blocked 6-17 of
+the 8-19 Metal2 tracks over them. The access measure is stricter than the router (which may
+let the via's Metal1 stick out of the pin where there is room, and tries off-track points):
+an upper bound. This is the generator's to fix (issue 12); no cell is edited for the block.
 
-Placed-block DRC (`olkeep/block/placed.py`, run by the same command when routing stops): the
+Placed-block DRC (`olkeep/block/placed.py`, run by the same command when routing stops; on
+main after the v2 merge: 0 violations, 70.1 s; the figures below are from before it): the
 cells as placed after CTS, with the platform's fillers and decaps (OpenROAD
 `filler_placement`: 194 added), the power grid and no signal wires, merged by ORFS's own
 `def2stream.py` with its `klayout.lyt`: kit `run_drc.py --no_density` 0 violations (82.4 s),
@@ -126,27 +132,46 @@ LEF and placed flipped cells as if 0 um tall, overlapping; the module writes the
 6_final.def.)
 
 Generator v2 probe: the same steps (LEF by `olkeep.views.lef.write_lef`, netlist, ORFS to
-global route, no Liberty) on the 15 cells that branch gen-v2 had built at its commit ca1cd37
-(GDS copied from its build; labs 1-2 Metal1-only from generator v2, lab 4 from v1): synth
-6.9 s, floorplan 8.9 s, place 11.8 s, cts 6.3 s, global route stops at pin access (36.1 s)
-on 12 instances: `olk_dom_and3_k` C, `olk_dom_and3_nk` C, `olk_dom_and2_nk` A,
-`olk_dom_ao22_k` A1, `olk_dom_ao22_nk` CLK, `olk_dom_or2_nk` CLK, `olk_dom_buf_k` CLK,
-`olk_dom_or4_k` D, `olk_dom_or4_nk` B (all narrow: single 0.16 um Metal1 bars, e.g. and3_k C
-is `RECT 2.62 1.57 3.305 1.73`; a Via1 needs about 0.21 x 0.29 um of Metal1), and the v1 cells
-`olk_c2mos_latch` Q, `olk_tspc_dff` Q (x2) (no on-track point). The v2 cells carry no Metal2,
-so they block no Metal2 track. The access measure calls 61 of their 66 signal pins narrow, yet
-the router reached most of them (it may let the via's Metal1 stick out of the pin where there
-is room): the measure is an upper bound, the router's first-failing-pin list a lower bound.
-In a tree with gen-v2 merged, `python -m olkeep.block --variant reach` repeats this.
+global route, no Liberty) on the cells that branch gen-v2 had built (GDS copied from its
+build folder; labs 1-2 Metal1-only from generator v2, the others from v1). At its checkpoint
+53798d8 (17 cells, built 19:21-19:46): synth 7.1 s, floorplan 8.0 s, place 10.3 s, cts 6.2 s,
+global route stops at pin access (70.0 s) on 19 of the 23 lab-cell instances; only
+`olk_dom_and2_k`, `olk_domfl_and2`, `olk_dom_or2_nk` and `olk_dom_buf_nk` are reached:
 
-Preview with the views helper's not yet committed olkeep_typ.lib (copied at 18:36, used for
-all three corners) and main's LEF: the flow passes synth, floorplan, place and CTS (one tree on
-clk, 37 sinks: the domino CLK pins have rising/falling_edge arcs and count as register sinks;
-`repair_clock_inverters` gives each clk_n sink its own copy of the clock inverter; the clkd
-pair survives as `clkd_0_51`/`clkd_1_52`; WNS 0, clk period_min 1.58 ns), then stops at the
-same pin access.
+| cell | first unreachable pin (instances) | access measure |
+|---|---|---|
+| olk_dom_and2_nk, _and3_nk, _or2_k | A | narrow |
+| olk_dom_and3_k, _ao22_nk | CLK | narrow |
+| olk_dom_ao22_k | A2 | narrow |
+| olk_dom_buf_k | A | narrow |
+| olk_dom_or4_k | B | narrow |
+| olk_dom_or4_nk | C | narrow |
+| olk_dr_mux2 (v1) | X (3) | no on-track Via1 point |
+| olk_se10_dff (v1) | Q (4) | no on-track Via1 point |
+| olk_tspc_dff (v1) | Q (2) | no on-track Via1 point |
+| olk_c2mos_latch (v1) | Q | no on-track Via1 point |
 
-- Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef is on main but lib/olkeep_{typ,slow,fast}.lib are not yet (`.venv/bin/python -m olkeep.block --variant olkeep`).
+The narrow pins are single 0.16 um Metal1 bars (at ca1cd37, e.g. and3_k C was
+`RECT 2.62 1.57 3.305 1.73`; a Via1 needs about 0.21 x 0.29 um of Metal1). The v2 cells
+carry no Metal2, so they block no Metal2 track. The access measure calls almost every v2 pin
+narrow (61 of 66 at ca1cd37), yet the router reaches many of them (it may let the via's
+Metal1 stick out of the pin where there is room): the measure is an upper bound, the
+router's first-failing-pin list a lower bound. At the earlier commit ca1cd37 (15 cells) it
+stopped on 12 instances. In a tree with gen-v2 merged, `python -m olkeep.block --variant
+reach` repeats this.
+
+Preview of the lab-cell variant itself (`.venv/bin/python -m olkeep.block --variant olkeep`
+with the views helper's not yet committed lib/olkeep.v, olkeep_typ.lib and olkeep_slow.lib
+copied into lib/ for the run, then removed; main's LEF): 55 instances, 17 of 22 lab cells;
+Icarus 118 right, 0 wrong with the lab cells' models; synth 8.5 s, floorplan 11.5 s, place
+28.0 s, cts 7.0 s (one tree on clk, 39 sinks: the domino CLK pins have rising/falling_edge
+arcs and count as register sinks; `repair_clock_inverters` gives each clk_n sink its own copy
+of the clock inverter; an earlier preview saw the clkd pair survive as `clkd_0_51`/`clkd_1_52`;
+WNS 0, clk period_min 1.58 ns), then global route stops at pin access (162.9 s) on all 23
+lab-cell instances, the same pins as the reach probe but `olk_dom_ao22_nk` A1 and
+`olk_domfl_and2` X; placed-block DRC 0 violations (97.9 s); 320.6 s wall.
+
+- Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef is on main but lib/olkeep_{typ,slow,fast}.lib are not yet (`.venv/bin/python -m olkeep.block --variant olkeep`); with views the flow stops at global route on unreachable pins (reach probe above).
 
 ## Tests
 
