@@ -26,10 +26,19 @@ def make_stub(cell_name, sites, out_gds, supplies=("VSS", "VDD")):
 
 
 def stub_sites(lab, name):
-    """The width the placer proves optimal for the reference cell."""
+    """The width the placer proves optimal for the reference cell: that of the first model of
+    the placer's ladder whose proof its deterministic budget completes (a model left UNKNOWN
+    is skipped, as the build skips it), else v1's (the build's fallback engine)."""
     from .lab import load_cell
-    from .place import place
-    return place(load_cell(lab, name)).sites
+    from .place import LADDER, ProofUnknown, prove
+    cell = load_cell(lab, name)
+    for model in LADDER:
+        try:
+            return prove(cell, model)[0]
+        except ProofUnknown:
+            continue
+    from .v1 import place as v1   # the build's last rung: v1's slot model (a quick proof)
+    return v1.place(cell).sites
 
 
 def make_lab_stubs(lab, out_dir=None):
