@@ -23,7 +23,7 @@ def _centred(cell, layout, name, x, y, w, h):
     _box(cell, layout, name, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
-def _metal(cell, layout, r: Routing, pins):
+def _metal(cell, layout, r: Routing, pins, width):
     R = len(T.M1_ROWS)
     shapes = {}
 
@@ -42,6 +42,12 @@ def _metal(cell, layout, r: Routing, pins):
             m1(r.nodes[(x, 0)], x - T.M1_W / 2, 0, x + T.M1_W / 2, T.M1_ROWS[0])
         else:
             m1(r.nodes[(x, R - 1)], x - T.M1_W / 2, T.M1_ROWS[R - 1], x + T.M1_W / 2, T.HEIGHT)
+    for net in pins:   # a block router's landing: a Via1 pad on the kit's tracks (issue 12)
+        piece = _pin_piece(shapes.get(net, []), r, net)
+        others = [b for n, bs in shapes.items() for b in bs if not (n == net and b in piece)]
+        pad = _access_pad(piece, others + _rails(width), width)
+        if pad:
+            shapes[net].append(pad)
     for net, boxes in shapes.items():
         piece = _pin_piece(boxes, r, net) if net in pins else []
         for b in boxes:
@@ -66,6 +72,55 @@ def _touch(a, b):
 def _inside(v, boxes):
     x, y = v[0], T.M1_ROWS[v[1]]
     return any(b[0] - 1e-9 <= x <= b[2] + 1e-9 and b[1] - 1e-9 <= y <= b[3] + 1e-9 for b in boxes)
+
+
+# the tech LEF's Via1 Metal1 enclosure (Via1_XX / Via1_YX: 0.29 x 0.21) and its tracks
+# (Metal2 vertical, pitch 0.48, offset 0; Metal1 horizontal, pitch 0.42, offset 0)
+VIA1_M1 = ((0.145, 0.105), (0.105, 0.145))
+TRACK_X, TRACK_Y = T.SITE, 0.42
+
+
+def _rails(width):
+    return [(0.0, T.RAIL_VSS[0], width, T.RAIL_VSS[1]), (0.0, T.RAIL_VDD[0], width, T.RAIL_VDD[1])]
+
+
+def _box_gap(a, b):
+    dx = max(0.0, max(a[0], b[0]) - min(a[2], b[2]))
+    dy = max(0.0, max(a[1], b[1]) - min(a[3], b[3]))
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _access_pad(piece, others, width):
+    """A Metal1 box of the Via1 enclosure centred on a track crossing, overlapping the pin's
+    piece, at M1.b or more from all other Metal1 (other nets, rails, other pieces) and from
+    the piece's boxes it does not touch (no notch), and M1.b/2 inside the cell's edges; the
+    crossing nearest the piece's centre first. None when no crossing has room."""
+    if not piece:
+        return None
+    cx = sum((b[0] + b[2]) / 2 for b in piece) / len(piece)
+    cy = sum((b[1] + b[3]) / 2 for b in piece) / len(piece)
+    lo_x, hi_x = min(b[0] for b in piece), max(b[2] for b in piece)
+    lo_y, hi_y = min(b[1] for b in piece), max(b[3] for b in piece)
+    xs = [k * TRACK_X for k in range(int(lo_x // TRACK_X), int(hi_x // TRACK_X) + 2)]
+    ys = [j * TRACK_Y for j in range(int(lo_y // TRACK_Y), int(hi_y // TRACK_Y) + 2)]
+    for x, y in sorted(((x, y) for x in xs for y in ys), key=lambda v: (abs(v[0] - cx) + abs(v[1] - cy), v)):
+        for hx, hy in VIA1_M1:
+            b = (round(x - hx, 3), round(y - hy, 3), round(x + hx, 3), round(y + hy, 3))
+            if b[0] < T.M1_S / 2 or b[2] > width - T.M1_S / 2:
+                continue
+            if not any(_box_gap(b, o) == 0 and _overlap(b, o) for o in piece):
+                continue
+            if any(_box_gap(b, o) < T.M1_S - 1e-9 for o in others):
+                continue
+            if any(0 < _box_gap(b, o) < T.M1_S - 1e-9 for o in piece):
+                continue
+            return b
+    return None
+
+
+def _overlap(a, b):
+    """a and b share area (not just an edge): the pad joins the pin as one polygon."""
+    return min(a[2], b[2]) - max(a[0], b[0]) > 1e-9 and min(a[3], b[3]) - max(a[1], b[1]) > 1e-9
 
 
 def _pin_piece(boxes, r, net):
@@ -103,7 +158,7 @@ def draw(p: Placement, r: Routing, pins, out_gds: Path):
         for ri in rows:
             _centred(cell, layout, "Cont", x, T.M1_ROWS[ri], T.CNT, T.CNT)
     signal_pins = [q for q in pins if q not in T.RAIL_NETS.values()]
-    _metal(cell, layout, r, signal_pins)
+    _metal(cell, layout, r, signal_pins, p.sites * T.SITE)
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_gds))
