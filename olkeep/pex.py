@@ -17,6 +17,7 @@ can match. Outputs are cached under build/pex/<tag>/ by a hash of the inputs.
 """
 import hashlib
 import json
+import os
 import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -138,8 +139,17 @@ def layout_key(gds, cell):
 
 
 def extract(gds, cell, pins, schematic, tag=None, probes=("dyn",), force_mode=None):
-    """Extract `cell` from `gds`; RC unless kpex's check fails, then CC. Cached."""
+    """Extract `cell` from `gds`; RC unless kpex's check fails, then CC. Cached, under a lock
+    per tag: parallel sessions asking for one cell (the characterizer's driver) extract it once."""
+    import fcntl
     tag = tag or cell
+    PEX_DIR.mkdir(parents=True, exist_ok=True)
+    with open(PEX_DIR / f".{tag}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        return _extract(gds, cell, pins, schematic, tag, probes, force_mode)
+
+
+def _extract(gds, cell, pins, schematic, tag, probes, force_mode):
     out = PEX_DIR / tag
     key = _key(Path(gds).read_bytes(), Path(schematic).read_bytes(), cell, pins, probes, force_mode)
     meta = out / "pex.json"
@@ -237,6 +247,7 @@ def kit_cell_gds(name):
     dst = PEX_DIR / "kit" / f"{name}.gds"
     if dst.exists():
         return dst
+    tmp = dst.with_suffix(f".{os.getpid()}.gds")   # written aside, then renamed: parallel callers
     src = db.Layout()
     src.read(str(kit.stdcell_gds()))
     c = src.cell(name)
@@ -246,7 +257,8 @@ def kit_cell_gds(name):
     ly.dbu = src.dbu
     ly.create_cell(name).copy_tree(c)
     dst.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(dst))
+    ly.write(str(tmp))
+    os.replace(tmp, dst)
     return dst
 
 

@@ -131,14 +131,22 @@ the graded cases.
 
 ## Status
 
-Reference layouts are generated, DRC and LVS clean for lab 1 (12 cells), lab 2, lab 4, lab 3's
-olk_dr_mux2 and lab 5's olk_se10_dff (these two one gate column wider than the proven minimum:
-the minimum placement does not route, so `make lab3` / `make lab5` still report their width).
-olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff and olk_crsa_dff are placed (proven
-optimum) but not routed: the channel between the N and P rows runs out of capacity without
-offset (poly-jog) gate contacts. `reports/widths.md` says which.
+`UNMET.md` is the list of what is not met; `reports/widths.md` the state of every cell.
 
-Work not yet on main, in this repository's branches: `gen-v2` (generator v2: split-gate
-columns, jogged gate contacts, a ladder of placement models, Via1 access pads on the LEF
-tracks; 19 of 22 cells build there, olk_dr_xor2 and olk_tgms_dff included) and
-`block` (the ORFS block flow, built on gen-v2; routing stops on unreachable pins).
+- Generator v2 (`place.py` in um with tight stacks and split gates, a model ladder ST/T/S/C each
+  proven by CP-SAT; `geom.py` poly pads, jogs and bars; `route.py` a z3 router over poly and
+  Metal1; `effort.py` one deterministic work budget per cell): lab 1 and lab 2 build Metal1 only
+  (lab 1: 96 sites in all, was 104), DRC and LVS clean in every arrangement; one Via1 landing pad
+  per pin where the rules leave room (11 of 60 lab 1/2 signal pins on the block router's tracks).
+- Cells v2 cannot route in labs 3-6 are built by generator v1 (`olkeep/v1/`, the slot placer and
+  Metal2 router as before issue 12, behind `gen.py`): olk_dr_mux2 (one column wider than proven),
+  the lab 4 latch and TSPC, olk_se10_dff (one column wider). olk_dr_xor2, olk_tgms_dff,
+  olk_lp16_dff, olk_ppi18_dff and olk_crsa_dff are refused within their budget.
+- Views (`olkeep/views/`): `lib/olkeep.lef`, `lib/olkeep_{typ,slow,fast}.lib` from our ngspice runs
+  on the extracted cells (cache in `lib/char-cache/`, keyed by the extracted netlist),
+  `lib/olkeep.v` with specify; Verilog == ngspice (`python -m olkeep.views.vcheck --report`) and the
+  grader row `verilog_match`; the characterizer on kit cells against the kit's Liberty
+  (`make liberty-check`, `reports/liberty-vs-kit.md`).
+- Block (`olkeep/block/`, `make block`): the domino comparator through ORFS; the kit-only control
+  design routes with DRC 0 and LVS match; with our cells global route stops on pins the router
+  cannot reach (`reports/block.md` lists them).
