@@ -20,7 +20,7 @@ def run(divs, corner="mos_ss", temp=125):
     for div in divs:
         old, ex.MAXSTEP_DIV = ex.MAXSTEP_DIV, div
         try:
-            d, _ = ex._deck(items, corner, temp, 1.2)
+            d, _ = ex._deck(items, corner, temp, 1.2, "hold")
         finally:
             ex.MAXSTEP_DIV = old
         t = time.time()
