@@ -4,7 +4,8 @@ then the sizing sheet and the CDL's W/ng values are written (labs/lab1/README.md
 Per cell:
   1. measure, on the schematic bench at mos_tt 27 C, the kit counterpart's worst data-pin
      capacitance and ours per um of data NMOS: the data devices get the width that gives our
-     worst pin the kit's capacitance less CIN_MARGIN (equal data-input capacitance);
+     worst pin the kit's capacitance less WIRE_FF, the extra wiring charge extraction adds to
+     our pins over the kit's (equal data-input capacitance on the extracted cells);
   2. logical effort (le_plan): with that input and the lab load, the path effort of the
      dynamic stage (n series data devices over a foot k times wider) and the high-skew output
      inverter gives the output PMOS width; the foot, precharge and output NMOS follow rules;
@@ -31,10 +32,11 @@ from .bench import size as sz
 from .bench.domino import classify, parse_function
 from .bench.versus import KIT_FUNCTION, counterpart
 
-DATA_X = (1.0, 1.12, 1.25)   # data widths tried, over the linear estimate of the cap budget
-CIN_MARGIN = 0.05     # schematic pin cap this far under the kit's: extraction adds wiring to ours
+DATA_X = (1.0,)       # data widths tried, over the linear estimate of the cap budget
+WIRE_FF = 1.0         # extracted minus schematic data-pin charge, ours over the kit's (olk_dom_buf_k
+                      # at 2 fingers: +1.59 fF; sg13g2_and2_1: +0.55 fF): the schematic budget is the kit's less this
 PRE_MAX_PS = 300      # precharge at tt 27 C: leaves the 1 ns precharge phase room at ss 125 C
-TIE = 0.015           # variants within 1.5 % of the fastest: fewest fingers wins (width)
+TIE = 0.02            # variants within 2 % of the fastest: fewest fingers wins (width, wiring)
 MU = 2.0              # hole/electron drive ratio per um used by logical effort (textbook value)
 SKEW = 0.1            # output NMOS / PMOS of the high-skew inverter
 FOOT_X = (2, 3, 4)    # foot widths tried, in NMOS fingers of N_W_MAX
@@ -103,7 +105,8 @@ def choose(lab, name, jobs=3, log=print):
     probe.key = f"{name}_probe"
     r_kit, r0 = sz.run_split([kit, probe], "mos_tt", 27, "edges", f"{name}_probe", 2)
     cin_per_um = r0.cin_fF / N_W_MAX
-    w_data = _floor(r_kit.cin_fF * (1 - CIN_MARGIN) / cin_per_um, "nmos")
+    budget = r_kit.cin_fF - WIRE_FF
+    w_data = _floor(budget / cin_per_um, "nmos")
     n = series_depth(base, pins.outputs)
     footed = pins.clock == "CLK"
     h = lc.params["load_fF"] / (cin_per_um * w_data)
@@ -125,7 +128,6 @@ def choose(lab, name, jobs=3, log=print):
     vs = sz.variants(lab, name, grid)
     rs = sz.run_split([it for _, it in vs], "mos_tt", 27, "edges", f"{name}_sweep", jobs)
     rows = [(s, r) for (s, _), r in zip(vs, rs)]
-    budget = r_kit.cin_fF * (1 - CIN_MARGIN)
     ok = [(s, r) for s, r in rows if r.ok and r.pre_ps <= PRE_MAX_PS and r.cin_fF <= budget]
     if not ok:
         raise RuntimeError(f"{name}: no variant precharges within {PRE_MAX_PS} ps")
@@ -133,6 +135,28 @@ def choose(lab, name, jobs=3, log=print):
     near = [(s, r) for s, r in ok if r.data_ps <= best * (1 + TIE)]
     pick = min(near, key=lambda sr: (_fingers(base, pins.outputs, sr[0]), sr[1].data_ps))
     return pick[0], rows, facts | dict(pick=pick[1])
+
+
+NOISE_MV = (150, 250, 350, 450)   # DC input noise levels of the margin table
+
+
+def margins(lab, names, jobs=3):
+    """{cell: {noise mV: hold margin mV}} at mos_ss 125 C on the schematic as written: dyn -
+    VM at the end of the stated window (half the low-clock period), every input at that
+    noise level. The keeper's worth: the margin it keeps where its twin has none."""
+    lb = load_lab(lab)
+    items = []
+    for name in names:
+        for mv in NOISE_MV:
+            it = ex.lab_item(lb, name, ex.schematic_netlist(load_cell(lb, name)))
+            it.key = f"{name}@{mv}"
+            it.params["input_noise_mV"] = mv
+            items.append(it)
+    rs = sz.run_split(items, "mos_ss", 125, "hold", f"{lab}_margins", jobs)
+    out = {}
+    for it, r in zip(items, rs):
+        out.setdefault(it.cell, {})[it.params["input_noise_mV"]] = r.hold_margin_mV
+    return out
 
 
 # ------------------------------------------------------------------ writing
@@ -191,25 +215,82 @@ def write_cell(lab, name, sizes):
     load_cell(lab, name)        # the sheet and the CDL agree (apply_sizing refuses otherwise)
 
 
+CHOICES = ex.BUILD / "sizing"
+
+
+def _save(lab, name, sizes, facts, nvar):
+    """What was chosen and why, kept per cell for the report (a run may choose a few cells)."""
+    import json
+    r = facts["pick"]
+    d = {k: v for k, v in facts.items() if k != "pick"} | dict(
+        sizes=sizes, variants=nvar, data_ps=r.data_ps, eval_ps=r.eval_ps, cin_fF=r.cin_fF, pre_ps=r.pre_ps)
+    (CHOICES / lab).mkdir(parents=True, exist_ok=True)
+    (CHOICES / lab / f"{name}.json").write_text(json.dumps(d, indent=1))
+
+
+def write_report(lab):
+    """reports/sizing_<lab>.md: what the method chose for each cell, and why."""
+    import json
+    from pathlib import Path
+    from types import SimpleNamespace
+    path = Path(__file__).resolve().parents[1] / "reports" / f"sizing_{lab}.md"
+    rows = []
+    for lc in load_lab(lab).cells:
+        f = CHOICES / lab / f"{lc.name}.json"
+        if f.exists():
+            d = json.loads(f.read_text())
+            d["pick"] = SimpleNamespace(**{k: d[k] for k in ("data_ps", "eval_ps", "cin_fF", "pre_ps")})
+            rows.append((lc.name, d["sizes"], d, d["variants"]))
+    L = [f"# {lab} sizing (olkeep/sizing_method.py)", "",
+         f"Regenerate (and rewrite the sheets and the CDL W/ng values): `.venv/bin/python -m olkeep.sizing_method "
+         f"{lab} --write`. Schematic bench (olkeep/bench/extracted.py decks on the CDL), mos_tt 27 C, lab load "
+         "and slews. Method: labs/lab1/README.md. Widths are total um (fingers in brackets).", "",
+         "| cell | kit (its data pin fF, worst ps) | n | h | g1 | g2 | f | LE PMOS um | data | foot | precharge | "
+         "out PMOS | out NMOS | data->X ps | CLK->X ps | data pin fF | precharge ps | variants |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, sizes, f, nv in rows:
+        r = f["pick"]
+        w = lambda role, kind: ("-" if role not in sizes else
+                                f"{sizes[role]:.2f} ({sz.fingers_for(sizes[role], kind)})")
+        L.append(f"| {name} | {f['kit']} ({f['kit_cin']:.2f}, {f['kit_delay']:.1f}) | {f['n']} | {f['h']:.1f} | "
+                 f"{f['g1']:.2f} | {f['g2']:.2f} | {f['f']:.2f} | {f['px_le']:.2f} | {w('data', 'nmos')} | "
+                 f"{w('foot', 'nmos')} | {w('pc', 'pmos')} | {w('px', 'pmos')} | {w('nx', 'nmos')} | "
+                 f"{r.data_ps:.1f} | {r.eval_ps:.1f} | {r.cin_fF:.2f} | {r.pre_ps:.1f} | {nv} |")
+    L += ["", "Keepers are not resized (two 0.30 um PMOS in series, L fixed at 0.13 um)."]
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("lab")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--write", action="store_true")
+    ap.add_argument("--margins", action="store_true", help="only the hold/noise margin table")
     ap.add_argument("-j", "--jobs", type=int, default=3)
     a = ap.parse_args(argv)
     lb = load_lab(a.lab)
+    if a.margins:
+        names = a.cells or [c.name for c in lb.cells]
+        m = margins(a.lab, names, a.jobs)
+        print("| cell | " + " | ".join(f"{mv} mV" for mv in NOISE_MV) + " |")
+        for n in names:
+            print(f"| {n} | " + " | ".join(f"{m[n][mv]:.0f}" for mv in NOISE_MV) + " |")
+        return 0
     for lc in lb.cells:
         if a.cells and lc.name not in a.cells:
             continue
         t = time.time()
-        sizes, rows, facts = choose(a.lab, lc.name, a.jobs)
+        sizes, table, facts = choose(a.lab, lc.name, a.jobs)
         r = facts["pick"]
         print(f"{lc.name}: pick {sizes}: data->X {r.data_ps:.1f} ps, CLK->X {r.eval_ps:.1f} ps, "
               f"cin {r.cin_fF:.2f} fF (kit {facts['kit_cin']:.2f}), kit worst {facts['kit_delay']:.1f} ps, "
-              f"precharge {r.pre_ps:.1f} ps ({len(rows)} variants, {time.time() - t:.0f} s)")
+              f"precharge {r.pre_ps:.1f} ps ({len(table)} variants, {time.time() - t:.0f} s)", flush=True)
         if a.write:
             write_cell(a.lab, lc.name, sizes)
+            _save(a.lab, lc.name, sizes, facts, len(table))
+    if a.write:
+        print(write_report(a.lab))
     return 0
 
 

@@ -1,9 +1,11 @@
 """One NMOS device narrower than its sizing sheet: the Activ of the output NMOS is cut
-0.2 um shorter from the top (W 0.60 -> 0.40)."""
+0.2 um shorter from the top (its sheet W, read from labs/lab1, -> W - 0.2)."""
 import damage
+from olkeep.lab import load_lab
+from olkeep.sizing import read_sizing
 
 CELL = "olk_dom_and2_k"
-NX_W = 0.60
+NX_W = read_sizing(load_lab("lab1").cell(CELL).sizing)["NX"][2]
 
 
 def make(ref, out):
