@@ -32,6 +32,7 @@ from .bench import size as sz
 from .bench.domino import classify, parse_function
 from .bench.versus import KIT_FUNCTION, counterpart
 
+ONE_FINGER = 0.1      # a data budget up to 10 % over one finger (0.90 um) stays one finger
 DATA_X = (1.0,)       # data widths tried, over the linear estimate of the cap budget
 WIRE_FF = 1.0         # extracted minus schematic data-pin charge, ours over the kit's (olk_dom_buf_k
                       # at 2 fingers: +1.59 fF; sg13g2_and2_1: +0.55 fF): the schematic budget is the kit's less this
@@ -107,6 +108,8 @@ def choose(lab, name, jobs=3, log=print):
     cin_per_um = r0.cin_fF / N_W_MAX
     budget = r_kit.cin_fF - WIRE_FF
     w_data = _floor(budget / cin_per_um, "nmos")
+    if w_data < N_W_MAX * (1 + ONE_FINGER):
+        w_data = min(w_data, N_W_MAX)     # a second finger's strip and wire on dyn cost more
     n = series_depth(base, pins.outputs)
     footed = pins.clock == "CLK"
     h = lc.params["load_fF"] / (cin_per_um * w_data)

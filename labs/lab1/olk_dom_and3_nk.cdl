@@ -4,12 +4,12 @@
 * precharge: CLK low pulls dyn to VDD
 MPC dyn CLK VDD VDD sg13_lv_pmos W=0.45u L=0.13u
 * evaluation network (inputs monotonic rising while CLK high)
-MN1 dyn A n1 VSS sg13_lv_nmos W=0.86u L=0.13u
-MN2 n1 B n2 VSS sg13_lv_nmos W=0.86u L=0.13u
-MN3 n2 C foot VSS sg13_lv_nmos W=0.86u L=0.13u
+MN1 dyn A n1 VSS sg13_lv_nmos W=0.87u L=0.13u
+MN2 n1 B n2 VSS sg13_lv_nmos W=0.87u L=0.13u
+MN3 n2 C foot VSS sg13_lv_nmos W=0.87u L=0.13u
 * foot: no path to VSS while precharging
 MNF foot CLK VSS VSS sg13_lv_nmos W=2.70u L=0.13u ng=3
 * output inverter, skewed up: X rising is the evaluate edge
-MPX X dyn VDD VDD sg13_lv_pmos W=2.12u L=0.13u ng=2
-MNX X dyn VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MPX X dyn VDD VDD sg13_lv_pmos W=3.18u L=0.13u ng=3
+MNX X dyn VSS VSS sg13_lv_nmos W=0.45u L=0.13u
 .ENDS

@@ -4,10 +4,10 @@
 * precharge: CLK low pulls dyn to VDD
 MPC dyn CLK VDD VDD sg13_lv_pmos W=0.45u L=0.13u
 * evaluation network (inputs monotonic rising while CLK high)
-MN1 dyn A1 n1 VSS sg13_lv_nmos W=0.92u L=0.13u ng=2
-MN2 n1 A2 foot VSS sg13_lv_nmos W=0.92u L=0.13u ng=2
-MN3 dyn B1 n2 VSS sg13_lv_nmos W=0.92u L=0.13u ng=2
-MN4 n2 B2 foot VSS sg13_lv_nmos W=0.92u L=0.13u ng=2
+MN1 dyn A1 n1 VSS sg13_lv_nmos W=0.90u L=0.13u ng=1
+MN2 n1 A2 foot VSS sg13_lv_nmos W=0.90u L=0.13u ng=1
+MN3 dyn B1 n2 VSS sg13_lv_nmos W=0.90u L=0.13u ng=1
+MN4 n2 B2 foot VSS sg13_lv_nmos W=0.90u L=0.13u ng=1
 * foot: no path to VSS while precharging
 MNF foot CLK VSS VSS sg13_lv_nmos W=2.70u L=0.13u ng=3
 * keeper: weak, restores dyn against leakage and noise while X is low

@@ -4,10 +4,10 @@
 * precharge: CLK low pulls dyn to VDD
 MPC dyn CLK VDD VDD sg13_lv_pmos W=0.45u L=0.13u
 * evaluation network (inputs monotonic rising while CLK high)
-MN1 dyn A foot VSS sg13_lv_nmos W=0.92u L=0.13u ng=2
-MN2 dyn B foot VSS sg13_lv_nmos W=0.92u L=0.13u ng=2
-MN3 dyn C foot VSS sg13_lv_nmos W=0.92u L=0.13u ng=2
-MN4 dyn D foot VSS sg13_lv_nmos W=0.92u L=0.13u ng=2
+MN1 dyn A foot VSS sg13_lv_nmos W=0.90u L=0.13u ng=1
+MN2 dyn B foot VSS sg13_lv_nmos W=0.90u L=0.13u ng=1
+MN3 dyn C foot VSS sg13_lv_nmos W=0.90u L=0.13u ng=1
+MN4 dyn D foot VSS sg13_lv_nmos W=0.90u L=0.13u ng=1
 * foot: no path to VSS while precharging
 MNF foot CLK VSS VSS sg13_lv_nmos W=1.80u L=0.13u ng=2
 * keeper: weak, restores dyn against leakage and noise while X is low
