@@ -76,7 +76,7 @@ def target_line(v, which):
     delay = v.data_ps if which == "data" else v.clk_ps
     verdict = "**met**" if v.met(which) else NOT_MET
     return (f"Target ({target_id(v.cell, v.kit, which)}): {delay:.1f} ps vs {v.kit_ps:.1f} ps: "
-            f"ratio {v.ratio(which):.2f}{why}: {verdict}.")
+            f"ratio {v.ratio(which):.3f}{why}: {verdict}.")
 
 
 def table(vs):

@@ -19,8 +19,13 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | build olk_crsa_dff | lab 6 21T charge-recycling SAFF builds | builds | RouteError: no routing exists | `make lab6` | issue 12 |
 | width olk_dr_mux2 | reference width equals the placer's proven optimum | 16 sites | 18 sites | `make lab3` | the optimum placement does not route (issue 12) |
 | width olk_se10_dff | reference width equals the placer's proven optimum | 9 sites | 10 sites | `make lab5` | the optimum placement does not route (issue 12) |
-| report lab1.md: extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (keeper) evaluate delay vs kit static AND2 | <= 0.6 | 1.04 | `make lab1-report` | single-finger 0.9 um stacks, 96.6 ps clock slew (issue 14) |
-| report lab1.md: extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (no keeper) evaluate delay vs kit static AND2 | <= 0.6 | 0.90 | `make lab1-report` | as above (issue 14) |
+| report lab1.md: extracted olk_dom_and2_k CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and2_k CLK->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.9 | 0.905 (139.8 / 154.6 ps) | `make lab1-report` | 2 data NMOS + foot in series, data pin at the kit's capacitance: logical effort 0.55 before parasitics; extracted wiring on dyn (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and2_k data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and2_k data->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.6 | 0.850 (131.4 / 154.6 ps) | `make lab1-report` | 2 data NMOS + foot in series, data pin at the kit's capacitance: logical effort 0.55 before parasitics; extracted wiring on dyn (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and2_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and2_nk data->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.6 | 0.765 (118.3 / 154.6 ps) | `make lab1-report` | 2 data NMOS + foot in series, data pin at the kit's capacitance: logical effort 0.55 before parasitics; extracted wiring on dyn (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and3_k CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_k CLK->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.9 | 1.152 (178.0 / 154.6 ps) | `make lab1-report` | series stack of 3 data NMOS + foot: logical effort alone puts it at 0.65 (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and3_k data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_k data->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.6 | 1.085 (167.7 / 154.6 ps) | `make lab1-report` | series stack of 3 data NMOS + foot: logical effort alone puts it at 0.65 (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and3_nk CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_nk CLK->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.9 | 0.993 (153.5 / 154.6 ps) | `make lab1-report` | series stack of 3 data NMOS + foot: logical effort alone puts it at 0.65 (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and3_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_nk data->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.6 | 0.948 (146.5 / 154.6 ps) | `make lab1-report` | series stack of 3 data NMOS + foot: logical effort alone puts it at 0.65 (labs/lab1/README.md) (issue 14) |
 | access olk_dom_buf_k | lab1 olk_dom_buf_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (A, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | blockage olk_dom_buf_k | lab1 olk_dom_buf_k: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 8/9 tracks (89 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
 | metal2 olk_dom_buf_k | lab1 olk_dom_buf_k: no Metal2 in a lab 1 or lab 2 cell | 0 % of the area | Metal2 on 25.8 % of the area | `python -m olkeep.access --report` | today's router uses Metal2 for in-cell nets (issue 12) |
