@@ -8,8 +8,8 @@ import damage
 CELL = "olk_dom_buf_k"
 
 
-def _crosses(c, name, x, y1, y2):
-    return not (c.r(name) & c.box(x - 0.0005, y1, x + 0.0005, y2)).is_empty()
+def _crosses(c, name, x, y1, y2, half=0.0005):
+    return not (c.r(name) & c.box(x - half, y1, x + half, y2)).is_empty()
 
 
 def make(ref, out):
@@ -20,7 +20,8 @@ def make(ref, out):
     best = None
     for k in range(1, int(round(w / 0.005))):
         x = round(k * 0.005, 3)
-        if any(_crosses(c, n, x, -1, 5) for n in ("Cont", "Via1")):
+        # the same reach as damage.stretch's own refusal (a contact edge 1 nm from the cut)
+        if any(_crosses(c, n, x, -1, 5, half=0.001) for n in ("Cont", "Via1")):
             continue
         if any(g.left - 0.01 <= x <= g.right + 0.01 for g in c.gates()):
             continue
