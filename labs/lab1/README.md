@@ -141,3 +141,9 @@ What it says:
 - AND2 and AND3 do not: logical effort puts AND2 at 0.55 and AND3 at 0.65 before parasitic delay, and extraction adds 12-20 % to our cells against 5 % to the kit's compact layout (our generator's wiring on dyn and on the pins). These are rows of UNMET.md.
 - The domino cells spend 15-45 % more energy per operation than the kit gates in the cell itself, and their clock pin (6-10 fF) costs its driver another 9-14 fJ per cycle.
 - Room left: the equal-capacitance budget is conservative. The script reserves WIRE_FF = 1.0 fF for our extra pin wiring; extracted, our pins come out 0.4-1.2 fF under the kit's. A second pass with each cell's own extracted wiring would widen the data devices of the cells with room (not done yet).
+
+Lab 2's footless AND2 (same script, `lab2 --write`; no foot, so the stack is the two data
+devices only): data 0.86 um, output PMOS 3.18 um (3 fingers), output NMOS 0.30 um, precharge
+0.45 um. Extracted at tt 27 C on the same bench: B (A high) -> X 120.8 ps, 0.78 of
+sg13g2_and2_1's 154.6 ps, data pin 2.36 fF against 3.54 fF (not a lab 1 target; the lab 2 grader
+compares a submission with this reference).
