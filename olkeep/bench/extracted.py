@@ -618,11 +618,15 @@ def lab_items(lab="lab1", pex=True, schematic=False, kit_cells=True, jobs=None):
         for c in lb.cells:
             items.append(lab_item(lb, c.name, schematic_netlist(load_cell(lb, c.name)), extra(c.name)))
     if kit_cells:
-        for kc, like in (("sg13g2_and2_1", "olk_dom_and2_k"), ("sg13g2_or4_1", "olk_dom_or4_k")):
-            if pex:
-                items.append(kit_item(kc, pex_netlist(pexmod.extract_kit_cell(kc)), lb.cell(like)))
-            if schematic:
-                items.append(kit_item(kc, kit_schematic_netlist(kc), lb.cell(like)))
+        from .versus import KIT_FUNCTION, counterpart
+        like = lb.cells[0]              # the lab's load and slews (every cell of a lab shares them)
+        for kc in dict.fromkeys(counterpart(c.name) for c in lb.cells):
+            nets = ([pex_netlist(pexmod.extract_kit_cell(kc))] if pex else []) + \
+                   ([kit_schematic_netlist(kc)] if schematic else [])
+            for net in nets:
+                it = kit_item(kc, net, like)
+                it.function = KIT_FUNCTION[kc]
+                items.append(it)
     return items
 
 
@@ -978,6 +982,7 @@ def main(argv=None):
     ap.add_argument("--schematic", action="store_true")
     ap.add_argument("-j", "--jobs", type=int, default=2)
     ap.add_argument("--report", choices=("lab1", "sweep"))
+    ap.add_argument("--lab", default="lab1")
     a = ap.parse_args(argv)
     if a.report == "lab1":
         print(lab1_report(a.jobs))
@@ -985,12 +990,13 @@ def main(argv=None):
     if a.report == "sweep":
         print(sweep_report(a.jobs))
         return
-    items = lab_items(schematic=a.schematic)
+    items = lab_items(a.lab, schematic=a.schematic)
     t = time.time()
     rs = run_corner(items, a.corner, a.temp, a.jobs)
     wall = time.time() - t
     for r in rs:
-        print(f"{r.key:26s} eval {r.eval_ps:6.1f} pre {r.pre_ps:6.1f} Elow {r.e_low_fJ:6.2f} "
+        print(f"{r.key:26s} eval {r.eval_ps:6.1f} data {r.data_ps:6.1f} ({r.data_arc}) cin {r.cin_fF:5.2f} "
+              f"fall {r.fall_ps:6.1f} pre {r.pre_ps:6.1f} Elow {r.e_low_fJ:6.2f} "
               f"Esw {r.e_sw_fJ:6.2f} leak {r.leak_nW:7.3f} VM {r.vm_mV:5.0f} hold {r.hold_margin_mV:6.0f} "
               f"{r.extra_margin_mV} setup {r.setup_margin_mV:6.0f} ({r.setup_ps_rise:.0f}/{r.setup_ps_fall:.0f}ps) "
               f"{'' if r.ok else r.failures}")

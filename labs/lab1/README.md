@@ -144,6 +144,7 @@ What it says:
 
 Lab 2's footless AND2 (same script, `lab2 --write`; no foot, so the stack is the two data
 devices only): data 0.86 um, output PMOS 3.18 um (3 fingers), output NMOS 0.30 um, precharge
-0.45 um. Extracted at tt 27 C on the same bench: B (A high) -> X 120.8 ps, 0.78 of
+0.45 um. Extracted at tt 27 C on the same bench (`.venv/bin/python -m olkeep.bench.extracted --lab lab2`):
+B (A high) -> X 120.8 ps, 0.78 of
 sg13g2_and2_1's 154.6 ps, data pin 2.36 fF against 3.54 fF (not a lab 1 target; the lab 2 grader
 compares a submission with this reference).
