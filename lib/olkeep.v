@@ -10,10 +10,10 @@ module olk_c2mos_latch (Q, CLK, D);
   always @(CLK or D) if (CLK) q = D;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: D)) = (174, 198);
-    (D => Q) = (184, 194);
-    $setuphold(negedge CLK, negedge D, 0, -47);  // hold_falling fall
-    $setuphold(negedge CLK, posedge D, 0, -47);  // hold_falling rise
+    (posedge CLK => (Q +: D)) = (175, 202);
+    (D => Q) = (186, 198);
+    $setuphold(negedge CLK, negedge D, 0, -46);  // hold_falling fall
+    $setuphold(negedge CLK, posedge D, 0, -46);  // hold_falling rise
     $setuphold(negedge CLK, negedge D, 80, 0);  // setup_falling fall
     $setuphold(negedge CLK, posedge D, 80, 0);  // setup_falling rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
@@ -33,14 +33,14 @@ module olk_dom_and2_k (X, A, B, CLK);
     else if (A & B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (183, 239);
+    (CLK => X) = (177, 232);
     $setuphold(negedge CLK, posedge A, 0, -112);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 182);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -144, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge A, 0, 176);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -138, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, -3, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge B, 0, -125);  // hold_falling rise
-    $setuphold(posedge CLK, negedge B, 0, 176);  // hold_rising fall
-    $setuphold(posedge CLK, negedge B, -131, 0);  // setup_rising fall
+    $setuphold(negedge CLK, posedge B, 0, -118);  // hold_falling rise
+    $setuphold(posedge CLK, negedge B, 0, 170);  // hold_rising fall
+    $setuphold(posedge CLK, negedge B, -125, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge B, -3, 0);  // setup_rising rise
   endspecify
 endmodule
@@ -57,14 +57,14 @@ module olk_dom_and2_nk (X, A, B, CLK);
     else if (A & B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (163, 235);
-    $setuphold(negedge CLK, posedge A, 0, -93);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 157);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -106, 0);  // setup_rising fall
+    (CLK => X) = (154, 225);
+    $setuphold(negedge CLK, posedge A, 0, -86);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A, 0, 150);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -99, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, -3, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge B, 0, -106);  // hold_falling rise
-    $setuphold(posedge CLK, negedge B, 0, 150);  // hold_rising fall
-    $setuphold(posedge CLK, negedge B, -93, 0);  // setup_rising fall
+    $setuphold(negedge CLK, posedge B, 0, -99);  // hold_falling rise
+    $setuphold(posedge CLK, negedge B, 0, 144);  // hold_rising fall
+    $setuphold(posedge CLK, negedge B, -86, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge B, 3, 0);  // setup_rising rise
   endspecify
 endmodule
@@ -81,18 +81,18 @@ module olk_dom_and3_k (X, A, B, C, CLK);
     else if (A & B & C) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (224, 250);
-    $setuphold(negedge CLK, posedge A, 0, -125);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 214);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -176, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A, -22, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge B, 0, -138);  // hold_falling rise
-    $setuphold(posedge CLK, negedge B, 0, 208);  // hold_rising fall
-    $setuphold(posedge CLK, negedge B, -163, 0);  // setup_rising fall
+    (CLK => X) = (216, 242);
+    $setuphold(negedge CLK, posedge A, 0, -118);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A, 0, 208);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -170, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge A, -16, 0);  // setup_rising rise
+    $setuphold(negedge CLK, posedge B, 0, -131);  // hold_falling rise
+    $setuphold(posedge CLK, negedge B, 0, 202);  // hold_rising fall
+    $setuphold(posedge CLK, negedge B, -157, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge B, -3, 0);  // setup_rising rise
     $setuphold(negedge CLK, posedge C, 0, -144);  // hold_falling rise
-    $setuphold(posedge CLK, negedge C, 0, 195);  // hold_rising fall
-    $setuphold(posedge CLK, negedge C, -150, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge C, 0, 189);  // hold_rising fall
+    $setuphold(posedge CLK, negedge C, -144, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge C, -10, 0);  // setup_rising rise
   endspecify
 endmodule
@@ -109,19 +109,19 @@ module olk_dom_and3_nk (X, A, B, C, CLK);
     else if (A & B & C) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (190, 241);
-    $setuphold(negedge CLK, posedge A, 0, -93);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 176);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -125, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A, -16, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge B, 0, -112);  // hold_falling rise
-    $setuphold(posedge CLK, negedge B, 0, 170);  // hold_rising fall
-    $setuphold(posedge CLK, negedge B, -112, 0);  // setup_rising fall
+    (CLK => X) = (183, 234);
+    $setuphold(negedge CLK, posedge A, 0, -86);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A, 0, 170);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -118, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge A, -10, 0);  // setup_rising rise
+    $setuphold(negedge CLK, posedge B, 0, -106);  // hold_falling rise
+    $setuphold(posedge CLK, negedge B, 0, 163);  // hold_rising fall
+    $setuphold(posedge CLK, negedge B, -106, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge B, 3, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge C, 0, -118);  // hold_falling rise
-    $setuphold(posedge CLK, negedge C, 0, 163);  // hold_rising fall
-    $setuphold(posedge CLK, negedge C, -99, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge C, -10, 0);  // setup_rising rise
+    $setuphold(negedge CLK, posedge C, 0, -112);  // hold_falling rise
+    $setuphold(posedge CLK, negedge C, 0, 157);  // hold_rising fall
+    $setuphold(posedge CLK, negedge C, -93, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge C, -3, 0);  // setup_rising rise
   endspecify
 endmodule
 `endcelldefine
@@ -137,14 +137,14 @@ module olk_dom_ao22_k (X, A1, A2, B1, B2, CLK);
     else if ((A1 & A2) | (B1 & B2)) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (196, 251);
-    $setuphold(negedge CLK, posedge A1, 0, -118);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A1, 0, 189);  // hold_rising fall
+    (CLK => X) = (188, 245);
+    $setuphold(negedge CLK, posedge A1, 0, -112);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A1, 0, 182);  // hold_rising fall
     $setuphold(posedge CLK, negedge A1, -150, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A1, -10, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge A2, 0, -125);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A2, 0, 182);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A2, -144, 0);  // setup_rising fall
+    $setuphold(negedge CLK, posedge A2, 0, -118);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A2, 0, 176);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A2, -138, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A2, -3, 0);  // setup_rising rise
   endspecify
 endmodule
@@ -161,14 +161,14 @@ module olk_dom_ao22_nk (X, A1, A2, B1, B2, CLK);
     else if ((A1 & A2) | (B1 & B2)) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (169, 241);
-    $setuphold(negedge CLK, posedge A1, 0, -93);  // hold_falling rise
+    (CLK => X) = (166, 237);
+    $setuphold(negedge CLK, posedge A1, 0, -86);  // hold_falling rise
     $setuphold(posedge CLK, negedge A1, 0, 163);  // hold_rising fall
     $setuphold(posedge CLK, negedge A1, -112, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A1, -10, 0);  // setup_rising rise
+    $setuphold(posedge CLK, posedge A1, -3, 0);  // setup_rising rise
     $setuphold(negedge CLK, posedge A2, 0, -99);  // hold_falling rise
     $setuphold(posedge CLK, negedge A2, 0, 157);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A2, -106, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge A2, -99, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A2, 3, 0);  // setup_rising rise
   endspecify
 endmodule
@@ -185,10 +185,10 @@ module olk_dom_buf_k (X, A, CLK);
     else if (A) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (148, 225);
-    $setuphold(negedge CLK, posedge A, 0, -106);  // hold_falling rise
+    (CLK => X) = (145, 220);
+    $setuphold(negedge CLK, posedge A, 0, -99);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 150);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -118, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge A, -112, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, 10, 0);  // setup_rising rise
   endspecify
 endmodule
@@ -205,7 +205,7 @@ module olk_dom_buf_nk (X, A, CLK);
     else if (A) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (132, 218);
+    (CLK => X) = (132, 217);
     $setuphold(negedge CLK, posedge A, 0, -86);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 131);  // hold_rising fall
     $setuphold(posedge CLK, negedge A, -80, 0);  // setup_rising fall
@@ -225,11 +225,11 @@ module olk_dom_or2_k (X, A, B, CLK);
     else if (A | B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (159, 241);
+    (CLK => X) = (154, 233);
     $setuphold(negedge CLK, posedge A, 0, -106);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 163);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, 0, 157);  // hold_rising fall
     $setuphold(posedge CLK, negedge A, -125, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A, -3, 0);  // setup_rising rise
+    $setuphold(posedge CLK, posedge A, 3, 0);  // setup_rising rise
   endspecify
 endmodule
 `endcelldefine
@@ -245,9 +245,9 @@ module olk_dom_or2_nk (X, A, B, CLK);
     else if (A | B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (140, 228);
-    $setuphold(negedge CLK, posedge A, 0, -86);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 144);  // hold_rising fall
+    (CLK => X) = (138, 224);
+    $setuphold(negedge CLK, posedge A, 0, -80);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A, 0, 138);  // hold_rising fall
     $setuphold(posedge CLK, negedge A, -93, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, 3, 0);  // setup_rising rise
   endspecify
@@ -265,10 +265,10 @@ module olk_dom_or4_k (X, A, B, C, D, CLK);
     else if (A | B | C | D) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (179, 268);
+    (CLK => X) = (171, 257);
     $setuphold(negedge CLK, posedge A, 0, -112);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 176);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -144, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge A, -138, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, -10, 0);  // setup_rising rise
   endspecify
 endmodule
@@ -285,11 +285,11 @@ module olk_dom_or4_nk (X, A, B, C, D, CLK);
     else if (A | B | C | D) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (159, 255);
+    (CLK => X) = (155, 249);
     $setuphold(negedge CLK, posedge A, 0, -93);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 157);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -112, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A, -10, 0);  // setup_rising rise
+    $setuphold(posedge CLK, negedge A, -106, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge A, -3, 0);  // setup_rising rise
   endspecify
 endmodule
 `endcelldefine
@@ -305,13 +305,13 @@ module olk_domfl_and2 (X, A, B, CLKD);
     else if (A & B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (A => X) = (149, 219);
-    (B => X) = (146, 219);
-    (CLKD => X) = (149, 219);
+    (A => X) = (145, 213);
+    (B => X) = (144, 213);
+    (CLKD => X) = (145, 213);
     $setuphold(posedge CLKD, posedge A, 0, -138);  // hold_rising rise
-    $setuphold(negedge CLKD, negedge A, -93, 0);  // setup_falling fall
-    $setuphold(posedge CLKD, posedge B, 0, -131);  // hold_rising rise
-    $setuphold(negedge CLKD, negedge B, -99, 0);  // setup_falling fall
+    $setuphold(negedge CLKD, negedge A, -86, 0);  // setup_falling fall
+    $setuphold(posedge CLKD, posedge B, 0, -125);  // hold_rising rise
+    $setuphold(negedge CLKD, negedge B, -93, 0);  // setup_falling fall
   endspecify
 endmodule
 `endcelldefine
@@ -332,14 +332,14 @@ module olk_dr_mux2 (X, X_N, A0, A0_N, A1, A1_N, S, S_N, CLK);
     else if (~((S & A1) | (S_N & A0))) r_X_N = 1'b1;
   assign X_N = r_X_N;
   specify
-    (CLK => X) = (232, 262);
-    (CLK => X_N) = (245, 272);
-    $setuphold(negedge CLK, posedge A1, 0, -150);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A1, 0, 234);  // hold_rising fall
+    (CLK => X) = (227, 257);
+    (CLK => X_N) = (246, 274);
+    $setuphold(negedge CLK, posedge A1, 0, -144);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A1, 0, 227);  // hold_rising fall
     $setuphold(posedge CLK, negedge A1, -189, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A1, -22, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge S, 0, -163);  // hold_falling rise
-    $setuphold(posedge CLK, negedge S, 0, 221);  // hold_rising fall
+    $setuphold(posedge CLK, posedge A1, -16, 0);  // setup_rising rise
+    $setuphold(negedge CLK, posedge S, 0, -157);  // hold_falling rise
+    $setuphold(posedge CLK, negedge S, 0, 214);  // hold_rising fall
     $setuphold(posedge CLK, negedge S, -176, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge S, -3, 0);  // setup_rising rise
   endspecify
@@ -356,12 +356,12 @@ module olk_se10_dff (Q, Q_N, CLK, CLK_N, D);
   assign Q = q;
   assign Q_N = ~q;
   specify
-    (posedge CLK => (Q +: D)) = (427, 830);
-    (posedge CLK => (Q_N -: D)) = (1240, 638);
-    $setuphold(posedge CLK, negedge D, 0, 229);  // hold_rising fall
-    $setuphold(posedge CLK, posedge D, 0, 229);  // hold_rising rise
-    $setuphold(posedge CLK, negedge D, 757, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge D, 757, 0);  // setup_rising rise
+    (posedge CLK => (Q +: D)) = (409, 843);
+    (posedge CLK => (Q_N -: D)) = (1259, 617);
+    $setuphold(posedge CLK, negedge D, 0, 140);  // hold_rising fall
+    $setuphold(posedge CLK, posedge D, 0, 140);  // hold_rising rise
+    $setuphold(posedge CLK, negedge D, 744, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge D, 744, 0);  // setup_rising rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
     // $width(posedge CLK_N, 1256);  min_pulse_width_high
@@ -379,11 +379,11 @@ module olk_tspc_dff (Q, CLK, D);
   always @(posedge CLK) q <= D;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: D)) = (172, 218);
+    (posedge CLK => (Q +: D)) = (173, 218);
     $setuphold(posedge CLK, negedge D, 0, 47);  // hold_rising fall
     $setuphold(posedge CLK, posedge D, 0, 47);  // hold_rising rise
-    $setuphold(posedge CLK, negedge D, 82, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge D, 82, 0);  // setup_rising rise
+    $setuphold(posedge CLK, negedge D, 77, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge D, 77, 0);  // setup_rising rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
   endspecify
