@@ -171,7 +171,7 @@ WNS 0, clk period_min 1.58 ns), then global route stops at pin access (162.9 s) 
 lab-cell instances, the same pins as the reach probe but `olk_dom_ao22_nk` A1 and
 `olk_domfl_and2` X; placed-block DRC 0 violations (97.9 s); 320.6 s wall.
 
-- Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 0 of 22 lab cells used; 17 of 22 build (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff do not route in the generator), and lib/olkeep.lef is on main but lib/olkeep_{typ,slow,fast}.lib are not yet (`.venv/bin/python -m olkeep.block --variant olkeep`); with views the flow stops at global route on unreachable pins (reach probe above).
+- Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 17 of 22 lab cells used (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff are refused by the generator; the 17 that build have LEF and typ Liberty on main), and the flow stops at global route on pins the router cannot reach (`.venv/bin/python -m olkeep.block --variant olkeep`; reach probe above).
 
 ## Tests
 
