@@ -58,4 +58,3 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | report characterization.md: olk_se10_dff D setup/hold found, slow | setup/hold found (olk_se10_dff D setup/hold found, slow) | a pass/fail boundary | the flop bench never passes up to 1.2 ns setup | `make liberty` | olk_se10_dff does not capture at the slow corner with the flop bench's load; no setup/hold in olkeep_slow.lib |
 | report characterization.md: olk_tspc_dff CLK>Q works at every kit slew and load, slow | Liberty offers every kit slew and load (olk_tspc_dff CLK>Q works at every kit slew and load, slow) | 7 x 7 (0.3 pF) | 7 x 6 (slew <= 2.5074 ns, load <= 0.18 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |
 | report verilog-vs-ngspice.md: olk_se10_dff Verilog == ngspice, slow | Verilog model equals ngspice on the extracted netlist (olk_se10_dff Verilog == ngspice, slow) | every sample equal, edges inside the Liberty window | 4 problem(s) | `.venv/bin/python -m olkeep.views.vcheck --report` | olk_se10_dff: clock-to-Q depends on the data history by > 10 % (typ) and does not capture at slow; see reports/verilog-vs-ngspice.md |
-| report verilog-vs-ngspice.md: olk_se10_dff Verilog == ngspice, typ | Verilog model equals ngspice on the extracted netlist (olk_se10_dff Verilog == ngspice, typ) | every sample equal, edges inside the Liberty window | 1 problem(s) | `.venv/bin/python -m olkeep.views.vcheck --report` | olk_se10_dff: clock-to-Q depends on the data history by > 10 % (typ) and does not capture at slow; see reports/verilog-vs-ngspice.md |
