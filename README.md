@@ -147,6 +147,9 @@ the graded cases.
   `lib/olkeep.v` with specify; Verilog == ngspice (`python -m olkeep.views.vcheck --report`) and the
   grader row `verilog_match`; the characterizer on kit cells against the kit's Liberty
   (`make liberty-check`, `reports/liberty-vs-kit.md`).
+  `lib/olkeep_typ.lib`, the LEF and `lib/olkeep.v` are regenerated on generator v2's layouts;
+  `lib/olkeep_slow.lib` and `_fast.lib` (and their caches) are still those of the generator v1
+  layouts of the same cells: `make liberty` regenerates them (about 18 min per corner).
 - Block (`olkeep/block/`, `make block`): the domino comparator through ORFS; the kit-only control
   design routes with DRC 0 and LVS match; with our cells global route stops on pins the router
   cannot reach (`reports/block.md` lists them).
