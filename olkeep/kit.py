@@ -48,6 +48,12 @@ def stdcell_lib(corner="typ_1p20V_25C") -> Path:
     return kit_file(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib")
 
 
+def stdcell_verilog() -> list:
+    """The kit's Verilog models of sg13g2_stdcell (cells and their UDPs)."""
+    d = kit_file("libs.ref/sg13g2_stdcell/verilog")
+    return [d / "sg13g2_stdcell.v", d / "sg13g2_udp.v"]
+
+
 def stdcell_libs() -> dict:
     """{'typ_1p20V_25C': path, ...}: every Liberty corner the kit ships for sg13g2_stdcell."""
     d = kit_file("libs.ref/sg13g2_stdcell/lib")

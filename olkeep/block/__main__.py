@@ -26,8 +26,7 @@ OUT = BUILD / "block"
 
 
 def _models(used_lab_cells):
-    v = kit.pdk_root() / "libs.ref/sg13g2_stdcell/verilog"
-    models = [v / "sg13g2_stdcell.v", v / "sg13g2_udp.v"]
+    models = kit.stdcell_verilog()
     if used_lab_cells:
         own = views.LIB / "olkeep.v"
         if not own.exists():
