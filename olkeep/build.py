@@ -94,6 +94,14 @@ def build_lab(lab, jobs=None):
     return {r["cell"]: r for r in res}
 
 
+def build_cell(lab, name):
+    """One cell of a lab (info dict as build_lab's); the cache and lock make it cheap to ask."""
+    lb = lab if isinstance(lab, labmod.Lab) else labmod.load_lab(lab)
+    lc = lb.cell(name)
+    with ProcessPoolExecutor(max_workers=1, max_tasks_per_child=1) as ex:   # fresh z3, as build_lab
+        return ex.submit(_one, (lc.name, str(lc.cdl), str(lc.sizing))).result()
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("labs", nargs="+")

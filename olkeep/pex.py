@@ -195,7 +195,14 @@ def extract_lab_cell(lb, name, gds=None, tag=None, layout_cell=None):
     submissions can share a bench session); the CDL subckt takes that name too."""
     lb = load_lab(lb) if not hasattr(lb, "cells") else lb
     cell = load_cell(lb, name)
-    gds = Path(gds) if gds else BUILD / "cells" / f"{name}.gds"
+    if gds is None:
+        # the reference cell: build it if no one has yet (a test may be the first to ask)
+        from .build import build_cell
+        info = build_cell(lb, name)
+        if "error" in info:
+            raise kit.KitError(f"{name} could not be built: {info['error']}")
+        gds = info.get("gds") or BUILD / "cells" / f"{name}.gds"
+    gds = Path(gds)
     if not gds.exists():
         raise kit.KitError(f"{gds} missing: build the lab first (olkeep.build.build_lab)")
     tag = tag or name
