@@ -57,3 +57,22 @@ def test_no_keeper_twin_fails_keeper_period(name):
     twin = lb.cell(name[:-2] + "_nk")
     t = hold_time_ns(lb, twin, tmax=period / 2 * 1e-9)
     assert t is not None and t < period / 2, (twin.name, t)
+
+
+def test_data_arc_and_pin_charge_on_schematic():
+    """The extracted bench's data arcs and pin charge, on schematic netlists (fast deck):
+    a wider data stack takes more charge at its pins and evaluates from data faster; the
+    kit counterpart's pins take a plausible charge (0.64 N + 0.84 P: 2-4 fF)."""
+    from olkeep.bench import extracted as ex
+    from olkeep.bench import size as sz
+    from olkeep.bench.versus import KIT_FUNCTION
+    lb = load_lab("lab1")
+    lc = lb.cell("olk_dom_and2_k")
+    vs = sz.variants("lab1", lc.name, {"data": [0.6, 1.2]})
+    kit = ex.Item("sg13g2_and2_1:schematic", "sg13g2_and2_1", ex.kit_schematic_netlist("sg13g2_and2_1"),
+                  dict(lc.params), "", function=KIT_FUNCTION["sg13g2_and2_1"])
+    (narrow, wide, k) = sz.run_part([vs[0][1], vs[1][1], kit], "mos_tt", 27, "edges", "test_data_arc")
+    assert narrow.ok and wide.ok, (narrow.failures, wide.failures)
+    assert narrow.cin_fF < wide.cin_fF and wide.data_ps < narrow.data_ps
+    assert {narrow.data_arc.split()[0], wide.data_arc.split()[0]} <= {"A", "B"}
+    assert 2 < k.cin_fF < 4 and k.eval_ps > 50, (k.cin_fF, k.eval_ps)

@@ -8,7 +8,8 @@ non-zero when a cell fails setup at mos_ff -40 C (both via extracted.setup_verdi
 """
 import pytest
 
-from olkeep import pex
+from olkeep import pex, unmet
+from olkeep.bench import versus
 from olkeep.bench import extracted as ex
 from olkeep.bench.damage import disconnect_drain
 from olkeep.build import build_lab
@@ -29,7 +30,8 @@ def built():
 
 @pytest.fixture(scope="module")
 def items(built):
-    return ex.lab_items("lab1", pex=True, schematic=False, kit_cells=False, jobs=2)
+    """Every lab 1 cell extracted, and the kit counterparts (tt 27 C only)."""
+    return ex.lab_items("lab1", pex=True, schematic=False, kit_cells=True, jobs=2)
 
 
 def _session(items, corner, temp):
@@ -44,7 +46,7 @@ def tt27(items):
 
 @pytest.fixture(scope="module")
 def ss125(items):
-    return _session(items, "mos_ss", 125)
+    return _session([it for it in items if it.lab], "mos_ss", 125)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -66,6 +68,34 @@ def test_typical_function_delay_energy(tt27, name):
     load = LAB.cell(name).params["load_fF"]
     assert r.e_sw_fJ > load * 1.2 ** 2 > r.e_low_fJ, (r.e_sw_fJ, r.e_low_fJ)
     assert 0 < r.leak_nW < 1000
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_data_arc_and_pin_capacitance(tt27, name):
+    """Every data pin's arc (CLK high, the others enabling) evaluates; pin charges are real."""
+    r = tt27[name]
+    assert r.ok, r.failures
+    assert 20 < r.data_ps < 500 and r.data_arc, (r.data_ps, r.data_arc)
+    assert 0.5 < r.cin_fF < 10 and 0.5 < r.clk_fF < 20, (r.cin_fF, r.clk_fF)
+    kit = tt27[versus.counterpart(name)]
+    assert kit.ok and 0.5 < kit.cin_fF < 10, (kit.failures, kit.cin_fF)
+
+
+UNMET_IDS = {r["id"] for r in unmet.rows()}
+TARGETS = [(n, w) for n in NAMES for w in ("data", "clk")]
+
+
+@pytest.mark.parametrize("name,which", TARGETS, ids=[f"{n}-{w}" for n, w in TARGETS])
+def test_against_kit(tt27, name, which):
+    """data->X <= 0.6 and CLK->X <= 0.9 of the kit counterpart's worst arc at equal data-input
+    capacitance (issue 14). A target listed in UNMET.md must still be unmet (then its row is
+    right); every other one is asserted met."""
+    (v,) = versus.compare({k: r for k, r in tt27.items()}, [name])
+    rid = f"report lab1.md: {versus.target_id(name, v.kit, which)}"
+    if rid in UNMET_IDS:
+        assert not v.met(which), f"met now ({v.ratio(which):.2f}): remove the UNMET.md row {rid}"
+    else:
+        assert v.met(which), (name, which, v.ratio(which), v.cin_fF, v.kit_cin_fF)
 
 
 @pytest.mark.parametrize("name", NAMES)

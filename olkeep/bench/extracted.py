@@ -91,6 +91,7 @@ class Item:
     lab: str = ""         # '' for a kit static cell
     function: str = ""    # the static cell's function (kit cells)
     extra_windows: dict = field(default_factory=dict)   # name -> hold window ns (e.g. twin period/2)
+    cell_obj: object = None   # a sized netlist.Cell to use instead of the lab's (sizing sweeps)
 
 
 @dataclass
@@ -105,6 +106,12 @@ class Result:
     eval_vector: str = ""
     pre_ps: float = math.nan
     fall_ps: float = math.nan          # kit cells: worst output fall
+    data_ps: float = math.nan          # worst data pin 50 % -> X 50 %, CLK already high
+    data_arc: str = ""                 # that arc: late pin (the others' levels)
+    e_data_fJ: float = math.nan        # cell VDD energy of that data-arc cycle
+    cin_fF: float = math.nan           # worst data pin's rising-edge charge / VDD in its arc
+    cin_pin: str = ""
+    clk_fF: float = math.nan           # the clock pin's, over its rising edge
     e_low_fJ: float = math.nan
     e_sw_fJ: float = math.nan
     leak_nW: float = math.nan
@@ -140,20 +147,50 @@ def kit_item(name, net, like):
 
 
 # ------------------------------------------------------------------ deck pieces
-class _Builder:
-    def __init__(self, deck, vdd):
-        self.d, self.vdd = deck, vdd
-        self.stop = 0.0
+class _Sink:
+    """Stands in for the Deck while the builder writes a section of the other deck."""
+    def __getattr__(self, name):
+        return lambda *a, **k: self
 
-    def drive(self, tag, node, points, slew):
-        """node follows points [(t, level01)] with edges of ramp(slew), through a kit inv_1."""
+
+class _Builder:
+    """Writes one of a session's two decks: part 'edges' (delay, energy, setup, pin charge,
+    leakage: fine time steps) or 'hold' (the long hold decays: coarse steps), or 'all'.
+    Code between section('edges') and section('hold') lands in its deck only."""
+    def __init__(self, deck, vdd, part="all"):
+        self.deck, self.vdd, self.part = deck, vdd, part
+        self._stop, self.live = 0.0, True
+
+    def section(self, name=None):
+        self.live = name is None or self.part in ("all", name)
+
+    @property
+    def d(self):
+        return self.deck if self.live else _Sink()
+
+    @property
+    def stop(self):
+        return self._stop
+
+    @stop.setter
+    def stop(self, t):
+        if self.live:
+            self._stop = t
+
+    def drive(self, tag, node, points, slew, sense=False):
+        """node follows points [(t, level01)] with edges of ramp(slew), through a kit inv_1.
+        sense: a 0 V source vsn_<tag> between driver and pin, so i(vsn_<tag>) is the charge
+        the pin takes (its input capacitance in that arc, Miller included)."""
         src, pts, lv = f"{node}_s", [(0.0, 1.0 - points[0][1])], points[0][1]
         for t, v in points:
             if v != lv:
                 pts += [(t, (1 - lv)), (t + ramp(slew), (1 - v))]
                 lv = v
         self.d.pwl(f"s_{tag}", src, [(t, v * self.vdd) for t, v in pts])
-        self.d.line(f"Xdrv_{tag} {node} {src} vdd vss {DRV}")
+        out = f"{node}_dv" if sense else node
+        self.d.line(f"Xdrv_{tag} {out} {src} vdd vss {DRV}")
+        if sense:
+            self.d.line(f"Vsn_{tag} {out} {node} 0")
         self.stop = max(self.stop, pts[-1][0])
 
     def m(self, text):
@@ -191,7 +228,7 @@ def _vm_lines(b, cell, i):
 
 def _domino(b, it, i):
     lb = load_lab(it.lab)
-    cell = load_cell(lb, it.cell)
+    cell = it.cell_obj or load_cell(lb, it.cell)
     outs = parse_function(it.params["function"], cell.pins)
     pins = classify(cell, outs)
     o = pins.outputs[0]
@@ -213,41 +250,56 @@ def _domino(b, it, i):
     vm = _vm_lines(b, cell, i)
     b.m(f"vm_{i} FIND v({vm}) AT={T0:.4g}")
     # ---- D
+    b.section("edges")
     inst = f"xd{i}"
     b.d.line(f"Vdd_d{i} vdd_d{i} 0 {vdd}")
     b.d.line(f"{inst} {_inst_pins(it.net, inst, f'vdd_d{i}')} {it.net.subckt}")
     b.d.line(f"Cl_d{i} {inst}_{o.lower()} 0 {load:.4g}")
     mins = _minimal_true(outs, pins.base, o)
-    seq = [zero, zero] + mins + [mins[0], zero]
+    # the data arcs: per minimal vector, each enabling input arriving last, CLK already high
+    arcs = [(v, q) for v in mins for q in ins if level(q, v) and not level(q, zero)]
+    seq = [zero, zero] + mins + [mins[0]] + [v for v, _ in arcs] + [zero]
+    ksw = len(mins) + 2                         # mins[0] again: steady-state switching cycle
+    late = {ksw + 1 + j: q for j, (_, q) in enumerate(arcs)}   # cycle -> late input
     clk = [(0.0, 0)]
     for k in range(len(seq)):
         t = T0 + k * T
         clk += [(t + T / 2, 1), (t + T, 0)]
-    b.drive(f"d{i}_clk", f"{inst}_{pins.clock.lower()}", clk, cs)
+    b.drive(f"d{i}_clk", f"{inst}_{pins.clock.lower()}", clk, cs, sense=True)
     t_end = T0 + len(seq) * T + 2e-9            # CLK held low (precharge) at the end
     for q in ins:
-        if footless:
-            pts = [(0.0, 0)]
-            for k, v in enumerate(seq):
+        pts = [(0.0, 0 if footless else level(q, zero))]
+        for k, v in enumerate(seq):
+            t = T0 + k * T
+            if footless:
                 if level(q, v):
-                    t = T0 + k * T
-                    pts += [(t + T / 2 + setup, 1), (t + T - FOOTLESS_FALL_LEAD, 0)]
-        else:
-            pts = [(0.0, level(q, zero))] + [(T0 + k * T + T / 4, level(q, v)) for k, v in enumerate(seq)]
-        b.drive(f"d{i}_{q}", f"{inst}_{q.lower()}", pts, si)
+                    up = t + T / 2 + (DATA_LAG if late.get(k) == q else setup)
+                    pts += [(up, 1), (t + T - FOOTLESS_FALL_LEAD, 0)]
+            elif late.get(k) == q:
+                pts += [(t + T / 4, 0), (t + T / 2 + DATA_LAG, 1)]
+            else:
+                pts += [(t + T / 4, level(q, v))]
+        b.drive(f"d{i}_{q}", f"{inst}_{q.lower()}", pts, si, sense=True)
     ck, x = f"v({inst}_{pins.clock.lower()})", f"v({inst}_{o.lower()})"
     for k, v in enumerate(seq):
         t = T0 + k * T
         b.m(f"pre{i}k{k} FIND {x} AT={t + T / 2 - 10e-12:.6g}")
         b.m(f"ev{i}k{k} FIND {x} AT={t + T - 10e-12:.6g}")
-        if evaluate(outs, v)[o]:
+        if evaluate(outs, v)[o] and k in late:
+            q, ta = late[k], t + T / 2 + DATA_LAG
+            b.m(f"dd{i}k{k} TRIG v({inst}_{q.lower()}) VAL={half} RISE=1 TD={t + T / 2:.6g} "
+                f"TARG {x} VAL={half} RISE=1 TD={t + T / 2:.6g}")
+            b.m(f"qd{i}k{k} INTEG i(vsn_d{i}_{q}) FROM={ta:.6g} TO={ta + PIN_WIN:.6g}")
+            b.m(f"ed{i}k{k} INTEG i(vdd_d{i}) FROM={t:.6g} TO={t + T:.6g}")
+        elif evaluate(outs, v)[o]:
             up = [q for q in ins if level(q, v)]
             trig = f"v({inst}_{up[0].lower()})" if footless and up else ck
             b.m(f"de{i}k{k} TRIG {trig} VAL={half} RISE=1 TD={t + T / 4:.6g} TARG {x} VAL={half} RISE=1 TD={t + T / 4:.6g}")
             b.m(f"dp{i}k{k} TRIG {ck} VAL={half} FALL=1 TD={t + T * 0.9:.6g} TARG {x} VAL={half} FALL=1 TD={t + T * 0.9:.6g}")
     b.m(f"elo{i} INTEG i(vdd_d{i}) FROM={T0 + T:.6g} TO={T0 + 2 * T:.6g}")
-    ksw = len(seq) - 2
     b.m(f"esw{i} INTEG i(vdd_d{i}) FROM={T0 + ksw * T:.6g} TO={T0 + (ksw + 1) * T:.6g}")
+    tc = T0 + ksw * T + T / 2
+    b.m(f"qc{i} INTEG i(vsn_d{i}_clk) FROM={tc:.6g} TO={tc + PIN_WIN:.6g}")
     _leakage(b, it.net, i, {pins.clock: 0} | {q: level(q, zero) for q in ins})
     b.stop = max(b.stop, t_end)
     # ---- S (setup): the inputs' driver edges sit setup before the clock driver's edge
@@ -281,6 +333,7 @@ def _domino(b, it, i):
     b.m(f"sdm{i} MIN {dyn} FROM={e2 - 0.2e-9:.6g} TO={e2 + T / 2 - 10e-12:.6g}")
     b.stop = max(b.stop, e2 + T / 2 + 0.3e-9)
     # ---- H (hold)
+    b.section("hold")
     inst = f"xh{i}"
     b.d.line(f"{inst} {_inst_pins(it.net, inst)} {it.net.subckt}")
     b.d.line(f"Cl_h{i} {inst}_{o.lower()} 0 {load:.4g}")
@@ -299,7 +352,8 @@ def _domino(b, it, i):
         b.stop = max(b.stop, th + w * 1.02)
     b.m(f"hc{i} WHEN {dyn}=v({vm}) FALL=1")
     b.m(f"hck{i} WHEN v({inst}_{pins.clock.lower()})={half} RISE=1")
-    return dict(kind="domino", outs=outs, o=o, seq=seq, wins=wins, vec=vec, footless=footless)
+    return dict(kind="domino", outs=outs, o=o, seq=seq, wins=wins, vec=vec, footless=footless,
+                late=late)
 
 
 def _leakage(b, net, i, levels):
@@ -317,6 +371,7 @@ def _leakage(b, net, i, levels):
 
 
 def _static(b, it, i):
+    b.section("edges")
     net = it.net
     out = net.pins[0]
     ins = [q for q in net.pins[1:] if q not in ("VDD", "VSS")]
@@ -336,7 +391,7 @@ def _static(b, it, i):
         for k, (ap, rest, _) in enumerate(arcs + [arcs[0]]):   # arc 0 again: toggle energy
             t = T0 + k * T
             pts += [(t, 0), (t + T / 4, 1), (t + 3 * T / 4, 0)] if q == ap else [(t, rest[q])]
-        b.drive(f"k{i}_{q}", f"{inst}_{q.lower()}", pts, si)
+        b.drive(f"k{i}_{q}", f"{inst}_{q.lower()}", pts, si, sense=True)
     ol = f"v({inst}_{out.lower()})"
     for k, (ap, _, pos) in enumerate(arcs):
         t = T0 + k * T
@@ -344,6 +399,7 @@ def _static(b, it, i):
         pn = f"v({inst}_{ap.lower()})"
         b.m(f"ka{i}k{k} TRIG {pn} VAL={half} RISE=1 TD={t:.6g} TARG {ol} VAL={half} {e1}=1 TD={t:.6g}")
         b.m(f"kb{i}k{k} TRIG {pn} VAL={half} FALL=1 TD={t + T / 2:.6g} TARG {ol} VAL={half} {e2}=1 TD={t + T / 2:.6g}")
+        b.m(f"kq{i}k{k} INTEG i(vsn_k{i}_{ap}) FROM={t + T / 4:.6g} TO={t + T / 4 + PIN_WIN:.6g}")
     t = T0 + n * T
     b.m(f"esw{i} INTEG i(vdd_k{i}) FROM={t:.6g} TO={t + T:.6g}")
     _leakage(b, net, i, {q: 0 for q in ins})
@@ -352,9 +408,13 @@ def _static(b, it, i):
 
 
 MAXSTEP_DIV = 1000
+MAXSTEP_MIN = 10e-12
+PARTS = ("edges", "hold")
+DATA_LAG = 0.3e-9     # a late data input's driver edge this long after the clock's (CLK high)
+PIN_WIN = 0.6e-9      # a pin's charge is integrated this long from its driver's input edge
 
 
-def _deck(items, corner, temp, vdd):
+def _deck(items, corner, temp, vdd, part="all"):
     # kpex names its subckt after the cell: two netlists of one cell (e.g. a damaged copy)
     # cannot share a deck, the later definition would silently replace the earlier one
     seen = {}
@@ -368,12 +428,16 @@ def _deck(items, corner, temp, vdd):
     d.include(kit_spice_include(DRV_CELL))
     for inc in dict.fromkeys(it.net.include for it in items):
         d.include(inc)
-    b = _Builder(d, vdd)
-    plans = [(_domino if it.lab else _static)(b, it, i) for i, it in enumerate(items)]
-    # the time step cap only matters on the long, slow hold decays (edges get breakpoints and
-    # ngspice's error control): stop/1000 is within 0.9 mV of stop/8000 on every hold voltage of
-    # the lab 1 ss/125 C session and 4x cheaper than stop/4000 (reports/bench-timestep.md)
-    d.set_tran(1e-12, b.stop, maxstep=max(10e-12, b.stop / MAXSTEP_DIV))
+    b = _Builder(d, vdd, part)
+    plans = []
+    for i, it in enumerate(items):
+        b.section(None)
+        plans.append((_domino if it.lab else _static)(b, it, i))
+    # hold decays: stop/1000 is within 0.9 mV of stop/8000 on every hold voltage of the lab 1
+    # ss/125 C session (reports/bench-timestep.md); edges: a cap of stop/1000 (10 ns beside
+    # a 10 us hold) moved delays by up to 12 ps, so they sit in their own deck at MAXSTEP_MIN
+    cap = MAXSTEP_MIN if part == "edges" else max(MAXSTEP_MIN, b.stop / MAXSTEP_DIV)
+    d.set_tran(1e-12, b.stop, maxstep=cap)
     return d, plans
 
 
@@ -399,6 +463,11 @@ def _parse(items, plans, m, corner, temp, vdd, secs):
                 rr, ff = (a, bb) if pos else (bb, a)
                 rise, fall = max(rise, rr * 1e12), max(fall, ff * 1e12)
             r.eval_ps, r.fall_ps = rise, fall
+            for k, (ap, _, _) in enumerate(pl["arcs"]):
+                qk = _v(m, f"kq{i}k{k}")
+                c = qk / vdd * 1e15 if qk is not None else math.nan
+                if not c <= r.cin_fF:
+                    r.cin_fF, r.cin_pin = c, ap
             out.append(r)
             continue
         outs, o = pl["outs"], pl["o"]
@@ -412,7 +481,7 @@ def _parse(items, plans, m, corner, temp, vdd, secs):
                 r.failures.append(f"D {name}: X not precharged low ({pre})")
             if ev is None or abs(ev - exp * vdd) > 0.1 * vdd:
                 r.failures.append(f"D {name}: X={ev} after evaluate, expected {exp}")
-            if exp:
+            if exp and k not in pl["late"]:      # data-arc cycles: _parse_data
                 de, dp = _v(m, f"de{i}k{k}"), _v(m, f"dp{i}k{k}")
                 if de is None or dp is None:
                     r.failures.append(f"D {name}: no evaluate/precharge edge")
@@ -421,6 +490,7 @@ def _parse(items, plans, m, corner, temp, vdd, secs):
                     r.eval_ps, r.eval_vector = de * 1e12, name
                 if not dp * 1e12 <= r.pre_ps:
                     r.pre_ps = dp * 1e12
+        _parse_data(r, pl, m, i, vdd)
         e = _v(m, f"elo{i}")
         r.e_low_fJ = -e * vdd * 1e15 if e is not None else math.nan
         # setup
@@ -451,22 +521,37 @@ def _parse(items, plans, m, corner, temp, vdd, secs):
     return out
 
 
+def _parse_data(r, pl, m, i, vdd):
+    """The data arcs (worst delay, its cycle's energy) and the pins' rising-edge capacitance."""
+    for k, q in pl["late"].items():
+        v = pl["seq"][k]
+        dd, qd, ed = _v(m, f"dd{i}k{k}"), _v(m, f"qd{i}k{k}"), _v(m, f"ed{i}k{k}")
+        others = " ".join(f"{a}={b}" for a, b in v.items() if a != q)
+        if dd is None:
+            r.failures.append(f"D data arc {q} ({others}): no X edge")
+            continue
+        if not dd * 1e12 <= r.data_ps:
+            r.data_ps, r.data_arc = dd * 1e12, f"{q} ({others})" if others else q
+            r.e_data_fJ = -ed * vdd * 1e15 if ed is not None else math.nan
+        c = qd / vdd * 1e15 if qd is not None else math.nan
+        if not c <= r.cin_fF:
+            r.cin_fF, r.cin_pin = c, q
+    qc = _v(m, f"qc{i}")
+    r.clk_fF = qc / vdd * 1e15 if qc is not None else math.nan
+
+
 def run_session(items, corner, temp, vdd=1.2, tag=None):
-    """One ngspice session (one deck) holding every bench of `items` at one corner.
-    Measures are cached beside the deck, keyed by the deck and every file it includes, under
-    a lock, so parallel test workers asking for the same session simulate it once."""
+    """One session holding every bench of `items` at one corner: two ngspice decks, 'edges'
+    (delays, energy, setup, pin charge at a MAXSTEP_MIN cap) and 'hold' (the long decays at
+    stop/MAXSTEP_DIV), their measures merged. Measures are cached beside the decks, keyed by
+    both decks and every file they include, under a lock, so parallel test workers asking
+    for the same session simulate it once."""
     import fcntl
-    import hashlib
     import json
-    d, plans = _deck(items, corner, temp, vdd)
     tag = tag or f"{corner}_{temp}"
-    text = d.text()
-    h = hashlib.sha256(text.encode())
-    for inc in d.includes:
-        h.update(Path(inc).read_bytes())
-        for sub in re.findall(r"^\.include\s+(\S+)", Path(inc).read_text(), re.M):
-            h.update(Path(sub).read_bytes())
-    key = h.hexdigest()[:20]
+    decks = {part: _deck(items, corner, temp, vdd, part) for part in PARTS}
+    plans = decks["edges"][1]
+    key = _session_key([d for d, _ in decks.values()])
     OUT.mkdir(parents=True, exist_ok=True)
     cache = OUT / f"{tag}.json"
     with open(OUT / f"{tag}.lock", "w") as lk:
@@ -475,13 +560,29 @@ def run_session(items, corner, temp, vdd=1.2, tag=None):
             old = json.loads(cache.read_text())
             if old.get("key") == key:
                 return _parse(items, plans, old["measures"], corner, temp, vdd, old["seconds"])
-        res = d.run(OUT / f"{tag}.sp", timeout=3600)
-        # a session that aborts (e.g. no operating point) still prints stray "x = n" lines:
-        # it counts as failed, is not cached, and the caller re-runs its items one by one
-        if not res.ok or not res.measures:
-            raise RuntimeError(f"bench session {tag} failed:\n{res.stdout[-3000:]}")
-        cache.write_text(json.dumps({"key": key, "measures": res.measures, "seconds": res.seconds}))
-    return _parse(items, plans, res.measures, corner, temp, vdd, res.seconds)
+        measures, secs = {}, 0.0
+        for part, (d, _) in decks.items():
+            res = d.run(OUT / f"{tag}_{part}.sp", timeout=3600)
+            # a session that aborts (e.g. no operating point) still prints stray "x = n" lines:
+            # it counts as failed, is not cached, and the caller re-runs its items one by one
+            if not res.ok or not res.measures:
+                raise RuntimeError(f"bench session {tag} ({part}) failed:\n{res.stdout[-3000:]}")
+            measures.update(res.measures)
+            secs += res.seconds
+        cache.write_text(json.dumps({"key": key, "measures": measures, "seconds": secs}))
+    return _parse(items, plans, measures, corner, temp, vdd, secs)
+
+
+def _session_key(decks):
+    import hashlib
+    h = hashlib.sha256()
+    for d in decks:
+        h.update(d.text().encode())
+        for inc in d.includes:
+            h.update(Path(inc).read_bytes())
+            for sub in re.findall(r"^\.include\s+(\S+)", Path(inc).read_text(), re.M):
+                h.update(Path(sub).read_bytes())
+    return h.hexdigest()[:20]
 
 
 def run_corner(items, corner, temp, jobs=2, tag=None):
@@ -517,11 +618,15 @@ def lab_items(lab="lab1", pex=True, schematic=False, kit_cells=True, jobs=None):
         for c in lb.cells:
             items.append(lab_item(lb, c.name, schematic_netlist(load_cell(lb, c.name)), extra(c.name)))
     if kit_cells:
-        for kc, like in (("sg13g2_and2_1", "olk_dom_and2_k"), ("sg13g2_or4_1", "olk_dom_or4_k")):
-            if pex:
-                items.append(kit_item(kc, pex_netlist(pexmod.extract_kit_cell(kc)), lb.cell(like)))
-            if schematic:
-                items.append(kit_item(kc, kit_schematic_netlist(kc), lb.cell(like)))
+        from .versus import KIT_FUNCTION, counterpart
+        like = lb.cells[0]              # the lab's load and slews (every cell of a lab shares them)
+        for kc in dict.fromkeys(counterpart(c.name) for c in lb.cells):
+            nets = ([pex_netlist(pexmod.extract_kit_cell(kc))] if pex else []) + \
+                   ([kit_schematic_netlist(kc)] if schematic else [])
+            for net in nets:
+                it = kit_item(kc, net, like)
+                it.function = KIT_FUNCTION[kc]
+                items.append(it)
     return items
 
 
@@ -805,8 +910,6 @@ def lab1_report(jobs=2):
                  f"{_f(h.hold_margin_mV)} ({_f(h.hold_window_ns)}) | {_f(s_.setup_margin_mV)} "
                  f"({_f(s_.setup_ps_rise)}/{_f(s_.setup_ps_fall)}) | {_f(tt1[it.key].eval_ps, '{:.1f}')} | "
                  f"{_f(ss1[it.key].hold_margin_mV)} | {_f(ff1[it.key].setup_margin_mV)} | {'; '.join(fails) or ''} |")
-    a2 = tt["olk_dom_and2_k:RC"] if "olk_dom_and2_k:RC" in tt else None
-    kit_a = next((tt[k] for k in tt if k.startswith("sg13g2_and2_1:") and not k.endswith("schematic")), None)
     L += ["", "## Keeper lesson (ss 125 C)", "",
           "| no-keeper cell | margin at own period mV | dyn reaches VM after ns | margin at keeper twin's period mV |",
           "|---|---|---|---|"]
@@ -814,15 +917,23 @@ def lab1_report(jobs=2):
         if it.lab and it.cell.endswith("_nk") and it.net.kind != "schematic":
             h = ss[it.key]
             L.append(f"| {it.cell} | {_f(h.hold_margin_mV)} | {_f(h.hold_cross_ns)} | {_f(h.extra_margin_mV.get('keeper_period'))} |")
-    if a2 and kit_a:
-        for nm in ("olk_dom_and2_k", "olk_dom_and2_nk"):
-            k = f"{nm}:{a2.kind}"
-            ratio = tt[k].eval_ps / kit_a.eval_ps
-            worst = tt[k].eval_ps / max(kit_a.eval_ps, kit_a.fall_ps)
-            L += ["", f"Target (extracted {nm} evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C): "
-                  f"{tt[k].eval_ps:.1f} ps vs kit rise {kit_a.eval_ps:.1f} ps / fall {kit_a.fall_ps:.1f} ps: "
-                  f"ratio {ratio:.2f} to the kit's rising output ({worst:.2f} to its worst arc): "
-                  f"**{'met' if ratio <= 0.6 else 'NOT met'}**."]
+    from . import versus
+    vs = versus.compare(tt, [c.name for c in load_lab("lab1").cells])
+    L += ["", "## Against the kit (extracted, tt 27 C)", "",
+          "Each cell on the bench above beside its kit counterpart (AND2/AND3/BUF: sg13g2_and2_1, "
+          "OR2/OR4/AO22: sg13g2_or4_1), equal load (23.4 fF) and slews. data->X: one data pin rises "
+          f"{DATA_LAG * 1e12:.0f} ps after the clock's driver edge (CLK already high, the other inputs already at "
+          "their enabling levels: the delay inside a domino chain), pin 50 % -> X 50 %, worst pin. CLK->X: "
+          "as above (the first stage of a chain). Kit: its worst sensitised arc, rise or fall. "
+          "Equal data-input capacitance is checked, not scaled: data pin fF = the charge the pin takes "
+          f"from its driver over {PIN_WIN * 1e12:.0f} ps of its rising edge in that arc / VDD (Miller included), "
+          "worst pin of each cell; a ratio counts only when ours is at most the kit's. Energy: cell VDD per "
+          "2 ns cycle, load included (data-arc cycle, CLK-arc cycle; kit: one input toggle cycle). The clock "
+          "pin's capacitance (its driver's energy is C V^2 per cycle) is beside it.", ""]
+    L += versus.table(vs)
+    L.append("")
+    for v in vs:
+        L += [versus.target_line(v, "data"), "", versus.target_line(v, "clk"), ""]
     path = ROOT / "reports" / "lab1.md"
     path.write_text("\n".join(L) + "\n")
     return path
@@ -871,6 +982,7 @@ def main(argv=None):
     ap.add_argument("--schematic", action="store_true")
     ap.add_argument("-j", "--jobs", type=int, default=2)
     ap.add_argument("--report", choices=("lab1", "sweep"))
+    ap.add_argument("--lab", default="lab1")
     a = ap.parse_args(argv)
     if a.report == "lab1":
         print(lab1_report(a.jobs))
@@ -878,16 +990,19 @@ def main(argv=None):
     if a.report == "sweep":
         print(sweep_report(a.jobs))
         return
-    items = lab_items(schematic=a.schematic)
+    items = lab_items(a.lab, schematic=a.schematic)
     t = time.time()
     rs = run_corner(items, a.corner, a.temp, a.jobs)
     wall = time.time() - t
     for r in rs:
-        print(f"{r.key:26s} eval {r.eval_ps:6.1f} pre {r.pre_ps:6.1f} Elow {r.e_low_fJ:6.2f} "
+        print(f"{r.key:26s} eval {r.eval_ps:6.1f} data {r.data_ps:6.1f} ({r.data_arc}) cin {r.cin_fF:5.2f} "
+              f"fall {r.fall_ps:6.1f} pre {r.pre_ps:6.1f} Elow {r.e_low_fJ:6.2f} "
               f"Esw {r.e_sw_fJ:6.2f} leak {r.leak_nW:7.3f} VM {r.vm_mV:5.0f} hold {r.hold_margin_mV:6.0f} "
               f"{r.extra_margin_mV} setup {r.setup_margin_mV:6.0f} ({r.setup_ps_rise:.0f}/{r.setup_ps_fall:.0f}ps) "
               f"{'' if r.ok else r.failures}")
     print(f"bench wall time {a.corner} {a.temp}C, {len(items)} items, {a.jobs} sessions: {wall:.1f} s")
+    from . import versus
+    print("\n".join(versus.table(versus.compare({r.key: r for r in rs}, [c.name for c in load_lab(a.lab).cells]))))
 
 
 if __name__ == "__main__":
