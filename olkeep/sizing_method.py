@@ -13,10 +13,17 @@ Per cell:
      and output NMOS at two widths) keeps the variants whose precharge stays within PRE_MAX_PS
      and picks the fastest data->X, preferring fewer fingers within TIE of it;
   4. the keeper is not resized (two minimum PMOS in series: L is fixed); its current ratio to
-     the weakest pull-down and the hold/noise margins it buys at mos_ss 125 C are reported.
+     the weakest pull-down and the hold/noise margins it buys at mos_ss 125 C are reported;
+  5. width on generator v2 (V2_PICKS): step 3's pick widens a cell by 3-6 sites on v2 and two
+     of them do not route, so each cell takes the narrowest variant that v2 builds and that
+     meets issue 14's ratios on the extracted cell; where none within reach meets them, the
+     variant that costs no width (precharge and output NMOS 0.45 um), or the hand sheet when
+     it meets them already.
 Writing touches only the W=/ng= values of the CDL's existing device cards and the sheet.
 
-    .venv/bin/python -m olkeep.sizing_method lab1 [cells...] [--write]
+    .venv/bin/python -m olkeep.sizing_method lab1 [cells...] [--write]   # steps 1-3 (and write)
+    .venv/bin/python -m olkeep.sizing_method lab1 --apply                # step 5: V2_PICKS
+    .venv/bin/python -m olkeep.sizing_method lab1 --report               # steps 1-3, report only
 """
 import argparse
 import csv
@@ -44,6 +51,25 @@ FOOT_X = (2, 3, 4)    # foot widths tried, in NMOS fingers of N_W_MAX
 PC_W = (0.3, 0.45)    # precharge widths tried
 NX_W = (0.3, 0.45)    # output NMOS widths tried
 PX_MAX_F = 4          # output PMOS fingers at most (beyond, the sweep gains < 1 %: README)
+
+# step 5: the sizes applied on generator v2, over the hand sheet (0.90 um data, foot 0.90, precharge
+# and output NMOS 0.60, output PMOS 2.12 in 2 fingers). Extracted tt 27 C ratios to the kit and v2
+# widths are in labs/lab1/README.md (make lab1-report); cells not listed keep the hand sheet
+_FREE = dict(pc=0.45, nx=0.45)                       # no width: the ratios gain 2-5 %
+V2_PICKS = {
+    "lab1": {
+        "olk_dom_buf_k": dict(_FREE, foot=2.7, px=3.18),    # data->X meets 0.6 from 3 foot fingers on
+        "olk_dom_buf_nk": dict(_FREE, foot=1.8, px=3.18),   # meets 0.6 with 2 foot fingers
+        "olk_dom_and2_k": dict(_FREE, foot=2.7, px=3.18),   # CLK->X meets 0.9 from 3 foot fingers on
+        "olk_dom_and3_k": _FREE,        # out of reach at equal pin capacitance (README)
+        # and2_nk, and3_nk keep the hand sheet: a 0.45 um precharge (less leakage into dyn) or
+        # output NMOS (less charge on dyn) and they no longer hold their stated low-clock period
+        # at ss 125 C (tests/test_bench_domino.py); and2_nk meets CLK->X 0.9 as drawn, the rest
+        # is out of reach (2-finger data stacks: v2 refuses them).
+        # or2/or4/ao22: the hand sheets meet both ratios (0.36-0.57); the step 3 picks do not
+        # route on v2 (or4_nk, ao22_k) or cost 2-5 sites for nothing
+    },
+}
 
 
 def series_depth(cell, outputs):
@@ -259,9 +285,28 @@ def write_report(lab):
                  f"{f['g1']:.2f} | {f['g2']:.2f} | {f['f']:.2f} | {f['px_le']:.2f} | {w('data', 'nmos')} | "
                  f"{w('foot', 'nmos')} | {w('pc', 'pmos')} | {w('px', 'pmos')} | {w('nx', 'nmos')} | "
                  f"{r.data_ps:.1f} | {r.eval_ps:.1f} | {r.cin_fF:.2f} | {r.pre_ps:.1f} | {nv} |")
-    L += ["", "Keepers are not resized (two 0.30 um PMOS in series, L fixed at 0.13 um)."]
+    L += ["", "Keepers are not resized (two 0.30 um PMOS in series, L fixed at 0.13 um).", ""]
+    L += _applied_table(lab)
     path.write_text("\n".join(L) + "\n")
     return path
+
+
+def _applied_table(lab):
+    """Step 5: the sheets as they stand (V2_PICKS applied by --apply), per role."""
+    picks = V2_PICKS.get(lab, {})
+    L = ["## Step 5: the sheets on generator v2", "",
+         f"`.venv/bin/python -m olkeep.sizing_method {lab} --apply` writes V2_PICKS over the hand sheets; "
+         "why each cell took its variant (v2 widths, extracted ratios): labs/lab1/README.md. Total um "
+         "(fingers) per role, as the sheets stand.", "",
+         "| cell | step 5 | data | foot | precharge | out PMOS | out NMOS |", "|---|---|---|---|---|---|---|"]
+    lb = load_lab(lab)
+    for lc in lb.cells:
+        cell = load_cell(lb, lc.name)
+        rl = sz.roles(cell, classify(cell, parse_function(lc.params["function"], cell.pins)).outputs)
+        by = {rl[d.name]: f"{d.w:.2f} ({d.fingers})" for d in cell.devices}
+        how = ", ".join(f"{k} {v}" for k, v in picks[lc.name].items()) if lc.name in picks else "hand sheet"
+        L.append(f"| {lc.name} | {how} | " + " | ".join(by.get(r, "-") for r in ("data", "foot", "pc", "px", "nx")) + " |")
+    return L
 
 
 def main(argv=None):
@@ -270,6 +315,8 @@ def main(argv=None):
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--write", action="store_true")
     ap.add_argument("--margins", action="store_true", help="only the hold/noise margin table")
+    ap.add_argument("--apply", action="store_true", help="write step 5's V2_PICKS into the sheets")
+    ap.add_argument("--report", action="store_true", help="steps 1-3 into reports/sizing_<lab>.md, sheets untouched")
     ap.add_argument("-j", "--jobs", type=int, default=3)
     a = ap.parse_args(argv)
     lb = load_lab(a.lab)
@@ -279,6 +326,12 @@ def main(argv=None):
         print("| cell | " + " | ".join(f"{mv} mV" for mv in NOISE_MV) + " |")
         for n in names:
             print(f"| {n} | " + " | ".join(f"{m[n][mv]:.0f}" for mv in NOISE_MV) + " |")
+        return 0
+    if a.apply:
+        for name, sizes in V2_PICKS.get(a.lab, {}).items():
+            if not a.cells or name in a.cells:
+                write_cell(a.lab, name, sizes)
+                print(f"{name}: {sizes}")
         return 0
     for lc in lb.cells:
         if a.cells and lc.name not in a.cells:
@@ -291,8 +344,9 @@ def main(argv=None):
               f"precharge {r.pre_ps:.1f} ps ({len(table)} variants, {time.time() - t:.0f} s)", flush=True)
         if a.write:
             write_cell(a.lab, lc.name, sizes)
+        if a.write or a.report:
             _save(a.lab, lc.name, sizes, facts, len(table))
-    if a.write:
+    if a.write or a.report:
         print(write_report(a.lab))
     return 0
 

@@ -66,3 +66,14 @@ def test_le_plan_orders_the_families():
     g = [sm.le_plan(n, True, 8)[0] for n in (1, 2, 3)]
     assert g[0] < g[1] < g[2]
     assert sm.le_plan(2, False, 8)[0] < sm.le_plan(2, True, 8)[0]
+
+
+PICKED = [(lab, n) for lab, cells in sm.V2_PICKS.items() for n in cells]
+
+
+@pytest.mark.parametrize("lab,name", PICKED, ids=[n for _, n in PICKED])
+def test_sheets_carry_step5(lab, name):
+    """Each picked sheet is what `--apply` writes: V2_PICKS over it changes no device (a sheet
+    edited by hand away from the recorded choice, or a pick never applied, fails here)."""
+    assert (lab, name) in CELLS
+    assert sm.sized_devices(lab, name, sm.V2_PICKS[lab][name]) == sm.sized_devices(lab, name, {})

@@ -1,16 +1,29 @@
-# Extracted bench: time-step cap vs hold measures
+# Extracted bench: time-step caps
 
-Command: `.venv/bin/python -m olkeep.bench.timestep` (lab 1 references, extracted, mos_ss 125 C, one session per divisor; the cap is stop / divisor).
+Command: `.venv/bin/python -m olkeep.bench.timestep` (lab 1 references, extracted). A session is two ngspice decks (olkeep/bench/extracted.py): `hold` (the hold decays, cap stop / MAXSTEP_DIV) and `edges` (delays, energy, setup, pin charge, cap MAXSTEP_MIN).
 
-Hold voltages (`hd*`: dyn at the end of each hold window) against stop/8000.
+## Hold deck, mos_ss 125 C: hold voltages (`hd*`, dyn at the end of each window) against stop/8000
 
 | divisor | wall s | worst hold-voltage difference mV | measure |
 |---|---|---|---|
-| 250 | 90 | 6.44 | hd9kown |
-| 1000 | 89 | 0.83 | hd9kown |
-| 4000 | 207 | 0.04 | hd9kown |
-| 8000 | 256 | 0.00 | hd9kown |
+| 250 | 13 | 1.74 | hd9kown |
+| 1000 | 23 | 0.59 | hd3kkeeper_period |
+| 4000 | 57 | 0.19 | hd1kown |
+| 8000 | 71 | 0.00 | hd9kown |
 
-The bench uses stop/1000 (olkeep/bench/extracted.py MAXSTEP_DIV).
+The bench uses stop/1000 (MAXSTEP_DIV).
 
-Every deck ties each node to ground through rshunt = 1e+15 ohm (olkeep/bench/deck.py), so a damaged copy's floating node cannot abort a session: at stop/1000, with vs without it, the worst hold-voltage difference is 0.024 mV (hd5kkeeper_period).
+Every deck ties each node to ground through rshunt = 1e+15 ohm (olkeep/bench/deck.py), so a damaged copy's floating node cannot abort a session: at stop/1000, with vs without it, the worst hold-voltage difference is 0.014 mV (hd5kkeeper_period).
+
+Hold deck vs the one-deck session (edges and hold together, stop/1000): worst hold-voltage difference 0.621 mV (hd3kkeeper_period); wall 23 s vs 42 s.
+
+## Edges deck, mos_tt 27 C (kit counterparts included): 112 delays against a 1 ps cap
+
+| cap | wall s | worst delay difference ps | measure |
+|---|---|---|---|
+| 1 ps | 806 | 0.00 | kb13k3 |
+| 5 ps | 298 | 0.12 | dp1k3 |
+| 10 ps | 206 | 0.59 | de2k3 |
+| one deck, stop/1000 | 148 | 15.28 | dp2k3 |
+
+The bench's edges deck uses 10 ps (MAXSTEP_MIN).
