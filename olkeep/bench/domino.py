@@ -388,12 +388,14 @@ def report_text(results):
         lines.append(f"| {r.name} | {r.vectors} | {'pass' if r.ok else 'FAIL'} | {r.eval_ps:.1f} ({r.eval_vector}) | "
                      f"{r.pre_ps:.1f} | {r.static} | {r.static_rise_ps:.1f} / {r.static_fall_ps:.1f} | "
                      f"{r.eval_ps / worst:.2f} | {'-' if r.keeper_ratio != r.keeper_ratio else f'{r.keeper_ratio:.2f}'} |")
-    lines += ["", "Sizing rule: every pull-down device and the foot 0.9 um, one finger (the widest NMOS "
-              "finger of the row, so series stacks share diffusion with no Metal1), precharge 0.6 um, "
-              "output inverter skewed up (P 2.12 um in 2 fingers / N 0.6 um). Keeper: aim at 10-30 % of "
-              "the weakest pull-down; L is fixed at 0.13 and 0.30 um is the narrowest drawable finger, so "
-              "lab 1 and lab 2 keepers are two 0.30 um PMOS in series, lab 3 keepers one. The keeper / "
-              "pull-down column is the measured current ratio with dyn at VDD/2 (mos_tt 27 C).",
+    lines += ["", "Sizing: labs 1-2 start from the hand sheet (every pull-down device and the foot 0.9 um, one "
+              "finger; precharge 0.6 um; output inverter P 2.12 um in 2 fingers / N 0.6 um); the method in "
+              "labs/lab1/README.md (`python -m olkeep.sizing_method lab1 --apply`, reports/sizing_lab1.md) widens "
+              "the foot and output PMOS of buf_k, buf_nk and and2_k and narrows precharge and output NMOS to 0.45 um "
+              "in buf_k, buf_nk, and2_k and and3_k; lab 3 by hand (every pull-down and foot 0.9 um, precharge 0.6 um, "
+              "output P 2.12 / N 0.6 um, one 0.30 um keeper). Lab 1/2 keepers are two 0.30 um PMOS in series "
+              "(L is fixed at 0.13 um). The keeper / pull-down column is the measured current ratio with dyn at "
+              "VDD/2 (mos_tt 27 C).",
               "Hold (mos_ss 125 C, input_noise_mV on every input): tests/test_bench_domino.py checks each "
               "cell holds for half its lab.yaml low_clock_period_ns and that each no-keeper twin fails "
               "its keeper cell's period (bench.domino.hold_time_ns)."]

@@ -17,15 +17,19 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | build olk_lp16_dff | lab 5 16T low-power FF builds | builds | RouteError: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits for nets ['CLK', 'CLK_N',  | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
 | build olk_ppi18_dff | lab 5 18T push-pull-isolation FF builds | builds | RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'V | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
 | build olk_crsa_dff | lab 6 21T charge-recycling SAFF builds | builds | RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', | `make lab6` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
-| sites lab1 | lab 1's twelve reference cells, total width (issue 12) | <= 84 sites | 96 sites | `make lab1` | Metal1-only routing finds no routing for the split-gate (ST) placements (76 sites in all) with today's sizing (0.90 um N stacks, 1.06 um P fingers leave no channel room for split-column pads); or2_k/nk and or4_k fall back to model C |
+| sites lab1 | lab 1's twelve reference cells, total width (issue 12) | <= 84 sites | 105 sites | `make lab1` | Metal1-only routing finds no routing for the split-gate (ST) placements (76 sites in all) with today's sizing (0.90 um N stacks, 1.06 um P fingers leave no channel room for split-column pads); or2_k/nk and or4_k fall back to model C; the issue 14 sizing adds 9 (buf_k +3, buf_nk +2, and2_k +4, each buying a ratio met: labs/lab1/README.md) |
 | sites olk_dr_mux2 | lab 3 dual-rail MUX2 width (issue 12) | <= 16 sites | 18 sites | `make lab3` | built by the v1 fallback (Metal2, widened); v2 does not route it Metal1-only |
 | width olk_dr_mux2 | reference width equals the placer's proven optimum | 16 sites | 18 sites (optimum 16) | `make lab3` | the optimum placement does not route (issue 12) |
 | width olk_se10_dff | reference width equals the placer's proven optimum | 9 sites | 10 sites (optimum 9) | `make lab5` | the optimum placement does not route (issue 12) |
-| report lab1.md: extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (keeper) evaluate delay vs kit static AND2 | <= 0.6 | Target (extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C): 164.3 ps vs kit rise 158.5 ps / fall 135.3 ps: ratio 1.04 to the kit's ris | `make lab1-report` | single-finger 0.9 um stacks, 96.6 ps clock slew (issue 14) |
-| report lab1.md: extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (no keeper) evaluate delay vs kit static AND2 | <= 0.6 | Target (extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C): 142.6 ps vs kit rise 158.5 ps / fall 135.3 ps: ratio 0.90 to the kit's ri | `make lab1-report` | as above (issue 14) |
-| access olk_dom_buf_k | lab1 olk_dom_buf_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (A, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_buf_nk | lab1 olk_dom_buf_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (A, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_and2_k | lab1 olk_dom_and2_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 2 of 4 signal pins without an on-track point (CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
+| report lab1.md: extracted olk_dom_and2_k data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and2_k data->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.6 | 0.810 (125.2 / 154.6 ps) | `make lab1-report` | 2 data NMOS + foot in series with the data pin at most the kit's capacitance: logical effort puts AND2 at 0.65 before parasitic delay; the sheet taken (foot 3 and output PMOS 3 fingers, 12 sites, for CLK->X) is the fastest v2 builds (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and2_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and2_nk data->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.6 | 0.834 (128.8 / 154.6 ps) | `make lab1-report` | as olk_dom_and2_k; the hand sheet stays (a 0.45 um precharge or output NMOS fails the stated hold period at ss 125 C); step 3's variant (foot 2.7, PX 3.18 um, 9 sites) reaches 0.72 only (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and3_k data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_k data->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.6 | 1.174 (181.4 / 154.6 ps) | `make lab1-report` | 3 data NMOS + foot in series with the data pin at most the kit's capacitance: logical effort puts AND3 at 0.78 before parasitic delay; step 3's variant (13 sites) reaches 1.05 / 1.10; v2 refuses 2-finger data stacks (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and3_k CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_k CLK->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.9 | 1.210 (187.1 / 154.6 ps) | `make lab1-report` | 3 data NMOS + foot in series with the data pin at most the kit's capacitance: logical effort puts AND3 at 0.78 before parasitic delay; step 3's variant (13 sites) reaches 1.05 / 1.10; v2 refuses 2-finger data stacks (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and3_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_nk data->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.6 | 1.009 (156.0 / 154.6 ps) | `make lab1-report` | as olk_dom_and3_k; step 3's variant (10 sites) reaches 0.89 / 0.93; the hand sheet stays (a 0.45 um precharge or output NMOS fails the stated hold period at ss 125 C) (labs/lab1/README.md) (issue 14) |
+| report lab1.md: extracted olk_dom_and3_nk CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_nk CLK->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.9 | 1.040 (160.7 / 154.6 ps) | `make lab1-report` | as olk_dom_and3_k; step 3's variant (10 sites) reaches 0.89 / 0.93; the hand sheet stays (a 0.45 um precharge or output NMOS fails the stated hold period at ss 125 C) (labs/lab1/README.md) (issue 14) |
+| access olk_dom_buf_k | lab1 olk_dom_buf_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 2 of 3 signal pins without an on-track point (CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
+| access olk_dom_buf_nk | lab1 olk_dom_buf_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 2 of 3 signal pins without an on-track point (A, CLK) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
+| access olk_dom_and2_k | lab1 olk_dom_and2_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 4 signal pins without an on-track point (A, B, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | access olk_dom_and2_nk | lab1 olk_dom_and2_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 4 signal pins without an on-track point (A, B, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | access olk_dom_and3_k | lab1 olk_dom_and3_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 5 signal pins without an on-track point (B, C, CLK) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | access olk_dom_and3_nk | lab1 olk_dom_and3_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 5 signal pins without an on-track point (A, C, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |

@@ -9,9 +9,9 @@ Bench (olkeep/bench/extracted.py): inputs and clock through the kit's sg13g2_inv
 | olk_dom_buf_k | extracted | RC | 100.9 | 295.6 | 0.14 | 64.3 | 0.22 | 515 (10000) | 477 (60/65) | 102.9 | 507 | 430 |  |
 | olk_dom_buf_nk | extracted | RC | 96.3 | 278.0 | 0.11 | 58.8 | 0.20 | 54 (850) | 467 (57/60) | 98.9 | -124 | 420 |  |
 | olk_dom_and2_k | extracted | RC | 134.6 | 312.4 | 0.00 | 67.0 | 0.21 | 515 (10000) | 472 (63/68) | 139.4 | 508 | 426 |  |
-| olk_dom_and2_nk | extracted | RC | 128.7 | 242.4 | 0.01 | 53.8 | 0.14 | 12 (3950) | 475 (56/56) | 135.7 | -406 | 441 |  |
+| olk_dom_and2_nk | extracted | RC | 133.1 | 190.7 | 0.02 | 54.9 | 0.15 | 28 (3950) | 500 (57/57) | 140.4 | -273 | 476 |  |
 | olk_dom_and3_k | extracted | RC | 187.1 | 266.1 | 0.01 | 61.2 | 0.15 | 535 (20000) | 480 (56/57) | 199.0 | 529 | 446 |  |
-| olk_dom_and3_nk | extracted | RC | 155.4 | 254.9 | 0.01 | 55.3 | 0.14 | 7 (7750) | 465 (56/57) | 163.6 | -402 | 431 |  |
+| olk_dom_and3_nk | extracted | RC | 160.7 | 199.7 | 0.02 | 56.4 | 0.15 | 27 (7750) | 492 (57/58) | 169.4 | -226 | 467 |  |
 | olk_dom_or2_k | extracted | RC | 128.4 | 198.9 | 0.03 | 59.7 | 0.16 | 552 (10000) | 516 (53/55) | 135.7 | 547 | 491 |  |
 | olk_dom_or2_nk | extracted | RC | 114.4 | 190.0 | 0.05 | 54.5 | 0.15 | 23 (475) | 507 (55/56) | 119.9 | -284 | 482 |  |
 | olk_dom_or4_k | extracted | RC | 143.0 | 223.1 | 0.02 | 63.7 | 0.17 | 552 (10000) | 519 (54/54) | 151.6 | 547 | 494 |  |
@@ -21,9 +21,9 @@ Bench (olkeep/bench/extracted.py): inputs and clock through the kit's sg13g2_inv
 | olk_dom_buf_k | schematic | - | 86.5 | 258.4 | 0.08 | 58.8 | 0.22 | 515 (10000) | 479 (59/62) | 88.2 | 507 | 433 |  |
 | olk_dom_buf_nk | schematic | - | 82.4 | 243.4 | 0.07 | 54.5 | 0.20 | 11 (850) | 469 (57/58) | 84.6 | -305 | 423 |  |
 | olk_dom_and2_k | schematic | - | 113.8 | 273.6 | 0.02 | 60.9 | 0.21 | 515 (10000) | 478 (61/63) | 118.5 | 508 | 433 |  |
-| olk_dom_and2_nk | schematic | - | 119.0 | 227.8 | 0.00 | 51.7 | 0.14 | -15 (3950) | 485 (56/55) | 126.0 | -564 | 452 |  |
+| olk_dom_and2_nk | schematic | - | 123.4 | 179.1 | 0.02 | 52.8 | 0.15 | 4 (3950) | 509 (57/57) | 130.8 | -425 | 484 |  |
 | olk_dom_and3_k | schematic | - | 168.7 | 248.7 | -0.00 | 58.3 | 0.15 | 535 (20000) | 496 (56/55) | 182.2 | 529 | 462 |  |
-| olk_dom_and3_nk | schematic | - | 143.1 | 242.1 | 0.00 | 53.6 | 0.14 | -21 (7750) | 485 (56/55) | 153.0 | -552 | 452 |  |
+| olk_dom_and3_nk | schematic | - | 148.5 | 189.2 | 0.02 | 54.7 | 0.15 | 3 (7750) | 509 (57/57) | 159.0 | -362 | 484 |  |
 | olk_dom_or2_k | schematic | - | 118.3 | 184.6 | 0.02 | 56.8 | 0.16 | 552 (10000) | 518 (55/55) | 125.5 | 547 | 493 |  |
 | olk_dom_or2_nk | schematic | - | 106.9 | 179.7 | 0.02 | 52.9 | 0.15 | 6 (475) | 511 (55/55) | 112.5 | -368 | 487 |  |
 | olk_dom_or4_k | schematic | - | 131.8 | 209.3 | 0.01 | 60.8 | 0.17 | 552 (10000) | 520 (55/55) | 140.8 | 547 | 495 |  |
@@ -40,8 +40,8 @@ Bench (olkeep/bench/extracted.py): inputs and clock through the kit's sg13g2_inv
 | no-keeper cell | margin at own period mV | dyn reaches VM after ns | margin at keeper twin's period mV |
 |---|---|---|---|
 | olk_dom_buf_nk | 54 | 1281 | -678 |
-| olk_dom_and2_nk | 12 | 4359 | -534 |
-| olk_dom_and3_nk | 7 | 8217 | -577 |
+| olk_dom_and2_nk | 28 | 4962 | -418 |
+| olk_dom_and3_nk | 27 | 9619 | -426 |
 | olk_dom_or2_nk | 23 | 573 | -644 |
 | olk_dom_or4_nk | 21 | 342 | -646 |
 | olk_dom_ao22_nk | 28 | 2632 | -639 |
@@ -55,9 +55,9 @@ Each cell on the bench above beside its kit counterpart (AND2/AND3/BUF: sg13g2_a
 | olk_dom_buf_k | sg13g2_and2_1 | 90.7 (A) | 100.9 | 154.6 | 0.59 | 0.65 | 2.33 / 3.54 | 6.94 | 64.8 | 64.3 | 48.5 |
 | olk_dom_buf_nk | sg13g2_and2_1 | 88.5 (A) | 96.3 | 154.6 | 0.57 | 0.62 | 2.41 / 3.54 | 5.26 | 59.8 | 58.8 | 48.5 |
 | olk_dom_and2_k | sg13g2_and2_1 | 125.2 (B (A=1)) | 134.6 | 154.6 | 0.81 | 0.87 | 2.34 / 3.54 | 7.18 | 67.5 | 67.0 | 48.5 |
-| olk_dom_and2_nk | sg13g2_and2_1 | 124.6 (B (A=1)) | 128.7 | 154.6 | 0.81 | 0.83 | 2.55 / 3.54 | 3.01 | 54.7 | 53.8 | 48.5 |
+| olk_dom_and2_nk | sg13g2_and2_1 | 128.8 (B (A=1)) | 133.1 | 154.6 | 0.83 | 0.86 | 2.55 / 3.54 | 3.30 | 55.8 | 54.9 | 48.5 |
 | olk_dom_and3_k | sg13g2_and2_1 | 181.4 (C (A=1 B=1)) | 187.1 | 154.6 | 1.17 | 1.21 | 2.60 / 3.54 | 3.13 | 61.9 | 61.2 | 48.5 |
-| olk_dom_and3_nk | sg13g2_and2_1 | 150.7 (C (A=1 B=1)) | 155.4 | 154.6 | 0.97 | 1.01 | 2.46 / 3.54 | 3.00 | 56.1 | 55.3 | 48.5 |
+| olk_dom_and3_nk | sg13g2_and2_1 | 156.0 (C (A=1 B=1)) | 160.7 | 154.6 | 1.01 | 1.04 | 2.47 / 3.54 | 3.29 | 57.2 | 56.4 | 48.5 |
 | olk_dom_or2_k | sg13g2_or4_1 | 117.5 (A (B=0)) | 128.4 | 290.5 | 0.40 | 0.44 | 2.57 / 3.49 | 3.45 | 60.1 | 59.7 | 54.9 |
 | olk_dom_or2_nk | sg13g2_or4_1 | 106.0 (A (B=0)) | 114.4 | 290.5 | 0.36 | 0.39 | 2.42 / 3.49 | 3.38 | 55.1 | 54.5 | 54.9 |
 | olk_dom_or4_k | sg13g2_or4_1 | 129.1 (A (B=0 C=0 D=0)) | 143.0 | 290.5 | 0.44 | 0.49 | 2.51 / 3.49 | 3.42 | 64.0 | 63.7 | 54.9 |
@@ -77,17 +77,17 @@ Target (extracted olk_dom_and2_k data->X <= 0.6 x extracted sg13g2_and2_1 worst 
 
 Target (extracted olk_dom_and2_k CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 134.6 ps vs 154.6 ps: ratio 0.871: **met**.
 
-Target (extracted olk_dom_and2_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 124.6 ps vs 154.6 ps: ratio 0.806: **NOT met**.
+Target (extracted olk_dom_and2_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 128.8 ps vs 154.6 ps: ratio 0.834: **NOT met**.
 
-Target (extracted olk_dom_and2_nk CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 128.7 ps vs 154.6 ps: ratio 0.833: **met**.
+Target (extracted olk_dom_and2_nk CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 133.1 ps vs 154.6 ps: ratio 0.861: **met**.
 
 Target (extracted olk_dom_and3_k data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 181.4 ps vs 154.6 ps: ratio 1.174: **NOT met**.
 
 Target (extracted olk_dom_and3_k CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 187.1 ps vs 154.6 ps: ratio 1.210: **NOT met**.
 
-Target (extracted olk_dom_and3_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 150.7 ps vs 154.6 ps: ratio 0.975: **NOT met**.
+Target (extracted olk_dom_and3_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 156.0 ps vs 154.6 ps: ratio 1.009: **NOT met**.
 
-Target (extracted olk_dom_and3_nk CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 155.4 ps vs 154.6 ps: ratio 1.005: **NOT met**.
+Target (extracted olk_dom_and3_nk CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 160.7 ps vs 154.6 ps: ratio 1.040: **NOT met**.
 
 Target (extracted olk_dom_or2_k data->X <= 0.6 x extracted sg13g2_or4_1 worst arc at equal data-input capacitance, tt 27 C): 117.5 ps vs 290.5 ps: ratio 0.404: **met**.
 
