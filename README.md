@@ -70,8 +70,11 @@ never committed: `make stubs`.
 tech LEF, kit cells alongside: `python -m olkeep.access --report`; one GDS:
 `python -m olkeep.access <gds> [cell...]`) and `pictures/<lab>.png` (each lab's cells beside
 their kit neighbours, same scale: `python -m olkeep.pictures <lab>`).
-`bench-timestep.md` says how the extracted bench's time-step cap and its 1e15 ohm node shunt
-move the hold figures (`python -m olkeep.bench.timestep`).
+`bench-timestep.md` says how the extracted bench's time-step caps and its 1e15 ohm node shunt
+move its figures: a session is two ngspice decks, edges (delays, energy, setup, pin charge, 10 ps
+cap) and hold (the long decays, stop/1000) (`python -m olkeep.bench.timestep`).
+`sizing_lab1.md` is the sizing method's record (labs/lab1/README.md: logical effort, sweeps,
+the width each sheet costs on generator v2; `python -m olkeep.sizing_method lab1 --report`).
 
 `shared/` holds the reference documents (the mission, the seed paper, the measured notes),
 copied byte for byte by `make shared` (`tools/copy_shared.sh`), with `shared/INDEX.md`.
@@ -136,7 +139,7 @@ the graded cases.
 - Generator v2 (`place.py` in um with tight stacks and split gates, a model ladder ST/T/S/C each
   proven by CP-SAT; `geom.py` poly pads, jogs and bars; `route.py` a z3 router over poly and
   Metal1; `effort.py` one deterministic work budget per cell): lab 1 and lab 2 build Metal1 only
-  (lab 1: 96 sites in all, was 104), DRC and LVS clean in every arrangement; one Via1 landing pad
+  (lab 1: 105 sites in all: 96 before issue 14's sizing widened buf_k, buf_nk and and2_k), DRC and LVS clean in every arrangement; one Via1 landing pad
   per pin where the rules leave room (11 of 60 lab 1/2 signal pins on the block router's tracks).
 - Cells v2 cannot route in labs 3-6 are built by generator v1 (`olkeep/v1/`, the slot placer and
   Metal2 router as before issue 12, behind `gen.py`): olk_dr_mux2 (one column wider than proven),
