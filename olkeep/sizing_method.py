@@ -271,8 +271,8 @@ def write_report(lab):
             d["pick"] = SimpleNamespace(**{k: d[k] for k in ("data_ps", "eval_ps", "cin_fF", "pre_ps")})
             rows.append((lc.name, d["sizes"], d, d["variants"]))
     L = [f"# {lab} sizing (olkeep/sizing_method.py)", "",
-         f"Regenerate (and rewrite the sheets and the CDL W/ng values): `.venv/bin/python -m olkeep.sizing_method "
-         f"{lab} --write`. Schematic bench (olkeep/bench/extracted.py decks on the CDL), mos_tt 27 C, lab load "
+         f"Regenerate: `.venv/bin/python -m olkeep.sizing_method {lab} --report` (steps 1-3; `--write` also writes "
+         "these picks into the sheets, which generator v2 does not take as they are: step 5 below). Schematic bench (olkeep/bench/extracted.py decks on the CDL), mos_tt 27 C, lab load "
          "and slews. Method: labs/lab1/README.md. Widths are total um (fingers in brackets).", "",
          "| cell | kit (its data pin fF, worst ps) | n | h | g1 | g2 | f | LE PMOS um | data | foot | precharge | "
          "out PMOS | out NMOS | data->X ps | CLK->X ps | data pin fF | precharge ps | variants |",

@@ -147,6 +147,10 @@ arc at equal data-pin capacitance; sites from `python -m olkeep.build lab1 -j 2`
 | | data 1.2 um (2 fingers), foot 1.8, PX 3.18 | - | - | - | v2 refuses it |
 | OR2, OR4, AO22 (both drives) | **hand sheet** | 9 / 7, 11 / 9, 10 / 8 | 0.36-0.53 | 0.39-0.57 | both met: kept |
 
+The step 3 rows are the picks of the method's first run (branch `sizing`, 7665f6b), built on v2;
+today's reports/sizing_lab1.md picks the same within 0.02 um of data width, except and3_nk
+(output PMOS 2.12 um / NMOS 0.30 um now win the 2 % tie on fewer fingers).
+
 No-keeper AND2/AND3 keep the hand sheet: a 0.45 um precharge leaks less into dyn and a 0.45 um
 output NMOS holds less charge on it, and the schematic twins then fall through VM before half
 their stated low-clock period at ss 125 C (and2_nk at 3633 ns of 3950, and3_nk at 7059 ns of
