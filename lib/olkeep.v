@@ -33,15 +33,15 @@ module olk_dom_and2_k (X, A, B, CLK);
     else if (A & B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (177, 232);
-    $setuphold(negedge CLK, posedge A, 0, -112);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 176);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -138, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A, -3, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge B, 0, -118);  // hold_falling rise
-    $setuphold(posedge CLK, negedge B, 0, 170);  // hold_rising fall
-    $setuphold(posedge CLK, negedge B, -125, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge B, -3, 0);  // setup_rising rise
+    (CLK => X) = (141, 343);
+    $setuphold(negedge CLK, posedge A, 0, -80);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A, 0, 157);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -118, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge A, 16, 0);  // setup_rising rise
+    $setuphold(negedge CLK, posedge B, 0, -86);  // hold_falling rise
+    $setuphold(posedge CLK, negedge B, 0, 150);  // hold_rising fall
+    $setuphold(posedge CLK, negedge B, -106, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge B, 22, 0);  // setup_rising rise
   endspecify
 endmodule
 `endcelldefine
@@ -81,18 +81,18 @@ module olk_dom_and3_k (X, A, B, C, CLK);
     else if (A & B & C) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (216, 242);
+    (CLK => X) = (210, 301);
     $setuphold(negedge CLK, posedge A, 0, -118);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 208);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -170, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge A, 0, 202);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -163, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, -16, 0);  // setup_rising rise
     $setuphold(negedge CLK, posedge B, 0, -131);  // hold_falling rise
-    $setuphold(posedge CLK, negedge B, 0, 202);  // hold_rising fall
-    $setuphold(posedge CLK, negedge B, -157, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge B, 0, 195);  // hold_rising fall
+    $setuphold(posedge CLK, negedge B, -150, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge B, -3, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge C, 0, -144);  // hold_falling rise
+    $setuphold(negedge CLK, posedge C, 0, -138);  // hold_falling rise
     $setuphold(posedge CLK, negedge C, 0, 189);  // hold_rising fall
-    $setuphold(posedge CLK, negedge C, -144, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge C, -138, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge C, -10, 0);  // setup_rising rise
   endspecify
 endmodule
@@ -185,11 +185,11 @@ module olk_dom_buf_k (X, A, CLK);
     else if (A) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (145, 220);
-    $setuphold(negedge CLK, posedge A, 0, -99);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 150);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -112, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A, 10, 0);  // setup_rising rise
+    (CLK => X) = (108, 327);
+    $setuphold(negedge CLK, posedge A, 0, -74);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A, 0, 131);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -93, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge A, 29, 0);  // setup_rising rise
   endspecify
 endmodule
 `endcelldefine
@@ -205,11 +205,11 @@ module olk_dom_buf_nk (X, A, CLK);
     else if (A) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (132, 217);
-    $setuphold(negedge CLK, posedge A, 0, -86);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 131);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -80, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A, 10, 0);  // setup_rising rise
+    (CLK => X) = (108, 310);
+    $setuphold(negedge CLK, posedge A, 0, -67);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A, 0, 125);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -74, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge A, 22, 0);  // setup_rising rise
   endspecify
 endmodule
 `endcelldefine

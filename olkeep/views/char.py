@@ -72,17 +72,18 @@ def save_cache(corner_name, cells):
     into CACHE, replacing what was there for the corner."""
     import shutil
     src, dst = OUT / corner_name, CACHE / corner_name
+    rels = [Path("driver") / "shape.json"]
+    for c in cells:
+        rels += [Path(f"{c}.json")] + [f.relative_to(base) for base in (src, dst)
+                                       for f in sorted((base / "constraints" / c).glob("*.json"))]
+    # a result this run took from CACHE (a hit) was never written to OUT: keep the cached copy
+    keep = {r: (src / r if (src / r).exists() else dst / r).read_bytes()
+            for r in dict.fromkeys(rels) if (src / r).exists() or (dst / r).exists()}
     if dst.exists():
         shutil.rmtree(dst)
-    files = [src / "driver" / "shape.json"]
-    for c in cells:
-        files += [src / f"{c}.json"] + sorted((src / "constraints" / c).glob("round*.json")) \
-            + sorted((src / "constraints" / c).glob("flop.json"))
-    for f in files:
-        if f.exists():
-            out = CACHE / f.relative_to(OUT)
-            out.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(f, out)
+    for r, data in keep.items():
+        (dst / r).parent.mkdir(parents=True, exist_ok=True)
+        (dst / r).write_bytes(data)
 
 
 T_EDGE = 4.0e-9        # 50 % time of the first edge (the slowest edge spans 7.5 ns)
