@@ -304,73 +304,94 @@ def _capture_edge(dut):
     return r if dut.kind == "ff" else f
 
 
-def _sh_round(dut, groups, corner, temp, vdd):
-    """One deck holding every copy; groups = {key: (kind, V, [offsets])}.
-    Returns {key: [(offset, pass, measured pin offset s)]} and the nominal delays."""
+def sh_copies(dut, groups):
+    """[(key, kind, V, offset, data edges)] of one round: the two reference copies (data long
+    settled: the nominal delays), then every group's offsets."""
     tc = _capture_edge(dut)
-    t_end = tc + 0.95e-9
-    deck = _new_deck(dut, f"{dut.name} setup/hold", corner, temp, vdd)
-    _clock_sources(deck, dut, t_end, vdd)
     # hold copies: data set as early as the reference copy (a latch: inside its transparent
     # phase), so the hold search is not disturbed by a short setup
     early = tc - REF_LEAD[dut.kind]
-    copies = []
-    for v in (0, 1):
-        copies.append((("ref", v), "setup", v, REF_LEAD[dut.kind]))
+    copies = [(("ref", v), "setup", v, REF_LEAD[dut.kind]) for v in (0, 1)]
     for key, (kind, v, offs) in groups.items():
         copies += [(key, kind, v, o) for o in offs]
-    vecs, meta = [], []
-    for i, (key, kind, v, off) in enumerate(copies):
-        if kind == "setup":
-            edges = [(tc - off, v)]
-        else:
-            edges = [(early, v), (tc + off, 1 - v)]
-        nodes = _copy(deck, dut, f"_{i}", edges, 1 - v, vdd)
-        vecs += [f"v({nodes['D']})", f"v({nodes['Q']})"]
-        meta.append((key, kind, v, off, nodes))
-    vecs.insert(0, "v(clk_0)")
-    w = _run(deck, f"{dut.name}_{Path(dut.include).stem}_sh_{corner}_{temp}", vecs, t_end)
-    t, half = w["time"], vdd / 2
-    t_clk = _cross(t, w["v(clk_0)"], half, tc - 0.2e-9, rising=dut.kind == "ff")
+    return [(key, kind, v, off, [(tc - off, v)] if kind == "setup" else [(early, v), (tc + off, 1 - v)])
+            for key, kind, v, off in copies]
+
+
+def sh_end(dut):
+    return _capture_edge(dut) + 0.95e-9
+
+
+def sh_measure(dut, t, clk, d, q, kind, v, off, vdd):
+    """(settles to v, delay, offset measured at the pins) of one copy's waveforms."""
+    tc, t_end, half = _capture_edge(dut), sh_end(dut), vdd / 2
+    early = tc - REF_LEAD[dut.kind]
+    t_clk = _cross(t, clk, half, tc - 0.2e-9, rising=dut.kind == "ff")
+    final_ok = (_at(t, q, t_end - 0.02e-9) > half) == bool(v)
+    if kind == "setup":
+        td = _cross(t, d, half, tc - off - 0.3e-9, rising=bool(v))
+        tq = _cross(t, q, half, min(td, t_clk) - 0.05e-9 if td else t_clk, rising=bool(v))
+        # latch: data arrives while transparent, so its delay is timed from D
+        ref = td if dut.kind == "latch" else t_clk
+        delay = (tq - ref) if tq is not None else float("inf")
+        measured = t_clk - td if td is not None else float("nan")
+    else:
+        td = _cross(t, d, half, tc + off - 0.3e-9, rising=not v)
+        if dut.kind == "ff":
+            tq = _cross(t, q, half, t_clk - 0.05e-9, rising=bool(v))
+            delay = (tq - t_clk) if tq is not None else float("inf")
+        else:   # latch: Q already holds v; it must never leave it
+            tq = _cross(t, q, half, early + 0.4e-9)
+            delay = 0.0 if tq is None else float("inf")
+        measured = td - t_clk if td is not None else float("nan")
+    return final_ok, delay, measured
+
+
+def sh_verdicts(groups, measured):
+    """measured: [(key, V, offset, (settles, delay, pin offset))] -> ({key: [(offset, pass,
+    pin offset)]}, nominal delays): a copy passes when it settles with at most PUSH_OUT x the
+    nominal delay."""
     out, nominal = {}, {}
-    for key, kind, v, off, nodes in meta:
-        d, q = w[f"v({nodes['D']})"], w[f"v({nodes['Q']})"]
-        final_ok = (_at(t, q, t_end - 0.02e-9) > half) == bool(v)
-        if kind == "setup":
-            td = _cross(t, d, half, tc - off - 0.3e-9, rising=bool(v))
-            tq = _cross(t, q, half, min(td, t_clk) - 0.05e-9 if td else t_clk, rising=bool(v))
-            # latch: data arrives while transparent, so its delay is timed from D
-            ref = td if dut.kind == "latch" else t_clk
-            delay = (tq - ref) if tq is not None else float("inf")
-            measured = t_clk - td if td is not None else float("nan")
-        else:
-            td = _cross(t, d, half, tc + off - 0.3e-9, rising=not v)
-            if dut.kind == "ff":
-                tq = _cross(t, q, half, t_clk - 0.05e-9, rising=bool(v))
-                delay = (tq - t_clk) if tq is not None else float("inf")
-            else:   # latch: Q already holds v; it must never leave it
-                tq = _cross(t, q, half, early + 0.4e-9)
-                delay = 0.0 if tq is None else float("inf")
-            measured = td - t_clk if td is not None else float("nan")
+    for key, v, off, (ok, delay, m) in measured:
         if key[0] == "ref":
             nominal[v] = delay
-            continue
-        out.setdefault(key, []).append((off, final_ok, delay, measured))
+        else:
+            out.setdefault(key, []).append((off, ok, delay, m))
     for key, rows in out.items():
         v = groups[key][1]
         out[key] = [(off, ok and dl <= PUSH_OUT * nominal[v], m) for off, ok, dl, m in rows]
     return out, nominal
 
 
-def setup_hold(dut, corner="mos_tt", temp=27, vdd=VDD_NOM, rounds=3):
+def _sh_round(dut, groups, corner, temp, vdd):
+    """One deck holding every copy; groups = {key: (kind, V, [offsets])}.
+    Returns {key: [(offset, pass, measured pin offset s)]} and the nominal delays."""
+    t_end = sh_end(dut)
+    deck = _new_deck(dut, f"{dut.name} setup/hold", corner, temp, vdd)
+    _clock_sources(deck, dut, t_end, vdd)
+    vecs, meta = [], []
+    for i, (key, kind, v, off, edges) in enumerate(sh_copies(dut, groups)):
+        nodes = _copy(deck, dut, f"_{i}", edges, 1 - v, vdd)
+        vecs += [f"v({nodes['D']})", f"v({nodes['Q']})"]
+        meta.append((key, kind, v, off, nodes))
+    vecs.insert(0, "v(clk_0)")
+    w = _run(deck, f"{dut.name}_{Path(dut.include).stem}_sh_{corner}_{temp}", vecs, t_end)
+    t = w["time"]
+    return sh_verdicts(groups, [(key, v, off, sh_measure(dut, t, w["v(clk_0)"], w[f"v({n['D']})"], w[f"v({n['Q']})"],
+                                                         kind, v, off, vdd))
+                                for key, kind, v, off, n in meta])
+
+
+def setup_hold(dut, corner="mos_tt", temp=27, vdd=VDD_NOM, rounds=3, round_fn=None):
     """Setup and hold (ps, at the cell pins, worst of D rising/falling) by n-section:
-    each round simulates GRID offsets per group in one deck and keeps the fail/pass bracket."""
+    each round simulates GRID offsets per group in one deck and keeps the fail/pass bracket.
+    round_fn: another simulator of a round, same signature and result as _sh_round."""
     brackets = {("setup", v): list(SETUP_RANGE[dut.kind]) for v in (0, 1)}
     brackets.update({("hold", v): list(HOLD_RANGE) for v in (0, 1)})
     best = {}
     for _ in range(rounds):
         groups = {k: (k[0], k[1], list(np.linspace(lo, hi, GRID))) for k, (lo, hi) in brackets.items()}
-        res, nominal = _sh_round(dut, groups, corner, temp, vdd)
+        res, nominal = (round_fn or _sh_round)(dut, groups, corner, temp, vdd)
         for key, rows in res.items():
             # setup: passing needs a large offset; hold: a large offset after the edge
             oks = [r[1] for r in rows]

@@ -6,6 +6,8 @@
     kit-check [-j 3]                      reports/liberty-vs-kit.md (kit baselines vs kit Liberty)
 
 --force ignores the characterization cache (make bench-char: the wall time per corner).
+--reference characterizes at tight tolerances (2 ps step cap, reltol 1e-5) into
+build/views/reference/, for `python -m olkeep.views.libdiff` against the committed files.
 --check regenerates into build/views/ and compares with the committed file byte for byte.
 At most -j ngspice sessions run at once (default 3: the machine is shared).
 """
@@ -62,6 +64,12 @@ def characterize(cell, t, corner):
 PROBLEMS = []
 
 
+def _cost(t):
+    """A cell's relative characterization cost: its table runs x its extracted netlist's size,
+    doubled for flip-flops and latches (their setup/hold search on the flop bench)."""
+    return len(char.arcs(t)) * Path(t.netlist).stat().st_size * (2 if t.kind in ("ff", "latch") else 1)
+
+
 def _safe(fn, cell, t, corner):
     """A cell whose characterization fails is left out of the Liberty and reported."""
     try:
@@ -86,7 +94,10 @@ def liberty_corners(names, jobs=3, out_dir=None):
         corner = C.corner(cn)
         t0 = time.time()
         with ThreadPoolExecutor(jobs) as ex:
-            got = list(ex.map(lambda ct: _safe(characterize, ct[0], ct[1], corner), zip(cells, tg)))
+            # the costliest cells first, so no long session starts last and runs alone
+            order = sorted(range(len(cells)), key=lambda k: -_cost(tg[k]))
+            futs = {k: ex.submit(_safe, characterize, cells[k], tg[k], corner) for k in order}
+            got = [futs[k].result() for k in range(len(cells))]
         got = [g for g in got if g is not None]
         runs[cn] = got
         walls[cn] = time.time() - t0
@@ -113,7 +124,12 @@ def main(argv=None):
     ap.add_argument("--corner", nargs="*", default=[c.name for c in C.corners()])
     ap.add_argument("-j", "--jobs", type=int, default=3)
     ap.add_argument("--check", action="store_true")
+    ap.add_argument("--reference", action="store_true",
+                    help="tight tolerances (char.REF_OPTIONS) into build/views/reference/, no cache")
     a = ap.parse_args(argv)
+    if a.reference:
+        char.reference()
+        return 0 if liberty_corners(a.corner, a.jobs, ROOT / "build" / "views" / "reference") else 1
     if a.step == "lef":
         return lef.main(["--check"] if a.check else [])
     if a.step == "verilog":

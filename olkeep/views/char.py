@@ -1,5 +1,6 @@
 """NLDM characterization on klayout-pex extracted netlists: one ngspice session per cell and
-corner holds every table point as its own instance of the cell.
+corner; every table point is its own transient run of one instance of the cell in that
+session (runs.py: each run on its own time grid, the circuit loaded once and altered).
 
 Model (what a table point is):
   * Stimulus: ideal linear ramps whose 20-80 % time is the kit's slew index (0-100 % =
@@ -25,7 +26,11 @@ Model (what a table point is):
   * A point whose output does not reach its level (10 % / 90 % of VDD) fails; the Liberty
     offers only the passing rectangle of slews x loads (liberty.py).
   Pin capacitance: one instance per input pin, its ramp's charge / VDD (rise and fall);
-  leakage: per state, the mean supply current x VDD of an instance held there.
+  leakage: per state, the supply current x VDD of an instance held there: at DC for a
+  static cell's input vectors and a domino cell's evaluated / precharged state, the mean
+  over a quiet window of the table instance for a flip-flop's stored states.
+  Numerics: ngspice's trapezoidal rule, reltol 1e-4, trtol 0.05 and a 50 ps step cap per
+  run (RUN_OPTIONS); reports/characterization.md compares them with a 2 ps / reltol 1e-5 run.
 
     python -m olkeep.views.char [--corner typ] [cells...]
 """
@@ -44,6 +49,7 @@ from .. import kit
 from ..bench.deck import BUILD, Deck
 from ..bench.domino import evaluate
 from . import corners as C
+from . import runs as R
 
 CHAR_VERSION = "1"
 OUT = BUILD / "char"
@@ -52,6 +58,16 @@ FORCE = False          # ignore the cache (make bench-char)
 # fresh clone reuses them while its netlists and decks are unchanged (CI); `make liberty`
 # refreshes it (save_cache). Measurements only: no netlist, no waveform.
 CACHE = Path(__file__).resolve().parents[2] / "lib" / "char-cache"
+
+
+def reference():
+    """Characterize at REF_OPTIONS / REF_MAXSTEP from here on, into OUT/reference (the keys
+    differ, so no cached result is taken for it)."""
+    global OUT, RUN_OPTIONS, RUN_MAXSTEP
+    from . import constraints
+    OUT = BUILD / "char-reference"
+    RUN_OPTIONS, RUN_MAXSTEP = REF_OPTIONS, REF_MAXSTEP
+    constraints.OPTIONS, constraints.MAXSTEP, constraints.FLOP_MAXSTEP = REF_OPTIONS, REF_MAXSTEP, REF_MAXSTEP
 
 
 def cached(rel, key):
@@ -87,8 +103,15 @@ def save_cache(corner_name, cells):
 
 T_EDGE = 4.0e-9        # 50 % time of the first edge (the slowest edge spans 7.5 ns)
 W_EDGE = 9.0e-9        # time between the two edges of an instance (both outputs settle)
-MAXSTEP = 50e-12       # with SPICE_OPTIONS: delays within 0.6 %, transitions within 2.5 % of a
-SPICE_OPTIONS = ".option klu reltol=1e-4 trtol=1"   # 2 ps / reltol 1e-4 run (kit inv_1, 49 points)
+# one deck of many instances (driver shape, vcheck): delays within 0.6 %, transitions within
+# 2.5 % of a 2 ps / reltol 1e-4 run (kit inv_1, 49 points)
+MAXSTEP = 50e-12
+SPICE_OPTIONS = ".option klu reltol=1e-4 trtol=1"
+# each table point its own run (runs.py), ngspice's local truncation error tolerance 140 times
+# tighter than its default (trtol 7): closer to a 2 ps / reltol 1e-5 run than one deck of 49
+# instances at trtol 1 (reports/characterization.md)
+RUN_OPTIONS, RUN_MAXSTEP = ".option klu reltol=1e-4 trtol=0.05", 50e-12
+REF_OPTIONS, REF_MAXSTEP = ".option klu reltol=1e-5 trtol=0.05", 2e-12   # the numerical reference
 TAIL = 5.0e-9          # after the last edge
 LOW, HIGH = 0.1, 0.9   # a settled output is below / above these fractions of VDD
 CAP_SLEW = 0.0966e-9   # pin capacitance ramps (the kit's second slew index)
@@ -137,9 +160,18 @@ def at(t, v, when):
     return float(np.interp(when, t, v))
 
 
+def _bracket(t, t0, t1):
+    """Indices of the last time point at or before t0 and the first at or after t1."""
+    return max(int(np.searchsorted(t, t0, side="right")) - 1, 0), min(int(np.searchsorted(t, t1)), len(t) - 1)
+
+
 def integ(t, v, t0, t1):
-    m = (t >= t0) & (t <= t1)
-    return float(np.trapezoid(v[m], t[m]))
+    """Integral of v from the simulator's last time point at or before t0 to its first at or
+    after t1 (windows start and end in quiet stretches): on its own points the trapezoids of
+    a current sum to the charge moved, so the trapezoidal rule's current ringing after an
+    edge cancels, however few points a run's own grid puts in the window."""
+    i0, i1 = _bracket(t, t0, t1)
+    return float(np.trapezoid(v[i0:i1 + 1], t[i0:i1 + 1]))
 
 
 # ------------------------------------------------------------------ deck assembly
@@ -202,6 +234,30 @@ class Session:
         self.d.line(f"{options or SPICE_OPTIONS}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
                     f"{tran[1:]}\nwrdata {data} {' '.join(self.vectors)}\nquit\n.endc")
         return self.d.text()
+
+
+class RunSession(Session):
+    """One ngspice session of many transient runs (runs.py): begin() starts a run whose
+    instances get their own circuit and time grid; all runs stop at the session's stop."""
+
+    def __init__(self, target, corner):
+        super().__init__(target, corner)
+        self.runs = []          # [(Deck, vectors)]
+
+    def begin(self):
+        """Start a new run; returns its index (instance tags restart at i0)."""
+        self.d = Deck(self.c.mos, self.c.temp, self.c.vdd, f"char {self.t.name} {self.c.name}")
+        self.d.include(self.t.include)
+        self.vectors, self.n = [], 0
+        self.runs.append((self.d, self.vectors))
+        return len(self.runs) - 1
+
+    def script(self, options=None, maxstep=None):
+        """(control deck text, {circuit file: text}); waveforms of run k in out<k>.txt."""
+        head = Deck(self.c.mos, self.c.temp, self.c.vdd, f"char {self.t.name} {self.c.name}")
+        head = head.include(self.t.include).text().splitlines()[:-1]      # all but .end
+        runs = [(d.body, v) for d, v in self.runs]
+        return R.script(runs, head, options or RUN_OPTIONS, self.stop + 0.01e-9, maxstep or RUN_MAXSTEP)
 
 
 DRIVER = "sg13g2_buf_1"      # the kit's characterization driver (its ReleaseNotes, rev 0.1.0)
@@ -407,7 +463,8 @@ def _when(levels):
     return "&".join(f"{'' if v else '!'}{p}" for p, v in levels.items())
 
 
-def add_leak_static(s, vec):
+def add_leak_dc(s, vec):
+    """An instance with every pin in vec held (DC): its supply current is the state's leakage."""
     tag, n = s.instance(dict(vec), 0.0)
     s.stop = max(s.stop, 2e-9)
     return dict(tag=tag, windows=[(1e-9, 2e-9, _when(vec))])
@@ -419,9 +476,6 @@ def leak_windows(t, arc, rec, slew):
     e = [x for x, _ in rec["edges"]]
     r = ramp(slew)
     win = lambda end: (end - r / 2 - 0.35e-9, end - r / 2 - 0.05e-9)
-    if arc["kind"] == "domino":
-        lv = {q: _level(t, q, arc["vec"]) for q in t.inputs}
-        return [(*win(e[1]), _when({arc["pin"]: 1, **lv})), (*win(e[1] + W_EDGE), _when({arc["pin"]: 0, **lv}))]
     if arc["kind"] == "ff":
         ph = _flop_phase(slew)
         r1, r2 = e
@@ -431,42 +485,73 @@ def leak_windows(t, arc, rec, slew):
     return []
 
 
+def leak_states(t):
+    """Pin levels held at DC for leakage: every input vector of a static cell; a domino
+    cell's evaluated (CLK high) and precharged state under its slowest evaluating vector.
+    Each has one steady state; a flip-flop's stored states come from leak_windows."""
+    if t.kind == "static":
+        return _vectors(t)[1]
+    if t.kind == "domino":
+        aid, arc = arcs(t)[0]
+        lv = {q: _level(t, q, arc["vec"]) for q in t.inputs}
+        return [{arc["pin"]: 1, **lv}, {arc["pin"]: 0, **lv}]
+    return []
+
+
 def measure_leak(w, tag, windows, vdd):
+    """Mean supply power over each window, on the simulator's points (integ)."""
     t, i = w["time"], w[supply(tag)]
-    return [(when, -vdd * integ(t, i, a, b) / (b - a)) for a, b, when in windows]
+    out = []
+    for a, b, when in windows:
+        i0, i1 = _bracket(t, a, b)
+        out.append((when, -vdd * integ(t, i, a, b) / (t[i1] - t[i0])))
+    return out
 
 
 # ------------------------------------------------------------------ one session
 def _netlist_text(path):
-    """The extracted netlist without its comment lines (kpex dates them)."""
-    return "\n".join(l for l in Path(path).read_text().splitlines() if not l.startswith("*"))
+    """The extracted netlist without its comment lines (kpex dates them), its subckt ports in
+    name order: kpex writes them in an order that changes from run to run on one layout
+    (olk_dom_or4_k: X A C B ... then X A B CLK C ...), and the include wrapper (pex.py)
+    connects them by name."""
+    out = []
+    for line in Path(path).read_text().splitlines():
+        if line.upper().startswith(".SUBCKT "):
+            head = line.split()
+            line = " ".join(head[:2] + sorted(head[2:]))
+        if not line.startswith("*"):
+            out.append(line)
+    return "\n".join(out)
 
 
 def build_session(t, corner):
     """(Session, recipes): every table point of every arc, pin caps and leakage."""
-    s = Session(t, corner)
+    s = RunSession(t, corner)
     slews, loads = C.indices()
     recipes = {"points": [], "caps": [], "leak": []}
     for aid, arc in arcs(t):
         for i, sl in enumerate(slews):
             for j, ld in enumerate(loads):
-                rec = add_point(s, arc, sl * 1e-9, ld * 1e-12)
+                run = s.begin()
+                rec = dict(add_point(s, arc, sl * 1e-9, ld * 1e-12), run=run)
                 recipes["points"].append((aid, i, j, rec))
                 s.want(supply(rec["tag"]), *(f"v({rec['nodes'][o]})" for o in t.outputs),
                        *(f"v({x})" for x in sorted(set(rec["ref"].values()))))
                 if i == 0 and j == 0:
                     wins = leak_windows(t, arc, rec, sl * 1e-9)
                     if wins and not recipes["leak"]:
-                        recipes["leak"].append((rec["tag"], wins))
+                        recipes["leak"].append((rec["run"], rec["tag"], wins))
+    run = s.begin()            # the pin capacitance instances share one run (same edges)
     for p in t.inputs + [c for c in t.clocks]:
-        rec = add_cap(s, p)
+        rec = dict(add_cap(s, p), run=run)
         recipes["caps"].append((p, rec))
         s.want(f"i(vs{rec['node']})")
-    if t.kind == "static":
-        base, vecs = _vectors(t)
-        for v in vecs:
-            rec = add_leak_static(s, v)
-            recipes["leak"].append((rec["tag"], rec["windows"]))
+    states = leak_states(t)
+    if states:
+        run = s.begin()
+        for v in states:
+            rec = dict(add_leak_dc(s, v), run=run)
+            recipes["leak"].append((rec["run"], rec["tag"], rec["windows"]))
             s.want(supply(rec["tag"]))
     s.stop += TAIL
     return s, recipes
@@ -478,48 +563,63 @@ def read_wrdata(path):
     return {h.lower(): arr[:, k] for k, h in enumerate(heads)}
 
 
+def session_key(t, ctl, files):
+    """Cache key of a RunSession script: the extracted netlist and every text ngspice reads."""
+    texts = [ctl] + [files[f] for f in sorted(files)]
+    return hashlib.sha256("\n".join([CHAR_VERSION, _netlist_text(t.netlist)] + texts).replace(
+        str(Path(t.include).resolve()), "INCLUDE").encode()).hexdigest()[:16]
+
+
+def simulate(script, n, d, what):
+    """Run a session script (RunSession.script / runs.script) of n runs in folder d:
+    ([{vector: array}] per run, ngspice seconds); the waveform files are removed."""
+    ctl, files = script
+    d.mkdir(parents=True, exist_ok=True)
+    for f in list(d.glob("out*.txt")) + list(d.glob("c*.cir")):
+        f.unlink()
+    for name, text in files.items():
+        (d / name).write_text(text)
+    (d / "deck.sp").write_text(ctl)
+    res = kit.run_ngspice(d / "deck.sp", timeout=7200)
+    if not all((d / f"out{k}.txt").exists() for k in range(n)):
+        raise RuntimeError(f"ngspice failed on {what}:\n{res.stdout[-3000:]}")
+    waves = [R.read(d, k) for k in range(n)]
+    for k in range(n):
+        (d / f"out{k}.txt").unlink()     # waveforms are not kept
+    return waves, res.seconds
+
+
 def run(t, corner, force=False):
     """Characterize target t at corner (cached by extracted netlist + deck): result dict."""
     d = OUT / corner.name / t.name
     s, recipes = build_session(t, corner)
-    data = d / "out.txt"
-    text = s.text(data)
-    key = hashlib.sha256("\n".join([CHAR_VERSION, _netlist_text(t.netlist),
-                                    text.replace(str(Path(t.include).resolve()), "INCLUDE").replace(str(d), "OUT")
-                                    ]).encode()).hexdigest()[:16]
+    script = s.script()
+    key = session_key(t, *script)
     cache = OUT / corner.name / f"{t.name}.json"
     old = None if force else cached(Path(corner.name) / f"{t.name}.json", key)
     if old is not None:
         return dict(old, cached=True)
-    d.mkdir(parents=True, exist_ok=True)
-    if data.exists():
-        data.unlink()
-    deck = d / "deck.sp"
-    deck.write_text(text)
-    t0 = time.time()
-    res = kit.run_ngspice(deck, timeout=7200)
-    if not data.exists():
-        raise RuntimeError(f"ngspice failed on {t.name} {corner.name}:\n{res.stdout[-3000:]}")
-    w = read_wrdata(data)
-    out = evaluate_session(t, corner, w, recipes)
-    out.update(key=key, cell=t.name, corner=corner.name, seconds=round(time.time() - t0, 1),
-               instances=s.n, kind=t.kind)
+    waves, secs = simulate(script, len(s.runs), d, f"{t.name} {corner.name}")
+    out = evaluate_session(t, corner, waves, recipes)
+    out.update(key=key, cell=t.name, corner=corner.name, seconds=round(secs, 1),
+               instances=sum(1 for dk, _ in s.runs for line in dk.body if line.startswith("X")),
+               runs=len(s.runs), kind=t.kind)
     cache.write_text(json.dumps(out, indent=1, sort_keys=True))
-    data.unlink()     # waveforms are not kept
     return out
 
 
-def evaluate_session(t, corner, w, recipes):
+def evaluate_session(t, corner, waves, recipes):
+    """waves: the runs' waveforms, by run index."""
     slews, _ = C.indices()
     vdd = corner.vdd
     arcs_out = {}
     meta = dict(arcs(t))
     for aid, i, j, rec in recipes["points"]:
-        got, fail = measure_point(w, rec, vdd, slews[i] * 1e-9)
+        got, fail = measure_point(waves[rec["run"]], rec, vdd, slews[i] * 1e-9)
         a = arcs_out.setdefault(aid, {"meta": _jsonable(meta[aid]), "points": []})
         a["points"].append([i, j, {k: list(v) for k, v in sorted(got.items())}, fail])
-    caps = {p: list(measure_cap(w, rec, vdd)) for p, rec in recipes["caps"]}
-    leak = [list(x) for tag, wins in recipes["leak"] for x in measure_leak(w, tag, wins, vdd)]
+    caps = {p: list(measure_cap(waves[rec["run"]], rec, vdd)) for p, rec in recipes["caps"]}
+    leak = [list(x) for run, tag, wins in recipes["leak"] for x in measure_leak(waves[run], tag, wins, vdd)]
     return {"arcs": arcs_out, "caps": caps, "leak": leak}
 
 

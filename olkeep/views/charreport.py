@@ -11,43 +11,65 @@ REPORT = ROOT / "reports" / "characterization.md"
 AIM_MIN = 10.0     # all cells, three corners, minutes (on 8 cores)
 
 
+# the characterizer before runs.py (one circuit of 49 instances per session, commit 4fa6681),
+# as its reports and commit messages recorded it
+BEFORE = ("Before (commit 4fa6681, every table point an instance of one circuit per session, "
+          "flip-flop setup/hold on one bench deck per round): typ alone 1087 s wall with `python -m "
+          "olkeep.views liberty --corner typ -j 7`; the three corners' ngspice sessions took 6334 s "
+          "(tables) + 4576 s (domino constraint rounds) + the flip-flop searches, at least 61 min "
+          "with 3 sessions at a time.")
+
+
+def _session_seconds(runs):
+    """{corner: (tables s, constraint s)}: each session's ngspice time as measured when it ran
+    (the cache keeps it): table sessions, domino constraint rounds, flip-flop searches."""
+    from . import char
+    out = {}
+    for cn, cells in runs.items():
+        con = 0.0
+        for c in cells:
+            rel = Path(cn) / "constraints" / c["target"].name
+            folder = next((b / rel for b in (char.OUT, char.CACHE) if (b / rel).is_dir()), char.OUT / rel)
+            for f in list(folder.glob("round*.json")) + list(folder.glob("flop.json")):
+                con += json.loads(f.read_text()).get("seconds", 0.0)
+        out[cn] = (sum(c["char"]["seconds"] for c in cells), con)
+    return out
+
+
 def write(runs, walls, jobs, forced, problems):
     """runs: {corner: [cell dicts]}; walls: {corner: s}."""
     slews, loads = C.indices()
     total = sum(walls.values()) / 60
+    secs = _session_seconds(runs)
     L = ["# Characterization of the reference cells", "",
          "Regenerate: `make liberty` (cached by extracted netlist + deck); the wall time below comes from "
          f"{'`make bench-char` (cache ignored)' if forced else 'the run that wrote this file'}: "
-         f"{jobs} ngspice sessions at a time on a shared 8-core machine. One session per cell and corner holds "
-         "every table point as its own instance; constraints take 3 more small sessions per searched pin "
-         "(olkeep/views/constraints.py).", "",
-         "| corner | kit name | cells | tables simulated (rest cached) | ngspice s of the tables | wall s of this run |",
-         "|---|---|---|---|---|---|"]
+         f"{jobs} ngspice sessions at a time on a shared 8-core machine. One session per cell and corner; "
+         "each table point is its own transient run in it (olkeep/views/runs.py); setup/hold take 3 more "
+         "sessions per cell (n-section rounds, each copy its own run: olkeep/views/constraints.py).", "",
+         "| corner | kit name | cells | tables simulated (rest cached) | ngspice s of the tables | "
+         "ngspice s of setup/hold | wall s of this run |",
+         "|---|---|---|---|---|---|---|"]
     for cn, w in walls.items():
         sim = [c for c in runs[cn] if not c["char"].get("cached")]
-        secs = sum(c["char"]["seconds"] for c in runs[cn])
-        L.append(f"| {cn} | {C.corner(cn).kit_name} | {len(runs[cn])} | {len(sim)} | {secs:.0f} | {w:.0f} |")
+        L.append(f"| {cn} | {C.corner(cn).kit_name} | {len(runs[cn])} | {len(sim)} | {secs[cn][0]:.0f} | "
+                 f"{secs[cn][1]:.0f} | {w:.0f} |")
     fresh = all(not c["char"].get("cached") for cs in runs.values() for c in cs)
-    met = total <= AIM_MIN
-    L += [""]
-    # cache-independent: each session's ngspice time as measured when it ran (tables; and the
-    # constraint rounds that recorded it), over 3 parallel sessions
-    from . import char
-    tab = sum(c["char"]["seconds"] for cs in runs.values() for c in cs)
-    con = sum(json.loads(f.read_text()).get("seconds", 0.0) for cn in runs
-              for f in (char.OUT / cn / "constraints").glob("*/round*.json"))
+    L += ["", BEFORE, ""]
+    tab = sum(a for a, _ in secs.values())
+    con = sum(b for _, b in secs.values())
     if len(runs) == 3:
         low = (tab + con) / 3 / 60
         L += [f"Session time (characterization of all cells, three corners, under {AIM_MIN:g} min): the ngspice "
-              f"sessions took {tab:.0f} s (tables) + {con:.0f} s (constraint rounds that recorded it), so at "
-              f"least {low:.0f} min with 3 sessions: {'met' if low <= AIM_MIN else '**NOT met**'}.", ""]
+              f"sessions took {tab:.0f} s (tables) + {con:.0f} s (setup/hold), {low:.1f} min with 3 sessions "
+              f"at a time: {'met' if low <= AIM_MIN else '**NOT met**'}.", ""]
     if fresh and len(walls) == 3:
         L += [f"Wall time (characterization of all cells, three corners, under {AIM_MIN:g} min): "
-              f"{total:.1f} min: {'met' if met else '**NOT met**'}.", ""]
+              f"{total:.1f} min with {jobs} sessions at a time: {'met' if total <= AIM_MIN else '**NOT met**'}.", ""]
     else:
         L += ["This run reused cached results, so its wall time is not the characterization time: "
-              "`make bench-char` measures that (cache ignored). The ngspice column sums the table "
-              "sessions' own times as they were measured when simulated.", ""]
+              "`make bench-char` measures that (cache ignored). The ngspice columns sum the sessions' "
+              "own times as they were measured when simulated.", ""]
     L += [
           "## What each Liberty offers", "",
           "A table point fails when the output does not reach 10 % / 90 % of VDD (or a flip-flop does not "

@@ -27,9 +27,11 @@ import numpy as np
 
 from .. import kit
 from ..bench import flop as F
+from ..bench.deck import Deck
 from ..bench.flop_grade import pex_dut
 from . import char
-from .char import Session, at, cross, ramp, supply
+from . import runs as R
+from .char import RunSession, at, cross, ramp, supply
 
 GRID, ROUNDS = 6, 3    # 6 offsets a round: 0.8 ns -> 160 -> 32 -> 6 ps
 SECONDS = []           # ngspice seconds of every constraint round run (0: from the cache)
@@ -40,8 +42,9 @@ PUSH_OUT = F.PUSH_OUT
 T1 = 1.2e-9            # CLK (CLKD) rising 50 %
 T2 = T1 + 1.6e-9       # CLK falling 50 %
 T_END = T2 + 1.2e-9
-# pass/fail needs no 1e-4 accuracy: ngspice's default tolerances, a coarser step bound
-OPTIONS, MAXSTEP = ".option klu", 100e-12
+# each copy its own run (runs.py), at the tables' tolerances
+OPTIONS, MAXSTEP = char.RUN_OPTIONS, 100e-12
+FLOP_MAXSTEP = char.RUN_MAXSTEP
 
 
 def _rails(t, vec):
@@ -176,44 +179,63 @@ def domino_constraints(t, corner, params, force=False):
 
 
 def _round(t, corner, params, jobs, groups, rnd, force):
-    """One deck: per search a reference copy and its GRID offsets. {k: [(pass, offset at pins)]}."""
+    """One session: per search a reference copy and its GRID offsets, each copy its own run.
+    {k: [(pass, offset at pins)]}."""
     slew, cslew = params.get("slew_ps", 96.6) * 1e-12, params["clk_slew_ps"] * 1e-12
-    s = Session(t, corner)
+    s = RunSession(t, corner)
     s.load = params["load_fF"] * 1e-15
     recs = {}
     for k, offs in groups.items():
         p, o, rails, check = jobs[k]
-        recs[k] = [_copy(s, t, p, o, rails, check, d, slew, cslew) for d in [None] + offs]
-        for r in recs[k]:
+        recs[k] = []
+        for d in [None] + offs:
+            run = s.begin()
+            r = dict(_copy(s, t, p, o, rails, check, d, slew, cslew), run=run)
             s.want(f"v({r['nodes'][o]})", f"v({r['nodes'][t.clocks[0]]})", f"v({r['nodes'][p]})")
+            recs[k].append(r)
     s.stop = T_END
     d = char.OUT / corner.name / "constraints" / t.name
-    d.mkdir(parents=True, exist_ok=True)
-    data = d / "out.txt"
-    text = s.text(data, OPTIONS, MAXSTEP)
-    key = hashlib.sha256((char.CHAR_VERSION + char._netlist_text(t.netlist) +
-                          text.replace(str(Path(t.include).resolve()), "INCLUDE").replace(str(d), "OUT")).encode()).hexdigest()[:16]
+    script = s.script(OPTIONS, MAXSTEP)
+    key = char.session_key(t, *script)
     cache = d / f"round{rnd}.json"
     old = None if force else char.cached(cache.relative_to(char.OUT), key)
     if old is not None:
         SECONDS.append(0.0)
         return {int(k): [tuple(x) for x in v] for k, v in old["res"].items()}
-    (d / "deck.sp").write_text(text)
-    res = kit.run_ngspice(d / "deck.sp", timeout=7200)
-    if not data.exists():
-        raise RuntimeError(f"ngspice failed on {t.name} constraints round {rnd}:\n{res.stdout[-2000:]}")
-    w = char.read_wrdata(data)
-    data.unlink()
-    SECONDS.append(res.seconds)
+    waves, secs = char.simulate(script, len(s.runs), d, f"{t.name} constraints round {rnd}")
+    SECONDS.append(secs)
     got = {}
     for k, rs in recs.items():
         p, o, rails, check = jobs[k]
-        _, ref_delay = _verdict(w, t, o, check, rs[0], None, corner.vdd)
-        got[k] = [(_verdict(w, t, o, check, r, ref_delay, corner.vdd)[0], _measured(w, t, p, check, r, corner.vdd))
-                  for r in rs[1:]]
-    cache.write_text(json.dumps({"key": key, "seconds": round(res.seconds, 1),
+        _, ref_delay = _verdict(waves[rs[0]["run"]], t, o, check, rs[0], None, corner.vdd)
+        got[k] = [(_verdict(waves[r["run"]], t, o, check, r, ref_delay, corner.vdd)[0],
+                   _measured(waves[r["run"]], t, p, check, r, corner.vdd)) for r in rs[1:]]
+    cache.write_text(json.dumps({"key": key, "seconds": round(secs, 1),
                                  "res": {str(k): v for k, v in got.items()}}))
     return got
+
+
+def _flop_round(dut, groups, corner, temp, vdd, folder, secs):
+    """The flop bench's round (bench.flop._sh_round: the same copies, drivers and verdicts),
+    each copy its own run of one session at the tables' tolerances (runs.py)."""
+    t_end = F.sh_end(dut)
+    head = F._new_deck(dut, f"{dut.name} setup/hold", corner, temp, vdd).text().splitlines()[:-1]
+    runs, meta = [], []
+    for key, kind, v, off, edges in F.sh_copies(dut, groups):
+        deck = Deck(corner, temp, vdd)
+        F._clock_sources(deck, dut, t_end, vdd)
+        nodes = F._copy(deck, dut, "_0", edges, 1 - v, vdd)
+        runs.append((deck.body, [f"v({nodes[p]})" for p in ("CLK", "D", "Q")]))
+        meta.append((key, kind, v, off, nodes))
+    waves, s = char.simulate(R.script(runs, head, OPTIONS, t_end, FLOP_MAXSTEP), len(runs), folder,
+                                f"{dut.name} setup/hold round")
+    secs.append(s)
+    measured = []
+    for w, (key, kind, v, off, n) in zip(waves, meta):
+        got = F.sh_measure(dut, w["time"], w[f"v({n['CLK']})"], w[f"v({n['D']})"], w[f"v({n['Q']})"],
+                           kind, v, off, vdd)
+        measured.append((key, v, off, got))
+    return F.sh_verdicts(groups, measured)
 
 
 def flop_constraints(t, lab_cell, px, corner):
@@ -222,13 +244,15 @@ def flop_constraints(t, lab_cell, px, corner):
     # cached by the extracted netlist, the cell's bench parameters and the bench's own code
     key = hashlib.sha256("|".join([char.CHAR_VERSION, char._netlist_text(t.netlist), json.dumps(
         dut.params, sort_keys=True, default=str), corner.mos, str(corner.temp), str(corner.vdd),
-        Path(F.__file__).read_text()]).encode()).hexdigest()[:16]
+        Path(F.__file__).read_text(), Path(__file__).read_text(), OPTIONS, str(FLOP_MAXSTEP)]).encode()).hexdigest()[:16]
     rel = Path(corner.name) / "constraints" / t.name / "flop.json"
     got = char.cached(rel, key)
     if got is None:
+        secs = []
+        rnd = lambda *a: _flop_round(*a, folder=char.OUT / rel.parent / "flop", secs=secs)
         try:
-            setup, hold, _ = F.setup_hold(dut, corner.mos, corner.temp, vdd=corner.vdd)
-            got = {"key": key, "setup": setup, "hold": hold}
+            setup, hold, _ = F.setup_hold(dut, corner.mos, corner.temp, vdd=corner.vdd, round_fn=rnd)
+            got = {"key": key, "setup": setup, "hold": hold, "seconds": round(sum(secs), 1)}
         except RuntimeError as e:
             got = {"key": key, "error": str(e)[:200]}
         (char.OUT / rel).parent.mkdir(parents=True, exist_ok=True)
