@@ -12,10 +12,10 @@ module olk_c2mos_latch (Q, CLK, D);
   specify
     (posedge CLK => (Q +: D)) = (175, 202);
     (D => Q) = (186, 198);
-    $setuphold(negedge CLK, negedge D, 0, -46);  // hold_falling fall
-    $setuphold(negedge CLK, posedge D, 0, -46);  // hold_falling rise
-    $setuphold(negedge CLK, negedge D, 80, 0);  // setup_falling fall
-    $setuphold(negedge CLK, posedge D, 80, 0);  // setup_falling rise
+    $setuphold(negedge CLK, negedge D, 0, -49);  // hold_falling fall
+    $setuphold(negedge CLK, posedge D, 0, -49);  // hold_falling rise
+    $setuphold(negedge CLK, negedge D, 79, 0);  // setup_falling fall
+    $setuphold(negedge CLK, posedge D, 79, 0);  // setup_falling rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
   endspecify
@@ -310,7 +310,7 @@ module olk_domfl_and2 (X, A, B, CLKD);
     (CLKD => X) = (145, 213);
     $setuphold(posedge CLKD, posedge A, 0, -138);  // hold_rising rise
     $setuphold(negedge CLKD, negedge A, -86, 0);  // setup_falling fall
-    $setuphold(posedge CLKD, posedge B, 0, -125);  // hold_rising rise
+    $setuphold(posedge CLKD, posedge B, 0, -131);  // hold_rising rise
     $setuphold(negedge CLKD, negedge B, -93, 0);  // setup_falling fall
   endspecify
 endmodule
@@ -356,12 +356,12 @@ module olk_se10_dff (Q, Q_N, CLK, CLK_N, D);
   assign Q = q;
   assign Q_N = ~q;
   specify
-    (posedge CLK => (Q +: D)) = (409, 843);
+    (posedge CLK => (Q +: D)) = (409, 842);
     (posedge CLK => (Q_N -: D)) = (1259, 617);
     $setuphold(posedge CLK, negedge D, 0, 140);  // hold_rising fall
     $setuphold(posedge CLK, posedge D, 0, 140);  // hold_rising rise
-    $setuphold(posedge CLK, negedge D, 744, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge D, 744, 0);  // setup_rising rise
+    $setuphold(posedge CLK, negedge D, 745, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge D, 745, 0);  // setup_rising rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
     // $width(posedge CLK_N, 1256);  min_pulse_width_high
@@ -382,8 +382,8 @@ module olk_tspc_dff (Q, CLK, D);
     (posedge CLK => (Q +: D)) = (173, 218);
     $setuphold(posedge CLK, negedge D, 0, 47);  // hold_rising fall
     $setuphold(posedge CLK, posedge D, 0, 47);  // hold_rising rise
-    $setuphold(posedge CLK, negedge D, 77, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge D, 77, 0);  // setup_rising rise
+    $setuphold(posedge CLK, negedge D, 74, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge D, 74, 0);  // setup_rising rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
   endspecify

@@ -10,7 +10,7 @@ import pytest
 from olkeep import kit
 from olkeep.views import __main__ as V
 from olkeep.views import corners as C
-from olkeep.views import liberty, libparse, tools
+from olkeep.views import char, liberty, libparse, runs, tools
 from olkeep.views.roles import built_cells
 from olkeep.views.verilog import VERILOG
 
@@ -73,6 +73,31 @@ def test_passing_rectangle_offers_only_passing_points():
     assert liberty.passing_rectangle(pts) == (5, 4)
     pts = [[i, j, {}, ["fails"] if j >= 1 else []] for i in range(7) for j in range(7)]
     assert liberty.passing_rectangle(pts) == (7, 1)
+
+
+def test_cache_key_follows_the_netlist_not_kpex_port_order(tmp_path):
+    """An unchanged cell is a cache hit though kpex lists its ports in another order; a
+    changed element is simulated again."""
+    body = ["* extracted 2026-12-17", "X$1 Y A VSS VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07", "Cext_1 A VSS 0.015f",
+            ".ENDS"]
+    nets = {}
+    for name, head, r in (("a", "X A C B VDD VSS", "15"), ("b", "X B A VSS VDD C", "15"), ("c", "X A C B VDD VSS", "16")):
+        f = tmp_path / f"{name}.spice"
+        f.write_text("\n".join([body[0], f".SUBCKT cell {head}", *body[1:3], f"Rext_3 A A.$2.Metal1 {r}", body[3]]))
+        nets[name] = char._netlist_text(f)
+    assert nets["a"] == nets["b"] != nets["c"]
+
+
+def test_one_session_runs_each_point_alone_and_alters_the_loaded_circuit():
+    """runs.script: a run that differs only in element values alters the loaded circuit; one
+    that differs in its elements loads its own."""
+    a = ["Xi0 y a vdd 0 cell", "Vsi0_a a 0 PWL(0 0 1e-09 1.2)", "Ci0_y y 0 1e-15"]
+    b = ["Xi0 y a vdd 0 cell", "Vsi0_a a 0 PWL(0 0 2e-09 1.2)", "Ci0_y y 0 3e-13"]
+    c = ["Xi0 y a vdd 0 cell", "Vi0_a a 0 1.2", "Ci0_y y 0 3e-13"]
+    ctl, files = runs.script([(a, ["v(y)"]), (b, ["v(y)"]), (c, ["v(y)"])], ["* head"], ".option klu", 1e-8, 5e-11)
+    assert sorted(files) == ["c0.cir", "c2.cir"]
+    assert "alter @vsi0_a[pwl] = [ 0 0 2e-09 1.2 ]" in ctl and "alter @ci0_y[capacitance] = 3e-13" in ctl
+    assert ctl.count("tran ") == 3 and "wrdata out2.txt v(y)" in ctl
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -58,7 +58,7 @@ def write(runs, walls, jobs, forced, problems):
     L += ["", BEFORE, ""]
     tab = sum(a for a, _ in secs.values())
     con = sum(b for _, b in secs.values())
-    if len(runs) == 3:
+    if len(runs) == 3 and not (fresh and len(walls) == 3):
         low = (tab + con) / 3 / 60
         L += [f"Session time (characterization of all cells, three corners, under {AIM_MIN:g} min): the ngspice "
               f"sessions took {tab:.0f} s (tables) + {con:.0f} s (setup/hold), {low:.1f} min with 3 sessions "

@@ -144,12 +144,12 @@ def domino_constraints(t, corner, params, force=False):
     cell advances together, one deck per n-section round."""
     jobs = searches(t)
     brackets = {k: list(RANGE) for k in range(len(jobs))}
-    best, done = {}, set()
+    best, done, refs = {}, set(), {}
     for rnd in range(ROUNDS):
         groups = {k: list(np.linspace(lo, hi, GRID)) for k, (lo, hi) in brackets.items() if k not in done}
         if not groups:
             break
-        res = _round(t, corner, params, jobs, groups, rnd, force)
+        res = _round(t, corner, params, jobs, groups, rnd, force, refs)
         for k, rows in res.items():
             p, o, rails, check = jobs[k]
             oks = [r[0] for r in rows]
@@ -178,9 +178,10 @@ def domino_constraints(t, corner, params, force=False):
     return out
 
 
-def _round(t, corner, params, jobs, groups, rnd, force):
-    """One session: per search a reference copy and its GRID offsets, each copy its own run.
-    {k: [(pass, offset at pins)]}."""
+def _round(t, corner, params, jobs, groups, rnd, force, refs):
+    """One session: per search its GRID offsets, each copy its own run, and a reference copy
+    while refs (search -> reference delay, filled here) lacks it: the reference copy is the
+    same in every round. {k: [(pass, offset at pins)]}."""
     slew, cslew = params.get("slew_ps", 96.6) * 1e-12, params["clk_slew_ps"] * 1e-12
     s = RunSession(t, corner)
     s.load = params["load_fF"] * 1e-15
@@ -188,7 +189,7 @@ def _round(t, corner, params, jobs, groups, rnd, force):
     for k, offs in groups.items():
         p, o, rails, check = jobs[k]
         recs[k] = []
-        for d in [None] + offs:
+        for d in ([] if k in refs else [None]) + offs:
             run = s.begin()
             r = dict(_copy(s, t, p, o, rails, check, d, slew, cslew), run=run)
             s.want(f"v({r['nodes'][o]})", f"v({r['nodes'][t.clocks[0]]})", f"v({r['nodes'][p]})")
@@ -201,16 +202,19 @@ def _round(t, corner, params, jobs, groups, rnd, force):
     old = None if force else char.cached(cache.relative_to(char.OUT), key)
     if old is not None:
         SECONDS.append(0.0)
+        refs.update({int(k): v for k, v in old.get("refs", {}).items()})
         return {int(k): [tuple(x) for x in v] for k, v in old["res"].items()}
     waves, secs = char.simulate(script, len(s.runs), d, f"{t.name} constraints round {rnd}")
     SECONDS.append(secs)
     got = {}
     for k, rs in recs.items():
         p, o, rails, check = jobs[k]
-        _, ref_delay = _verdict(waves[rs[0]["run"]], t, o, check, rs[0], None, corner.vdd)
-        got[k] = [(_verdict(waves[r["run"]], t, o, check, r, ref_delay, corner.vdd)[0],
-                   _measured(waves[r["run"]], t, p, check, r, corner.vdd)) for r in rs[1:]]
-    cache.write_text(json.dumps({"key": key, "seconds": round(secs, 1),
+        if k not in refs:
+            refs[k] = _verdict(waves[rs[0]["run"]], t, o, check, rs[0], None, corner.vdd)[1]
+            rs = rs[1:]
+        got[k] = [(_verdict(waves[r["run"]], t, o, check, r, refs[k], corner.vdd)[0],
+                   _measured(waves[r["run"]], t, p, check, r, corner.vdd)) for r in rs]
+    cache.write_text(json.dumps({"key": key, "seconds": round(secs, 1), "refs": {str(k): v for k, v in refs.items()},
                                  "res": {str(k): v for k, v in got.items()}}))
     return got
 

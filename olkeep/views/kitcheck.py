@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import char, libparse
+from . import selfcap as SC
 from . import corners as C
 from .targets import KIT_BASELINES, kit_target
 
@@ -67,6 +68,47 @@ def compare(t, r):
             kv = float(kp.attr(kind))
             rows.append(("pin capacitance", t.name, p, 0, 0, ours * 1e12, kv, 100 * (ours * 1e12 - kv) / kv))
     return rows
+
+
+def selfcap(t, r):
+    """[(cell, arc, edge, kit C_own fF, our C_own fF, extracted wiring fF, our error at the
+    smallest load %)] from the transition tables' first row (selfcap.py)."""
+    kit = C.kit_library("typ").find("cell", t.name)
+    slews, loads = C.indices()
+    out = []
+    for aid, a in sorted(r["arcs"].items()):
+        pin, outs = aid.split(">")
+        o = outs.split("/")[0]
+        tm = _kit_timing(kit, o, pin)
+        ours = {(i, j): got for i, j, got, fail in a["points"] if i == 0 and j < 2 and not fail}
+        for kind, key, idx in KINDS[2:]:
+            _, _, vals = libparse.table(tm.find(kind))
+            if len(ours) < 2 or key not in ours[(0, 0)]:
+                continue
+            row = [ours[(0, j)][key][idx] * 1e9 for j in (0, 1)]
+            out.append((t.name, aid, key, SC.implied(vals[0], loads) * 1e3, SC.implied(row, loads) * 1e3,
+                        SC.wiring(t.netlist, o) * 1e3, 100 * (row[0] - vals[0][0]) / vals[0][0]))
+    return out
+
+
+def _selfcap_lines(tg, res):
+    rows = [x for t, r in zip(tg, res) for x in selfcap(t, r)]
+    if not rows:
+        return []
+    d = [r[4] - r[3] for r in rows]
+    return ["", "## The output node's own capacitance (measured)", "",
+            "A transition table implies the capacitance the output node carries itself: tr(C) = k (C_own + C), "
+            "k from the table's first two loads at the smallest input slew (olkeep/views/selfcap.py). The "
+            "kit's tables were made on its QRC extraction, ours on klayout-pex 2.5D; the last column but one is "
+            "what klayout-pex puts on the output net as wiring (its capacitors with one terminal on the net; "
+            "the drain junctions come from the device model on both sides).", "",
+            "| cell | arc | edge | C_own kit fF | C_own ours fF | ours - kit fF | klayout-pex wiring on the output fF | "
+            "our transition at 0.001 pF vs kit % |", "|---|---|---|---|---|---|---|---|"] + [
+        f"| {c} | {a} | {e} | {k:.2f} | {o:.2f} | {o - k:+.2f} | {w:.2f} | {err:+.1f} |" for c, a, e, k, o, w, err in rows] + [
+        "", f"Our tables imply {min(d):+.2f} to {max(d):+.2f} fF more on the output node than the kit's (median "
+        f"{statistics.median(d):+.2f} fF). At the 0.001 pF load that is the whole difference: with C_own of a few fF, "
+        "1 fF more is 10-20 % more transition and delay there, and under 1 % at the loads where the external "
+        "capacitance dominates, which is why the medians meet the aim and the worst points do not."]
 
 
 def _pct(xs, q):
@@ -144,8 +186,9 @@ def report(jobs=3):
           "this was built, not rerun by this command) the errors along the table's diagonal (input "
           "slew comparable to the output transition) were 8-18 % on inv_1; with the driver shape they are "
           "2-4 %.",
-          "- Simulator settings: ngspice-45 with the kit's PSP models, reltol 1e-4, trtol 1, 50 ps maximum step: "
-          "delays within 0.6 % and transitions within 2.5 % of a 2 ps / reltol 1e-4 run (kit inv_1).",
+          "- Simulator settings: ngspice-45 with the kit's PSP models, each table point its own run, reltol 1e-4, "
+          "trtol 0.05, 50 ps maximum step (olkeep/views/char.py RUN_OPTIONS); reports/characterization.md "
+          "compares them with a 2 ps / reltol 1e-5 run.",
           "- Internal power and pin capacitance are not aims. Ours: internal energy = supply energy over the "
           "edge less C_load x VDD^2 on a rising output; pin capacitance = the pin's charge over its edge / VDD "
           "with the output unloaded, Miller charge included. The kit does not state its conventions; the "
@@ -153,7 +196,7 @@ def report(jobs=3):
           "Aims, per table kind:", ""] + [
         f"- {k} (characterizer vs kit typ Liberty on kit cells, {k}: median <= {AIM['median']:g} %, worst "
         f"<= {AIM['worst']:g} %): median {m:.1f} %, worst {w:.1f} %: {'met' if ok else '**NOT met**'}."
-        for k, m, w, ok in verdicts]
+        for k, m, w, ok in verdicts] + _selfcap_lines(tg, res)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(L) + "\n")
     return REPORT, verdicts

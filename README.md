@@ -95,12 +95,17 @@ Every reference cell that builds gets its views from whatever `olkeep.build` dre
   typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, names/voltages/temperatures and the 7 x 7
   indices read from the kit's Liberty) and `lib/olkeep.v` (functional models with specify from
   the typ Liberty). Characterized on the klayout-pex netlists, one ngspice session per cell and
-  corner holding every table point; stimulus edges shaped like the kit's own characterization
-  driver. Domino cells: CLK rising_edge (evaluate) and falling_edge (precharge) arcs, data
+  corner, each table point its own transient run in it (`olkeep/views/runs.py`: the circuit is
+  loaded once and altered per point, each run on its own time grid); stimulus edges shaped like
+  the kit's own characterization driver. Domino cells: CLK rising_edge (evaluate) and falling_edge (precharge) arcs, data
   setup/hold to CLK; flip-flops/latches: ff/latch groups. The model is stated in
   `olkeep/views/liberty.py`. Results are cached by extracted netlist + deck; the committed
   cache `lib/char-cache/` lets a fresh clone regenerate the committed files without ngspice
-  while its netlists are unchanged. `reports/characterization.md`: what each Liberty offers.
+  while its netlists are unchanged (the key ignores the order in which kpex lists a subckt's
+  ports, which changes from run to run on one layout). `reports/characterization.md`: what
+  each Liberty offers, the wall times, and how far the numerics move the tables
+  (`python -m olkeep.views liberty --reference`: a 2 ps / reltol 1e-5 run; `python -m
+  olkeep.views.libdiff OLD.lib NEW.lib` compares two Liberty files table by table).
 - `make liberty-check` -> `reports/liberty-vs-kit.md`: the same characterizer on the kit's
   inv_1, and2_1, or4_1, dfrbp_1 against the kit's typ Liberty at every table point.
 - `make bench-char`: characterization wall time per corner (cache ignored), and whether the
@@ -147,9 +152,8 @@ the graded cases.
   `lib/olkeep.v` with specify; Verilog == ngspice (`python -m olkeep.views.vcheck --report`) and the
   grader row `verilog_match`; the characterizer on kit cells against the kit's Liberty
   (`make liberty-check`, `reports/liberty-vs-kit.md`).
-  `lib/olkeep_typ.lib`, the LEF and `lib/olkeep.v` are regenerated on generator v2's layouts;
-  `lib/olkeep_slow.lib` and `_fast.lib` (and their caches) are still those of the generator v1
-  layouts of the same cells: `make liberty` regenerates them (about 18 min per corner).
+  `lib/olkeep_{typ,slow,fast}.lib`, their caches, the LEF and `lib/olkeep.v` are regenerated on
+  generator v2's layouts (`make bench-char`: about 4 min per corner with 2 sessions).
 - Block (`olkeep/block/`, `make block`): the domino comparator through ORFS; the kit-only control
   design routes with DRC 0 and LVS match; with our cells global route stops on pins the router
   cannot reach (`reports/block.md` lists them).
