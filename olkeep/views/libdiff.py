@@ -1,7 +1,8 @@
 """Two Liberty files of the same cells compared value by value, per table kind: how far a
 change of the characterizer moved what it writes.
 
-    python -m olkeep.views.libdiff OLD.lib NEW.lib [--md]
+    python -m olkeep.views.libdiff OLD.lib NEW.lib
+    python -m olkeep.views.libdiff --report      reports/char-accuracy.md
 
 A value counts as moved when it differs by more than 0.5 % and more than 1 ps (times in ns;
 other kinds by the relative bound alone).
@@ -13,6 +14,7 @@ from pathlib import Path
 from . import libparse
 
 REL, ABS_NS = 0.005, 0.001
+BEFORE = "4fa6681"     # the last commit of the one-circuit-per-session characterizer
 TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
 
 
@@ -71,8 +73,8 @@ def markdown(stats, odd):
     L = ["| table kind | values | moved (> 0.5 % and > 1 ps) | max difference | max relative | where |",
          "|---|---|---|---|---|---|"]
     for kind, s in sorted(stats.items()):
-        unit = " ps" if kind in TIMES else ""
-        mx = f"{s['max_abs'] * 1e3:.3g}{unit}" if kind in TIMES else f"{s['max_abs']:.3g}"
+        unit = {"leakage_power": " pW"}.get(kind, " pJ" if kind.endswith("_power") else " pF")
+        mx = f"{s['max_abs'] * 1e3:.3g} ps" if kind in TIMES else f"{s['max_abs']:.3g}{unit}"
         L.append(f"| {kind} | {s['n']} | {s['moved']} | {mx} | {s['max_rel'] * 100:.2f} % | "
                  f"{s['where'].replace('|', '/')} |")
     if odd:
@@ -80,11 +82,53 @@ def markdown(stats, odd):
     return "\n".join(L)
 
 
+REPORT_HEAD = """# How far the characterizer's numerics move the typ Liberty
+
+Regenerate: `.venv/bin/python -m olkeep.views liberty --corner typ --reference -j 2` (every cell at
+reltol 1e-5, trtol 0.05 and a 2 ps step cap, into build/views/reference/), then
+`.venv/bin/python -m olkeep.views.libdiff --report` (this file; olkeep/views/libdiff.py).
+
+Compared: BEFORE = lib/olkeep_typ.lib of commit {commit} (every table point an instance of one
+circuit per session, reltol 1e-4, trtol 1, 50 ps step cap; setup/hold on one deck per round);
+NOW = lib/olkeep_typ.lib (each point its own run: reltol 1e-4, trtol 0.05, 50 ps; olkeep/views/runs.py);
+REFERENCE = the same runs at reltol 1e-5, 2 ps. Same layouts, same extracted netlists, same
+stimulus and thresholds. A value is moved when it differs by more than 0.5 % and more than 1 ps
+(time tables), by more than 0.5 % for the rest; internal power near zero (a large load's C V^2
+subtracted from the supply energy) moves by large fractions of small numbers, so its absolute
+difference (pJ) is the one to read. Leakage changed by method, not numerics: BEFORE averaged
+the supply current over 0.3 ns windows at the end of the table instance, partly past the
+session's stop and in the trapezoidal rule's current ringing after an edge (up to 30 times the
+DC value); NOW holds a domino cell's states at DC and integrates a flip-flop's windows on the
+simulator's own points.
+"""
+
+
+def report(old, new, ref, path):
+    parts = [REPORT_HEAD.format(commit=old[1])]
+    for title, a, b in (("NOW vs BEFORE", old[0], new), ("BEFORE vs REFERENCE", ref, old[0]),
+                        ("NOW vs REFERENCE", ref, new)):
+        if Path(a).exists() and Path(b).exists():
+            parts += [f"## {title}", "", markdown(*compare(a, b)), ""]
+    Path(path).write_text("\n".join(parts))
+    return path
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("old")
-    ap.add_argument("new")
+    ap.add_argument("old", nargs="?")
+    ap.add_argument("new", nargs="?")
+    ap.add_argument("--report", action="store_true", help="reports/char-accuracy.md: before / now / reference")
     a = ap.parse_args(argv)
+    if a.report:
+        import subprocess
+        root = Path(__file__).resolve().parents[2]
+        old = root / "build" / "views" / f"typ_{BEFORE}.lib"
+        old.parent.mkdir(parents=True, exist_ok=True)
+        old.write_text(subprocess.run(["git", "show", f"{BEFORE}:lib/olkeep_typ.lib"], cwd=root, check=True,
+                                      capture_output=True, text=True).stdout)
+        print(report((old, BEFORE), root / "lib" / "olkeep_typ.lib",
+                     root / "build" / "views" / "reference" / "olkeep_typ.lib", root / "reports" / "char-accuracy.md"))
+        return 0
     print(markdown(*compare(a.old, a.new)))
     return 0
 

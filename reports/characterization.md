@@ -1,18 +1,16 @@
 # Characterization of the reference cells
 
-Regenerate: `make liberty` (cached by extracted netlist + deck); the wall time below comes from `make bench-char` (cache ignored): 2 ngspice sessions at a time on a shared 8-core machine. One session per cell and corner; each table point is its own transient run in it (olkeep/views/runs.py); setup/hold take 3 more sessions per cell (n-section rounds, each copy its own run: olkeep/views/constraints.py).
+Regenerate: `make liberty` (cached by extracted netlist + deck); the wall time below comes from `make bench-char` (cache ignored): 3 ngspice sessions at a time on a shared 8-core machine. One session per cell and corner; each table point is its own transient run in it (olkeep/views/runs.py); setup/hold take 3 more sessions per cell (n-section rounds, each copy its own run: olkeep/views/constraints.py).
 
 | corner | kit name | cells | tables simulated (rest cached) | ngspice s of the tables | ngspice s of setup/hold | wall s of this run |
 |---|---|---|---|---|---|---|
-| typ | typ_1p20V_25C | 17 | 17 | 218 | 258 | 245 |
-| slow | slow_1p08V_125C | 17 | 17 | 202 | 258 | 238 |
-| fast | fast_1p32V_m40C | 17 | 17 | 207 | 259 | 238 |
+| typ | typ_1p20V_25C | 17 | 17 | 234 | 250 | 168 |
+| slow | slow_1p08V_125C | 17 | 17 | 231 | 256 | 170 |
+| fast | fast_1p32V_m40C | 17 | 17 | 317 | 362 | 235 |
 
 Before (commit 4fa6681, every table point an instance of one circuit per session, flip-flop setup/hold on one bench deck per round): typ alone 1087 s wall with `python -m olkeep.views liberty --corner typ -j 7`; the three corners' ngspice sessions took 6334 s (tables) + 4576 s (domino constraint rounds) + the flip-flop searches, at least 61 min with 3 sessions at a time.
 
-Session time (characterization of all cells, three corners, under 10 min): the ngspice sessions took 627 s (tables) + 774 s (setup/hold), 7.8 min with 3 sessions at a time: met.
-
-Wall time (characterization of all cells, three corners, under 10 min): 12.0 min with 2 sessions at a time: **NOT met**.
+Wall time (characterization of all cells, three corners, under 10 min): 9.6 min with 3 sessions at a time: met.
 
 ## What each Liberty offers
 
