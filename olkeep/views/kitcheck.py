@@ -70,45 +70,63 @@ def compare(t, r):
     return rows
 
 
-def selfcap(t, r):
-    """[(cell, arc, edge, kit C_own fF, our C_own fF, extracted wiring fF, our error at the
-    smallest load %)] from the transition tables' first row (selfcap.py)."""
+def _first_row(r, aid, key, idx):
+    """Transition (ns) at the smallest slew and the two smallest loads, or None."""
+    got = {j: g for i, j, g, fail in r["arcs"][aid]["points"] if i == 0 and j < 2 and not fail}
+    return [got[j][key][idx] * 1e9 for j in (0, 1)] if len(got) == 2 and key in got[0] else None
+
+
+def selfcap(t, r, bare):
+    """[(cell, arc, edge, C_own fF: kit, ours, ours without extracted capacitors; klayout-pex
+    wiring on the output fF; our error at the smallest load %)] from the transition tables'
+    first row (selfcap.py); bare: our result on the capacitor-free netlist."""
     kit = C.kit_library("typ").find("cell", t.name)
     slews, loads = C.indices()
     out = []
-    for aid, a in sorted(r["arcs"].items()):
+    for aid in sorted(r["arcs"]):
         pin, outs = aid.split(">")
         o = outs.split("/")[0]
         tm = _kit_timing(kit, o, pin)
-        ours = {(i, j): got for i, j, got, fail in a["points"] if i == 0 and j < 2 and not fail}
         for kind, key, idx in KINDS[2:]:
             _, _, vals = libparse.table(tm.find(kind))
-            if len(ours) < 2 or key not in ours[(0, 0)]:
-                continue
-            row = [ours[(0, j)][key][idx] * 1e9 for j in (0, 1)]
-            out.append((t.name, aid, key, SC.implied(vals[0], loads) * 1e3, SC.implied(row, loads) * 1e3,
-                        SC.wiring(t.netlist, o) * 1e3, 100 * (row[0] - vals[0][0]) / vals[0][0]))
+            row, row0 = _first_row(r, aid, key, idx), _first_row(bare, aid, key, idx)
+            if row and row0:
+                out.append((t.name, aid, key, *(SC.implied(x, loads) * 1e3 for x in (vals[0], row, row0)),
+                            SC.wiring(t.netlist, o) * 1e3, 100 * (row[0] - vals[0][0]) / vals[0][0]))
     return out
 
 
-def _selfcap_lines(tg, res):
-    rows = [x for t, r in zip(tg, res) for x in selfcap(t, r)]
+def _selfcap_lines(tg, res, jobs):
+    corner = C.corner("typ")
+    bare = [SC.without_caps(t) for t in tg]
+    with ThreadPoolExecutor(jobs) as ex:
+        bres = list(ex.map(lambda t: char.run(t, corner), bare))
+    rows = [x for t, r, b in zip(tg, res, bres) for x in selfcap(t, r, b)]
     if not rows:
         return []
     d = [r[4] - r[3] for r in rows]
+    kx = [r[3] - r[5] for r in rows]
+    ox = [r[4] - r[5] for r in rows]
     return ["", "## The output node's own capacitance (measured)", "",
             "A transition table implies the capacitance the output node carries itself: tr(C) = k (C_own + C), "
-            "k from the table's first two loads at the smallest input slew (olkeep/views/selfcap.py). The "
-            "kit's tables were made on its QRC extraction, ours on klayout-pex 2.5D; the last column but one is "
-            "what klayout-pex puts on the output net as wiring (its capacitors with one terminal on the net; "
-            "the drain junctions come from the device model on both sides).", "",
-            "| cell | arc | edge | C_own kit fF | C_own ours fF | ours - kit fF | klayout-pex wiring on the output fF | "
-            "our transition at 0.001 pF vs kit % |", "|---|---|---|---|---|---|---|---|"] + [
-        f"| {c} | {a} | {e} | {k:.2f} | {o:.2f} | {o - k:+.2f} | {w:.2f} | {err:+.1f} |" for c, a, e, k, o, w, err in rows] + [
+            "k from the table's first two loads at the smallest input slew (olkeep/views/selfcap.py; for a "
+            "two-stage cell C_own also carries the first stage's share). The kit's tables were made on its QRC "
+            "extraction, ours on klayout-pex 2.5D. To split ours, the same decks run on the extracted netlist "
+            "with every capacitor removed (devices with their layout junctions and the wire resistance only: "
+            "'devices'); 'klayout-pex wiring' is the sum of its capacitors with one terminal on the output net.", "",
+            "| cell | arc | edge | C_own kit fF | C_own ours fF | C_own devices fF | ours - kit fF | kit - devices fF | "
+            "ours - devices fF | klayout-pex wiring on the output fF | our transition at 0.001 pF vs kit % |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"] + [
+        f"| {c} | {a} | {e} | {k:.2f} | {o:.2f} | {b:.2f} | {o - k:+.2f} | {k - b:+.2f} | {o - b:+.2f} | {w:.2f} | "
+        f"{err:+.1f} |" for c, a, e, k, o, b, w, err in rows] + [
         "", f"Our tables imply {min(d):+.2f} to {max(d):+.2f} fF more on the output node than the kit's (median "
-        f"{statistics.median(d):+.2f} fF). At the 0.001 pF load that is the whole difference: with C_own of a few fF, "
-        "1 fF more is 10-20 % more transition and delay there, and under 1 % at the loads where the external "
-        "capacitance dominates, which is why the medians meet the aim and the worst points do not."]
+        f"{statistics.median(d):+.2f} fF). Over the devices alone, klayout-pex's capacitors add {min(ox):+.2f} to "
+        f"{max(ox):+.2f} fF (median {statistics.median(ox):+.2f}), the kit's extraction {min(kx):+.2f} to "
+        f"{max(kx):+.2f} fF (median {statistics.median(kx):+.2f}): the difference is the parasitic capacitance the "
+        "two extractions put on the cell's own nodes. At the 0.001 pF load it is the whole difference: with a "
+        "C_own of a few fF, 0.5-1.5 fF more is 10-15 % more transition and delay there, and under 1 % at the "
+        "loads where the external capacitance dominates, which is why the medians meet the aim and the worst "
+        "points do not."]
 
 
 def _pct(xs, q):
@@ -196,7 +214,7 @@ def report(jobs=3):
           "Aims, per table kind:", ""] + [
         f"- {k} (characterizer vs kit typ Liberty on kit cells, {k}: median <= {AIM['median']:g} %, worst "
         f"<= {AIM['worst']:g} %): median {m:.1f} %, worst {w:.1f} %: {'met' if ok else '**NOT met**'}."
-        for k, m, w, ok in verdicts] + _selfcap_lines(tg, res)
+        for k, m, w, ok in verdicts] + _selfcap_lines(tg, res, jobs)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(L) + "\n")
     return REPORT, verdicts

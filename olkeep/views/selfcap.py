@@ -9,7 +9,10 @@ the sum of its capacitors with a terminal on the output net.
 
     implied(rows of a transition table, loads) -> C_own pF
     wiring(netlist, net) -> pF
+    without_caps(target) -> the same target on its extracted netlist with every capacitor
+                            removed (devices with their layout junctions, wire resistance)
 """
+import dataclasses
 import re
 from pathlib import Path
 
@@ -37,3 +40,14 @@ def wiring(netlist, net):
         if len(tok) >= 4 and tok[0][0] in "Cc" and on(tok[1]) != on(tok[2]):
             total += _farad(tok[3])
     return total * 1e12
+
+
+def without_caps(t):
+    """Target t on a copy of its extracted netlist without capacitors (written beside it):
+    what its tables are with the devices alone, so C_own splits into devices and extraction."""
+    src = Path(t.netlist)
+    net = src.with_name(src.stem + "_nocap.spice")
+    net.write_text("\n".join(l for l in src.read_text().splitlines() if not (l[:1] in "Cc" and len(l.split()) >= 4)) + "\n")
+    inc = Path(t.include).with_name(Path(t.include).stem + "_nocap.inc")
+    inc.write_text(Path(t.include).read_text().replace(str(src), str(net)))
+    return dataclasses.replace(t, name=t.name + "_nocap", include=str(inc), netlist=str(net))

@@ -45,16 +45,14 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | access olk_se10_dff | lab5 olk_se10_dff: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 5 of 5 signal pins without an on-track point (CLK, CLK_N, D, Q, Q_N) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | blockage olk_se10_dff | lab5 olk_se10_dff: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 10/11 tracks (91 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
 | report block.md: 22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean | the comparator block with every lab cell, routed, merged GDS DRC and LVS clean | 22 of 22 lab cells | 0 of 22 (17 build; LEF on main, Liberty not yet) | `.venv/bin/python -m olkeep.block --variant olkeep` | 5 cells do not route (issue 12); views pending (issue 13) |
-| report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, cell_rise: median <= 5 %, worst <= 10 % | our characterizer on kit cells vs the kit's typ Liberty, cell_rise | median <= 5 %, worst <= 10 % | median 3.3 %, worst 13.1 % | `make liberty-check` | every point over 10 % is at the 0.001 pF load: klayout-pex vs the kit's QRC output capacitance (issue 13) |
+| report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, cell_rise: median <= 5 %, worst <= 10 % | our characterizer on kit cells vs the kit's typ Liberty, cell_rise | median <= 5 %, worst <= 10 % | median 3.4 %, worst 13.1 % | `make liberty-check` | every point over 10 % is at the 0.001 pF load, where the cell's own capacitance dominates: over the devices alone klayout-pex adds 0.27-1.64 fF to it, the kit's tables imply 0.04-0.22 fF (measured: reports/liberty-vs-kit.md, olkeep/views/selfcap.py) (issue 13) |
 | report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, cell_fall: median <= 5 %, worst <= 10 % | as above, cell_fall | median <= 5 %, worst <= 10 % | median 3.4 %, worst 13.3 % | `make liberty-check` | as above |
-| report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, rise_transition: median <= 5 %, worst <= 10 % | as above, rise_transition | median <= 5 %, worst <= 10 % | median 0.6 %, worst 15.0 % | `make liberty-check` | as above |
-| report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, fall_transition: median <= 5 %, worst <= 10 % | as above, fall_transition | median <= 5 %, worst <= 10 % | median 1.1 %, worst 16.0 % | `make liberty-check` | as above |
-| report characterization.md: characterization of all cells, three corners, under 10 min | characterization of every built cell at the kit's three corners | < 10 min on 8 cores | ngspice sessions 6334 s (tables) + 4576 s (constraints): >= 61 min with 3 sessions on the shared machine; typ alone 35 min wall (3 sessions) | `make bench-char` | 49 instances of an RC netlist with PSP models per session; domino setup/hold searches (3 rounds) cost as much again |
+| report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, rise_transition: median <= 5 %, worst <= 10 % | as above, rise_transition | median <= 5 %, worst <= 10 % | median 0.6 %, worst 14.6 % | `make liberty-check` | as above |
+| report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, fall_transition: median <= 5 %, worst <= 10 % | as above, fall_transition | median <= 5 %, worst <= 10 % | median 1.1 %, worst 13.7 % | `make liberty-check` | as above |
 | report characterization.md: olk_c2mos_latch CLK>Q works at every kit slew and load, slow | Liberty offers every kit slew and load (olk_c2mos_latch CLK>Q works at every kit slew and load, slow) | 7 x 7 (0.3 pF) | 7 x 6 (slew <= 2.5074 ns, load <= 0.18 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |
 | report characterization.md: olk_c2mos_latch D>Q works at every kit slew and load, slow | Liberty offers every kit slew and load (olk_c2mos_latch D>Q works at every kit slew and load, slow) | 7 x 7 (0.3 pF) | 7 x 6 (slew <= 2.5074 ns, load <= 0.18 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |
 | report characterization.md: olk_se10_dff CLK>Q/Q_N works at every kit slew and load, fast | Liberty offers every kit slew and load (olk_se10_dff CLK>Q/Q_N works at every kit slew and load, fast) | 7 x 7 (0.3 pF) | 7 x 4 (slew <= 2.5074 ns, load <= 0.0648 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |
 | report characterization.md: olk_se10_dff CLK>Q/Q_N works at every kit slew and load, slow | Liberty offers every kit slew and load (olk_se10_dff CLK>Q/Q_N works at every kit slew and load, slow) | 7 x 7 (0.3 pF) | 7 x 1 (slew <= 2.5074 ns, load <= 0.001 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |
 | report characterization.md: olk_se10_dff CLK>Q/Q_N works at every kit slew and load, typ | Liberty offers every kit slew and load (olk_se10_dff CLK>Q/Q_N works at every kit slew and load, typ) | 7 x 7 (0.3 pF) | 7 x 2 (slew <= 2.5074 ns, load <= 0.0234 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |
-| report characterization.md: olk_se10_dff D setup/hold found, slow | setup/hold found (olk_se10_dff D setup/hold found, slow) | a pass/fail boundary | the flop bench never passes up to 1.2 ns setup | `make liberty` | olk_se10_dff does not capture at the slow corner with the flop bench's load; no setup/hold in olkeep_slow.lib |
 | report characterization.md: olk_tspc_dff CLK>Q works at every kit slew and load, slow | Liberty offers every kit slew and load (olk_tspc_dff CLK>Q works at every kit slew and load, slow) | 7 x 7 (0.3 pF) | 7 x 6 (slew <= 2.5074 ns, load <= 0.18 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |
-| report verilog-vs-ngspice.md: olk_se10_dff Verilog == ngspice, slow | Verilog model equals ngspice on the extracted netlist (olk_se10_dff Verilog == ngspice, slow) | every sample equal, edges inside the Liberty window | 4 problem(s) | `.venv/bin/python -m olkeep.views.vcheck --report` | olk_se10_dff: clock-to-Q depends on the data history by > 10 % (typ) and does not capture at slow; see reports/verilog-vs-ngspice.md |
+| report verilog-vs-ngspice.md: olk_se10_dff Verilog == ngspice, slow | Verilog model equals ngspice on the extracted netlist (olk_se10_dff Verilog == ngspice, slow) | every sample equal, edges inside the Liberty window | 2 problem(s) | `.venv/bin/python -m olkeep.views.vcheck --report` | olk_se10_dff at slow on generator v2's layout: samples 9 and 13 differ (Verilog Q/Q_N 0/0, ngspice 0/1); see reports/verilog-vs-ngspice.md |

@@ -1,6 +1,6 @@
 # Verilog == ngspice
 
-Regenerate: `.venv/bin/python -m olkeep.views.vcheck --report` (12 s, 8 sessions). Each cell's model in lib/olkeep.v (Icarus, -gspecify) and its klayout-pex netlist (ngspice) on one stimulus (olkeep/views/vcheck.py): samples at the end of every clock phase must be equal; every ngspice output edge must come no later than the corner's Liberty delay + 10 % after its cause (and within +-10 % for the characterized vector / a flip-flop's clock); Icarus's edges must sit at the typ Liberty delays.
+Regenerate: `.venv/bin/python -m olkeep.views.vcheck --report` (103 s, 1 sessions). Each cell's model in lib/olkeep.v (Icarus, -gspecify) and its klayout-pex netlist (ngspice) on one stimulus (olkeep/views/vcheck.py): samples at the end of every clock phase must be equal; every ngspice output edge must come no later than the corner's Liberty delay + 10 % after its cause (and within +-10 % for the characterized vector / a flip-flop's clock); Icarus's edges must sit at the typ Liberty delays.
 
 | cell | corner | samples | ngspice edges | verdict | first problem |
 |---|---|---|---|---|---|
@@ -39,4 +39,4 @@ Regenerate: `.venv/bin/python -m olkeep.views.vcheck --report` (12 s, 8 sessions
 | olk_se10_dff | slow | 18 | 13 | differ | sample 9 at 13.51 ns: Verilog [0, 0] ngspice [0, 1] (['Q', 'Q_N']) |
 | olk_tspc_dff | slow | 18 | 5 | equal | - |
 
-- olk_se10_dff (olk_se10_dff Verilog == ngspice, slow): 4 problem(s): **NOT met**.
+- olk_se10_dff (olk_se10_dff Verilog == ngspice, slow): 2 problem(s): **NOT met**.
