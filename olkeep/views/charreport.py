@@ -20,20 +20,45 @@ BEFORE = ("Before (commit 4fa6681, every table point an instance of one circuit 
           "with 3 sessions at a time.")
 
 
-def _session_seconds(runs):
-    """{corner: (tables s, constraint s)}: each session's ngspice time as measured when it ran
-    (the cache keeps it): table sessions, domino constraint rounds, flip-flop searches."""
+NUMERICS = ("How far the run-per-point numerics (reltol 1e-4, trtol 0.05, 50 ps step cap) move the typ "
+            "tables from the one-circuit sessions before, and how far each is from a 2 ps / reltol 1e-5 run: "
+            "reports/char-accuracy.md (`python -m olkeep.views.libdiff --report`).")
+
+
+PROFILE = ("Where the time went before (olk_dom_and2_k, typ, its 52 instances in one circuit, ngspice "
+           "`rusage all`): 5919 Newton iterations at 2084 time points, 20 s of the 28 s evaluating the "
+           "devices of every instance at every point; each instance alone takes about 1600 iterations at "
+           "600-700 points, and loading a circuit about 0.17 s: hence one run per point, the circuit loaded "
+           "once and altered (olkeep/views/runs.py).")
+
+
+def _constraint_seconds(cn, name):
+    """ngspice seconds of a cell's setup/hold sessions as measured when they ran (the cache keeps them)."""
     from . import char
-    out = {}
-    for cn, cells in runs.items():
-        con = 0.0
-        for c in cells:
-            rel = Path(cn) / "constraints" / c["target"].name
-            folder = next((b / rel for b in (char.OUT, char.CACHE) if (b / rel).is_dir()), char.OUT / rel)
-            for f in list(folder.glob("round*.json")) + list(folder.glob("flop.json")):
-                con += json.loads(f.read_text()).get("seconds", 0.0)
-        out[cn] = (sum(c["char"]["seconds"] for c in cells), con)
-    return out
+    rel = Path(cn) / "constraints" / name
+    folder = next((b / rel for b in (char.OUT, char.CACHE) if (b / rel).is_dir()), char.OUT / rel)
+    return sum(json.loads(f.read_text()).get("seconds", 0.0)
+               for f in list(folder.glob("round*.json")) + list(folder.glob("flop.json")))
+
+
+def _session_seconds(runs):
+    """{corner: (tables s, constraint s)}: table sessions, domino constraint rounds, flip-flop searches."""
+    return {cn: (sum(c["char"]["seconds"] for c in cells),
+                 sum(_constraint_seconds(cn, c["target"].name) for c in cells)) for cn, cells in runs.items()}
+
+
+def _per_cell(runs):
+    """Markdown rows: per cell, its tables' and setup/hold's ngspice seconds at each corner."""
+    names = sorted({c["target"].name for cells in runs.values() for c in cells})
+    L = ["| cell | " + " | ".join(f"{cn} tables s | {cn} setup/hold s" for cn in runs) + " |",
+         "|---|" + "---|---|" * len(runs)]
+    for n in names:
+        cols = []
+        for cn, cells in runs.items():
+            c = next((c for c in cells if c["target"].name == n), None)
+            cols += [f"{c['char']['seconds']:.0f}", f"{_constraint_seconds(cn, n):.0f}"] if c else ["-", "-"]
+        L.append(f"| {n} | " + " | ".join(cols) + " |")
+    return L
 
 
 def write(runs, walls, jobs, forced, problems):
@@ -43,7 +68,7 @@ def write(runs, walls, jobs, forced, problems):
     secs = _session_seconds(runs)
     L = ["# Characterization of the reference cells", "",
          "Regenerate: `make liberty` (cached by extracted netlist + deck); the wall time below comes from "
-         f"{'`make bench-char` (cache ignored)' if forced else 'the run that wrote this file'}: "
+         f"{f'`python -m olkeep.views liberty -j {jobs} --force` (cache ignored; `make bench-char`)' if forced else 'the run that wrote this file'}: "
          f"{jobs} ngspice sessions at a time on a shared 8-core machine. One session per cell and corner; "
          "each table point is its own transient run in it (olkeep/views/runs.py); setup/hold take 3 more "
          "sessions per cell (n-section rounds, each copy its own run: olkeep/views/constraints.py).", "",
@@ -55,7 +80,8 @@ def write(runs, walls, jobs, forced, problems):
         L.append(f"| {cn} | {C.corner(cn).kit_name} | {len(runs[cn])} | {len(sim)} | {secs[cn][0]:.0f} | "
                  f"{secs[cn][1]:.0f} | {w:.0f} |")
     fresh = all(not c["char"].get("cached") for cs in runs.values() for c in cs)
-    L += ["", BEFORE, ""]
+    L += ["", BEFORE, "", PROFILE, "", NUMERICS, "", "Per cell (ngspice seconds of its sessions):", ""] \
+        + _per_cell(runs) + [""]
     tab = sum(a for a, _ in secs.values())
     con = sum(b for _, b in secs.values())
     if len(runs) == 3 and not (fresh and len(walls) == 3):
