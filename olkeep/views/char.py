@@ -30,7 +30,7 @@ Model (what a table point is):
   static cell's input vectors and a domino cell's evaluated / precharged state, the mean
   over a quiet window of the table instance for a flip-flop's stored states.
   Numerics: ngspice's trapezoidal rule, reltol 1e-4, trtol 0.05 and a 50 ps step cap per
-  run (RUN_OPTIONS); reports/characterization.md compares them with a 2 ps / reltol 1e-5 run.
+  run (RUN_OPTIONS); reports/char-accuracy.md compares them with a 2 ps / reltol 1e-5 run.
 
     python -m olkeep.views.char [--corner typ] [cells...]
 """
@@ -109,7 +109,7 @@ MAXSTEP = 50e-12
 SPICE_OPTIONS = ".option klu reltol=1e-4 trtol=1"
 # each table point its own run (runs.py), ngspice's local truncation error tolerance 140 times
 # tighter than its default (trtol 7): closer to a 2 ps / reltol 1e-5 run than one deck of 49
-# instances at trtol 1 (reports/characterization.md)
+# instances at trtol 1 (reports/char-accuracy.md)
 RUN_OPTIONS, RUN_MAXSTEP = ".option klu reltol=1e-4 trtol=0.05", 50e-12
 REF_OPTIONS, REF_MAXSTEP = ".option klu reltol=1e-5 trtol=0.05", 2e-12   # the numerical reference
 TAIL = 5.0e-9          # after the last edge

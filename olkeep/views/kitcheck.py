@@ -205,7 +205,7 @@ def report(jobs=3):
           "slew comparable to the output transition) were 8-18 % on inv_1; with the driver shape they are "
           "2-4 %.",
           "- Simulator settings: ngspice-45 with the kit's PSP models, each table point its own run, reltol 1e-4, "
-          "trtol 0.05, 50 ps maximum step (olkeep/views/char.py RUN_OPTIONS); reports/characterization.md "
+          "trtol 0.05, 50 ps maximum step (olkeep/views/char.py RUN_OPTIONS); reports/char-accuracy.md "
           "compares them with a 2 ps / reltol 1e-5 run.",
           "- Internal power and pin capacitance are not aims. Ours: internal energy = supply energy over the "
           "edge less C_load x VDD^2 on a rising output; pin capacitance = the pin's charge over its edge / VDD "

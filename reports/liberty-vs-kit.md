@@ -32,7 +32,7 @@ Per cell and arc (delay and transition tables, median / worst |error| %):
 
 - The points over 10 % sit at the smallest load, 0.001 pF: cell_rise 6 of 6; cell_fall 4 of 4; rise_transition 7 of 7; fall_transition 22 of 22 points over 10 % are in that column. Without it the worst errors are cell_rise 9.0 %, cell_fall 9.5 %, rise_transition 4.6 %, fall_transition 4.7 %. There the output's load is mostly the cell's own drain and wiring capacitance, so the difference is the parasitic extraction: ours is klayout-pex 2.5D (RC; CC where kpex's own check rejects RC), the kit's the QRC deck of its characterization (ReleaseNotes.txt, rev 0.1.0); our 0.001 pF delays and transitions come out higher, i.e. more capacitance on the output node.
 - Stimulus: as the kit's release notes say of its own characterization ('buf_1' active driver), our input edges have the shape of the kit's sg13g2_buf_1 output (olkeep/views/driver.py), scaled to the index's 20-80 % time. With ideal linear ramps (char.STIMULUS = 'ramp'; measured on inv_1 while this was built, not rerun by this command) the errors along the table's diagonal (input slew comparable to the output transition) were 8-18 % on inv_1; with the driver shape they are 2-4 %.
-- Simulator settings: ngspice-45 with the kit's PSP models, each table point its own run, reltol 1e-4, trtol 0.05, 50 ps maximum step (olkeep/views/char.py RUN_OPTIONS); reports/characterization.md compares them with a 2 ps / reltol 1e-5 run.
+- Simulator settings: ngspice-45 with the kit's PSP models, each table point its own run, reltol 1e-4, trtol 0.05, 50 ps maximum step (olkeep/views/char.py RUN_OPTIONS); reports/char-accuracy.md compares them with a 2 ps / reltol 1e-5 run.
 - Internal power and pin capacitance are not aims. Ours: internal energy = supply energy over the edge less C_load x VDD^2 on a rising output; pin capacitance = the pin's charge over its edge / VDD with the output unloaded, Miller charge included. The kit does not state its conventions; the differences (power 2-4x on inv_1, capacitance +37 % median) say they differ.
 
 Aims, per table kind:
