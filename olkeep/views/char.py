@@ -51,7 +51,7 @@ from ..bench.domino import evaluate
 from . import corners as C
 from . import runs as R
 
-CHAR_VERSION = "1"
+CHAR_VERSION = "2"     # the measurement changed: every cached result is simulated again
 OUT = BUILD / "char"
 FORCE = False          # ignore the cache (make bench-char)
 # measured results of the committed Liberty, by the same keys (extracted netlist + deck): a
@@ -166,12 +166,11 @@ def _bracket(t, t0, t1):
 
 
 def integ(t, v, t0, t1):
-    """Integral of v from the simulator's last time point at or before t0 to its first at or
-    after t1 (windows start and end in quiet stretches): on its own points the trapezoids of
-    a current sum to the charge moved, so the trapezoidal rule's current ringing after an
-    edge cancels, however few points a run's own grid puts in the window."""
-    i0, i1 = _bracket(t, t0, t1)
-    return float(np.trapezoid(v[i0:i1 + 1], t[i0:i1 + 1]))
+    """Integral of v over [t0, t1], its ends interpolated: a run's own grid may have no point
+    near them, and an energy window can end while a heavily loaded output still charges."""
+    m = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[m], [t1]))
+    return float(np.trapezoid(np.interp(tt, t, v), tt))
 
 
 # ------------------------------------------------------------------ deck assembly
@@ -499,12 +498,15 @@ def leak_states(t):
 
 
 def measure_leak(w, tag, windows, vdd):
-    """Mean supply power over each window, on the simulator's points (integ)."""
+    """Mean supply power over each window, taken from the simulator's last point at or before
+    its start to its first at or after its end: on its own points the trapezoids of a current
+    sum to the charge moved, so the trapezoidal rule's current ringing after an edge (tens of
+    times a leakage current) cancels, however few points the run's grid puts in the window."""
     t, i = w["time"], w[supply(tag)]
     out = []
     for a, b, when in windows:
         i0, i1 = _bracket(t, a, b)
-        out.append((when, -vdd * integ(t, i, a, b) / (t[i1] - t[i0])))
+        out.append((when, -vdd * float(np.trapezoid(i[i0:i1 + 1], t[i0:i1 + 1])) / (t[i1] - t[i0])))
     return out
 
 

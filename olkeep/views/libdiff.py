@@ -91,8 +91,10 @@ reltol 1e-5, trtol 0.05 and a 2 ps step cap, into build/views/reference/), then
 Compared: BEFORE = lib/olkeep_typ.lib of commit {commit} (every table point an instance of one
 circuit per session, reltol 1e-4, trtol 1, 50 ps step cap; setup/hold on one deck per round);
 NOW = lib/olkeep_typ.lib (each point its own run: reltol 1e-4, trtol 0.05, 50 ps; olkeep/views/runs.py);
-REFERENCE = the same runs at reltol 1e-5, 2 ps. Same layouts, same extracted netlists, same
-stimulus and thresholds. A value is moved when it differs by more than 0.5 % and more than 1 ps
+REFERENCE = the same runs at reltol 1e-5, 2 ps (the one in this file was measured before the
+energy and pin-charge windows got interpolated ends: at its 2 ps step that moves them by at
+most 2 ps of current at each end). Same layouts, same extracted netlists, same stimulus and
+thresholds. A value is moved when it differs by more than 0.5 % and more than 1 ps
 (time tables), by more than 0.5 % for the rest; internal power near zero (a large load's C V^2
 subtracted from the supply energy) moves by large fractions of small numbers, so its absolute
 difference (pJ) is the one to read. Leakage changed by method, not numerics: BEFORE averaged

@@ -49,6 +49,7 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, cell_fall: median <= 5 %, worst <= 10 % | as above, cell_fall | median <= 5 %, worst <= 10 % | median 3.4 %, worst 13.3 % | `make liberty-check` | as above |
 | report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, rise_transition: median <= 5 %, worst <= 10 % | as above, rise_transition | median <= 5 %, worst <= 10 % | median 0.6 %, worst 14.6 % | `make liberty-check` | as above |
 | report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, fall_transition: median <= 5 %, worst <= 10 % | as above, fall_transition | median <= 5 %, worst <= 10 % | median 1.1 %, worst 13.7 % | `make liberty-check` | as above |
+| report characterization.md: characterization of all cells, three corners, under 10 min | characterization of every built cell at the kit's three corners | < 10 min on 8 cores | 10.0 min wall with 3 ngspice sessions at a time on the shared machine (load 9-11), 9.6 min in the run before the energy-window fix; was >= 61 min of sessions (typ alone 1087 s wall with 7) | `make bench-char` | each corner takes about 580 s of ngspice sessions (tables about 270 s, setup/hold about 300 s: reports/characterization.md per cell); 3 sessions on a shared 8-core machine leave it at the aim's edge |
 | report characterization.md: olk_c2mos_latch CLK>Q works at every kit slew and load, slow | Liberty offers every kit slew and load (olk_c2mos_latch CLK>Q works at every kit slew and load, slow) | 7 x 7 (0.3 pF) | 7 x 6 (slew <= 2.5074 ns, load <= 0.18 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |
 | report characterization.md: olk_c2mos_latch D>Q works at every kit slew and load, slow | Liberty offers every kit slew and load (olk_c2mos_latch D>Q works at every kit slew and load, slow) | 7 x 7 (0.3 pF) | 7 x 6 (slew <= 2.5074 ns, load <= 0.18 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |
 | report characterization.md: olk_se10_dff CLK>Q/Q_N works at every kit slew and load, fast | Liberty offers every kit slew and load (olk_se10_dff CLK>Q/Q_N works at every kit slew and load, fast) | 7 x 7 (0.3 pF) | 7 x 4 (slew <= 2.5074 ns, load <= 0.0648 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |

@@ -4,9 +4,9 @@ Regenerate: `make liberty` (cached by extracted netlist + deck); the wall time b
 
 | corner | kit name | cells | tables simulated (rest cached) | ngspice s of the tables | ngspice s of setup/hold | wall s of this run |
 |---|---|---|---|---|---|---|
-| typ | typ_1p20V_25C | 17 | 17 | 234 | 250 | 168 |
-| slow | slow_1p08V_125C | 17 | 17 | 231 | 256 | 171 |
-| fast | fast_1p32V_m40C | 17 | 17 | 317 | 362 | 236 |
+| typ | typ_1p20V_25C | 17 | 17 | 280 | 295 | 201 |
+| slow | slow_1p08V_125C | 17 | 17 | 243 | 282 | 183 |
+| fast | fast_1p32V_m40C | 17 | 17 | 293 | 329 | 216 |
 
 Before (commit 4fa6681, every table point an instance of one circuit per session, flip-flop setup/hold on one bench deck per round): typ alone 1087 s wall with `python -m olkeep.views liberty --corner typ -j 7`; the three corners' ngspice sessions took 6334 s (tables) + 4576 s (domino constraint rounds) + the flip-flop searches, at least 61 min with 3 sessions at a time.
 
@@ -18,25 +18,25 @@ Per cell (ngspice seconds of its sessions):
 
 | cell | typ tables s | typ setup/hold s | slow tables s | slow setup/hold s | fast tables s | fast setup/hold s |
 |---|---|---|---|---|---|---|
-| olk_c2mos_latch | 34 | 17 | 36 | 20 | 43 | 22 |
-| olk_dom_and2_k | 6 | 14 | 7 | 14 | 11 | 21 |
-| olk_dom_and2_nk | 7 | 13 | 5 | 12 | 9 | 13 |
-| olk_dom_and3_k | 7 | 22 | 7 | 25 | 11 | 33 |
-| olk_dom_and3_nk | 6 | 18 | 6 | 19 | 10 | 31 |
-| olk_dom_ao22_k | 10 | 18 | 9 | 18 | 13 | 26 |
-| olk_dom_ao22_nk | 8 | 14 | 8 | 14 | 10 | 21 |
-| olk_dom_buf_k | 6 | 7 | 5 | 6 | 10 | 12 |
-| olk_dom_buf_nk | 7 | 5 | 5 | 5 | 6 | 6 |
-| olk_dom_or2_k | 7 | 7 | 7 | 8 | 11 | 11 |
-| olk_dom_or2_nk | 5 | 9 | 5 | 6 | 10 | 11 |
-| olk_dom_or4_k | 10 | 10 | 9 | 9 | 13 | 13 |
-| olk_dom_or4_nk | 7 | 8 | 7 | 8 | 10 | 10 |
-| olk_domfl_and2 | 19 | 10 | 21 | 10 | 27 | 16 |
-| olk_dr_mux2 | 39 | 34 | 38 | 43 | 50 | 59 |
-| olk_se10_dff | 28 | 21 | 26 | 22 | 32 | 28 |
-| olk_tspc_dff | 28 | 22 | 29 | 19 | 43 | 28 |
+| olk_c2mos_latch | 44 | 22 | 33 | 19 | 42 | 23 |
+| olk_dom_and2_k | 8 | 17 | 9 | 17 | 10 | 19 |
+| olk_dom_and2_nk | 6 | 11 | 7 | 12 | 6 | 12 |
+| olk_dom_and3_k | 8 | 27 | 8 | 27 | 12 | 31 |
+| olk_dom_and3_nk | 7 | 22 | 7 | 26 | 9 | 24 |
+| olk_dom_ao22_k | 12 | 20 | 10 | 20 | 13 | 27 |
+| olk_dom_ao22_nk | 9 | 17 | 8 | 16 | 12 | 22 |
+| olk_dom_buf_k | 6 | 6 | 10 | 9 | 7 | 7 |
+| olk_dom_buf_nk | 4 | 5 | 5 | 6 | 4 | 5 |
+| olk_dom_or2_k | 8 | 8 | 8 | 8 | 12 | 11 |
+| olk_dom_or2_nk | 6 | 6 | 8 | 8 | 6 | 6 |
+| olk_dom_or4_k | 12 | 12 | 9 | 11 | 12 | 15 |
+| olk_dom_or4_nk | 8 | 9 | 7 | 8 | 10 | 10 |
+| olk_domfl_and2 | 25 | 12 | 23 | 10 | 26 | 14 |
+| olk_dr_mux2 | 47 | 48 | 37 | 44 | 44 | 50 |
+| olk_se10_dff | 31 | 28 | 23 | 21 | 31 | 28 |
+| olk_tspc_dff | 39 | 24 | 31 | 19 | 38 | 25 |
 
-Wall time (characterization of all cells, three corners, under 10 min): 9.6 min with 3 sessions at a time: met.
+Wall time (characterization of all cells, three corners, under 10 min): 10.0 min with 3 sessions at a time: **NOT met**.
 
 ## What each Liberty offers
 

@@ -1,6 +1,6 @@
 # Our characterizer on the kit's own cells vs the kit's typ Liberty
 
-Regenerate: `make liberty-check` (`.venv/bin/python -m olkeep.views kit-check`), 0 s wall here (0 of 4 cells simulated, the rest from the cache; ngspice time of the tables: sg13g2_inv_1 2 s, sg13g2_and2_1 10 s, sg13g2_or4_1 35 s, sg13g2_dfrbp_1 86 s). Cells: sg13g2_inv_1, sg13g2_and2_1, sg13g2_or4_1, sg13g2_dfrbp_1, each from the kit GDS through the same klayout-pex flow (olkeep/pex.py) and the same decks as our cells (olkeep/views/char.py), at the kit's typ corner (typ_1p20V_25C: mos_tt, 1.2 V, 25 C), on the kit's 7 x 7 indices; compared with libs.ref/sg13g2_stdcell/lib at every table point. Error = (ours - kit) / kit; statistics over |error|.
+Regenerate: `make liberty-check` (`.venv/bin/python -m olkeep.views kit-check`), 112 s wall here (4 of 4 cells simulated, the rest from the cache; ngspice time of the tables: sg13g2_inv_1 4 s, sg13g2_and2_1 11 s, sg13g2_or4_1 42 s, sg13g2_dfrbp_1 55 s). Cells: sg13g2_inv_1, sg13g2_and2_1, sg13g2_or4_1, sg13g2_dfrbp_1, each from the kit GDS through the same klayout-pex flow (olkeep/pex.py) and the same decks as our cells (olkeep/views/char.py), at the kit's typ corner (typ_1p20V_25C: mos_tt, 1.2 V, 25 C), on the kit's 7 x 7 indices; compared with libs.ref/sg13g2_stdcell/lib at every table point. Error = (ours - kit) / kit; statistics over |error|.
 
 Aim: median <= 5 % and worst <= 10 % on delay and transition tables.
 
@@ -12,7 +12,7 @@ Aim: median <= 5 % and worst <= 10 % on delay and transition tables.
 | fall_transition | 441 | 1.1 | 5.2 | 13.7 | sg13g2_or4_1 D>X slew 0.0186 ns, load 0.001 pF (ours 0.04057, kit 0.03568) | not met |
 | rise_power | 441 | 23.6 | 95.8 | 271.6 | sg13g2_inv_1 A>Y slew 0.3294 ns, load 0.3 pF (ours 0.005251, kit 0.001413) | - |
 | fall_power | 441 | 55.7 | 101.0 | 194.4 | sg13g2_inv_1 A>Y slew 0.0966 ns, load 0.001 pF (ours -0.001348, kit 0.001429) | - |
-| pin capacitance | 18 | 36.8 | 53.4 | 66.6 | sg13g2_dfrbp_1 CLK (ours 0.004226, kit 0.002536) | - |
+| pin capacitance | 18 | 36.8 | 53.4 | 66.6 | sg13g2_dfrbp_1 CLK (ours 0.004225, kit 0.002536) | - |
 
 Per cell and arc (delay and transition tables, median / worst |error| %):
 

@@ -1,6 +1,6 @@
 # Verilog == ngspice
 
-Regenerate: `.venv/bin/python -m olkeep.views.vcheck --report` (103 s, 1 sessions). Each cell's model in lib/olkeep.v (Icarus, -gspecify) and its klayout-pex netlist (ngspice) on one stimulus (olkeep/views/vcheck.py): samples at the end of every clock phase must be equal; every ngspice output edge must come no later than the corner's Liberty delay + 10 % after its cause (and within +-10 % for the characterized vector / a flip-flop's clock); Icarus's edges must sit at the typ Liberty delays.
+Regenerate: `.venv/bin/python -m olkeep.views.vcheck --report` (36 s, 2 sessions). Each cell's model in lib/olkeep.v (Icarus, -gspecify) and its klayout-pex netlist (ngspice) on one stimulus (olkeep/views/vcheck.py): samples at the end of every clock phase must be equal; every ngspice output edge must come no later than the corner's Liberty delay + 10 % after its cause (and within +-10 % for the characterized vector / a flip-flop's clock); Icarus's edges must sit at the typ Liberty delays.
 
 | cell | corner | samples | ngspice edges | verdict | first problem |
 |---|---|---|---|---|---|
