@@ -153,7 +153,7 @@ the graded cases.
   grader row `verilog_match`; the characterizer on kit cells against the kit's Liberty
   (`make liberty-check`, `reports/liberty-vs-kit.md`).
   `lib/olkeep_{typ,slow,fast}.lib`, their caches, the LEF and `lib/olkeep.v` are regenerated on
-  generator v2's layouts (`make bench-char`: 9.6 min for the three corners, 3 sessions at a time on the
+  generator v2's layouts (`make bench-char`: 10.0 min for the three corners, 3 sessions at a time on the
   shared machine; reports/characterization.md).
 - Block (`olkeep/block/`, `make block`): the domino comparator through ORFS; the kit-only control
   design routes with DRC 0 and LVS match; with our cells global route stops on pins the router
