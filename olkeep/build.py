@@ -21,7 +21,7 @@ from .place import WallClockError
 
 CELLS = BUILD / "cells"
 GENERATOR = ("cdl.py", "sizing.py", "netlist.py", "effort.py", "place.py", "geom.py", "route.py", "draw.py",
-             "frame.py", "template.py", "gen.py", "v1/place.py", "v1/route.py", "v1/draw.py")
+             "frame.py", "template.py", "gen.py", "pins.py", "techlef.py", "v1/place.py", "v1/route.py", "v1/draw.py")
 
 
 def _key(cdl, csv):

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import frame
+from . import pins as pins_mod
 from . import template as T
 from .geom import Geometry
 from .place import Placement
@@ -42,7 +43,13 @@ def _metal(cell, layout, r: Routing, pins, width):
             m1(r.nodes[(x, 0)], x - T.M1_W / 2, 0, x + T.M1_W / 2, T.M1_ROWS[0])
         else:
             m1(r.nodes[(x, R - 1)], x - T.M1_W / 2, T.M1_ROWS[R - 1], x + T.M1_W / 2, T.HEIGHT)
+    rails = {T.RAIL_NETS["bottom"]: _rails(width)[:1], T.RAIL_NETS["top"]: _rails(width)[1:]}
+    pins_mod.check(r.access, {n: shapes.get(n, []) + rails.get(n, []) for n in set(shapes) | set(rails)})
+    for net, pads in r.access.items():   # the router's pads on the LEF tracks (pins.py)
+        shapes[net] += pads
     for net in pins:   # a block router's landing: a Via1 pad on the kit's tracks (issue 12)
+        if r.access.get(net):
+            continue
         piece = _pin_piece(shapes.get(net, []), r, net)
         others = [b for n, bs in shapes.items() for b in bs if not (n == net and b in piece)]
         pad = _access_pad(piece, others + _rails(width), width)
@@ -125,15 +132,18 @@ def _overlap(a, b):
 
 def _pin_piece(boxes, r, net):
     """The one Metal1 piece of a pin net that carries its pin shape and label: the piece with
-    the most nodes. A net may have more pieces, joined through diffusion or poly; a pin shape
-    on each would be a LEF port the block router could not use as one (must-join pins)."""
+    the most access pads, then the most nodes. A net may have more pieces, joined through
+    diffusion or poly; a pin shape on each would be a LEF port the block router could not use
+    as one (must-join pins)."""
     comps = []
     for b in boxes:
         hit = [c for c in comps if any(_touch(b, o) for o in c)]
         merged = [b] + [o for c in hit for o in c]
         comps = [c for c in comps if c not in hit] + [merged]
     nodes = [v for v, n in r.nodes.items() if n == net]
-    return max(comps, key=lambda c: (sum(_inside(v, c) for v in nodes), -min(o[0] for o in c)),
+    pads = r.access.get(net, [])
+    return max(comps, key=lambda c: (sum(b in c for b in pads), sum(_inside(v, c) for v in nodes),
+                                     -min(o[0] for o in c)),
                default=[])
 
 

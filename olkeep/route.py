@@ -19,12 +19,14 @@ from dataclasses import dataclass, field
 import z3
 
 from . import geom as GM
+from . import pins as PINS
 from . import template as T
 from .effort import EffortSpent, unlimited, z3_used
 from .place import WALL_SAFETY_S, Placement, WallClockError
 
 IMPROVE_STEPS = 10
 IMPROVE_RLIMIT = 15_000_000
+ACCESS_RLIMIT = 50_000_000    # each check that asks pins.Access for one more pad
 MARGIN = {False: 0.8, True: 0.3}   # um a signal / rail net may stray past its terminals
 # (reach layers, z3 resource units for the first routing)
 TRIES = ((10, 150_000_000), (18, 60_000_000))
@@ -66,6 +68,7 @@ class Routing:
     vias: set = field(default_factory=set)
     stats: dict = field(default_factory=dict)
     geom: object = None         # the geom.Geometry routed
+    access: dict = field(default_factory=dict)   # net -> [Metal1 box]: pads on the LEF tracks (pins.py)
 
 
 def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES, effort=None) -> Routing:
@@ -88,15 +91,19 @@ def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES, effo
         s = z3.SolverFor("QF_FD")
         grid = _Grid(g, set(pins))
         grid.build(s, steps)
+        acc = PINS.Access(grid, pins).add(s, grid)
+        grid.cost += acc.cost
         try:
             m, stats = _descend(s, grid.cost, placement.cell, grid.nets,
-                                timeout_s - (time.time() - t0), rlimit, effort)
+                                timeout_s - (time.time() - t0), rlimit, effort,
+                                settle=lambda m: acc.settle(s, lambda q: _check(q, ACCESS_RLIMIT, effort), m))
             break
         except RouteError:
             if i + 1 == len(tries):
                 raise
     stats["steps"] = steps
     out = grid.read(m, placement.cell, time.time() - t0, stats)
+    out.access = acc.read(m)
     check(g, out, grid.nets)
     out.geom = g
     return out
@@ -382,9 +389,10 @@ def _check(s, rlimit, effort):
     return res
 
 
-def _descend(s, cost, cell, nets, timeout_s, rlimit, effort):
-    """First routing z3 finds, then up to IMPROVE_STEPS requests for a cheaper one, each
-    bounded by z3's resource count (not the clock). Returns (model, stats)."""
+def _descend(s, cost, cell, nets, timeout_s, rlimit, effort, settle=None):
+    """First routing z3 finds, then settle(model) (hard choices made on it, a model back),
+    then up to IMPROVE_STEPS requests for a cheaper one, each bounded by z3's resource count
+    (not the clock). Returns (model, stats)."""
     t0 = time.time()
     s.set("timeout", max(1, int(timeout_s * 1000)))
     res = _check(s, rlimit, effort)
@@ -394,6 +402,9 @@ def _descend(s, cost, cell, nets, timeout_s, rlimit, effort):
         why = "no routing exists" if res == z3.unsat else "z3 found none within its limits"
         raise RouteError(f"{cell}: {why} for nets {nets}")
     best = s.model()
+    s.set("timeout", 0)
+    if settle is not None:
+        best = settle(best)
     first = time.time() - t0
 
     def price(m):

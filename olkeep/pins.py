@@ -1,0 +1,187 @@
+"""Pin access pads for a block router, chosen by the z3 router (issue 12 item 4).
+
+A block router reaches a Metal1 pin through a DEFAULT Via1 at a crossing of the tech LEF's
+tracks (Metal2 vertical, Metal1 horizontal). Our Metal1 nodes sit on template.M1_ROWS at the
+placement's x, off those tracks, and are too small for a via's Metal1 enclosure. So each
+signal pin net may take access pads: a box of a via's Metal1 enclosure (from the tech LEF)
+centred on a track crossing inside the cell. In the router's model a pad
+- joins its net: it overlaps some Metal1 shape of that net the routing draws;
+- keeps M1.b from every Metal1 shape of any other net, the rails and other nets' pads;
+- leaves no notch: a shape of its own net it does not overlap is at M1.b or farther.
+The router's cost asks for one pad per pin (ACCESS_ONE) before two (ACCESS_TWO), both ahead
+of Metal1 economy; a pad costs one. Pads are soft: a placement that routes without them
+routes with the same verdict, so no cell gets wider for them.
+"""
+import math
+from functools import lru_cache
+
+import z3
+
+from . import template as T
+from . import techlef
+from .geom import box_dist
+
+ACCESS_ONE = 40     # cost of a pin with no pad
+ACCESS_TWO = 10     # cost of a pin with fewer than two pads
+PAD_COST = 1
+HALF_PAD = T.M1_PAD_W / 2, T.M1_PAD_H / 2
+HALF_W = T.M1_W / 2
+
+
+@lru_cache(maxsize=None)
+def pad_shapes():
+    """Distinct Metal1 enclosures of the tech LEF's single-cut DEFAULT Via1s, as half sizes
+    (wide first); the square one is left out (it holds the others)."""
+    out = set()
+    for v in techlef.default_vias("Metal1", "Via1", "Metal2"):
+        x1, y1, x2, y2 = v.rects["Metal1"][0]
+        hx, hy = round((x2 - x1) / 2, 3), round((y2 - y1) / 2, 3)
+        if hx != hy:
+            out.add((hx, hy))
+    return sorted(out, reverse=True)
+
+
+def crossings(width):
+    """Track crossings (x, y) whose pads fit in the cell: M1.b/2 from its side edges, M1.b from
+    the rails."""
+    tx, ty = techlef.tracks("Metal2"), techlef.tracks("Metal1")
+    hx = max(h[0] for h in pad_shapes())
+    hy = max(h[1] for h in pad_shapes())
+    xs = [round(tx.offset + k * tx.pitch, 3) for k in range(int(width / tx.pitch) + 2)]
+    ys = [round(ty.offset + j * ty.pitch, 3) for j in range(int(T.HEIGHT / ty.pitch) + 2)]
+    xs = [x for x in xs if x - hx >= T.M1_S / 2 - 1e-9 and x + hx <= width - T.M1_S / 2 + 1e-9]
+    ys = [y for y in ys if y - hy >= T.RAIL_VSS[1] + T.M1_S - 1e-9 and y + hy <= T.RAIL_VDD[0] - T.M1_S + 1e-9]
+    return [(x, y) for x in xs for y in ys]
+
+
+def _overlap(a, b):
+    return min(a[2], b[2]) - max(a[0], b[0]) > 1e-9 and min(a[3], b[3]) - max(a[1], b[1]) > 1e-9
+
+
+def metal_shapes(grid):
+    """[(net, box, literal)]: every Metal1 shape the router may draw, with the literal that
+    draws it (as draw.py draws nodes, joins, wires, strips and rail strips)."""
+    rows, out = T.M1_ROWS, []
+    for (n, (x, r)), b in grid.x.items():
+        out.append((n, (x - HALF_PAD[0], rows[r] - HALF_PAD[1], x + HALF_PAD[0], rows[r] + HALF_PAD[1]), b))
+    for va, vb in grid.close:
+        for n in grid.nets:
+            if (n, va) in grid.x and (n, vb) in grid.x:
+                y = rows[va[1]]
+                out.append((n, (va[0], y - HALF_PAD[1], vb[0], y + HALF_PAD[1]),
+                            z3.And(grid.x[(n, va)], grid.x[(n, vb)])))
+    for (n, va, vb), w in grid.wires.items():
+        y = rows[va[1]]
+        out.append((n, (va[0], y - HALF_PAD[1], vb[0], y + HALF_PAD[1]), w))
+    for (n, (x, r)), e in grid.e.items():
+        out.append((n, (x - HALF_W, rows[r], x + HALF_W, rows[r + 1]), e))
+    bot, top = T.RAIL_NETS["bottom"], T.RAIL_NETS["top"]
+    for x, b in grid.rb.items():
+        out.append((bot, (x - HALF_W, 0.0, x + HALF_W, rows[0]), b))
+    for x, b in grid.rt.items():
+        out.append((top, (x - HALF_W, rows[-1], x + HALF_W, T.HEIGHT), b))
+    return out
+
+
+class Access:
+    """The pad choices of one routing model: candidates, their clauses and their cost."""
+
+    def __init__(self, grid, pins):
+        self.nets = sorted(n for n in set(pins) & set(grid.nets) if n not in T.RAIL_NETS.values())
+        self.cands = []          # (net, box, Bool)
+        self.cost = []
+
+    def add(self, s, grid):
+        shapes = metal_shapes(grid)
+        fixed = [(-1.0, T.RAIL_VSS[0], grid.g.width + 1, T.RAIL_VSS[1]),
+                 (-1.0, T.RAIL_VDD[0], grid.g.width + 1, T.RAIL_VDD[1])]
+        for x, y in crossings(grid.g.width):
+            for n in self.nets:
+                here = []
+                for hx, hy in pad_shapes():
+                    box = (round(x - hx, 3), round(y - hy, 3), round(x + hx, 3), round(y + hy, 3))
+                    if any(box_dist(box, f) < T.M1_S - 1e-9 for f in fixed):
+                        continue
+                    joins = [b for m, sb, b in shapes if m == n and _overlap(box, sb)]
+                    if not joins:
+                        continue
+                    p = z3.Bool(f"acc_{n}_{x}_{y}_{hx}")
+                    s.add(z3.Implies(p, z3.Or(joins)))
+                    for m, sb, b in shapes:
+                        d = box_dist(box, sb)
+                        if d < T.M1_S - 1e-9 and (m != n or not _overlap(box, sb)):
+                            s.add(z3.Not(z3.And(p, b)))
+                    self.cands.append((n, box, p))
+                    here.append(p)
+                if len(here) > 1:
+                    s.add(z3.AtMost(*here, 1))
+        for i, (n, a, p) in enumerate(self.cands):
+            for m, b, q in self.cands[i + 1:]:
+                if box_dist(a, b) < T.M1_S - 1e-9 and (m != n or not _overlap(a, b)):
+                    s.add(z3.Not(z3.And(p, q)))
+        self.want = {}           # (net, k) -> literal: net has k pads or more
+        for n in self.nets:
+            mine = [p for m, _, p in self.cands if m == n]
+            for k in (1, 2):
+                self.want[(n, k)] = z3.AtLeast(*mine, k) if len(mine) >= k else z3.BoolVal(False)
+            self.cost.append((z3.Not(self.want[(n, 1)]), ACCESS_ONE))
+            self.cost.append((z3.Not(self.want[(n, 2)]), ACCESS_TWO))
+            self.cost += [(p, PAD_COST) for p in mine]
+        return self
+
+    def settle(self, s, check, model):
+        """After the first routing: make pads hard, greedily and deterministically. All pins one
+        pad at once, else each pin in turn (fewest candidates first); then a second pad per pin
+        the same way. check(s) is the router's bounded check; returns the last model found."""
+        order = sorted(self.nets, key=lambda n: (sum(m == n for m, _, _ in self.cands), n))
+        self.model = model
+        for k in (1, 2):
+            wants = [self.want[(n, k)] for n in order if not z3.is_false(self.want[(n, k)])]
+            if wants and not self._take(s, check, wants):
+                for w in wants:
+                    self._take(s, check, [w])
+        return self.model
+
+    def _take(self, s, check, lits):
+        """Add lits for good when the model allows them (checked under push); True if added."""
+        if not all(z3.is_true(self.model.eval(w, model_completion=True)) for w in lits):
+            s.push()
+            s.add(*lits)
+            res = check(s)
+            got = s.model() if res == z3.sat else None
+            s.pop()
+            if got is None:
+                return False
+            self.model = got
+        s.add(*lits)
+        return True
+
+    def read(self, m):
+        """{net: [box]} of the pads the model draws."""
+        out = {}
+        for n, box, p in self.cands:
+            if z3.is_true(m.eval(p, model_completion=True)):
+                out.setdefault(n, []).append(box)
+        return out
+
+
+def check(access, shapes):
+    """Independent re-check on the drawn Metal1 ({net: [box]} without the pads): every pad
+    overlaps its net's Metal1 and keeps M1.b from other nets' Metal1 and pads."""
+    for n, pads in access.items():
+        for box in pads:
+            if not any(_overlap(box, b) for b in shapes.get(n, [])):
+                raise ValueError(f"access pad {box} of {n} joins none of its Metal1")
+            for m, bs in list(shapes.items()) + [(k, v) for k, v in access.items() if k != n]:
+                if m != n and any(box_dist(box, b) < T.M1_S - 1e-9 for b in bs):
+                    raise ValueError(f"access pad {box} of {n} is within M1.b of {m}")
+    return True
+
+
+def points(access):
+    """Number of pads per net (what the block router gets, one access point each)."""
+    return {n: len(v) for n, v in access.items()}
+
+
+def on_track(v, pitch, offset=0.0):
+    return math.isclose((v - offset) / pitch, round((v - offset) / pitch), abs_tol=1e-6)
