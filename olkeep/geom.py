@@ -168,6 +168,7 @@ def build(p: Placement, pins) -> Geometry:
             diff[(row, k)] = (diff_x(p, row, k), rs)
     parts = _parts(p, own)
     g = Geometry(p, width, activ, parts, [], set(), diff, needs)
+    g.pins = set(pins)
     _candidates(g, own)
     _nodes(g)
     return g
@@ -268,6 +269,9 @@ def _pad_xs(g, part):
     xs = {T.snap(part.x + d) for d in (-PAD_OFFSET, 0.0, PAD_OFFSET)}
     base = {x for x, _ in g.diff.values()} | {q.x for q in g.parts}
     xs |= {x for x in base if abs(x - part.x) <= JOG_MAX + 1e-9}
+    import os
+    if os.environ.get("TRK2") and part.net in g.pins:
+        xs |= {round(k * 0.48, 3) for k in range(1, 30) if abs(k * 0.48 - part.x) <= float(os.environ["TRK2"]) + 1e-9}
     return sorted(xs)
 
 

@@ -7,7 +7,8 @@ signal pin net may take access pads: a box of a via's Metal1 enclosure (from the
 centred on a track crossing inside the cell. In the router's model a pad
 - joins its net: it overlaps some Metal1 shape of that net the routing draws;
 - keeps M1.b from every Metal1 shape of any other net, the rails and other nets' pads;
-- leaves no notch: a shape of its own net it does not overlap is at M1.b or farther.
+- leaves no notch: a shape of its own net it does not overlap is at M1.b or farther, unless
+  a third shape of the net, over the pad, fills the gap between them.
 The router's cost asks for one pad per pin (ACCESS_ONE) before two (ACCESS_TWO), both ahead
 of Metal1 economy; a pad costs one. Pads are soft: a placement that routes without them
 routes with the same verdict, so no cell gets wider for them.
@@ -43,7 +44,7 @@ def pad_shapes():
 
 def crossings(width):
     """Track crossings (x, y) whose pads fit in the cell: M1.b/2 from its side edges, M1.b from
-    the rails."""
+    the rails (so a pad never meets the rails or a neighbour cell's Metal1)."""
     tx, ty = techlef.tracks("Metal2"), techlef.tracks("Metal1")
     hx = max(h[0] for h in pad_shapes())
     hy = max(h[1] for h in pad_shapes())
@@ -58,9 +59,22 @@ def _overlap(a, b):
     return min(a[2], b[2]) - max(a[0], b[0]) > 1e-9 and min(a[3], b[3]) - max(a[1], b[1]) > 1e-9
 
 
+def _between(a, b):
+    """The box between two boxes: their gap on an axis where they are apart, their common
+    span where they overlap."""
+    xs = sorted((max(a[0], b[0]), min(a[2], b[2])))
+    ys = sorted((max(a[1], b[1]), min(a[3], b[3])))
+    return xs[0], ys[0], xs[1], ys[1]
+
+
+def _covers(a, r):
+    return a[0] <= r[0] + 1e-9 and a[1] <= r[1] + 1e-9 and a[2] >= r[2] - 1e-9 and a[3] >= r[3] - 1e-9
+
+
 def metal_shapes(grid):
     """[(net, box, literal)]: every Metal1 shape the router may draw, with the literal that
     draws it (as draw.py draws nodes, joins, wires, strips and rail strips)."""
+    from .route import _and
     rows, out = T.M1_ROWS, []
     for (n, (x, r)), b in grid.x.items():
         out.append((n, (x - HALF_PAD[0], rows[r] - HALF_PAD[1], x + HALF_PAD[0], rows[r] + HALF_PAD[1]), b))
@@ -69,7 +83,7 @@ def metal_shapes(grid):
             if (n, va) in grid.x and (n, vb) in grid.x:
                 y = rows[va[1]]
                 out.append((n, (va[0], y - HALF_PAD[1], vb[0], y + HALF_PAD[1]),
-                            z3.And(grid.x[(n, va)], grid.x[(n, vb)])))
+                            _and(grid.x[(n, va)], grid.x[(n, vb)])))
     for (n, va, vb), w in grid.wires.items():
         y = rows[va[1]]
         out.append((n, (va[0], y - HALF_PAD[1], vb[0], y + HALF_PAD[1]), w))
@@ -89,36 +103,23 @@ class Access:
     def __init__(self, grid, pins):
         self.nets = sorted(n for n in set(pins) & set(grid.nets) if n not in T.RAIL_NETS.values())
         self.cands = []          # (net, box, Bool)
+        self.nots = {}           # literal id -> its negation, built once
         self.cost = []
 
     def add(self, s, grid):
         shapes = metal_shapes(grid)
-        fixed = [(-1.0, T.RAIL_VSS[0], grid.g.width + 1, T.RAIL_VSS[1]),
-                 (-1.0, T.RAIL_VDD[0], grid.g.width + 1, T.RAIL_VDD[1])]
+        hx, hy = max(h[0] for h in pad_shapes()), max(h[1] for h in pad_shapes())
         for x, y in crossings(grid.g.width):
+            reach = (x - hx, y - hy, x + hx, y + hy)
+            near = [t for t in shapes if box_dist(reach, t[1]) < T.M1_S - 1e-9]
             for n in self.nets:
-                here = []
-                for hx, hy in pad_shapes():
-                    box = (round(x - hx, 3), round(y - hy, 3), round(x + hx, 3), round(y + hy, 3))
-                    if any(box_dist(box, f) < T.M1_S - 1e-9 for f in fixed):
-                        continue
-                    joins = [b for m, sb, b in shapes if m == n and _overlap(box, sb)]
-                    if not joins:
-                        continue
-                    p = z3.Bool(f"acc_{n}_{x}_{y}_{hx}")
-                    s.add(z3.Implies(p, z3.Or(joins)))
-                    for m, sb, b in shapes:
-                        d = box_dist(box, sb)
-                        if d < T.M1_S - 1e-9 and (m != n or not _overlap(box, sb)):
-                            s.add(z3.Not(z3.And(p, b)))
-                    self.cands.append((n, box, p))
-                    here.append(p)
+                here = [p for h in pad_shapes() for p in [self._pad(s, n, x, y, h, near)] if p is not None]
                 if len(here) > 1:
                     s.add(z3.AtMost(*here, 1))
         for i, (n, a, p) in enumerate(self.cands):
             for m, b, q in self.cands[i + 1:]:
                 if box_dist(a, b) < T.M1_S - 1e-9 and (m != n or not _overlap(a, b)):
-                    s.add(z3.Not(z3.And(p, q)))
+                    s.add(z3.Or(self._not(p), self._not(q)))
         self.want = {}           # (net, k) -> literal: net has k pads or more
         for n in self.nets:
             mine = [p for m, _, p in self.cands if m == n]
@@ -128,6 +129,32 @@ class Access:
             self.cost.append((z3.Not(self.want[(n, 2)]), ACCESS_TWO))
             self.cost += [(p, PAD_COST) for p in mine]
         return self
+
+    def _pad(self, s, n, x, y, half, near):
+        """The literal of net n's pad of this size at (x, y) with its clauses, or None when it
+        joins none of n's shapes. near: the shapes within M1.b of any pad at (x, y)."""
+        box = (round(x - half[0], 3), round(y - half[1], 3), round(x + half[0], 3), round(y + half[1], 3))
+        from .route import _or    # the router's fast n-ary Or (route imports this module)
+        joins = [b for m, sb, b in near if m == n and _overlap(box, sb)]
+        if not joins:
+            return None
+        p = z3.Bool(f"acc_{n}_{x}_{y}_{half[0]}")
+        notp = z3.Not(p)
+        s.add(_or([notp] + joins))
+        for m, sb, b in near:
+            if box_dist(box, sb) >= T.M1_S - 1e-9 or (m == n and _overlap(box, sb)):
+                continue
+            gap = _between(box, sb)
+            fill = [c for mm, cb, c in near if m == n == mm and _overlap(cb, box) and _covers(cb, gap)]
+            s.add(_or([notp, self._not(b)] + fill))
+        self.cands.append((n, box, p))
+        return p
+
+    def _not(self, b):
+        k = b.get_id()
+        if k not in self.nots:
+            self.nots[k] = z3.Not(b)
+        return self.nots[k]
 
     def settle(self, s, check, model):
         """After the first routing: make pads hard, greedily and deterministically. All pins one
