@@ -3,7 +3,7 @@ import argparse
 import time
 from pathlib import Path
 
-from . import draw, place, route, template
+from . import draw, pins, place, route, template
 from .cdl import parse_cdl
 from .effort import Effort, EffortSpent
 from .sizing import apply_sizing
@@ -19,6 +19,7 @@ PATTERNS = 3      # placements (distinct gate patterns) tried per model at its p
 # ladder gets the rest; lab 1/2 cells give v2 all of it.
 CELL_UNITS = 42.0
 V1_UNITS = 37.0
+ACCESS_RESERVE = 8.0   # units left below which no further placement is routed for pin access
 
 
 def place_and_route(cell, route_timeout, ladder=place.LADDER, effort=None):
@@ -49,17 +50,33 @@ def place_and_route(cell, route_timeout, ladder=place.LADDER, effort=None):
 
 
 def _try_model(cell, model, route_timeout, effort, failed):
-    """(placement, routing) in one model, or None after recording why it was refused."""
-    for p in place.placements(cell, model, PATTERNS, effort):
+    """(placement, routing) in one model, or None after recording why it was refused. Once a
+    placement routes, the model's further placements (same proven width) are routed too while
+    a pin lacks an access pad and ACCESS_RESERVE units are left; the one whose pins have the
+    most access (pins.score) is kept, the first on a tie."""
+    best, pats = None, place.placements(cell, model, PATTERNS, effort)
+    while best is None or (pins.score(best[1], cell.pins)[0] < 0 and effort.left >= ACCESS_RESERVE):
+        try:
+            p = next(pats, None)
+        except (place.ProofUnknown, EffortSpent):
+            if best is None:
+                raise
+            break
+        if p is None:
+            break
         if not route.poly_feasible(p, cell.pins, effort=effort):
             failed.append((model, p.sites, "poly"))
             continue
         try:
-            return p, route.route(p, cell.pins, timeout_s=route_timeout, effort=effort)
+            r = route.route(p, cell.pins, timeout_s=route_timeout, effort=effort)
         except route.RouteError as e:
-            failed.append((model, p.sites, str(e)[:120]))
-            return None
-    return None
+            if best is None:
+                failed.append((model, p.sites, str(e)[:120]))
+                return None
+            continue   # a further placement that does not route: the one found stands
+        if best is None or pins.score(r, cell.pins) > pins.score(best[1], cell.pins):
+            best = p, r
+    return best
 
 
 METAL1_ONLY_LABS = ("lab1", "lab2")   # never built with Metal2 (issue 12): no v1 fallback

@@ -5,15 +5,15 @@ tracks (Metal2 vertical, Metal1 horizontal). Our Metal1 nodes sit on template.M1
 placement's x, off those tracks, and are too small for a via's Metal1 enclosure. So each
 signal pin net may take access pads: a box of a via's Metal1 enclosure (from the tech LEF)
 centred on a track crossing inside the cell. In the router's model a pad
-- joins its net: it overlaps some Metal1 shape of that net the routing draws;
+- joins its net: it overlaps some Metal1 shape of that net the routing draws, along M1.a or
+  more on one axis (a corner overlap would leave a neck below M1.a);
 - keeps M1.b from every Metal1 shape of any other net, the rails and other nets' pads;
-- leaves no notch: a shape of its own net it does not overlap is at M1.b or farther, unless
-  a third shape of the net, over the pad, fills the gap between them.
+- leaves no notch and no neck: a shape of its own net it does not join so is at M1.b or
+  farther, unless a third shape of the net, joined to the pad, fills the gap between them.
 The router's cost asks for one pad per pin (ACCESS_ONE) before two (ACCESS_TWO), both ahead
 of Metal1 economy; a pad costs one. Pads are soft: a placement that routes without them
 routes with the same verdict, so no cell gets wider for them.
 """
-import math
 from functools import lru_cache
 
 import z3
@@ -55,8 +55,11 @@ def crossings(width):
     return [(x, y) for x in xs for y in ys]
 
 
-def _overlap(a, b):
-    return min(a[2], b[2]) - max(a[0], b[0]) > 1e-9 and min(a[3], b[3]) - max(a[1], b[1]) > 1e-9
+def _joint(a, b):
+    """a and b overlap along M1.a or more on one axis: their union has no neck below M1.a."""
+    ox = min(a[2], b[2]) - max(a[0], b[0])
+    oy = min(a[3], b[3]) - max(a[1], b[1])
+    return ox > 1e-9 and oy > 1e-9 and max(ox, oy) >= T.M1_W - 1e-9
 
 
 def _between(a, b):
@@ -113,12 +116,11 @@ class Access:
             reach = (x - hx, y - hy, x + hx, y + hy)
             near = [t for t in shapes if box_dist(reach, t[1]) < T.M1_S - 1e-9]
             for n in self.nets:
-                here = [p for h in pad_shapes() for p in [self._pad(s, n, x, y, h, near)] if p is not None]
-                if len(here) > 1:
-                    s.add(z3.AtMost(*here, 1))
+                for h in pad_shapes():
+                    self._pad(s, n, x, y, h, near)
         for i, (n, a, p) in enumerate(self.cands):
             for m, b, q in self.cands[i + 1:]:
-                if box_dist(a, b) < T.M1_S - 1e-9 and (m != n or not _overlap(a, b)):
+                if box_dist(a, b) < T.M1_S - 1e-9:   # one pad per crossing, M1.b between pads
                     s.add(z3.Or(self._not(p), self._not(q)))
         self.want = {}           # (net, k) -> literal: net has k pads or more
         for n in self.nets:
@@ -131,24 +133,23 @@ class Access:
         return self
 
     def _pad(self, s, n, x, y, half, near):
-        """The literal of net n's pad of this size at (x, y) with its clauses, or None when it
-        joins none of n's shapes. near: the shapes within M1.b of any pad at (x, y)."""
+        """Net n's pad of this size at (x, y), with its clauses, unless it can join none of n's
+        shapes. near: the shapes within M1.b of any pad at (x, y)."""
         box = (round(x - half[0], 3), round(y - half[1], 3), round(x + half[0], 3), round(y + half[1], 3))
         from .route import _or    # the router's fast n-ary Or (route imports this module)
-        joins = [b for m, sb, b in near if m == n and _overlap(box, sb)]
+        joins = [b for m, sb, b in near if m == n and _joint(box, sb)]
         if not joins:
-            return None
+            return
         p = z3.Bool(f"acc_{n}_{x}_{y}_{half[0]}")
         notp = z3.Not(p)
         s.add(_or([notp] + joins))
         for m, sb, b in near:
-            if box_dist(box, sb) >= T.M1_S - 1e-9 or (m == n and _overlap(box, sb)):
+            if box_dist(box, sb) >= T.M1_S - 1e-9 or (m == n and _joint(box, sb)):
                 continue
             gap = _between(box, sb)
-            fill = [c for mm, cb, c in near if m == n == mm and _overlap(cb, box) and _covers(cb, gap)]
+            fill = [c for mm, cb, c in near if m == n == mm and _joint(cb, box) and _covers(cb, gap)]
             s.add(_or([notp, self._not(b)] + fill))
         self.cands.append((n, box, p))
-        return p
 
     def _not(self, b):
         k = b.get_id()
@@ -157,31 +158,27 @@ class Access:
         return self.nots[k]
 
     def settle(self, s, check, model):
-        """After the first routing: make pads hard, greedily and deterministically. All pins one
-        pad at once, else each pin in turn (fewest candidates first); then a second pad per pin
-        the same way. check(s) is the router's bounded check; returns the last model found."""
-        order = sorted(self.nets, key=lambda n: (sum(m == n for m, _, _ in self.cands), n))
-        self.model = model
+        """After the first routing: raise the number of pins with a pad, then of pins with
+        two, one bounded check at a time (check(s): the router's check under the work
+        budget); each count reached is kept as a hard constraint. Returns the last model."""
         for k in (1, 2):
-            wants = [self.want[(n, k)] for n in order if not z3.is_false(self.want[(n, k)])]
-            if wants and not self._take(s, check, wants):
-                for w in wants:
-                    self._take(s, check, [w])
-        return self.model
+            lits = [self.want[(n, k)] for n in self.nets if not z3.is_false(self.want[(n, k)])]
+            have = self._count(model, lits)
+            while have < len(lits):
+                s.push()
+                s.add(z3.PbGe([(w, 1) for w in lits], have + 1))
+                got = s.model() if check(s) == z3.sat else None
+                s.pop()
+                if got is None:
+                    break
+                model, have = got, self._count(got, lits)
+            if lits and have:
+                s.add(z3.PbGe([(w, 1) for w in lits], have))
+        return model
 
-    def _take(self, s, check, lits):
-        """Add lits for good when the model allows them (checked under push); True if added."""
-        if not all(z3.is_true(self.model.eval(w, model_completion=True)) for w in lits):
-            s.push()
-            s.add(*lits)
-            res = check(s)
-            got = s.model() if res == z3.sat else None
-            s.pop()
-            if got is None:
-                return False
-            self.model = got
-        s.add(*lits)
-        return True
+    @staticmethod
+    def _count(model, lits):
+        return sum(z3.is_true(model.eval(w, model_completion=True)) for w in lits)
 
     def read(self, m):
         """{net: [box]} of the pads the model draws."""
@@ -192,23 +189,20 @@ class Access:
         return out
 
 
+def score(routing, pins):
+    """(-pins without a pad, pins with two or more): larger is better."""
+    got = [len(routing.access.get(n, [])) for n in pins if n not in T.RAIL_NETS.values()]
+    return -sum(k == 0 for k in got), sum(k >= 2 for k in got)
+
+
 def check(access, shapes):
     """Independent re-check on the drawn Metal1 ({net: [box]} without the pads): every pad
     overlaps its net's Metal1 and keeps M1.b from other nets' Metal1 and pads."""
     for n, pads in access.items():
         for box in pads:
-            if not any(_overlap(box, b) for b in shapes.get(n, [])):
+            if not any(_joint(box, b) for b in shapes.get(n, [])):
                 raise ValueError(f"access pad {box} of {n} joins none of its Metal1")
             for m, bs in list(shapes.items()) + [(k, v) for k, v in access.items() if k != n]:
                 if m != n and any(box_dist(box, b) < T.M1_S - 1e-9 for b in bs):
                     raise ValueError(f"access pad {box} of {n} is within M1.b of {m}")
     return True
-
-
-def points(access):
-    """Number of pads per net (what the block router gets, one access point each)."""
-    return {n: len(v) for n, v in access.items()}
-
-
-def on_track(v, pitch, offset=0.0):
-    return math.isclose((v - offset) / pitch, round((v - offset) / pitch), abs_tol=1e-6)
