@@ -13,6 +13,7 @@ deck measures spacing.
 import math
 from dataclasses import dataclass, field
 
+from . import techlef
 from . import template as T
 from .place import Placement
 
@@ -84,6 +85,7 @@ class Geometry:
     diff: dict                       # (row, slot k) -> (x, [M1 row indices]) contacted nodes
     needs: set                       # nets that need Metal1
     xs_nodes: dict = field(default_factory=dict)   # M1 row index -> sorted node x list
+    pins: set = field(default_factory=set)         # pin nets: their gate pads may sit on a Metal2 track
 
 
 def _finger_boxes(p: Placement):
@@ -167,8 +169,7 @@ def build(p: Placement, pins) -> Geometry:
                 raise ValueError(f"{p.cell}: no contact row fits the diffusion of {n} at {row}{k}")
             diff[(row, k)] = (diff_x(p, row, k), rs)
     parts = _parts(p, own)
-    g = Geometry(p, width, activ, parts, [], set(), diff, needs)
-    g.pins = set(pins)
+    g = Geometry(p, width, activ, parts, [], set(), diff, needs, pins=set(pins))
     _candidates(g, own)
     _nodes(g)
     return g
@@ -265,13 +266,16 @@ def _cont_clash(ca, cb):
 
 def _pad_xs(g, part):
     """Pad centres for a part: on its line, flush-offset either side, or jogged to a
-    diffusion or gate x within JOG_MAX (drawn with a poly bar)."""
+    diffusion or gate x, or for a pin net a Metal2 track x, within JOG_MAX (drawn with a
+    poly bar)."""
     xs = {T.snap(part.x + d) for d in (-PAD_OFFSET, 0.0, PAD_OFFSET)}
     base = {x for x, _ in g.diff.values()} | {q.x for q in g.parts}
     xs |= {x for x in base if abs(x - part.x) <= JOG_MAX + 1e-9}
-    import os
-    if os.environ.get("TRK2") and part.net in g.pins:
-        xs |= {round(k * 0.48, 3) for k in range(1, 30) if abs(k * 0.48 - part.x) <= float(os.environ["TRK2"]) + 1e-9}
+    if part.net in g.pins:   # under a Via1 pad on the block router's track (pins.py)
+        tr = techlef.tracks("Metal2")
+        k = round((part.x - tr.offset) / tr.pitch)
+        xs |= {T.snap(tr.offset + j * tr.pitch) for j in (k - 1, k, k + 1)
+               if abs(tr.offset + j * tr.pitch - part.x) <= JOG_MAX + 1e-9}
     return sorted(xs)
 
 
