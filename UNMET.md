@@ -23,19 +23,10 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | width olk_se10_dff | reference width equals the placer's proven optimum | 9 sites | 10 sites (optimum 9) | `make lab5` | the optimum placement does not route (issue 12) |
 | report lab1.md: extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (keeper) evaluate delay vs kit static AND2 | <= 0.6 | Target (extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C): 164.3 ps vs kit rise 158.5 ps / fall 135.3 ps: ratio 1.04 to the kit's ris | `make lab1-report` | single-finger 0.9 um stacks, 96.6 ps clock slew (issue 14) |
 | report lab1.md: extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (no keeper) evaluate delay vs kit static AND2 | <= 0.6 | Target (extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C): 142.6 ps vs kit rise 158.5 ps / fall 135.3 ps: ratio 0.90 to the kit's ri | `make lab1-report` | as above (issue 14) |
-| access olk_dom_buf_k | lab1 olk_dom_buf_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (A, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_buf_nk | lab1 olk_dom_buf_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (A, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_and2_k | lab1 olk_dom_and2_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 2 of 4 signal pins without an on-track point (CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_and2_nk | lab1 olk_dom_and2_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 4 signal pins without an on-track point (A, B, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_and3_k | lab1 olk_dom_and3_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 5 signal pins without an on-track point (B, C, CLK) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_and3_nk | lab1 olk_dom_and3_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 5 signal pins without an on-track point (A, C, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_or2_k | lab1 olk_dom_or2_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 4 signal pins without an on-track point (A, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_or2_nk | lab1 olk_dom_or2_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 4 signal pins without an on-track point (A, B, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_or4_k | lab1 olk_dom_or4_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 6 signal pins without an on-track point (A, B, CLK, D) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_or4_nk | lab1 olk_dom_or4_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 6 of 6 signal pins without an on-track point (A, B, C, CLK, D, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_ao22_k | lab1 olk_dom_ao22_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 6 of 6 signal pins without an on-track point (A1, A2, B1, B2, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_dom_ao22_nk | lab1 olk_dom_ao22_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 5 of 6 signal pins without an on-track point (A1, B1, B2, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| access olk_domfl_and2 | lab2 olk_domfl_and2: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 2 of 4 signal pins without an on-track point (A, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
+| access olk_dom_buf_nk | lab1 olk_dom_buf_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 2 of 3 signal pins without an on-track point (A, CLK) | `python -m olkeep.access --report` | the router's access pads (olkeep/pins.py) find no track crossing by this pin that keeps M1.b to the other nets' Metal1 in the routings the cell's work budget reaches at its proven width (issue 12) |
+| access olk_dom_and2_nk | lab1 olk_dom_and2_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 1 of 4 signal pins without an on-track point (CLK) | `python -m olkeep.access --report` | the router's access pads (olkeep/pins.py) find no track crossing by this pin that keeps M1.b to the other nets' Metal1 in the routings the cell's work budget reaches at its proven width (issue 12) |
+| access olk_dom_or2_nk | lab1 olk_dom_or2_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 1 of 4 signal pins without an on-track point (B) | `python -m olkeep.access --report` | the router's access pads (olkeep/pins.py) find no track crossing by this pin that keeps M1.b to the other nets' Metal1 in the routings the cell's work budget reaches at its proven width (issue 12) |
+| access olk_dom_or4_k | lab1 olk_dom_or4_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 1 of 6 signal pins without an on-track point (CLK) | `python -m olkeep.access --report` | the router's access pads (olkeep/pins.py) find no track crossing by this pin that keeps M1.b to the other nets' Metal1 in the routings the cell's work budget reaches at its proven width (issue 12) |
 | access olk_dr_mux2 | lab3 olk_dr_mux2: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 9 of 9 signal pins without an on-track point (A0, A0_N, A1, A1_N, CLK, S, S_N, X, X_N) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | blockage olk_dr_mux2 | lab3 olk_dr_mux2: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 17/19 tracks (89 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
 | access olk_c2mos_latch | lab4 olk_c2mos_latch: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (CLK, D, Q) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
