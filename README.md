@@ -22,7 +22,7 @@ router figures), `make sweep` (every corner and temperature). Everything built g
 
 `labs/<lab>/<cell>.cdl` (hand-written) -> `olkeep/cdl.py` -> `sizing.py` (the lab's sizing sheet)
 -> `place.py` (CP-SAT, proves the minimum width) -> `route.py` (z3, Metal1 grid with Via1/Metal2
-crossings) -> `draw.py` (klayout.db, frame from `frame.py`) -> `drc.py`/`check.py` (the kit's
+crossings; `pins.py` adds the block router's access pads to its model) -> `draw.py` (klayout.db, frame from `frame.py`) -> `drc.py`/`check.py` (the kit's
 `run_drc.py --no_density` on the cell alone and in every abutment, kit `run_lvs.py` against the CDL).
 `olkeep/kit.py` is the only module that knows the kit; `olkeep/template.py` holds every process
 constant, measured from the kit's own cells and re-measured by `tests/test_template.py`.
@@ -136,8 +136,11 @@ the graded cases.
 - Generator v2 (`place.py` in um with tight stacks and split gates, a model ladder ST/T/S/C each
   proven by CP-SAT; `geom.py` poly pads, jogs and bars; `route.py` a z3 router over poly and
   Metal1; `effort.py` one deterministic work budget per cell): lab 1 and lab 2 build Metal1 only
-  (lab 1: 96 sites in all, was 104), DRC and LVS clean in every arrangement; one Via1 landing pad
-  per pin where the rules leave room (11 of 60 lab 1/2 signal pins on the block router's tracks).
+  (lab 1: 96 sites in all, was 104), DRC and LVS clean in every arrangement. Pin access
+  (`pins.py`): the router chooses Via1 landing pads on the kit tech LEF's track crossings as part
+  of its z3 model (pins with a pad raised first, then pins with two; further placements at the
+  proven width tried while a pin has none): 55 of 60 lab 1/2 signal pins on track, 29 with two
+  (was 11; `reports/access.md`).
 - Cells v2 cannot route in labs 3-6 are built by generator v1 (`olkeep/v1/`, the slot placer and
   Metal2 router as before issue 12, behind `gen.py`): olk_dr_mux2 (one column wider than proven),
   the lab 4 latch and TSPC, olk_se10_dff (one column wider). olk_dr_xor2, olk_tgms_dff,
