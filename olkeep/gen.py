@@ -65,7 +65,8 @@ def _try_model(cell, model, route_timeout, effort, failed):
         if p is None:
             break
         if not route.poly_feasible(p, cell.pins, effort=effort):
-            failed.append((model, p.sites, "poly"))
+            if best is None:   # the record lists placements tried before the one built
+                failed.append((model, p.sites, "poly"))
             continue
         try:
             r = route.route(p, cell.pins, timeout_s=route_timeout, effort=effort)

@@ -10,9 +10,11 @@ centred on a track crossing inside the cell. In the router's model a pad
 - keeps M1.b from every Metal1 shape of any other net, the rails and other nets' pads;
 - leaves no notch and no neck: a shape of its own net it does not join so is at M1.b or
   farther, unless a third shape of the net, joined to the pad, fills the gap between them.
-The router's cost asks for one pad per pin (ACCESS_ONE) before two (ACCESS_TWO), both ahead
-of Metal1 economy; a pad costs one. Pads are soft: a placement that routes without them
-routes with the same verdict, so no cell gets wider for them.
+Pads are soft: no clause asks for one, so a placement routes or not as it did without them
+and no cell gets wider for them. Once the router has a first routing, Access.settle raises
+the number of pins with a pad, then with two, one bounded check at a time (route.ACCESS_RLIMIT,
+charged to the cell's work budget), and keeps each count reached; the router's cost then also
+charges a pin with no pad (ACCESS_ONE), with fewer than two (ACCESS_TWO), and each pad (one).
 """
 from functools import lru_cache
 
@@ -197,7 +199,7 @@ def score(routing, pins):
 
 def check(access, shapes):
     """Independent re-check on the drawn Metal1 ({net: [box]} without the pads): every pad
-    overlaps its net's Metal1 and keeps M1.b from other nets' Metal1 and pads."""
+    joins its net's Metal1 (along M1.a) and keeps M1.b from other nets' Metal1 and pads."""
     for n, pads in access.items():
         for box in pads:
             if not any(_joint(box, b) for b in shapes.get(n, [])):

@@ -160,6 +160,16 @@ router's first-failing-pin list a lower bound. At the earlier commit ca1cd37 (15
 stopped on 12 instances. In a tree with gen-v2 merged, `python -m olkeep.block --variant
 reach` repeats this.
 
+With the router's access pads (olkeep/pins.py, branch pins: lab 1/2 cells with 55 of 60 signal
+pins on the kit LEF tracks, `python -m olkeep.access --report`), the same reach probe
+(`.venv/bin/python -m olkeep.block --variant reach`, 141.8 s wall): synth 4.7 s, floorplan
+5.9 s, place 10.9 s, cts 4.3 s, global route stops at pin access (40.4 s) on 12 of the 23
+lab-cell instances, 2 of them lab 1/2 cells: `olk_dom_or2_nk` B (cmpl) and `olk_dom_or4_k` CLK
+(or_a), the two pins the access measure lists for them in UNMET.md; 19 of the 21 lab 1/2
+instances are reached (`olk_dom_and2_nk` CLK and `olk_dom_buf_nk` A/CLK too, off the
+measure's tracks). The other 10 are the v1 cells as before: `olk_dr_mux2` X (3),
+`olk_se10_dff` Q (4), `olk_tspc_dff` Q (2), `olk_c2mos_latch` Q. Placed-block DRC 0 (60.9 s).
+
 Preview of the lab-cell variant itself (`.venv/bin/python -m olkeep.block --variant olkeep`
 with the views helper's not yet committed lib/olkeep.v, olkeep_typ.lib and olkeep_slow.lib
 copied into lib/ for the run, then removed; main's LEF): 55 instances, 17 of 22 lab cells;

@@ -6,64 +6,64 @@ Models (olkeep/place.py, reports/placement.md): ST split gates + tight stacks, T
 
 ## lab1
 
-Stage wall times: build 57.9 s, one kit DRC run for all cells in all arrangements 185.2 s, DRC+LVS stage 222.5 s. Kit static neighbours (sites): sg13g2_and2_1 5, sg13g2_or4_1 8.
+Stage wall times: build 4.0 s, one kit DRC run for all cells in all arrangements 20.3 s, DRC+LVS stage 27.7 s. Kit static neighbours (sites): sg13g2_and2_1 5, sg13g2_or4_1 8.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_dom_buf_k | 7 | T | 7 | ST 6: poly test x3 | 0.602 | 18.67 | 8.0 | 17.59 | 0 | clean | match |
-| olk_dom_buf_nk | 5 | ST | 5 | - | 0.168 | 8.13 | 3.92 | 8.39 | 0 | clean | match |
-| olk_dom_and2_k | 8 | T | 8 | ST 6: poly test x3 | 2.809 | 15.78 | 5.49 | 15.35 | 0 | clean | match |
-| olk_dom_and2_nk | 6 | T | 6 | ST 5: poly test x2 | 0.436 | 11.36 | 4.85 | 10.96 | 0 | clean | match |
-| olk_dom_and3_k | 9 | T | 9 | ST 6: poly test x3 | 21.738 | 17.09 | 9.2 | 21.05 | 0 | clean | match |
-| olk_dom_and3_nk | 7 | T | 7 | ST 6: poly test x3 | 1.28 | 48.22 | 10.14 | 23.97 | 0 | clean | match |
-| olk_dom_or2_k | 9 | C | 9 | ST 6: poly test x3; T 8: router: no routing x1; S 7: poly test x3 | 9.664 | 49.05 | 13.34 | 39.8 | 0 | clean | match |
-| olk_dom_or2_nk | 7 | C | 7 | ST 6: router: no routing x1; T 6: router: no routing x1; S 6: poly test x3 | 0.773 | 18.11 | 18.37 | 36.33 | 0 | clean | match |
-| olk_dom_or4_k | 11 | C | 11 | ST 8: poly test x3; T 10: poly test x1; T 10: router: no routing x1; S 8: poly test x3 | 18.574 | 46.64 | 39.22 | 74.54 | 0 | clean | match |
-| olk_dom_or4_nk | 9 | T | 9 | ST 8: poly test x3 | 11.685 | 24.54 | 9.31 | 20.84 | 0 | clean | match |
-| olk_dom_ao22_k | 10 | T | 10 | ST 7: poly test x3 | 37.14 | 43.61 | 18.3 | 36.97 | 0 | clean | match |
-| olk_dom_ao22_nk | 8 | T | 8 | ST 7: poly test x3 | 6.164 | 27.3 | 6.24 | 14.73 | 0 | clean | match |
+| olk_dom_buf_k | 7 | T | 7 | ST 6: poly test x3 | 16.23 | 22.82 | 22.45 | 40.04 | 0 | clean | match |
+| olk_dom_buf_nk | 5 | ST | 5 | - | 0.155 | 8.57 | 8.01 | 15.8 | 0 | clean | match |
+| olk_dom_and2_k | 8 | T | 8 | ST 6: poly test x3 | 2.118 | 8.19 | 6.36 | 12.69 | 0 | clean | match |
+| olk_dom_and2_nk | 6 | T | 6 | ST 5: poly test x2 | 35.299 | 14.11 | 42.0 | 50.25 | 0 | clean | match |
+| olk_dom_and3_k | 9 | T | 9 | ST 6: poly test x3 | 6.842 | 10.36 | 10.86 | 19.58 | 0 | clean | match |
+| olk_dom_and3_nk | 7 | T | 7 | ST 6: poly test x3 | 0.415 | 32.94 | 27.07 | 34.93 | 0 | clean | match |
+| olk_dom_or2_k | 9 | C | 9 | ST 6: poly test x3; T 8: router: no routing x1; S 7: poly test x3 | 2.987 | 20.27 | 24.93 | 47.94 | 0 | clean | match |
+| olk_dom_or2_nk | 7 | C | 7 | ST 6: router: no routing x1; T 6: router: no routing x1; S 6: poly test x3 | 10.151 | 20.25 | 42.0 | 68.75 | 0 | clean | match |
+| olk_dom_or4_k | 11 | C | 11 | ST 8: poly test x3; T 10: poly test x1; T 10: router: no routing x1; S 8: poly test x3 | 4.917 | 16.87 | 42.0 | 76.17 | 0 | clean | match |
+| olk_dom_or4_nk | 9 | T | 9 | ST 8: poly test x3 | 4.309 | 21.83 | 18.66 | 29.73 | 0 | clean | match |
+| olk_dom_ao22_k | 10 | T | 10 | ST 7: poly test x3 | 12.59 | 16.9 | 17.75 | 32.02 | 0 | clean | match |
+| olk_dom_ao22_nk | 8 | T | 8 | ST 7: poly test x3 | 1.956 | 11.73 | 7.99 | 17.06 | 0 | clean | match |
 
 ## lab2
 
-Stage wall times: build 4.9 s, one kit DRC run for all cells in all arrangements 22.1 s, DRC+LVS stage 22.2 s. Kit static neighbours (sites): -.
+Stage wall times: build 1.3 s, one kit DRC run for all cells in all arrangements 8.4 s, DRC+LVS stage 8.4 s. Kit static neighbours (sites): -.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_domfl_and2 | 8 | T | 8 | ST 6: poly test x3 | 5.661 | 39.15 | 9.68 | 25.42 | 0 | clean | match |
+| olk_domfl_and2 | 8 | T | 8 | ST 6: poly test x3 | 2.238 | 11.08 | 6.59 | 15.52 | 0 | clean | match |
 
 ## lab3
 
-Stage wall times: build 2.6 s, one kit DRC run for all cells in all arrangements 17.2 s, DRC+LVS stage 17.3 s. Kit static neighbours (sites): sg13g2_xor2_1 8, sg13g2_mux2_1 10.
+Stage wall times: build 1.6 s, one kit DRC run for all cells in all arrangements 8.9 s, DRC+LVS stage 8.9 s. Kit static neighbours (sites): sg13g2_xor2_1 8, sg13g2_mux2_1 10.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_dr_xor2 | - | - | - | not built: RouteError: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits for nets ['A', 'A_N', 'B', 'B_N', 'CLK', 'VDD', 'VSS', 'X', 'X_N', 'dyn', 'dyn_n', 'foot', 'nb', 'nbn'] | | | | 132.95 | | | |
-| olk_dr_mux2 | 18 | v1 | 16 | - | 29.954 | 107.27 | 36.64 | 115.22 | 6 | clean | match |
+| olk_dr_xor2 | - | - | - | not built: RouteError: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits for nets ['A', 'A_N', 'B', 'B_N', 'CLK', 'VDD', 'VSS', 'X', 'X_N', 'dyn', 'dyn_n', 'foot', 'nb', 'nbn'] | | | | 90.6 | | | |
+| olk_dr_mux2 | 18 | v1 | 16 | - | 7.586 | 25.45 | 36.64 | 77.56 | 6 | clean | match |
 
 ## lab4
 
-Stage wall times: build 2.6 s, one kit DRC run for all cells in all arrangements 17.9 s, DRC+LVS stage 18.0 s. Kit static neighbours (sites): sg13g2_dlhq_1 (latch), sg13g2_dfrbp_1 29.
+Stage wall times: build 1.6 s, one kit DRC run for all cells in all arrangements 9.6 s, DRC+LVS stage 9.6 s. Kit static neighbours (sites): sg13g2_dlhq_1 (latch), sg13g2_dfrbp_1 29.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_c2mos_latch | 7 | v1 | 7 | - | 0.118 | 65.22 | 9.32 | 37.05 | 3 | clean | match |
-| olk_tspc_dff | 9 | v1 | 9 | - | 0.382 | 75.79 | 10.17 | 43.52 | 4 | clean | match |
+| olk_c2mos_latch | 7 | v1 | 7 | - | 0.033 | 4.75 | 5.0 | 19.41 | 3 | clean | match |
+| olk_tspc_dff | 9 | v1 | 9 | - | 0.129 | 8.92 | 7.09 | 23.05 | 4 | clean | match |
 
 ## lab5
 
-Stage wall times: build 3.7 s, one kit DRC run for all cells in all arrangements 16.1 s, DRC+LVS stage 16.2 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
+Stage wall times: build 2.1 s, one kit DRC run for all cells in all arrangements 8.0 s, DRC+LVS stage 8.0 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_tgms_dff | - | - | - | not built: RouteError: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 's1', 's3'] | | | | 97.19 | | | |
-| olk_se10_dff | 10 | v1 | 9 | - | 1.985 | 35.91 | 25.27 | 75.16 | 5 | clean | match |
-| olk_lp16_dff | - | - | - | not built: RouteError: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 's1', 'sa'] | | | | 102.3 | | | |
-| olk_ppi18_dff | - | - | - | not built: RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 'mp', 's1', 's3'] | | | | 112.22 | | | |
+| olk_tgms_dff | - | - | - | not built: RouteError: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 's1', 's3'] | | | | 55.98 | | | |
+| olk_se10_dff | 10 | v1 | 9 | - | 0.507 | 9.88 | 23.5 | 49.56 | 6 | clean | match |
+| olk_lp16_dff | - | - | - | not built: RouteError: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 's1', 'sa'] | | | | 58.74 | | | |
+| olk_ppi18_dff | - | - | - | not built: RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 'mp', 's1', 's3'] | | | | 68.31 | | | |
 
 ## lab6
 
-Stage wall times: build 2.2 s, one kit DRC run for all cells in all arrangements 0 s, DRC+LVS stage 0.0 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
+Stage wall times: build 1.2 s, one kit DRC run for all cells in all arrangements 0 s, DRC+LVS stage 0.0 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_crsa_dff | - | - | - | not built: RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', 'SLEEP', 'VDD', 'VSS', 'rn', 'sn', 'vv', 'x', 'y', 'z'] | | | | 121.24 | | | |
+| olk_crsa_dff | - | - | - | not built: RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', 'SLEEP', 'VDD', 'VSS', 'rn', 'sn', 'vv', 'x', 'y', 'z'] | | | | 82.93 | | | |
