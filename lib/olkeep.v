@@ -12,10 +12,10 @@ module olk_c2mos_latch (Q, CLK, D);
   specify
     (posedge CLK => (Q +: D)) = (175, 202);
     (D => Q) = (186, 198);
-    $setuphold(negedge CLK, negedge D, 0, -46);  // hold_falling fall
-    $setuphold(negedge CLK, posedge D, 0, -46);  // hold_falling rise
-    $setuphold(negedge CLK, negedge D, 80, 0);  // setup_falling fall
-    $setuphold(negedge CLK, posedge D, 80, 0);  // setup_falling rise
+    $setuphold(negedge CLK, negedge D, 0, -49);  // hold_falling fall
+    $setuphold(negedge CLK, posedge D, 0, -49);  // hold_falling rise
+    $setuphold(negedge CLK, negedge D, 79, 0);  // setup_falling fall
+    $setuphold(negedge CLK, posedge D, 79, 0);  // setup_falling rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
   endspecify
@@ -33,15 +33,15 @@ module olk_dom_and2_k (X, A, B, CLK);
     else if (A & B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (177, 232);
-    $setuphold(negedge CLK, posedge A, 0, -112);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 176);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -138, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A, -3, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge B, 0, -118);  // hold_falling rise
-    $setuphold(posedge CLK, negedge B, 0, 170);  // hold_rising fall
-    $setuphold(posedge CLK, negedge B, -125, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge B, -3, 0);  // setup_rising rise
+    (CLK => X) = (141, 343);
+    $setuphold(negedge CLK, posedge A, 0, -80);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A, 0, 157);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -118, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge A, 16, 0);  // setup_rising rise
+    $setuphold(negedge CLK, posedge B, 0, -86);  // hold_falling rise
+    $setuphold(posedge CLK, negedge B, 0, 150);  // hold_rising fall
+    $setuphold(posedge CLK, negedge B, -106, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge B, 22, 0);  // setup_rising rise
   endspecify
 endmodule
 `endcelldefine
@@ -81,18 +81,18 @@ module olk_dom_and3_k (X, A, B, C, CLK);
     else if (A & B & C) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (216, 242);
+    (CLK => X) = (210, 301);
     $setuphold(negedge CLK, posedge A, 0, -118);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 208);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -170, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge A, 0, 202);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -163, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, -16, 0);  // setup_rising rise
     $setuphold(negedge CLK, posedge B, 0, -131);  // hold_falling rise
-    $setuphold(posedge CLK, negedge B, 0, 202);  // hold_rising fall
-    $setuphold(posedge CLK, negedge B, -157, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge B, 0, 195);  // hold_rising fall
+    $setuphold(posedge CLK, negedge B, -150, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge B, -3, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge C, 0, -144);  // hold_falling rise
+    $setuphold(negedge CLK, posedge C, 0, -138);  // hold_falling rise
     $setuphold(posedge CLK, negedge C, 0, 189);  // hold_rising fall
-    $setuphold(posedge CLK, negedge C, -144, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge C, -138, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge C, -10, 0);  // setup_rising rise
   endspecify
 endmodule
@@ -185,11 +185,11 @@ module olk_dom_buf_k (X, A, CLK);
     else if (A) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (145, 220);
-    $setuphold(negedge CLK, posedge A, 0, -99);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 150);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -112, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A, 10, 0);  // setup_rising rise
+    (CLK => X) = (108, 327);
+    $setuphold(negedge CLK, posedge A, 0, -74);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A, 0, 131);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -93, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge A, 29, 0);  // setup_rising rise
   endspecify
 endmodule
 `endcelldefine
@@ -205,11 +205,11 @@ module olk_dom_buf_nk (X, A, CLK);
     else if (A) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (132, 217);
-    $setuphold(negedge CLK, posedge A, 0, -86);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A, 0, 131);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -80, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A, 10, 0);  // setup_rising rise
+    (CLK => X) = (108, 310);
+    $setuphold(negedge CLK, posedge A, 0, -67);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A, 0, 125);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A, -74, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge A, 22, 0);  // setup_rising rise
   endspecify
 endmodule
 `endcelldefine
@@ -310,7 +310,7 @@ module olk_domfl_and2 (X, A, B, CLKD);
     (CLKD => X) = (145, 213);
     $setuphold(posedge CLKD, posedge A, 0, -138);  // hold_rising rise
     $setuphold(negedge CLKD, negedge A, -86, 0);  // setup_falling fall
-    $setuphold(posedge CLKD, posedge B, 0, -125);  // hold_rising rise
+    $setuphold(posedge CLKD, posedge B, 0, -131);  // hold_rising rise
     $setuphold(negedge CLKD, negedge B, -93, 0);  // setup_falling fall
   endspecify
 endmodule
@@ -356,12 +356,12 @@ module olk_se10_dff (Q, Q_N, CLK, CLK_N, D);
   assign Q = q;
   assign Q_N = ~q;
   specify
-    (posedge CLK => (Q +: D)) = (409, 843);
+    (posedge CLK => (Q +: D)) = (409, 842);
     (posedge CLK => (Q_N -: D)) = (1259, 617);
     $setuphold(posedge CLK, negedge D, 0, 140);  // hold_rising fall
     $setuphold(posedge CLK, posedge D, 0, 140);  // hold_rising rise
-    $setuphold(posedge CLK, negedge D, 744, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge D, 744, 0);  // setup_rising rise
+    $setuphold(posedge CLK, negedge D, 745, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge D, 745, 0);  // setup_rising rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
     // $width(posedge CLK_N, 1256);  min_pulse_width_high
@@ -382,8 +382,8 @@ module olk_tspc_dff (Q, CLK, D);
     (posedge CLK => (Q +: D)) = (173, 218);
     $setuphold(posedge CLK, negedge D, 0, 47);  // hold_rising fall
     $setuphold(posedge CLK, posedge D, 0, 47);  // hold_rising rise
-    $setuphold(posedge CLK, negedge D, 77, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge D, 77, 0);  // setup_rising rise
+    $setuphold(posedge CLK, negedge D, 74, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge D, 74, 0);  // setup_rising rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
   endspecify

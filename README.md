@@ -70,8 +70,11 @@ never committed: `make stubs`.
 tech LEF, kit cells alongside: `python -m olkeep.access --report`; one GDS:
 `python -m olkeep.access <gds> [cell...]`) and `pictures/<lab>.png` (each lab's cells beside
 their kit neighbours, same scale: `python -m olkeep.pictures <lab>`).
-`bench-timestep.md` says how the extracted bench's time-step cap and its 1e15 ohm node shunt
-move the hold figures (`python -m olkeep.bench.timestep`).
+`bench-timestep.md` says how the extracted bench's time-step caps and its 1e15 ohm node shunt
+move its figures: a session is two ngspice decks, edges (delays, energy, setup, pin charge, 10 ps
+cap) and hold (the long decays, stop/1000) (`python -m olkeep.bench.timestep`).
+`sizing_lab1.md` is the sizing method's record (labs/lab1/README.md: logical effort, sweeps,
+the width each sheet costs on generator v2; `python -m olkeep.sizing_method lab1 --report`).
 
 `shared/` holds the reference documents (the mission, the seed paper, the measured notes),
 copied byte for byte by `make shared` (`tools/copy_shared.sh`), with `shared/INDEX.md`.
@@ -95,12 +98,17 @@ Every reference cell that builds gets its views from whatever `olkeep.build` dre
   typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, names/voltages/temperatures and the 7 x 7
   indices read from the kit's Liberty) and `lib/olkeep.v` (functional models with specify from
   the typ Liberty). Characterized on the klayout-pex netlists, one ngspice session per cell and
-  corner holding every table point; stimulus edges shaped like the kit's own characterization
-  driver. Domino cells: CLK rising_edge (evaluate) and falling_edge (precharge) arcs, data
+  corner, each table point its own transient run in it (`olkeep/views/runs.py`: the circuit is
+  loaded once and altered per point, each run on its own time grid); stimulus edges shaped like
+  the kit's own characterization driver. Domino cells: CLK rising_edge (evaluate) and falling_edge (precharge) arcs, data
   setup/hold to CLK; flip-flops/latches: ff/latch groups. The model is stated in
   `olkeep/views/liberty.py`. Results are cached by extracted netlist + deck; the committed
   cache `lib/char-cache/` lets a fresh clone regenerate the committed files without ngspice
-  while its netlists are unchanged. `reports/characterization.md`: what each Liberty offers.
+  while its netlists are unchanged (the key ignores the order in which kpex lists a subckt's
+  ports, which changes from run to run on one layout). `reports/characterization.md`: what
+  each Liberty offers, the wall times, and how far the numerics move the tables
+  (`python -m olkeep.views liberty --reference`: a 2 ps / reltol 1e-5 run; `python -m
+  olkeep.views.libdiff OLD.lib NEW.lib` compares two Liberty files table by table).
 - `make liberty-check` -> `reports/liberty-vs-kit.md`: the same characterizer on the kit's
   inv_1, and2_1, or4_1, dfrbp_1 against the kit's typ Liberty at every table point.
 - `make bench-char`: characterization wall time per corner (cache ignored), and whether the
@@ -136,11 +144,11 @@ the graded cases.
 - Generator v2 (`place.py` in um with tight stacks and split gates, a model ladder ST/T/S/C each
   proven by CP-SAT; `geom.py` poly pads, jogs and bars; `route.py` a z3 router over poly and
   Metal1; `effort.py` one deterministic work budget per cell): lab 1 and lab 2 build Metal1 only
-  (lab 1: 96 sites in all, was 104), DRC and LVS clean in every arrangement. Pin access
-  (`pins.py`): the router chooses Via1 landing pads on the kit tech LEF's track crossings as part
-  of its z3 model (pins with a pad raised first, then pins with two; further placements at the
-  proven width tried while a pin has none): 55 of 60 lab 1/2 signal pins on track, 29 with two
-  (was 11; `reports/access.md`).
+  (lab 1: 105 sites in all: 96 before issue 14's sizing widened buf_k, buf_nk and and2_k), DRC
+  and LVS clean in every arrangement. Pin access (`pins.py`): the router chooses Via1 landing pads
+  on the kit tech LEF's track crossings as part of its z3 model (pins with a pad raised first, then
+  pins with two; further placements at the proven width tried while a pin has none); figures in
+  `reports/access.md`.
 - Cells v2 cannot route in labs 3-6 are built by generator v1 (`olkeep/v1/`, the slot placer and
   Metal2 router as before issue 12, behind `gen.py`): olk_dr_mux2 (one column wider than proven),
   the lab 4 latch and TSPC, olk_se10_dff (one column wider). olk_dr_xor2, olk_tgms_dff,
@@ -150,9 +158,9 @@ the graded cases.
   `lib/olkeep.v` with specify; Verilog == ngspice (`python -m olkeep.views.vcheck --report`) and the
   grader row `verilog_match`; the characterizer on kit cells against the kit's Liberty
   (`make liberty-check`, `reports/liberty-vs-kit.md`).
-  `lib/olkeep_typ.lib`, the LEF and `lib/olkeep.v` are regenerated on generator v2's layouts;
-  `lib/olkeep_slow.lib` and `_fast.lib` (and their caches) are still those of the generator v1
-  layouts of the same cells: `make liberty` regenerates them (about 18 min per corner).
+  `lib/olkeep_{typ,slow,fast}.lib`, their caches, the LEF and `lib/olkeep.v` are regenerated on
+  generator v2's layouts (`make bench-char`: 10.0 min for the three corners, 3 sessions at a time on the
+  shared machine; reports/characterization.md).
 - Block (`olkeep/block/`, `make block`): the domino comparator through ORFS; the kit-only control
   design routes with DRC 0 and LVS match; with our cells global route stops on pins the router
   cannot reach (`reports/block.md` lists them).

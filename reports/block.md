@@ -160,8 +160,8 @@ router's first-failing-pin list a lower bound. At the earlier commit ca1cd37 (15
 stopped on 12 instances. In a tree with gen-v2 merged, `python -m olkeep.block --variant
 reach` repeats this.
 
-With the router's access pads (olkeep/pins.py, branch pins: lab 1/2 cells with 55 of 60 signal
-pins on the kit LEF tracks, `python -m olkeep.access --report`), the same reach probe
+With the router's access pads (olkeep/pins.py, branch pins at 73cc2a0, on the lab 1 sheets before
+issue 14's resizing: 55 of 60 lab 1/2 signal pins on the kit LEF tracks), the same reach probe
 (`.venv/bin/python -m olkeep.block --variant reach`, 141.8 s wall): synth 4.7 s, floorplan
 5.9 s, place 10.9 s, cts 4.3 s, global route stops at pin access (40.4 s) on 12 of the 23
 lab-cell instances, 2 of them lab 1/2 cells: `olk_dom_or2_nk` B (cmpl) and `olk_dom_or4_k` CLK
