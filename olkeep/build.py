@@ -20,7 +20,7 @@ from .gen import BUILD, generate
 from .place import WallClockError
 
 CELLS = BUILD / "cells"
-GENERATOR = ("cdl.py", "sizing.py", "netlist.py", "effort.py", "place.py", "geom.py", "route.py", "draw.py",
+GENERATOR = ("cdl.py", "sizing.py", "netlist.py", "effort.py", "place.py", "geom.py", "route.py", "route_m2.py", "draw.py",
              "frame.py", "template.py", "gen.py", "v1/place.py", "v1/route.py", "v1/draw.py")
 
 

@@ -26,9 +26,10 @@ MODELS_NOTE = ("Models (olkeep/place.py, reports/placement.md): ST split gates +
                "stacks, S split gates, C one gate net per column, all nodes contacted. A cell is built "
                "from the richest model whose proven-minimum placements route; 'proven optimum' is "
                "that model's; a model whose proof its deterministic budget leaves UNKNOWN is refused, never "
-               "claimed optimal. v2 routes Metal1 only (no Via1, no Metal2). Model v1 is the old slot "
-               "generator (olkeep/v1, Metal1 + Metal2), used for cells of labs 3-6 that v2 cannot "
-               "build, at v1's proven optimum (widened by gate columns only where that does not route). "
+               "claimed optimal. v2 routes poly and Metal1; in labs 3-6 a placement Metal1 alone does not "
+               "route gets a second try with short vertical Metal2 wires (olkeep/route_m2.py). Model v1 "
+               "is the old slot generator (olkeep/v1, Metal1 + Metal2), used for cells of labs 3-6 that v2 "
+               "cannot build, at v1's proven optimum (widened by gate columns only where that does not route). "
                "Every build is bounded by a work budget (olkeep/effort.py; `effort` = units used, "
                "about CPU seconds), `cpu s` is the measured CPU time of the cell's build process.")
 

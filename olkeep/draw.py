@@ -36,7 +36,12 @@ def _metal(cell, layout, r: Routing, pins, width):
         y = T.M1_ROWS[ri]
         m1(r.nodes[(xa, ri)], xa, y - T.M1_PAD_H / 2, xb, y + T.M1_PAD_H / 2)
     for (x, ri) in r.vedges:
-        m1(r.nodes[(x, ri)], x - T.M1_W / 2, T.M1_ROWS[ri], x + T.M1_W / 2, T.M1_ROWS[ri + 1])
+        # beside a via the strip is as wide as the via pad: no M1.b notch between them
+        w = max(r.wide.get((x, ri), 0.0), T.M1_W)
+        m1(r.nodes[(x, ri)], x - w / 2, T.M1_ROWS[ri], x + w / 2, T.M1_ROWS[ri + 1])
+    for (x, ri, y) in r.anchors:   # a via on a node: 0.29 x 0.21; on a strip: inside it
+        w, h = T.V1_M1_PAD if y in T.M1_ROWS else T.V1_M1_PAD_V
+        m1(r.nodes[(x, ri)], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
     for x, side in r.rail_edges:
         if side == "bottom":
             m1(r.nodes[(x, 0)], x - T.M1_W / 2, 0, x + T.M1_W / 2, T.M1_ROWS[0])
@@ -137,6 +142,16 @@ def _pin_piece(boxes, r, net):
                default=[])
 
 
+def _metal2(cell, layout, r: Routing):
+    """Via1 cuts, and per Metal2 track one wire from its lowest to its highest via, the
+    via's Metal2 endcap (V1_M2_PAD) at both ends (route_m2.py)."""
+    for (x, y) in r.vias:
+        _centred(cell, layout, "Via1", x, y, T.V1, T.V1)
+    w, h = T.V1_M2_PAD
+    for x, (_, lo, hi) in r.m2.items():
+        _box(cell, layout, "Metal2", x - w / 2, lo - h / 2, x + w / 2, hi + h / 2)
+
+
 def draw(p: Placement, r: Routing, pins, out_gds: Path):
     """Write the cell to out_gds with top cell p.cell."""
     g: Geometry = r.geom
@@ -159,6 +174,7 @@ def draw(p: Placement, r: Routing, pins, out_gds: Path):
             _centred(cell, layout, "Cont", x, T.M1_ROWS[ri], T.CNT, T.CNT)
     signal_pins = [q for q in pins if q not in T.RAIL_NETS.values()]
     _metal(cell, layout, r, signal_pins, p.sites * T.SITE)
+    _metal2(cell, layout, r)
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_gds))

@@ -3,7 +3,7 @@ import argparse
 import time
 from pathlib import Path
 
-from . import draw, place, route, template
+from . import draw, place, route, route_m2, template
 from .cdl import parse_cdl
 from .effort import Effort, EffortSpent
 from .sizing import apply_sizing
@@ -14,14 +14,15 @@ BUILD = Path(__file__).resolve().parent.parent / "build"
 PATTERNS = 3      # placements (distinct gate patterns) tried per model at its proven width
 # One work budget per cell (olkeep/effort.py units: a CP-SAT deterministic second or 5M z3
 # resource units; 1-2.8 CPU s each on the shared 8-core machine, see reports/bench-gen.md).
-# CELL_UNITS bounds a cell's build, with the same verdict on any machine. In labs with the
-# v1 fallback, V1_UNITS of it are kept for v1 (olk_dr_mux2 needs 36.6 there) and v2's model
-# ladder gets the rest; lab 1/2 cells give v2 all of it.
+# CELL_UNITS bounds v2's build of a cell, with the same verdict on any machine, in every lab:
+# its Metal2 stage (labs 3-6) needs what a lab 1/2 cell gets (olk_c2mos_latch: 22 units).
+# A cell v2 refuses in labs 3-6 goes to v1 with V1_UNITS of its own, as before the Metal2
+# stage (olk_dr_mux2 needs 36.6 there), until v1 is retired.
 CELL_UNITS = 42.0
 V1_UNITS = 37.0
 
 
-def place_and_route(cell, route_timeout, ladder=place.LADDER, effort=None):
+def place_and_route(cell, route_timeout, ladder=place.LADDER, effort=None, metal2=False):
     """Placement models richest first (place.LADDER). In each, placements at the model's
     proven-minimum width are tried in the placer's order: a quick poly test first, then the
     full router on the first that passes it. A model is refused (and the next one tried) when
@@ -32,7 +33,7 @@ def place_and_route(cell, route_timeout, ladder=place.LADDER, effort=None):
     failed, t0 = [], time.time()
     for model in ladder:
         try:
-            got = _try_model(cell, model, route_timeout, effort, failed)
+            got = _try_model(cell, model, route_timeout, effort, failed, metal2)
         except (place.ProofUnknown, EffortSpent) as e:
             failed.append((model, None, str(e).split(": ", 1)[-1][:120]))
             got = None
@@ -48,20 +49,28 @@ def place_and_route(cell, route_timeout, ladder=place.LADDER, effort=None):
                            f"{effort.total:g} units): {failed}")
 
 
-def _try_model(cell, model, route_timeout, effort, failed):
-    """(placement, routing) in one model, or None after recording why it was refused."""
+def _try_model(cell, model, route_timeout, effort, failed, metal2=False):
+    """(placement, routing) in one model, or None after recording why it was refused.
+    Metal1 (and poly) first; with metal2, the same placement then with Metal2 (route_m2)."""
     for p in place.placements(cell, model, PATTERNS, effort):
         if not route.poly_feasible(p, cell.pins, effort=effort):
             failed.append((model, p.sites, "poly"))
             continue
-        try:
-            return p, route.route(p, cell.pins, timeout_s=route_timeout, effort=effort)
-        except route.RouteError as e:
-            failed.append((model, p.sites, str(e)[:120]))
-            return None
+        stages = STAGES_M2 if metal2 else ((route.route, route.TRIES),)
+        for fn, tries in stages:
+            try:
+                return p, fn(p, cell.pins, timeout_s=route_timeout, tries=tries, effort=effort)
+            except route.RouteError as e:
+                failed.append((model, p.sites, ("metal2: " if fn is not route.route else "") + str(e)[:120]))
+        return None
     return None
 
 
+# Where Metal2 is allowed, Metal1 alone is tried first on a shorter leash (one try of
+# M1_FIRST units): labs 3-6 cells seldom route without Metal2, and the Metal2 stage needs
+# the rest of the cell's budget.
+M1_FIRST = ((10, 25_000_000),)
+STAGES_M2 = ((route.route, M1_FIRST), (route_m2.route, ((10, 100_000_000), (18, 40_000_000))))
 METAL1_ONLY_LABS = ("lab1", "lab2")   # never built with Metal2 (issue 12): no v1 fallback
 V1_WIDEN = (0, 1, 2)
 
@@ -95,15 +104,16 @@ def generate(cdl_path, sizing_path, out_dir=BUILD / "cells", route_timeout=route
     cell = parse_cdl(cdl_path)
     apply_sizing(cell, sizing_path)
     out = Path(out_dir) / f"{cell.name}.gds"
-    fallback = Path(cdl_path).resolve().parent.name not in METAL1_ONLY_LABS
-    v2 = Effort(CELL_UNITS - V1_UNITS * fallback)
+    metal2 = Path(cdl_path).resolve().parent.name not in METAL1_ONLY_LABS
+    v2 = Effort(CELL_UNITS)
     try:
-        p, r = place_and_route(cell, route_timeout, effort=v2)
+        p, r = place_and_route(cell, route_timeout, effort=v2, metal2=metal2)
     except route.RouteError as e:
-        if not fallback:
+        if not metal2:
             raise
         from .v1 import draw as d1
-        p, r = v1_place_and_route(cell, route_timeout, Effort(CELL_UNITS - v2.used))
+        route_m2.fresh_z3()   # v1's search must not depend on what v2 tried before it
+        p, r = v1_place_and_route(cell, route_timeout, Effort(V1_UNITS))
         r.stats["v2_error"] = str(e)[:200]
         return cell, p, r, d1.draw(p, r, cell.pins, out)
     p.min_sites = p.sites - p.extra

@@ -62,15 +62,20 @@ class Routing:
     pads: list                  # geom.Cand chosen: contact pads and poly bars
     contacts: dict              # (row, k) -> (x, [row indices])
     seconds: float = 0.0
-    metal2: int = 0
-    vias: set = field(default_factory=set)
+    metal2: int = 0             # Metal2 wires (olkeep/route_m2.py)
+    vias: set = field(default_factory=set)      # {(x, y)}: Via1 centres
+    m2: dict = field(default_factory=dict)      # track x -> (net, lowest via y, highest via y)
+    wide: dict = field(default_factory=dict)    # (x, r) -> width of a strip widened for a via
+    anchors: list = field(default_factory=list)  # [(x, r, y)]: each via's Metal1 node and y
     stats: dict = field(default_factory=dict)
     geom: object = None         # the geom.Geometry routed
 
 
-def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES, effort=None) -> Routing:
+def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES, effort=None,
+          grid_cls=None) -> Routing:
     """Every z3 check is bounded by its resource count, charged to `effort` (the cell's
-    work budget): a try left undecided when the budget is spent is a refusal (RouteError)."""
+    work budget): a try left undecided when the budget is spent is a refusal (RouteError).
+    grid_cls: the routing model (_Grid, Metal1 only, unless a caller brings a richer one)."""
     t0 = time.time()
     effort = effort or unlimited()
     try:
@@ -86,7 +91,7 @@ def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES, effo
             raise RouteError(f"pin {q} touches no device")
     for i, (steps, rlimit) in enumerate(tries):
         s = z3.SolverFor("QF_FD")
-        grid = _Grid(g, set(pins))
+        grid = (grid_cls or _Grid)(g, set(pins))
         grid.build(s, steps)
         try:
             m, stats = _descend(s, grid.cost, placement.cell, grid.nets,
@@ -97,7 +102,7 @@ def route(placement: Placement, pins, timeout_s=WALL_SAFETY_S, tries=TRIES, effo
                 raise
     stats["steps"] = steps
     out = grid.read(m, placement.cell, time.time() - t0, stats)
-    check(g, out, grid.nets)
+    check(g, out, grid.nets, grid.extra_links(out))
     out.geom = g
     return out
 
@@ -326,6 +331,7 @@ class _Grid:
                 if g.parts[c.part].net == n:
                     other = ("g", c.other, 0) if c.x is None else ("1", c.x, c.row)
                     link(("g", c.part, 0), other, self.pad[c.id])
+            self._more_links(n, link)
             root = {a: F for a in nodes}
             if n in self.rails:
                 d, r0 = (self.rb, 0) if self.rails[n] == "bottom" else (self.rt, R - 1)
@@ -351,6 +357,13 @@ class _Grid:
                 prev = cur
             for a in nodes:
                 s.add(_implies(occ[a], prev[a]))
+
+    def _more_links(self, n, link):
+        """Joins of net n beyond Metal1, contacts and poly (none here: see route_m2)."""
+
+    def extra_links(self, routing):
+        """Node pairs joined beyond Metal1, contacts and poly, for check() (none here)."""
+        return ()
 
     def read(self, m, cell, seconds, stats):
         def true(b):
@@ -411,9 +424,10 @@ def _descend(s, cost, cell, nets, timeout_s, rlimit, effort):
     return best, stats
 
 
-def check(g, routing, nets):
+def check(g, routing, nets, extra=()):
     """Independent re-check: joins and strips within one net, every net one piece over
-    Metal1, contacts (through Activ), gate poly and its rail."""
+    Metal1, contacts (through Activ), gate poly and its rail; `extra`: node pairs ((x, r),
+    (x, r')) joined another way (Via1 and Metal2), each within one net."""
     n = routing.nodes
     R = len(T.M1_ROWS)
     for va, vb in routing.joins:
@@ -445,6 +459,10 @@ def check(g, routing, nets):
         link(("g", c.part), ("g", c.other) if c.x is None else ("m1", c.x, c.row))
     for x, side in routing.rail_edges:
         link(("m1", x, 0 if side == "bottom" else R - 1), ("rail", side))
+    for va, vb in extra:
+        if va not in n or n.get(va) != n.get(vb):
+            raise RouteError(f"{routing.cell}: Metal2 join {va}-{vb} between nets")
+        link(("m1",) + va, ("m1",) + vb)
     for net in nets:
         mine = {("m1",) + v for v, vn in n.items() if vn == net}
         mine |= {("g", pt.id) for pt in g.parts if pt.net == net}

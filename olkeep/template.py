@@ -114,6 +114,10 @@ W_DRAW_MIN = CNT + 2 * CNT_ACT_ENC   # 0.30: Cnt.a + 2*Cnt.c, a diffusion contac
 M2_AREA = 0.144     # M2.d (um^2)
 V1_M1_PAD = (V1 + 2 * V1_M1_ENDCAP, V1 + 2 * V1_M1_ENC)   # 0.29 x 0.21: endcap in x
 V1_M2_PAD = (V1 + 2 * V1_M2_ENC, V1 + 2 * V1_M2_ENDCAP)   # 0.20 x 0.29: endcap in y
+V1_M1_PAD_V = (V1 + 2 * V1_M1_ENC, V1 + 2 * V1_M1_ENDCAP)   # 0.21 x 0.29: endcap in y (route_m2)
+# the kit tech LEF's Metal2 routing tracks (vertical), where in-cell Metal2 runs (route_m2.py)
+M2_TRACK_PITCH = 0.48
+M2_TRACK_OFFSET = 0.0
 
 # ---- placement in um (generator v2): gate columns at free x positions ----
 ACT_EDGE = X0 - CNT / 2 - CNT_ACT_ENC                  # 0.11: Activ edge inside the cell edge

@@ -49,14 +49,24 @@ def test_width_is_proven_optimum(checked):
 
 
 def test_no_metal2_or_via1(checked):
-    # v2 routes Metal1 only; lab 1 and 2 cells are never built by v1: no Metal2, no Via1
-    # (issue 12). Other labs' Metal2 is measured by olkeep/access.py (UNMET.md rows).
+    # lab 1 and 2 cells route on poly and Metal1 only: no Metal2, no Via1 (issue 12). In other
+    # labs v2's Metal2 is vertical wires only, one per column (olkeep/route_m2.py); how many
+    # tracks they block is measured by olkeep/access.py (UNMET.md rows).
     import klayout.db as db
     from olkeep import template as T
     from olkeep.build import CELLS
     lab_name, rows = checked
     if lab_name not in gen.METAL1_ONLY_LABS:
-        assert all(r.get("model") == "v1" for r in rows.values() if r.get("metal2")), rows
+        for name, r in rows.items():
+            if r.get("model") == "v1" or not r.get("metal2"):
+                continue
+            ly = db.Layout()
+            ly.read(str(CELLS / f"{name}.gds"))
+            m2 = db.Region(ly.cell(name).begin_shapes_rec(ly.find_layer(*T.LAYERS["Metal2"])))
+            boxes = list(m2.merged().each())
+            assert len(boxes) == r["metal2"], name
+            assert all(b.is_box() and b.bbox().width() * ly.dbu == pytest.approx(T.M2_W)
+                       and b.bbox().height() > b.bbox().width() for b in boxes), name
         return
     for name in rows:
         ly = db.Layout()

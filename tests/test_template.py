@@ -77,3 +77,12 @@ def test_measure_sees_a_narrow_rail():
         c.shapes(li).insert(db.DBox(0, 3.58, 4 * T.SITE, 3.98))
     m = frame.measure_cell(ly, c)
     assert m["RAIL_VDD"] == (3.58, 3.98) and m != frame.expected_frame(4)
+
+
+def test_metal2_tracks_are_the_tech_lefs():
+    """route_m2 puts Metal2 on these tracks: they must be the block router's (kit tech LEF)."""
+    from olkeep import techlef
+    t = techlef.tracks("Metal2")
+    assert t.direction == "VERTICAL"
+    assert (t.pitch, t.offset) == (T.M2_TRACK_PITCH, T.M2_TRACK_OFFSET)
+    assert T.M2_W <= t.width
