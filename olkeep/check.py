@@ -108,7 +108,8 @@ def report(results, path):
             tried = {}
             for m, w, why in r.get("failed", []):
                 key = (m, w, "poly test" if why == "poly" else "proof UNKNOWN within its budget"
-                       if w is None else "router: no routing")
+                       if w is None else "Metal2 router: no routing" if why.startswith("metal2:")
+                       else "router: no routing")
                 tried[key] = tried.get(key, 0) + 1
             tried_s = "; ".join(f"{m} {w}: {why} x{n}" for (m, w, why), n in tried.items()) or "-"
             lines.append(f"| {name} | {r['sites']:g} | {r['model']} | {r['optimum']} | {tried_s} | "

@@ -113,7 +113,10 @@ def generate(cdl_path, sizing_path, out_dir=BUILD / "cells", route_timeout=route
             raise
         from .v1 import draw as d1
         route_m2.fresh_z3()   # v1's search must not depend on what v2 tried before it
-        p, r = v1_place_and_route(cell, route_timeout, Effort(V1_UNITS))
+        try:
+            p, r = v1_place_and_route(cell, route_timeout, Effort(V1_UNITS))
+        except route.RouteError as e1:
+            raise route.RouteError(f"v2: {str(e)[:300]} / v1: {e1}") from None
         r.stats["v2_error"] = str(e)[:200]
         return cell, p, r, d1.draw(p, r, cell.pins, out)
     p.min_sites = p.sites - p.extra

@@ -204,11 +204,10 @@ class Grid(RT._Grid):
         for (n, x, y, kind, r), b in self.v.items():
             if true(b):
                 out.vias.add((x, y))
-                if kind == "strip":
-                    out.wide[(x, r)] = T.V1_M1_PAD_V[0]
                 for (xx, rr) in out.vedges:
-                    if kind == "node" and xx == x and rr in (r - 1, r):
-                        out.wide[(xx, rr)] = T.V1_M1_PAD[0]
+                    if xx == x and (rr == r if kind == "strip" else rr in (r - 1, r)):
+                        w = T.V1_M1_PAD_V[0] if kind == "strip" else T.V1_M1_PAD[0]
+                        out.wide[(xx, rr)] = max(w, out.wide.get((xx, rr), 0.0))
                 out.anchors.append((x, r, y))
                 lo, hi = out.m2.get(x, (n, y, y))[1:]
                 out.m2[x] = (n, min(lo, y), max(hi, y))

@@ -21,8 +21,9 @@ router figures), `make sweep` (every corner and temperature). Everything built g
 ## How a cell is made
 
 `labs/<lab>/<cell>.cdl` (hand-written) -> `olkeep/cdl.py` -> `sizing.py` (the lab's sizing sheet)
--> `place.py` (CP-SAT, proves the minimum width) -> `route.py` (z3, Metal1 grid with Via1/Metal2
-crossings) -> `draw.py` (klayout.db, frame from `frame.py`) -> `drc.py`/`check.py` (the kit's
+-> `place.py` (CP-SAT, proves the minimum width) -> `route.py` (z3, poly and Metal1; in labs 3-6
+then `route_m2.py`, the same with short vertical Metal2 wires, where Metal1 alone does not route)
+-> `draw.py` (klayout.db, frame from `frame.py`) -> `drc.py`/`check.py` (the kit's
 `run_drc.py --no_density` on the cell alone and in every abutment, kit `run_lvs.py` against the CDL).
 `olkeep/kit.py` is the only module that knows the kit; `olkeep/template.py` holds every process
 constant, measured from the kit's own cells and re-measured by `tests/test_template.py`.
@@ -138,10 +139,16 @@ the graded cases.
   Metal1; `effort.py` one deterministic work budget per cell): lab 1 and lab 2 build Metal1 only
   (lab 1: 96 sites in all, was 104), DRC and LVS clean in every arrangement; one Via1 landing pad
   per pin where the rules leave room (11 of 60 lab 1/2 signal pins on the block router's tracks).
+- In labs 3-6 a placement Metal1 alone does not route gets a second try with vertical Metal2
+  wires, one net per column, Via1 on a Metal1 node or strip (`route_m2.py`, its own z3 context):
+  v2 builds the lab 4 latch (7 sites, model T) and TSPC (8, ST) and olk_se10_dff (9, ST, its
+  proven optimum) this way. Most wires sit off the Metal2 tracks (a via pad needs the Metal1
+  rows beside it free, which on-track positions seldom leave), so each blocks about two tracks
+  (`reports/access.md`).
 - Cells v2 cannot route in labs 3-6 are built by generator v1 (`olkeep/v1/`, the slot placer and
-  Metal2 router as before issue 12, behind `gen.py`): olk_dr_mux2 (one column wider than proven),
-  the lab 4 latch and TSPC, olk_se10_dff (one column wider). olk_dr_xor2, olk_tgms_dff,
-  olk_lp16_dff, olk_ppi18_dff and olk_crsa_dff are refused within their budget.
+  Metal2 router as before issue 12, behind `gen.py`): olk_dr_mux2 (one column wider than proven;
+  v2 finds no poly-feasible placement of it). olk_dr_xor2, olk_tgms_dff, olk_lp16_dff,
+  olk_ppi18_dff and olk_crsa_dff are refused by both within their budgets.
 - Views (`olkeep/views/`): `lib/olkeep.lef`, `lib/olkeep_{typ,slow,fast}.lib` from our ngspice runs
   on the extracted cells (cache in `lib/char-cache/`, keyed by the extracted netlist),
   `lib/olkeep.v` with specify; Verilog == ngspice (`python -m olkeep.views.vcheck --report`) and the

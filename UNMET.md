@@ -18,9 +18,8 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | build olk_ppi18_dff | lab 5 18T push-pull-isolation FF builds | builds | RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'V | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
 | build olk_crsa_dff | lab 6 21T charge-recycling SAFF builds | builds | RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', | `make lab6` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
 | sites lab1 | lab 1's twelve reference cells, total width (issue 12) | <= 84 sites | 96 sites | `make lab1` | Metal1-only routing finds no routing for the split-gate (ST) placements (76 sites in all) with today's sizing (0.90 um N stacks, 1.06 um P fingers leave no channel room for split-column pads); or2_k/nk and or4_k fall back to model C |
-| sites olk_dr_mux2 | lab 3 dual-rail MUX2 width (issue 12) | <= 16 sites | 18 sites | `make lab3` | built by the v1 fallback (Metal2, widened); v2 does not route it Metal1-only |
+| sites olk_dr_mux2 | lab 3 dual-rail MUX2 width (issue 12) | <= 16 sites | 18 sites | `make lab3` | built by the v1 fallback (Metal2, widened); v2 finds no placement that passes its poly test at ST/S 13 and no model-C placement within its budget |
 | width olk_dr_mux2 | reference width equals the placer's proven optimum | 16 sites | 18 sites (optimum 16) | `make lab3` | the optimum placement does not route (issue 12) |
-| width olk_se10_dff | reference width equals the placer's proven optimum | 9 sites | 10 sites (optimum 9) | `make lab5` | the optimum placement does not route (issue 12) |
 | report lab1.md: extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (keeper) evaluate delay vs kit static AND2 | <= 0.6 | Target (extracted olk_dom_and2_k evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C): 164.3 ps vs kit rise 158.5 ps / fall 135.3 ps: ratio 1.04 to the kit's ris | `make lab1-report` | single-finger 0.9 um stacks, 96.6 ps clock slew (issue 14) |
 | report lab1.md: extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C | domino AND2 (no keeper) evaluate delay vs kit static AND2 | <= 0.6 | Target (extracted olk_dom_and2_nk evaluate <= 0.6 x extracted sg13g2_and2_1, tt 27 C): 142.6 ps vs kit rise 158.5 ps / fall 135.3 ps: ratio 0.90 to the kit's ri | `make lab1-report` | as above (issue 14) |
 | access olk_dom_buf_k | lab1 olk_dom_buf_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (A, CLK, X) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
@@ -39,11 +38,11 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | access olk_dr_mux2 | lab3 olk_dr_mux2: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 9 of 9 signal pins without an on-track point (A0, A0_N, A1, A1_N, CLK, S, S_N, X, X_N) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
 | blockage olk_dr_mux2 | lab3 olk_dr_mux2: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 17/19 tracks (89 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
 | access olk_c2mos_latch | lab4 olk_c2mos_latch: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (CLK, D, Q) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_c2mos_latch | lab4 olk_c2mos_latch: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 7/8 tracks (88 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
+| blockage olk_c2mos_latch | lab4 olk_c2mos_latch: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 4/8 tracks (50 %) | `python -m olkeep.access --report` | generator v2's Metal2 stage (olkeep/route_m2.py): its wires sit mostly off the tracks (a via pad needs the Metal1 rows beside it free), each blocking about two (issue 12) |
 | access olk_tspc_dff | lab4 olk_tspc_dff: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 3 of 3 signal pins without an on-track point (CLK, D, Q) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_tspc_dff | lab4 olk_tspc_dff: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 9/10 tracks (90 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
-| access olk_se10_dff | lab5 olk_se10_dff: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 5 of 5 signal pins without an on-track point (CLK, CLK_N, D, Q, Q_N) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
-| blockage olk_se10_dff | lab5 olk_se10_dff: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 10/11 tracks (91 %) | `python -m olkeep.access --report` | in-cell Metal2 routing (issue 12) |
+| blockage olk_tspc_dff | lab4 olk_tspc_dff: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 7/9 tracks (78 %) | `python -m olkeep.access --report` | generator v2's Metal2 stage (olkeep/route_m2.py): its wires sit mostly off the tracks (a via pad needs the Metal1 rows beside it free), each blocking about two (issue 12) |
+| access olk_se10_dff | lab5 olk_se10_dff: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 4 of 5 signal pins without an on-track point (CLK, CLK_N, Q, Q_N) | `python -m olkeep.access --report` | pin shapes off the LEF tracks, too narrow for a via pad, or beside other-net Metal1/Metal2 (issue 12) |
+| blockage olk_se10_dff | lab5 olk_se10_dff: Metal2 tracks over the cell blocked by its own Metal2 | <= 20 % | 6/10 tracks (60 %) | `python -m olkeep.access --report` | generator v2's Metal2 stage (olkeep/route_m2.py): its wires sit mostly off the tracks (a via pad needs the Metal1 rows beside it free), each blocking about two (issue 12) |
 | report block.md: 22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean | the comparator block with every lab cell, routed, merged GDS DRC and LVS clean | 22 of 22 lab cells | 0 of 22 (17 build; LEF on main, Liberty not yet) | `.venv/bin/python -m olkeep.block --variant olkeep` | 5 cells do not route (issue 12); views pending (issue 13) |
 | report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, cell_rise: median <= 5 %, worst <= 10 % | our characterizer on kit cells vs the kit's typ Liberty, cell_rise | median <= 5 %, worst <= 10 % | median 3.3 %, worst 13.1 % | `make liberty-check` | every point over 10 % is at the 0.001 pF load: klayout-pex vs the kit's QRC output capacitance (issue 13) |
 | report liberty-vs-kit.md: characterizer vs kit typ Liberty on kit cells, cell_fall: median <= 5 %, worst <= 10 % | as above, cell_fall | median <= 5 %, worst <= 10 % | median 3.4 %, worst 13.3 % | `make liberty-check` | as above |

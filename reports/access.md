@@ -14,33 +14,33 @@ no Metal2 in lab 1 and lab 2 cells; no cell blocks more than 20 % of its tracks.
 
 ## Totals
 
-- reference cells (built): 17 cells, 80 signal pins, 2 on-track points, 78 pins with none, 16 narrow, 0 with two or more; 17 use Metal2; 17 block more than 20 % of the Metal2 tracks
+- reference cells (built): 17 cells, 80 signal pins, 12 on-track points, 68 pins with none, 59 narrow, 0 with two or more; 4 use Metal2; 4 block more than 20 % of the Metal2 tracks
 - kit baselines: 7 cells, 25 signal pins, 34 on-track points, 4 pins with none, 0 narrow, 9 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
-- lab 1 and 2 references: 13 cells, 60 signal pins, 2 on-track points, 58 pins with none, 10 narrow, 0 with two or more; 13 use Metal2; 13 block more than 20 % of the Metal2 tracks
+- lab 1 and 2 references: 13 cells, 60 signal pins, 11 on-track points, 49 pins with none, 49 narrow, 0 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
 
 ## Reference cells
 
 | lab | cell | sites | signal pins | on-track points | pins with none | narrow pins | Metal2 % area | Metal2 tracks blocked | points per pin (* narrow) |
 |---|---|---|---|---|---|---|---|---|---|
-| lab1 | olk_dom_buf_k | 8 | 3 | 0 | 3 | 1 | 25.8 | 8/9 (89 %) | A 0*, CLK 0, X 0 |
-| lab1 | olk_dom_buf_nk | 6 | 3 | 0 | 3 | 0 | 13.6 | 4/7 (57 %) | A 0, CLK 0, X 0 |
-| lab1 | olk_dom_and2_k | 9 | 4 | 0 | 4 | 0 | 25.7 | 9/10 (90 %) | A 0, B 0, CLK 0, X 0 |
-| lab1 | olk_dom_and2_nk | 7 | 4 | 0 | 4 | 0 | 21.8 | 7/8 (88 %) | A 0, B 0, CLK 0, X 0 |
-| lab1 | olk_dom_and3_k | 10 | 5 | 0 | 5 | 0 | 24.1 | 10/11 (91 %) | A 0, B 0, C 0, CLK 0, X 0 |
-| lab1 | olk_dom_and3_nk | 8 | 5 | 0 | 5 | 0 | 22.9 | 8/9 (89 %) | A 0, B 0, C 0, CLK 0, X 0 |
-| lab1 | olk_dom_or2_k | 9 | 4 | 0 | 4 | 1 | 18.0 | 9/10 (90 %) | A 0, B 0*, CLK 0, X 0 |
-| lab1 | olk_dom_or2_nk | 7 | 4 | 0 | 4 | 1 | 14.4 | 6/8 (75 %) | A 0, B 0, CLK 0*, X 0 |
-| lab1 | olk_dom_or4_k | 11 | 6 | 0 | 6 | 3 | 25.9 | 11/12 (92 %) | A 0, B 0, C 0*, CLK 0*, D 0*, X 0 |
-| lab1 | olk_dom_or4_nk | 9 | 6 | 0 | 6 | 2 | 26.6 | 9/10 (90 %) | A 0*, B 0, C 0*, CLK 0, D 0, X 0 |
-| lab1 | olk_dom_ao22_k | 11 | 6 | 1 | 5 | 1 | 20.3 | 9/12 (75 %) | A1 0*, A2 0, B1 0, B2 0, CLK 0, X 1 |
-| lab1 | olk_dom_ao22_nk | 9 | 6 | 1 | 5 | 1 | 18.6 | 8/10 (80 %) | A1 0, A2 0*, B1 0, B2 1, CLK 0, X 0 |
-| lab2 | olk_domfl_and2 | 9 | 4 | 0 | 4 | 0 | 18.3 | 8/10 (80 %) | A 0, B 0, CLKD 0, X 0 |
-| lab3 | olk_dr_mux2 | 18 | 9 | 0 | 9 | 4 | 21.3 | 17/19 (89 %) | A0 0*, A0_N 0, A1 0*, A1_N 0*, CLK 0*, S 0, S_N 0, X 0, X_N 0 |
-| lab4 | olk_c2mos_latch | 7 | 3 | 0 | 3 | 1 | 17.7 | 7/8 (88 %) | CLK 0, D 0*, Q 0 |
-| lab4 | olk_tspc_dff | 9 | 3 | 0 | 3 | 0 | 22.8 | 9/10 (90 %) | CLK 0, D 0, Q 0 |
-| lab5 | olk_se10_dff | 10 | 5 | 0 | 5 | 1 | 19.6 | 9/11 (82 %) | CLK 0*, CLK_N 0, D 0, Q 0, Q_N 0 |
+| lab1 | olk_dom_buf_k | 7 | 3 | 0 | 3 | 3 | 0.0 | 0/8 (0 %) | A 0*, CLK 0*, X 0* |
+| lab1 | olk_dom_buf_nk | 5 | 3 | 0 | 3 | 3 | 0.0 | 0/6 (0 %) | A 0*, CLK 0*, X 0* |
+| lab1 | olk_dom_and2_k | 8 | 4 | 2 | 2 | 2 | 0.0 | 0/9 (0 %) | A 1, B 1, CLK 0*, X 0* |
+| lab1 | olk_dom_and2_nk | 6 | 4 | 0 | 4 | 4 | 0.0 | 0/7 (0 %) | A 0*, B 0*, CLK 0*, X 0* |
+| lab1 | olk_dom_and3_k | 9 | 5 | 2 | 3 | 3 | 0.0 | 0/10 (0 %) | A 1, B 0*, C 0*, CLK 0*, X 1 |
+| lab1 | olk_dom_and3_nk | 7 | 5 | 1 | 4 | 4 | 0.0 | 0/8 (0 %) | A 0*, B 1, C 0*, CLK 0*, X 0* |
+| lab1 | olk_dom_or2_k | 9 | 4 | 1 | 3 | 3 | 0.0 | 0/10 (0 %) | A 0*, B 1, CLK 0*, X 0* |
+| lab1 | olk_dom_or2_nk | 7 | 4 | 0 | 4 | 4 | 0.0 | 0/8 (0 %) | A 0*, B 0*, CLK 0*, X 0* |
+| lab1 | olk_dom_or4_k | 11 | 6 | 2 | 4 | 4 | 0.0 | 0/12 (0 %) | A 0*, B 0*, C 1, CLK 0*, D 0*, X 1 |
+| lab1 | olk_dom_or4_nk | 9 | 6 | 0 | 6 | 6 | 0.0 | 0/10 (0 %) | A 0*, B 0*, C 0*, CLK 0*, D 0*, X 0* |
+| lab1 | olk_dom_ao22_k | 10 | 6 | 0 | 6 | 6 | 0.0 | 0/11 (0 %) | A1 0*, A2 0*, B1 0*, B2 0*, CLK 0*, X 0* |
+| lab1 | olk_dom_ao22_nk | 8 | 6 | 1 | 5 | 5 | 0.0 | 0/9 (0 %) | A1 0*, A2 1, B1 0*, B2 0*, CLK 0*, X 0* |
+| lab2 | olk_domfl_and2 | 8 | 4 | 2 | 2 | 2 | 0.0 | 0/9 (0 %) | A 0*, B 1, CLKD 1, X 0* |
+| lab3 | olk_dr_mux2 | 18 | 9 | 0 | 9 | 4 | 21.6 | 17/19 (89 %) | A0 0*, A0_N 0, A1 0*, A1_N 0*, CLK 0*, S 0, S_N 0, X 0, X_N 0 |
+| lab4 | olk_c2mos_latch | 7 | 3 | 0 | 3 | 2 | 10.1 | 4/8 (50 %) | CLK 0*, D 0*, Q 0 |
+| lab4 | olk_tspc_dff | 8 | 3 | 0 | 3 | 2 | 9.7 | 7/9 (78 %) | CLK 0*, D 0*, Q 0 |
+| lab5 | olk_se10_dff | 9 | 5 | 1 | 4 | 2 | 11.1 | 6/10 (60 %) | CLK 0*, CLK_N 0*, D 1, Q 0, Q_N 0 |
 
-Not built (no layout to measure): olk_dr_xor2 (lab3, RouteError: olk_dr_xor2: no routing exists), olk_tgms_dff (lab5, RouteError: olk_tgms_dff: no routing exists), olk_lp16_dff (lab5, RouteError: olk_lp16_dff: no routing exists), olk_ppi18_dff (lab5, RouteError: olk_ppi18_dff: no routing exists), olk_crsa_dff (lab6, RouteError: olk_crsa_dff: no routing exists).
+Not built (no layout to measure): olk_dr_xor2 (lab3, RouteError: v2: olk_dr_xor2: no placement model routes (every model refused; 42 of 42 units): [('ST', 13, 'poly'), ('ST', 13, 'poly'), ('ST', 13, 'poly'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 13 sites (deterministic budget 10 per width, 15 per model)'), ('C', 16, "olk_dr_xor2: no routing exist / v1: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits), olk_tgms_dff (lab5, RouteError: v2: olk_tgms_dff: no placement model routes (work budget spent; 42 of 42 units): [('ST', 10, "olk_tgms_dff: no routing exists), olk_lp16_dff (lab5, RouteError: v2: olk_lp16_dff: no placement model routes (work budget spent; 42.02 of 42 units): [('T', None, 'minimum width not proven: model T, UNKNOWN at 10 sites (deterministic budget 10 per width, 15 per model)'), ('S', 10, "olk_lp16_dff: no routing exists), olk_ppi18_dff (lab5, RouteError: v2: olk_ppi18_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 12 sites (deterministic budget 10 per width, 15 per model)'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 12 sites (deterministic budget 10 per / v1: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists), olk_crsa_dff (lab6, RouteError: v2: olk_crsa_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 16 sites (deterministic budget 10 per width, 15 per model)'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 16 sites (deterministic budget 10 per  / v1: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists).
 
 ## Kit cells (baselines, kit GDS)
 
