@@ -11,7 +11,7 @@ module olk_c2mos_latch (Q, CLK, D);
   assign Q = q;
   specify
     (posedge CLK => (Q +: D)) = (175, 202);
-    (D => Q) = (186, 198);
+    (D => Q) = (185, 196);
     $setuphold(negedge CLK, negedge D, 0, -46);  // hold_falling fall
     $setuphold(negedge CLK, posedge D, 0, -46);  // hold_falling rise
     $setuphold(negedge CLK, negedge D, 80, 0);  // setup_falling fall
@@ -356,12 +356,12 @@ module olk_se10_dff (Q, Q_N, CLK, CLK_N, D);
   assign Q = q;
   assign Q_N = ~q;
   specify
-    (posedge CLK => (Q +: D)) = (409, 843);
-    (posedge CLK => (Q_N -: D)) = (1259, 617);
-    $setuphold(posedge CLK, negedge D, 0, 140);  // hold_rising fall
-    $setuphold(posedge CLK, posedge D, 0, 140);  // hold_rising rise
-    $setuphold(posedge CLK, negedge D, 744, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge D, 744, 0);  // setup_rising rise
+    (posedge CLK => (Q +: D)) = (390, 866);
+    (posedge CLK => (Q_N -: D)) = (1284, 591);
+    $setuphold(posedge CLK, negedge D, 0, 0);  // hold_rising fall
+    $setuphold(posedge CLK, posedge D, 0, 0);  // hold_rising rise
+    $setuphold(posedge CLK, negedge D, 726, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge D, 726, 0);  // setup_rising rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
     // $width(posedge CLK_N, 1256);  min_pulse_width_high
@@ -379,11 +379,11 @@ module olk_tspc_dff (Q, CLK, D);
   always @(posedge CLK) q <= D;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: D)) = (173, 218);
-    $setuphold(posedge CLK, negedge D, 0, 47);  // hold_rising fall
-    $setuphold(posedge CLK, posedge D, 0, 47);  // hold_rising rise
-    $setuphold(posedge CLK, negedge D, 77, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge D, 77, 0);  // setup_rising rise
+    (posedge CLK => (Q +: D)) = (168, 212);
+    $setuphold(posedge CLK, negedge D, 0, 41);  // hold_rising fall
+    $setuphold(posedge CLK, posedge D, 0, 41);  // hold_rising rise
+    $setuphold(posedge CLK, negedge D, 81, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge D, 81, 0);  // setup_rising rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
   endspecify

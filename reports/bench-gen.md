@@ -4,25 +4,25 @@ Command: `.venv/bin/python -m olkeep.build lab1 lab2 lab3 lab4 lab5 lab6 -j 3 --
 
 | lab | cell | built | sites | model | work units | CPU s | wall s |
 |---|---|---|---|---|---|---|---|
-| lab1 | olk_dom_buf_k | yes | 7 | T | 8.0 | 17.59 | 20.62 |
-| lab1 | olk_dom_buf_nk | yes | 5 | ST | 3.92 | 8.39 | 8.39 |
-| lab1 | olk_dom_and2_k | yes | 8 | T | 5.49 | 15.35 | 20.43 |
-| lab1 | olk_dom_and2_nk | yes | 6 | T | 4.85 | 10.96 | 12.62 |
-| lab1 | olk_dom_and3_k | yes | 9 | T | 9.2 | 21.05 | 42.21 |
-| lab1 | olk_dom_and3_nk | yes | 7 | T | 10.14 | 23.97 | 52.63 |
-| lab1 | olk_dom_or2_k | yes | 9 | C | 13.34 | 39.8 | 95.31 |
-| lab1 | olk_dom_or2_nk | yes | 7 | C | 18.37 | 36.33 | 85.4 |
-| lab1 | olk_dom_or4_k | yes | 11 | C | 39.22 | 74.54 | 191.34 |
-| lab1 | olk_dom_or4_nk | yes | 9 | T | 9.31 | 20.84 | 47.84 |
-| lab1 | olk_dom_ao22_k | yes | 10 | T | 18.3 | 36.97 | 89.67 |
-| lab1 | olk_dom_ao22_nk | yes | 8 | T | 6.24 | 14.73 | 43.63 |
-| lab2 | olk_domfl_and2 | yes | 8 | T | 9.68 | 25.42 | 48.65 |
-| lab3 | olk_dr_xor2 | refused: RouteError: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits for nets ['A', 'A_N', 'B', 'B_N', 'CLK', 'VDD', 'VSS', 'X', 'X_N', ' | - | - | - | 132.95 | 292.88 |
-| lab3 | olk_dr_mux2 | yes | 18 | v1 | 36.64 | 115.22 | 252.65 |
-| lab4 | olk_c2mos_latch | yes | 7 | v1 | 9.32 | 37.05 | 98.28 |
-| lab4 | olk_tspc_dff | yes | 9 | v1 | 10.17 | 43.52 | 115.02 |
-| lab5 | olk_tgms_dff | refused: RouteError: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 's1', 's3'] | - | - | - | 97.19 | 217.24 |
-| lab5 | olk_se10_dff | yes | 10 | v1 | 25.27 | 75.16 | 167.07 |
-| lab5 | olk_lp16_dff | refused: RouteError: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 's1' | - | - | - | 102.3 | 338.14 |
-| lab5 | olk_ppi18_dff | refused: RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 'mp', 's1' | - | - | - | 112.22 | 361.47 |
-| lab6 | olk_crsa_dff | refused: RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', 'SLEEP', 'VDD', 'VSS', 'rn', 'sn', 'vv' | - | - | - | 121.24 | 304.76 |
+| lab1 | olk_dom_buf_k | yes | 7 | T | 8.0 | 12.95 | 12.53 |
+| lab1 | olk_dom_buf_nk | yes | 5 | ST | 3.92 | 5.89 | 5.22 |
+| lab1 | olk_dom_and2_k | yes | 8 | T | 5.49 | 10.5 | 9.99 |
+| lab1 | olk_dom_and2_nk | yes | 6 | T | 4.85 | 7.19 | 6.58 |
+| lab1 | olk_dom_and3_k | yes | 9 | T | 9.2 | 14.58 | 14.07 |
+| lab1 | olk_dom_and3_nk | yes | 7 | T | 10.14 | 15.88 | 15.33 |
+| lab1 | olk_dom_or2_k | yes | 9 | C | 13.34 | 26.34 | 25.79 |
+| lab1 | olk_dom_or2_nk | yes | 7 | C | 18.37 | 23.48 | 23.03 |
+| lab1 | olk_dom_or4_k | yes | 11 | C | 39.22 | 54.32 | 55.09 |
+| lab1 | olk_dom_or4_nk | yes | 9 | T | 9.31 | 17.88 | 17.23 |
+| lab1 | olk_dom_ao22_k | yes | 10 | T | 18.3 | 28.21 | 27.31 |
+| lab1 | olk_dom_ao22_nk | yes | 8 | T | 6.24 | 11.77 | 11.07 |
+| lab2 | olk_domfl_and2 | yes | 8 | T | 9.68 | 17.04 | 16.2 |
+| lab3 | olk_dr_xor2 | refused: RouteError: v2: olk_dr_xor2: no placement model routes (every model refused; 42 of 42 units): [('ST', 13, 'poly'), ('ST', 13, 'poly'), ('ST', 13, 'poly'), ('T', | - | - | - | 210.37 | 213.17 |
+| lab3 | olk_dr_mux2 | yes | 18 | v1 | 36.64 | 135.94 | 137.38 |
+| lab4 | olk_c2mos_latch | yes | 7 | T | 19.1 | 31.59 | 31.08 |
+| lab4 | olk_tspc_dff | yes | 8 | ST | 17.15 | 33.13 | 32.92 |
+| lab5 | olk_tgms_dff | refused: RouteError: v2: olk_tgms_dff: no placement model routes (work budget spent; 42 of 42 units): [('ST', 10, "olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_ | - | - | - | 150.99 | 152.6 |
+| lab5 | olk_se10_dff | yes | 9 | ST | 11.23 | 23.98 | 23.0 |
+| lab5 | olk_lp16_dff | refused: RouteError: v2: olk_lp16_dff: no placement model routes (work budget spent; 42.02 of 42 units): [('T', None, 'minimum width not proven: model T, UNKNOWN at 10 s | - | - | - | 151.02 | 153.17 |
+| lab5 | olk_ppi18_dff | refused: RouteError: v2: olk_ppi18_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 12 | - | - | - | 122.66 | 122.76 |
+| lab6 | olk_crsa_dff | refused: RouteError: v2: olk_crsa_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 16  | - | - | - | 113.94 | 112.96 |
