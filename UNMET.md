@@ -12,11 +12,11 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 
 | id | figure | aim | measured | command | cause |
 |---|---|---|---|---|---|
-| build olk_dr_xor2 | lab 3 dual-rail XOR2 reference builds (routed, DRC/LVS clean) | builds | RouteError: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits for nets ['A', 'A_N', 'B', ' | `make lab3` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
-| build olk_tgms_dff | lab 5 16T TG master-slave FF builds | builds | RouteError: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
-| build olk_lp16_dff | lab 5 16T low-power FF builds | builds | RouteError: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits for nets ['CLK', 'CLK_N',  | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
-| build olk_ppi18_dff | lab 5 18T push-pull-isolation FF builds | builds | RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'V | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
-| build olk_crsa_dff | lab 6 21T charge-recycling SAFF builds | builds | RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', | `make lab6` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
+| build olk_dr_xor2 | lab 3 dual-rail XOR2 reference builds (routed, DRC/LVS clean) | builds | RouteError: v2: olk_dr_xor2: no placement model routes (every model refused; 42 of 42 units): [('ST', 13, 'poly'), ('ST' | `make lab3` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
+| build olk_tgms_dff | lab 5 16T TG master-slave FF builds | builds | RouteError: v2: olk_tgms_dff: no placement model routes (work budget spent; 42 of 42 units): [('ST', 10, "olk_tgms_dff:  | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
+| build olk_lp16_dff | lab 5 16T low-power FF builds | builds | RouteError: v2: olk_lp16_dff: no placement model routes (work budget spent; 42.02 of 42 units): [('T', None, 'minimum wi | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
+| build olk_ppi18_dff | lab 5 18T push-pull-isolation FF builds | builds | RouteError: v2: olk_ppi18_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum w | `make lab5` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
+| build olk_crsa_dff | lab 6 21T charge-recycling SAFF builds | builds | RouteError: v2: olk_crsa_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum wi | `make lab6` | neither generator routes it within the cell's work budget (olkeep/gen.py CELL_UNITS): v2 Metal1-only, then v1 with Metal2 at 0-2 extra columns (issue 12) |
 | sites lab1 | lab 1's twelve reference cells, total width (issue 12) | <= 84 sites | 96 sites | `make lab1` | Metal1-only routing finds no routing for the split-gate (ST) placements (76 sites in all) with today's sizing (0.90 um N stacks, 1.06 um P fingers leave no channel room for split-column pads); or2_k/nk and or4_k fall back to model C |
 | sites olk_dr_mux2 | lab 3 dual-rail MUX2 width (issue 12) | <= 16 sites | 18 sites | `make lab3` | built by the v1 fallback (Metal2, widened); v2 finds no placement that passes its poly test at ST/S 13 and no model-C placement within its budget |
 | width olk_dr_mux2 | reference width equals the placer's proven optimum | 16 sites | 18 sites (optimum 16) | `make lab3` | the optimum placement does not route (issue 12) |
