@@ -20,8 +20,9 @@ from .gen import BUILD, generate
 from .place import WallClockError
 
 CELLS = BUILD / "cells"
-GENERATOR = ("cdl.py", "sizing.py", "netlist.py", "effort.py", "place.py", "geom.py", "route.py", "draw.py",
-             "frame.py", "template.py", "gen.py", "pins.py", "techlef.py", "v1/place.py", "v1/route.py", "v1/draw.py")
+GENERATOR = ("cdl.py", "sizing.py", "netlist.py", "effort.py", "place.py", "geom.py", "route.py", "route_m2.py",
+             "draw.py", "frame.py", "template.py", "gen.py", "pins.py", "techlef.py", "v1/place.py", "v1/route.py",
+             "v1/draw.py")
 
 
 def _key(cdl, csv):
