@@ -14,17 +14,17 @@ no Metal2 in lab 1 and lab 2 cells; no cell blocks more than 20 % of its tracks.
 
 ## Totals
 
-- reference cells (built): 17 cells, 80 signal pins, 84 on-track points, 25 pins with none, 11 narrow, 29 with two or more; 4 use Metal2; 4 block more than 20 % of the Metal2 tracks
+- reference cells (built): 17 cells, 80 signal pins, 89 on-track points, 22 pins with none, 11 narrow, 31 with two or more; 4 use Metal2; 4 block more than 20 % of the Metal2 tracks
 - kit baselines: 7 cells, 25 signal pins, 34 on-track points, 4 pins with none, 0 narrow, 9 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
-- lab 1 and 2 references: 13 cells, 60 signal pins, 84 on-track points, 5 pins with none, 5 narrow, 29 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
+- lab 1 and 2 references: 13 cells, 60 signal pins, 87 on-track points, 4 pins with none, 4 narrow, 31 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
 
 ## Reference cells
 
 | lab | cell | sites | signal pins | on-track points | pins with none | narrow pins | Metal2 % area | Metal2 tracks blocked | points per pin (* narrow) |
 |---|---|---|---|---|---|---|---|---|---|
-| lab1 | olk_dom_buf_k | 7 | 3 | 4 | 0 | 0 | 0.0 | 0/8 (0 %) | A 1, CLK 1, X 2 |
-| lab1 | olk_dom_buf_nk | 5 | 3 | 1 | 2 | 2 | 0.0 | 0/6 (0 %) | A 0*, CLK 0*, X 1 |
-| lab1 | olk_dom_and2_k | 8 | 4 | 6 | 0 | 0 | 0.0 | 0/9 (0 %) | A 1, B 2, CLK 1, X 2 |
+| lab1 | olk_dom_buf_k | 10 | 3 | 5 | 0 | 0 | 0.0 | 0/11 (0 %) | A 2, CLK 2, X 1 |
+| lab1 | olk_dom_buf_nk | 7 | 3 | 3 | 1 | 1 | 0.0 | 0/8 (0 %) | A 1, CLK 0*, X 2 |
+| lab1 | olk_dom_and2_k | 12 | 4 | 6 | 0 | 0 | 0.0 | 0/13 (0 %) | A 1, B 2, CLK 1, X 2 |
 | lab1 | olk_dom_and2_nk | 6 | 4 | 5 | 1 | 1 | 0.0 | 0/7 (0 %) | A 2, B 2, CLK 0*, X 1 |
 | lab1 | olk_dom_and3_k | 9 | 5 | 6 | 0 | 0 | 0.0 | 0/10 (0 %) | A 1, B 1, C 1, CLK 1, X 2 |
 | lab1 | olk_dom_and3_nk | 7 | 5 | 8 | 0 | 0 | 0.0 | 0/8 (0 %) | A 1, B 2, C 2, CLK 2, X 1 |
@@ -36,11 +36,11 @@ no Metal2 in lab 1 and lab 2 cells; no cell blocks more than 20 % of its tracks.
 | lab1 | olk_dom_ao22_nk | 8 | 6 | 9 | 0 | 0 | 0.0 | 0/9 (0 %) | A1 2, A2 2, B1 2, B2 1, CLK 1, X 1 |
 | lab2 | olk_domfl_and2 | 8 | 4 | 7 | 0 | 0 | 0.0 | 0/9 (0 %) | A 2, B 2, CLKD 2, X 1 |
 | lab3 | olk_dr_mux2 | 18 | 9 | 0 | 9 | 4 | 21.6 | 17/19 (89 %) | A0 0*, A0_N 0, A1 0*, A1_N 0*, CLK 0*, S 0, S_N 0, X 0, X_N 0 |
-| lab4 | olk_c2mos_latch | 7 | 3 | 0 | 3 | 1 | 22.1 | 7/8 (88 %) | CLK 0, D 0*, Q 0 |
-| lab4 | olk_tspc_dff | 9 | 3 | 0 | 3 | 0 | 15.7 | 7/10 (70 %) | CLK 0, D 0, Q 0 |
-| lab5 | olk_se10_dff | 10 | 5 | 0 | 5 | 1 | 23.2 | 10/11 (91 %) | CLK 0*, CLK_N 0, D 0, Q 0, Q_N 0 |
+| lab4 | olk_c2mos_latch | 7 | 3 | 2 | 1 | 1 | 10.1 | 4/8 (50 %) | CLK 1, D 0*, Q 1 |
+| lab4 | olk_tspc_dff | 8 | 3 | 0 | 3 | 1 | 11.6 | 8/9 (89 %) | CLK 0, D 0*, Q 0 |
+| lab5 | olk_se10_dff | 9 | 5 | 0 | 5 | 1 | 14.2 | 8/10 (80 %) | CLK 0*, CLK_N 0, D 0, Q 0, Q_N 0 |
 
-Not built (no layout to measure): olk_dr_xor2 (lab3, RouteError: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits), olk_tgms_dff (lab5, RouteError: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists), olk_lp16_dff (lab5, RouteError: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits), olk_ppi18_dff (lab5, RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists), olk_crsa_dff (lab6, RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists).
+Not built (no layout to measure): olk_dr_xor2 (lab3, RouteError: v2: olk_dr_xor2: no placement model routes (every model refused; 42 of 42 units): [('ST', 13, 'poly'), ('ST', 13, 'poly'), ('ST', 13, 'poly'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 13 sites (deterministic budget 10 per width, 15 per model)'), ('C', 16, "olk_dr_xor2: no routing exist / v1: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits), olk_tgms_dff (lab5, RouteError: v2: olk_tgms_dff: no placement model routes (every model refused; 42 of 42 units): [('ST', 10, "olk_tgms_dff: no routing exists), olk_lp16_dff (lab5, RouteError: v2: olk_lp16_dff: no placement model routes (work budget spent; 42.03 of 42 units): [('T', None, 'minimum width not proven: model T, UNKNOWN at 10 sites (deterministic budget 10 per width, 15 per model)'), ('S', 10, "olk_lp16_dff: no routing exists), olk_ppi18_dff (lab5, RouteError: v2: olk_ppi18_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 12 sites (deterministic budget 10 per width, 15 per model)'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 12 sites (deterministic budget 10 per / v1: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists), olk_crsa_dff (lab6, RouteError: v2: olk_crsa_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 16 sites (deterministic budget 10 per width, 15 per model)'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 16 sites (deterministic budget 10 per  / v1: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists).
 
 ## Kit cells (baselines, kit GDS)
 
