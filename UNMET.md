@@ -27,7 +27,7 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | report lab1.md: extracted olk_dom_and3_k CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_k CLK->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.9 | 1.210 (187.1 / 154.6 ps) | `make lab1-report` | 3 data NMOS + foot in series with the data pin at most the kit's capacitance: logical effort puts AND3 at 0.78 before parasitic delay; step 3's variant (13 sites) reaches 1.05 / 1.10; v2 refuses 2-finger data stacks (labs/lab1/README.md) (issue 14) |
 | report lab1.md: extracted olk_dom_and3_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_nk data->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.6 | 1.009 (156.0 / 154.6 ps) | `make lab1-report` | as olk_dom_and3_k; step 3's variant (10 sites) reaches 0.89 / 0.93; the hand sheet stays (a 0.45 um precharge or output NMOS fails the stated hold period at ss 125 C) (labs/lab1/README.md) (issue 14) |
 | report lab1.md: extracted olk_dom_and3_nk CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C | domino olk_dom_and3_nk CLK->X vs kit sg13g2_and2_1 worst arc, equal data-input capacitance, extracted tt 27 C | <= 0.9 | 1.040 (160.7 / 154.6 ps) | `make lab1-report` | as olk_dom_and3_k; step 3's variant (10 sites) reaches 0.89 / 0.93; the hand sheet stays (a 0.45 um precharge or output NMOS fails the stated hold period at ss 125 C) (labs/lab1/README.md) (issue 14) |
-| access olk_dom_buf_nk | lab1 olk_dom_buf_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 2 of 3 signal pins without an on-track point (A, CLK) | `python -m olkeep.access --report` | the router's access pads (olkeep/pins.py) find no track crossing by this pin that keeps M1.b to the other nets' Metal1 in the routings the cell's work budget reaches at its proven width (issue 12) |
+| access olk_dom_buf_nk | lab1 olk_dom_buf_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 1 of 3 signal pins without an on-track point (CLK) | `python -m olkeep.access --report` | the router's access pads (olkeep/pins.py) find no track crossing by this pin that keeps M1.b to the other nets' Metal1 in the routings the cell's work budget reaches at its proven width (issue 12) |
 | access olk_dom_and2_nk | lab1 olk_dom_and2_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 1 of 4 signal pins without an on-track point (CLK) | `python -m olkeep.access --report` | the router's access pads (olkeep/pins.py) find no track crossing by this pin that keeps M1.b to the other nets' Metal1 in the routings the cell's work budget reaches at its proven width (issue 12) |
 | access olk_dom_or2_nk | lab1 olk_dom_or2_nk: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 1 of 4 signal pins without an on-track point (B) | `python -m olkeep.access --report` | the router's access pads (olkeep/pins.py) find no track crossing by this pin that keeps M1.b to the other nets' Metal1 in the routings the cell's work budget reaches at its proven width (issue 12) |
 | access olk_dom_or4_k | lab1 olk_dom_or4_k: every signal pin has an on-track Via1 access point (kit tech LEF tracks, DEFAULT Via1) | 0 pins without | 1 of 6 signal pins without an on-track point (CLK) | `python -m olkeep.access --report` | the router's access pads (olkeep/pins.py) find no track crossing by this pin that keeps M1.b to the other nets' Metal1 in the routings the cell's work budget reaches at its proven width (issue 12) |

@@ -14,17 +14,17 @@ no Metal2 in lab 1 and lab 2 cells; no cell blocks more than 20 % of its tracks.
 
 ## Totals
 
-- reference cells (built): 17 cells, 80 signal pins, 84 on-track points, 25 pins with none, 11 narrow, 29 with two or more; 4 use Metal2; 4 block more than 20 % of the Metal2 tracks
+- reference cells (built): 17 cells, 80 signal pins, 87 on-track points, 24 pins with none, 10 narrow, 31 with two or more; 4 use Metal2; 4 block more than 20 % of the Metal2 tracks
 - kit baselines: 7 cells, 25 signal pins, 34 on-track points, 4 pins with none, 0 narrow, 9 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
-- lab 1 and 2 references: 13 cells, 60 signal pins, 84 on-track points, 5 pins with none, 5 narrow, 29 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
+- lab 1 and 2 references: 13 cells, 60 signal pins, 87 on-track points, 4 pins with none, 4 narrow, 31 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
 
 ## Reference cells
 
 | lab | cell | sites | signal pins | on-track points | pins with none | narrow pins | Metal2 % area | Metal2 tracks blocked | points per pin (* narrow) |
 |---|---|---|---|---|---|---|---|---|---|
-| lab1 | olk_dom_buf_k | 7 | 3 | 4 | 0 | 0 | 0.0 | 0/8 (0 %) | A 1, CLK 1, X 2 |
-| lab1 | olk_dom_buf_nk | 5 | 3 | 1 | 2 | 2 | 0.0 | 0/6 (0 %) | A 0*, CLK 0*, X 1 |
-| lab1 | olk_dom_and2_k | 8 | 4 | 6 | 0 | 0 | 0.0 | 0/9 (0 %) | A 1, B 2, CLK 1, X 2 |
+| lab1 | olk_dom_buf_k | 10 | 3 | 5 | 0 | 0 | 0.0 | 0/11 (0 %) | A 2, CLK 2, X 1 |
+| lab1 | olk_dom_buf_nk | 7 | 3 | 3 | 1 | 1 | 0.0 | 0/8 (0 %) | A 1, CLK 0*, X 2 |
+| lab1 | olk_dom_and2_k | 12 | 4 | 6 | 0 | 0 | 0.0 | 0/13 (0 %) | A 1, B 2, CLK 1, X 2 |
 | lab1 | olk_dom_and2_nk | 6 | 4 | 5 | 1 | 1 | 0.0 | 0/7 (0 %) | A 2, B 2, CLK 0*, X 1 |
 | lab1 | olk_dom_and3_k | 9 | 5 | 6 | 0 | 0 | 0.0 | 0/10 (0 %) | A 1, B 1, C 1, CLK 1, X 2 |
 | lab1 | olk_dom_and3_nk | 7 | 5 | 8 | 0 | 0 | 0.0 | 0/8 (0 %) | A 1, B 2, C 2, CLK 2, X 1 |
