@@ -10,12 +10,12 @@ module olk_c2mos_latch (Q, CLK, D);
   always @(CLK or D) if (CLK) q = D;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: D)) = (175, 202);
+    (posedge CLK => (Q +: D)) = (176, 203);
     (D => Q) = (186, 198);
     $setuphold(negedge CLK, negedge D, 0, -49);  // hold_falling fall
     $setuphold(negedge CLK, posedge D, 0, -49);  // hold_falling rise
-    $setuphold(negedge CLK, negedge D, 79, 0);  // setup_falling fall
-    $setuphold(negedge CLK, posedge D, 79, 0);  // setup_falling rise
+    $setuphold(negedge CLK, negedge D, 80, 0);  // setup_falling fall
+    $setuphold(negedge CLK, posedge D, 80, 0);  // setup_falling rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
   endspecify
@@ -33,13 +33,13 @@ module olk_dom_and2_k (X, A, B, CLK);
     else if (A & B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (141, 343);
+    (CLK => X) = (140, 339);
     $setuphold(negedge CLK, posedge A, 0, -80);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 157);  // hold_rising fall
     $setuphold(posedge CLK, negedge A, -118, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, 16, 0);  // setup_rising rise
     $setuphold(negedge CLK, posedge B, 0, -86);  // hold_falling rise
-    $setuphold(posedge CLK, negedge B, 0, 150);  // hold_rising fall
+    $setuphold(posedge CLK, negedge B, 0, 144);  // hold_rising fall
     $setuphold(posedge CLK, negedge B, -106, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge B, 22, 0);  // setup_rising rise
   endspecify
@@ -57,14 +57,14 @@ module olk_dom_and2_nk (X, A, B, CLK);
     else if (A & B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (154, 225);
+    (CLK => X) = (158, 229);
     $setuphold(negedge CLK, posedge A, 0, -86);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 150);  // hold_rising fall
-    $setuphold(posedge CLK, negedge A, -99, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge A, -106, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, -3, 0);  // setup_rising rise
     $setuphold(negedge CLK, posedge B, 0, -99);  // hold_falling rise
     $setuphold(posedge CLK, negedge B, 0, 144);  // hold_rising fall
-    $setuphold(posedge CLK, negedge B, -86, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge B, -93, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge B, 3, 0);  // setup_rising rise
   endspecify
 endmodule
@@ -81,7 +81,7 @@ module olk_dom_and3_k (X, A, B, C, CLK);
     else if (A & B & C) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (210, 301);
+    (CLK => X) = (210, 300);
     $setuphold(negedge CLK, posedge A, 0, -118);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 202);  // hold_rising fall
     $setuphold(posedge CLK, negedge A, -163, 0);  // setup_rising fall
@@ -137,13 +137,13 @@ module olk_dom_ao22_k (X, A1, A2, B1, B2, CLK);
     else if ((A1 & A2) | (B1 & B2)) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (188, 245);
-    $setuphold(negedge CLK, posedge A1, 0, -112);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A1, 0, 182);  // hold_rising fall
+    (CLK => X) = (190, 246);
+    $setuphold(negedge CLK, posedge A1, 0, -118);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A1, 0, 189);  // hold_rising fall
     $setuphold(posedge CLK, negedge A1, -150, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A1, -10, 0);  // setup_rising rise
-    $setuphold(negedge CLK, posedge A2, 0, -118);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A2, 0, 176);  // hold_rising fall
+    $setuphold(negedge CLK, posedge A2, 0, -125);  // hold_falling rise
+    $setuphold(posedge CLK, negedge A2, 0, 182);  // hold_rising fall
     $setuphold(posedge CLK, negedge A2, -138, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A2, -3, 0);  // setup_rising rise
   endspecify
@@ -161,11 +161,11 @@ module olk_dom_ao22_nk (X, A1, A2, B1, B2, CLK);
     else if ((A1 & A2) | (B1 & B2)) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (166, 237);
+    (CLK => X) = (165, 235);
     $setuphold(negedge CLK, posedge A1, 0, -86);  // hold_falling rise
-    $setuphold(posedge CLK, negedge A1, 0, 163);  // hold_rising fall
+    $setuphold(posedge CLK, negedge A1, 0, 157);  // hold_rising fall
     $setuphold(posedge CLK, negedge A1, -112, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge A1, -3, 0);  // setup_rising rise
+    $setuphold(posedge CLK, posedge A1, -10, 0);  // setup_rising rise
     $setuphold(negedge CLK, posedge A2, 0, -99);  // hold_falling rise
     $setuphold(posedge CLK, negedge A2, 0, 157);  // hold_rising fall
     $setuphold(posedge CLK, negedge A2, -99, 0);  // setup_rising fall
@@ -205,7 +205,7 @@ module olk_dom_buf_nk (X, A, CLK);
     else if (A) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (108, 310);
+    (CLK => X) = (108, 309);
     $setuphold(negedge CLK, posedge A, 0, -67);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 125);  // hold_rising fall
     $setuphold(posedge CLK, negedge A, -74, 0);  // setup_rising fall
@@ -225,7 +225,7 @@ module olk_dom_or2_k (X, A, B, CLK);
     else if (A | B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (154, 233);
+    (CLK => X) = (154, 232);
     $setuphold(negedge CLK, posedge A, 0, -106);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 157);  // hold_rising fall
     $setuphold(posedge CLK, negedge A, -125, 0);  // setup_rising fall
@@ -245,8 +245,8 @@ module olk_dom_or2_nk (X, A, B, CLK);
     else if (A | B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (138, 224);
-    $setuphold(negedge CLK, posedge A, 0, -80);  // hold_falling rise
+    (CLK => X) = (140, 228);
+    $setuphold(negedge CLK, posedge A, 0, -86);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 138);  // hold_rising fall
     $setuphold(posedge CLK, negedge A, -93, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, 3, 0);  // setup_rising rise
@@ -265,7 +265,7 @@ module olk_dom_or4_k (X, A, B, C, D, CLK);
     else if (A | B | C | D) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (171, 257);
+    (CLK => X) = (172, 258);
     $setuphold(negedge CLK, posedge A, 0, -112);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 176);  // hold_rising fall
     $setuphold(posedge CLK, negedge A, -138, 0);  // setup_rising fall
@@ -305,10 +305,10 @@ module olk_domfl_and2 (X, A, B, CLKD);
     else if (A & B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (A => X) = (145, 213);
-    (B => X) = (144, 213);
-    (CLKD => X) = (145, 213);
-    $setuphold(posedge CLKD, posedge A, 0, -138);  // hold_rising rise
+    (A => X) = (149, 218);
+    (B => X) = (147, 218);
+    (CLKD => X) = (149, 218);
+    $setuphold(posedge CLKD, posedge A, 0, -144);  // hold_rising rise
     $setuphold(negedge CLKD, negedge A, -86, 0);  // setup_falling fall
     $setuphold(posedge CLKD, posedge B, 0, -131);  // hold_rising rise
     $setuphold(negedge CLKD, negedge B, -93, 0);  // setup_falling fall
@@ -356,12 +356,12 @@ module olk_se10_dff (Q, Q_N, CLK, CLK_N, D);
   assign Q = q;
   assign Q_N = ~q;
   specify
-    (posedge CLK => (Q +: D)) = (409, 842);
-    (posedge CLK => (Q_N -: D)) = (1259, 617);
-    $setuphold(posedge CLK, negedge D, 0, 140);  // hold_rising fall
-    $setuphold(posedge CLK, posedge D, 0, 140);  // hold_rising rise
-    $setuphold(posedge CLK, negedge D, 745, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge D, 745, 0);  // setup_rising rise
+    (posedge CLK => (Q +: D)) = (393, 840);
+    (posedge CLK => (Q_N -: D)) = (1255, 597);
+    $setuphold(posedge CLK, negedge D, 0, 147);  // hold_rising fall
+    $setuphold(posedge CLK, posedge D, 0, 147);  // hold_rising rise
+    $setuphold(posedge CLK, negedge D, 735, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge D, 735, 0);  // setup_rising rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
     // $width(posedge CLK_N, 1256);  min_pulse_width_high
@@ -379,11 +379,11 @@ module olk_tspc_dff (Q, CLK, D);
   always @(posedge CLK) q <= D;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: D)) = (173, 218);
-    $setuphold(posedge CLK, negedge D, 0, 47);  // hold_rising fall
-    $setuphold(posedge CLK, posedge D, 0, 47);  // hold_rising rise
-    $setuphold(posedge CLK, negedge D, 74, 0);  // setup_rising fall
-    $setuphold(posedge CLK, posedge D, 74, 0);  // setup_rising rise
+    (posedge CLK => (Q +: D)) = (169, 218);
+    $setuphold(posedge CLK, negedge D, 0, 44);  // hold_rising fall
+    $setuphold(posedge CLK, posedge D, 0, 44);  // hold_rising rise
+    $setuphold(posedge CLK, negedge D, 78, 0);  // setup_rising fall
+    $setuphold(posedge CLK, posedge D, 78, 0);  // setup_rising rise
     // $width(posedge CLK, 1256);  min_pulse_width_high
     // $width(negedge CLK, 1256);  min_pulse_width_low
   endspecify

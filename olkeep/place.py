@@ -29,8 +29,12 @@ from .netlist import Cell
 
 ROWS = ("N", "P")
 PHASE2_DET = 3.0   # deterministic-time budget (CP-SAT units) for the routability phase
-PROOF_DET = 10.0   # deterministic-time budget of one width's feasibility proof
-PROOF_UNITS = 15.0  # and of one model's whole proof (all widths), olkeep/effort.py units
+# deterministic-time budget of one width's feasibility proof, and of one model's whole proof
+# (all widths, olkeep/effort.py units): issue 14's olk_dom_and2_k (3-finger foot and output
+# PMOS) needs 20 to prove model T infeasible at 10 sites (then 11 routes; with 10 / 15 the
+# proof was UNKNOWN and the cell fell to model C, 12 sites)
+PROOF_DET = 20.0
+PROOF_UNITS = 30.0
 # Every CP-SAT call runs on ONE worker with a deterministic-time limit, charged to the cell's
 # work budget (olkeep/effort.py): the same answer on every machine. A proof that runs out of
 # its budget is no proof: the model's width is UNKNOWN (ProofUnknown), never claimed optimal.

@@ -271,8 +271,15 @@ def driver_shape(corner):
     Miller undershoot clipped, monotonic, scaled to exactly 0..1 over tau in [-1.5, 1.5]."""
     if corner.name in _SHAPES:
         return _SHAPES[corner.name]
+    import fcntl
     from .driver import measure_shape
-    _SHAPES[corner.name] = measure_shape(corner)
+    # one measurement at a time per corner: sessions (threads) and test workers (processes)
+    # share build/char/<corner>/driver; a reader once found another's half-written out.txt
+    lock = OUT / corner.name / ".driver.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        _SHAPES[corner.name] = measure_shape(corner)
     return _SHAPES[corner.name]
 
 
