@@ -108,9 +108,9 @@ views: lef liberty
 liberty-check: venv
 	$(PY) -m olkeep.views kit-check -j 3
 
-# characterization wall time per corner, cache ignored (3 ngspice sessions: a shared machine)
+# characterization wall time per corner, cache ignored (one ngspice session per core)
 bench-char: venv
-	$(PY) -m olkeep.views liberty -j 3 --force --check
+	$(PY) -m olkeep.views liberty -j $(JOBS) --force --check
 
 # the comparator block through OpenROAD-flow-scripts ($$FLOW_HOME), then DRC and LVS of its GDS:
 # the kit-only control design and the one with every lab cell that builds (build/block/)

@@ -33,14 +33,14 @@ module olk_dom_and2_k (X, A, B, CLK);
     else if (A & B) r_X = 1'b1;
   assign X = r_X;
   specify
-    (CLK => X) = (140, 339);
-    $setuphold(negedge CLK, posedge A, 0, -80);  // hold_falling rise
+    (CLK => X) = (144, 346);
+    $setuphold(negedge CLK, posedge A, 0, -86);  // hold_falling rise
     $setuphold(posedge CLK, negedge A, 0, 157);  // hold_rising fall
     $setuphold(posedge CLK, negedge A, -118, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge A, 16, 0);  // setup_rising rise
     $setuphold(negedge CLK, posedge B, 0, -86);  // hold_falling rise
-    $setuphold(posedge CLK, negedge B, 0, 144);  // hold_rising fall
-    $setuphold(posedge CLK, negedge B, -106, 0);  // setup_rising fall
+    $setuphold(posedge CLK, negedge B, 0, 150);  // hold_rising fall
+    $setuphold(posedge CLK, negedge B, -112, 0);  // setup_rising fall
     $setuphold(posedge CLK, posedge B, 22, 0);  // setup_rising rise
   endspecify
 endmodule

@@ -394,9 +394,12 @@ def setup_hold(dut, corner="mos_tt", temp=27, vdd=VDD_NOM, rounds=3, round_fn=No
         res, nominal = (round_fn or _sh_round)(dut, groups, corner, temp, vdd)
         for key, rows in res.items():
             # setup: passing needs a large offset; hold: a large offset after the edge
-            oks = [r[1] for r in rows]
+            oks = [bool(r[1]) for r in rows]
             first = next((i for i, ok in enumerate(oks) if ok), None)
-            if first is None or any(not ok for ok in oks[first:]):
+            if first is None:
+                raise RuntimeError(f"{dut.name} {key}: never passes over "
+                                   f"{[round(r[0] * 1e12) for r in rows]} ps")
+            if any(not ok for ok in oks[first:]):
                 raise RuntimeError(f"{dut.name} {key}: pass/fail not monotonic over "
                                    f"{[round(r[0] * 1e12) for r in rows]} ps: {oks}")
             if first == 0:

@@ -110,7 +110,10 @@ def liberty_corners(names, jobs=3, out_dir=None):
             "\n".join(sorted(p for p in PROBLEMS + constraints.PROBLEMS if p.startswith(cn + " "))) + "\n")
         print(f"[stage] characterization {cn} ({corner.kit_name}): {len(cells)} cells, "
               f"{time.time() - t0:.1f} s wall, {jobs} sessions -> {path}", flush=True)
-    if out_dir is None or char.FORCE:
+    if set(names) != {c.name for c in C.corners()}:
+        # the report covers every corner: a run of some corners would drop the others' rows
+        print("reports/characterization.md left as it is (not every corner was run)")
+    elif out_dir is None or char.FORCE:
         from . import charreport
         probs = [p for p in PROBLEMS + constraints.PROBLEMS]
         print(charreport.write(runs, walls, jobs, char.FORCE, probs))

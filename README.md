@@ -146,7 +146,7 @@ the graded cases.
 - Generator v2 (`place.py` in um with tight stacks and split gates, a model ladder ST/T/S/C each
   proven by CP-SAT; `geom.py` poly pads, jogs and bars; `route.py` a z3 router over poly and
   Metal1; `effort.py` one deterministic work budget per cell): lab 1 and lab 2 build Metal1 only
-  (lab 1: 105 sites in all: 96 before issue 14's sizing widened buf_k, buf_nk and and2_k), DRC
+  (lab 1: 104 sites in all: 96 before issue 14's sizing widened buf_k, buf_nk and and2_k), DRC
   and LVS clean in every arrangement. Pin access (`pins.py`): the router chooses Via1 landing pads
   on the kit tech LEF's track crossings as part of its z3 model (pins with a pad raised first, then
   pins with two; further placements at the proven width tried while a pin has none); figures in

@@ -14,9 +14,9 @@ no Metal2 in lab 1 and lab 2 cells; no cell blocks more than 20 % of its tracks.
 
 ## Totals
 
-- reference cells (built): 17 cells, 80 signal pins, 89 on-track points, 22 pins with none, 11 narrow, 31 with two or more; 4 use Metal2; 4 block more than 20 % of the Metal2 tracks
+- reference cells (built): 17 cells, 80 signal pins, 90 on-track points, 22 pins with none, 11 narrow, 32 with two or more; 4 use Metal2; 4 block more than 20 % of the Metal2 tracks
 - kit baselines: 7 cells, 25 signal pins, 34 on-track points, 4 pins with none, 0 narrow, 9 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
-- lab 1 and 2 references: 13 cells, 60 signal pins, 87 on-track points, 4 pins with none, 4 narrow, 31 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
+- lab 1 and 2 references: 13 cells, 60 signal pins, 88 on-track points, 4 pins with none, 4 narrow, 32 with two or more; 0 use Metal2; 0 block more than 20 % of the Metal2 tracks
 
 ## Reference cells
 
@@ -24,7 +24,7 @@ no Metal2 in lab 1 and lab 2 cells; no cell blocks more than 20 % of its tracks.
 |---|---|---|---|---|---|---|---|---|---|
 | lab1 | olk_dom_buf_k | 10 | 3 | 5 | 0 | 0 | 0.0 | 0/11 (0 %) | A 2, CLK 2, X 1 |
 | lab1 | olk_dom_buf_nk | 7 | 3 | 3 | 1 | 1 | 0.0 | 0/8 (0 %) | A 1, CLK 0*, X 2 |
-| lab1 | olk_dom_and2_k | 12 | 4 | 6 | 0 | 0 | 0.0 | 0/13 (0 %) | A 1, B 2, CLK 1, X 2 |
+| lab1 | olk_dom_and2_k | 11 | 4 | 7 | 0 | 0 | 0.0 | 0/12 (0 %) | A 2, B 1, CLK 2, X 2 |
 | lab1 | olk_dom_and2_nk | 6 | 4 | 5 | 1 | 1 | 0.0 | 0/7 (0 %) | A 2, B 2, CLK 0*, X 1 |
 | lab1 | olk_dom_and3_k | 9 | 5 | 6 | 0 | 0 | 0.0 | 0/10 (0 %) | A 1, B 1, C 1, CLK 1, X 2 |
 | lab1 | olk_dom_and3_nk | 7 | 5 | 8 | 0 | 0 | 0.0 | 0/8 (0 %) | A 1, B 2, C 2, CLK 2, X 1 |
@@ -40,7 +40,7 @@ no Metal2 in lab 1 and lab 2 cells; no cell blocks more than 20 % of its tracks.
 | lab4 | olk_tspc_dff | 8 | 3 | 0 | 3 | 1 | 11.6 | 8/9 (89 %) | CLK 0, D 0*, Q 0 |
 | lab5 | olk_se10_dff | 9 | 5 | 0 | 5 | 1 | 14.2 | 8/10 (80 %) | CLK 0*, CLK_N 0, D 0, Q 0, Q_N 0 |
 
-Not built (no layout to measure): olk_dr_xor2 (lab3, RouteError: v2: olk_dr_xor2: no placement model routes (every model refused; 42 of 42 units): [('ST', 13, 'poly'), ('ST', 13, 'poly'), ('ST', 13, 'poly'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 13 sites (deterministic budget 10 per width, 15 per model)'), ('C', 16, "olk_dr_xor2: no routing exist / v1: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits), olk_tgms_dff (lab5, RouteError: v2: olk_tgms_dff: no placement model routes (every model refused; 42 of 42 units): [('ST', 10, "olk_tgms_dff: no routing exists), olk_lp16_dff (lab5, RouteError: v2: olk_lp16_dff: no placement model routes (work budget spent; 42.03 of 42 units): [('T', None, 'minimum width not proven: model T, UNKNOWN at 10 sites (deterministic budget 10 per width, 15 per model)'), ('S', 10, "olk_lp16_dff: no routing exists), olk_ppi18_dff (lab5, RouteError: v2: olk_ppi18_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 12 sites (deterministic budget 10 per width, 15 per model)'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 12 sites (deterministic budget 10 per / v1: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists), olk_crsa_dff (lab6, RouteError: v2: olk_crsa_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 16 sites (deterministic budget 10 per width, 15 per model)'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 16 sites (deterministic budget 10 per  / v1: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists).
+Not built (no layout to measure): olk_dr_xor2 (lab3, RouteError: v2: olk_dr_xor2: no placement model routes (every model refused; 42 of 42 units): [('ST', 13, 'poly'), ('ST', 13, 'poly'), ('ST', 13, 'poly'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 13 sites (deterministic budget 20 per width, 28.1648 per model)'), ('C', None, 'minimum width not prov / v1: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits), olk_tgms_dff (lab5, RouteError: v2: olk_tgms_dff: no placement model routes (every model refused; 42 of 42 units): [('ST', 10, "olk_tgms_dff: no routing exists), olk_lp16_dff (lab5, RouteError: v2: olk_lp16_dff: no placement model routes (work budget spent; 42 of 42 units): [('T', None, 'minimum width not proven: model T, UNKNOWN at 11 sites (deterministic budget 20 per width, 30 per model)'), ('S', 10, 'poly'), ('S', None, 'work budget of 42 units spent')] / v1: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits), olk_ppi18_dff (lab5, RouteError: v2: olk_ppi18_dff: no placement model routes (work budget spent; 42 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 12 sites (deterministic budget 20 per width, 30 per model)'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 12 sites (deterministic budget 20 per w / v1: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists), olk_crsa_dff (lab6, RouteError: v2: olk_crsa_dff: no placement model routes (work budget spent; 42.04 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 16 sites (deterministic budget 20 per width, 30 per model)'), ('S', None, 'minimum width not proven: model S, UNKNOWN at 16 sites (deterministic budget 20 per / v1: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists).
 
 ## Kit cells (baselines, kit GDS)
 

@@ -4,25 +4,25 @@ Command: `.venv/bin/python -m olkeep.build lab1 lab2 lab3 lab4 lab5 lab6 -j 3 --
 
 | lab | cell | built | sites | model | work units | CPU s | wall s |
 |---|---|---|---|---|---|---|---|
-| lab1 | olk_dom_buf_k | yes | 10 | T | 16.98 | 26.63 | 25.75 |
-| lab1 | olk_dom_buf_nk | yes | 7 | ST | 11.73 | 14.09 | 13.22 |
-| lab1 | olk_dom_and2_k | yes | 12 | C | 22.95 | 29.57 | 28.36 |
-| lab1 | olk_dom_and2_nk | yes | 6 | T | 42.0 | 50.25 | 49.96 |
-| lab1 | olk_dom_and3_k | yes | 9 | T | 10.86 | 15.06 | 13.89 |
-| lab1 | olk_dom_and3_nk | yes | 7 | T | 27.07 | 34.93 | 34.48 |
-| lab1 | olk_dom_or2_k | yes | 9 | C | 24.93 | 47.94 | 49.31 |
-| lab1 | olk_dom_or2_nk | yes | 7 | C | 42.0 | 68.75 | 70.28 |
-| lab1 | olk_dom_or4_k | yes | 11 | C | 42.0 | 76.17 | 76.92 |
-| lab1 | olk_dom_or4_nk | yes | 9 | T | 18.66 | 29.73 | 30.38 |
-| lab1 | olk_dom_ao22_k | yes | 10 | T | 17.75 | 32.02 | 32.41 |
-| lab1 | olk_dom_ao22_nk | yes | 8 | T | 7.99 | 17.06 | 16.25 |
-| lab2 | olk_domfl_and2 | yes | 8 | T | 6.59 | 15.52 | 14.58 |
-| lab3 | olk_dr_xor2 | refused: RouteError: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limits for nets ['A', 'A_N', 'B', 'B_N', 'CLK', 'VDD', 'VSS', 'X', 'X_N', ' | - | - | - | 90.6 | 89.76 |
-| lab3 | olk_dr_mux2 | yes | 18 | v1 | 36.64 | 77.56 | 76.63 |
-| lab4 | olk_c2mos_latch | yes | 7 | v1 | 5.0 | 19.41 | 19.27 |
-| lab4 | olk_tspc_dff | yes | 9 | v1 | 7.09 | 23.05 | 23.11 |
-| lab5 | olk_tgms_dff | refused: RouteError: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 's1', 's3'] | - | - | - | 55.98 | 56.59 |
-| lab5 | olk_se10_dff | yes | 10 | v1 | 23.5 | 49.56 | 50.18 |
-| lab5 | olk_lp16_dff | refused: RouteError: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 's1' | - | - | - | 58.74 | 57.46 |
-| lab5 | olk_ppi18_dff | refused: RouteError: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 'mp', 's1' | - | - | - | 68.31 | 67.25 |
-| lab6 | olk_crsa_dff | refused: RouteError: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets ['CLK', 'D', 'D_N', 'Q', 'Q_N', 'SLEEP', 'VDD', 'VSS', 'rn', 'sn', 'vv' | - | - | - | 82.93 | 81.6 |
+| lab1 | olk_dom_buf_k | yes | 10 | T | 16.98 | 30.95 | 44.53 |
+| lab1 | olk_dom_buf_nk | yes | 7 | ST | 11.73 | 15.4 | 16.73 |
+| lab1 | olk_dom_and2_k | yes | 11 | T | 34.33 | 46.79 | 56.54 |
+| lab1 | olk_dom_and2_nk | yes | 6 | T | 42.0 | 48.88 | 60.4 |
+| lab1 | olk_dom_and3_k | yes | 9 | T | 10.86 | 18.16 | 18.74 |
+| lab1 | olk_dom_and3_nk | yes | 7 | T | 27.07 | 32.62 | 37.93 |
+| lab1 | olk_dom_or2_k | yes | 9 | C | 24.93 | 42.58 | 52.32 |
+| lab1 | olk_dom_or2_nk | yes | 7 | C | 42.0 | 61.37 | 75.42 |
+| lab1 | olk_dom_or4_k | yes | 11 | C | 42.0 | 71.53 | 83.61 |
+| lab1 | olk_dom_or4_nk | yes | 9 | T | 18.66 | 28.37 | 36.79 |
+| lab1 | olk_dom_ao22_k | yes | 10 | T | 17.75 | 27.61 | 26.47 |
+| lab1 | olk_dom_ao22_nk | yes | 8 | T | 7.99 | 15.32 | 14.12 |
+| lab2 | olk_domfl_and2 | yes | 8 | T | 6.59 | 13.17 | 12.14 |
+| lab3 | olk_dr_xor2 | refused: RouteError: v2: olk_dr_xor2: no placement model routes (every model refused; 42 of 42 units): [('ST', 13, 'poly'), ('ST', 13, 'poly'), ('ST', 13, 'poly'), ('T', | - | - | - | 127.54 | 128.32 |
+| lab3 | olk_dr_mux2 | yes | 18 | v1 | 36.64 | 117.26 | 117.8 |
+| lab4 | olk_c2mos_latch | yes | 7 | T | 42.0 | 47.98 | 47.01 |
+| lab4 | olk_tspc_dff | yes | 8 | ST | 35.81 | 44.01 | 42.98 |
+| lab5 | olk_tgms_dff | refused: RouteError: v2: olk_tgms_dff: no placement model routes (every model refused; 42 of 42 units): [('ST', 10, "olk_tgms_dff: no routing exists for nets ['CLK', 'CL | - | - | - | 139.77 | 143.13 |
+| lab5 | olk_se10_dff | yes | 9 | ST | 35.61 | 57.33 | 59.76 |
+| lab5 | olk_lp16_dff | refused: RouteError: v2: olk_lp16_dff: no placement model routes (work budget spent; 42 of 42 units): [('T', None, 'minimum width not proven: model T, UNKNOWN at 11 site | - | - | - | 98.26 | 100.88 |
+| lab5 | olk_ppi18_dff | refused: RouteError: v2: olk_ppi18_dff: no placement model routes (work budget spent; 42 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 12 s | - | - | - | 100.22 | 103.07 |
+| lab6 | olk_crsa_dff | refused: RouteError: v2: olk_crsa_dff: no placement model routes (work budget spent; 42.04 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 16 | - | - | - | 103.34 | 102.14 |

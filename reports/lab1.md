@@ -8,7 +8,7 @@ Bench (olkeep/bench/extracted.py): inputs and clock through the kit's sg13g2_inv
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | olk_dom_buf_k | extracted | RC | 100.9 | 296.3 | 0.14 | 64.4 | 0.22 | 515 (10000) | 478 (60/65) | 103.0 | 507 | 431 |  |
 | olk_dom_buf_nk | extracted | RC | 96.4 | 276.8 | 0.13 | 58.4 | 0.20 | 55 (850) | 463 (56/59) | 98.9 | -132 | 416 |  |
-| olk_dom_and2_k | extracted | RC | 132.7 | 308.0 | 0.00 | 66.0 | 0.21 | 515 (10000) | 472 (63/68) | 137.5 | 508 | 426 |  |
+| olk_dom_and2_k | extracted | RC | 136.3 | 314.4 | 0.00 | 68.0 | 0.21 | 515 (10000) | 472 (63/68) | 141.2 | 508 | 426 |  |
 | olk_dom_and2_nk | extracted | RC | 137.5 | 195.4 | 0.03 | 55.2 | 0.15 | 43 (3950) | 504 (57/58) | 144.9 | -240 | 480 |  |
 | olk_dom_and3_k | extracted | RC | 186.6 | 265.2 | 0.01 | 61.2 | 0.15 | 535 (20000) | 480 (56/57) | 198.5 | 529 | 447 |  |
 | olk_dom_and3_nk | extracted | RC | 161.1 | 200.0 | 0.02 | 56.5 | 0.15 | 27 (7750) | 491 (58/58) | 169.5 | -222 | 467 |  |
@@ -54,7 +54,7 @@ Each cell on the bench above beside its kit counterpart (AND2/AND3/BUF: sg13g2_a
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | olk_dom_buf_k | sg13g2_and2_1 | 90.8 (A) | 100.9 | 154.6 | 0.59 | 0.65 | 2.34 / 3.54 | 6.91 | 64.9 | 64.4 | 48.5 |
 | olk_dom_buf_nk | sg13g2_and2_1 | 89.1 (A) | 96.4 | 154.6 | 0.58 | 0.62 | 2.62 / 3.54 | 5.36 | 59.5 | 58.4 | 48.5 |
-| olk_dom_and2_k | sg13g2_and2_1 | 123.5 (B (A=1)) | 132.7 | 154.6 | 0.80 | 0.86 | 2.42 / 3.54 | 7.06 | 66.4 | 66.0 | 48.5 |
+| olk_dom_and2_k | sg13g2_and2_1 | 127.8 (B (A=1)) | 136.3 | 154.6 | 0.83 | 0.88 | 2.37 / 3.54 | 6.86 | 68.5 | 68.0 | 48.5 |
 | olk_dom_and2_nk | sg13g2_and2_1 | 133.6 (B (A=1)) | 137.5 | 154.6 | 0.86 | 0.89 | 2.48 / 3.54 | 3.77 | 56.2 | 55.2 | 48.5 |
 | olk_dom_and3_k | sg13g2_and2_1 | 180.5 (C (A=1 B=1)) | 186.6 | 154.6 | 1.17 | 1.21 | 2.46 / 3.54 | 3.09 | 61.7 | 61.2 | 48.5 |
 | olk_dom_and3_nk | sg13g2_and2_1 | 156.9 (C (A=1 B=1)) | 161.1 | 154.6 | 1.01 | 1.04 | 2.45 / 3.54 | 3.31 | 57.4 | 56.5 | 48.5 |
@@ -73,9 +73,9 @@ Target (extracted olk_dom_buf_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst 
 
 Target (extracted olk_dom_buf_nk CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 96.4 ps vs 154.6 ps: ratio 0.624: **met**.
 
-Target (extracted olk_dom_and2_k data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 123.5 ps vs 154.6 ps: ratio 0.799: **NOT met**.
+Target (extracted olk_dom_and2_k data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 127.8 ps vs 154.6 ps: ratio 0.827: **NOT met**.
 
-Target (extracted olk_dom_and2_k CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 132.7 ps vs 154.6 ps: ratio 0.859: **met**.
+Target (extracted olk_dom_and2_k CLK->X <= 0.9 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 136.3 ps vs 154.6 ps: ratio 0.882: **met**.
 
 Target (extracted olk_dom_and2_nk data->X <= 0.6 x extracted sg13g2_and2_1 worst arc at equal data-input capacitance, tt 27 C): 133.6 ps vs 154.6 ps: ratio 0.864: **NOT met**.
 

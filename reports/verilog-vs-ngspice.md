@@ -1,6 +1,6 @@
 # Verilog == ngspice
 
-Regenerate: `.venv/bin/python -m olkeep.views.vcheck --report` (36 s, 2 sessions). Each cell's model in lib/olkeep.v (Icarus, -gspecify) and its klayout-pex netlist (ngspice) on one stimulus (olkeep/views/vcheck.py): samples at the end of every clock phase must be equal; every ngspice output edge must come no later than the corner's Liberty delay + 10 % after its cause (and within +-10 % for the characterized vector / a flip-flop's clock); Icarus's edges must sit at the typ Liberty delays.
+Regenerate: `.venv/bin/python -m olkeep.views.vcheck --report` (26 s, 3 sessions). Each cell's model in lib/olkeep.v (Icarus, -gspecify) and its klayout-pex netlist (ngspice) on one stimulus (olkeep/views/vcheck.py): samples at the end of every clock phase must be equal; every ngspice output edge must come no later than the corner's Liberty delay + 10 % after its cause (and within +-10 % for the characterized vector / a flip-flop's clock); Icarus's edges must sit at the typ Liberty delays.
 
 | cell | corner | samples | ngspice edges | verdict | first problem |
 |---|---|---|---|---|---|
@@ -22,7 +22,7 @@ Regenerate: `.venv/bin/python -m olkeep.views.vcheck --report` (36 s, 2 sessions
 | olk_se10_dff | typ | 18 | 11 | equal | - |
 | olk_tspc_dff | typ | 18 | 5 | equal | - |
 | olk_c2mos_latch | slow | 18 | 8 | equal | - |
-| olk_dom_and2_k | slow | 16 | 4 | equal | - |
+| olk_dom_and2_k | slow | 16 | 3 | equal | - |
 | olk_dom_and2_nk | slow | 16 | 4 | equal | - |
 | olk_dom_and3_k | slow | 32 | 4 | equal | - |
 | olk_dom_and3_nk | slow | 32 | 4 | equal | - |
@@ -39,4 +39,4 @@ Regenerate: `.venv/bin/python -m olkeep.views.vcheck --report` (36 s, 2 sessions
 | olk_se10_dff | slow | 18 | 13 | differ | sample 9 at 13.51 ns: Verilog [0, 0] ngspice [0, 1] (['Q', 'Q_N']) |
 | olk_tspc_dff | slow | 18 | 5 | equal | - |
 
-- olk_se10_dff (olk_se10_dff Verilog == ngspice, slow): 2 problem(s): **NOT met**.
+- olk_se10_dff (olk_se10_dff Verilog == ngspice, slow): 5 problem(s): **NOT met**.

@@ -6,64 +6,64 @@ Models (olkeep/place.py, reports/placement.md): ST split gates + tight stacks, T
 
 ## lab1
 
-Stage wall times: build 3.6 s, one kit DRC run for all cells in all arrangements 22.0 s, DRC+LVS stage 22.2 s. Kit static neighbours (sites): sg13g2_and2_1 5, sg13g2_or4_1 8.
+Stage wall times: build 2.7 s, one kit DRC run for all cells in all arrangements 18.7 s, DRC+LVS stage 18.8 s. Kit static neighbours (sites): sg13g2_and2_1 5, sg13g2_or4_1 8.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_dom_buf_k | 10 | T | 10 | ST 8: poly test x3 | 10.389 | 22.02 | 16.98 | 31.14 | 0 | clean | match |
-| olk_dom_buf_nk | 7 | ST | 7 | ST 7: poly test x2 | 1.003 | 15.85 | 11.73 | 16.21 | 0 | clean | match |
-| olk_dom_and2_k | 12 | C | 12 | ST 8: poly test x3; T None: proof UNKNOWN within its budget x1; S 8: poly test x3 | 7.097 | 14.52 | 22.95 | 35.95 | 0 | clean | match |
-| olk_dom_and2_nk | 6 | T | 6 | ST 5: poly test x2 | 44.405 | 12.43 | 42.0 | 47.81 | 0 | clean | match |
-| olk_dom_and3_k | 9 | T | 9 | ST 6: poly test x3 | 8.35 | 13.12 | 10.86 | 19.46 | 0 | clean | match |
-| olk_dom_and3_nk | 7 | T | 7 | ST 6: poly test x3 | 0.621 | 37.05 | 27.07 | 32.83 | 0 | clean | match |
-| olk_dom_or2_k | 9 | C | 9 | ST 6: poly test x3; T 8: router: no routing x1; S 7: poly test x3 | 3.486 | 19.29 | 24.93 | 44.21 | 0 | clean | match |
-| olk_dom_or2_nk | 7 | C | 7 | ST 6: router: no routing x1; T 6: router: no routing x1; S 6: poly test x3 | 10.383 | 17.84 | 42.0 | 59.18 | 0 | clean | match |
-| olk_dom_or4_k | 11 | C | 11 | ST 8: poly test x3; T 10: poly test x1; T 10: router: no routing x1; S 8: poly test x3 | 4.725 | 14.02 | 42.0 | 67.46 | 0 | clean | match |
-| olk_dom_or4_nk | 9 | T | 9 | ST 8: poly test x3 | 3.887 | 22.85 | 18.66 | 26.06 | 0 | clean | match |
-| olk_dom_ao22_k | 10 | T | 10 | ST 7: poly test x3 | 10.695 | 14.05 | 17.75 | 27.59 | 0 | clean | match |
-| olk_dom_ao22_nk | 8 | T | 8 | ST 7: poly test x3 | 1.762 | 9.8 | 7.99 | 14.31 | 0 | clean | match |
+| olk_dom_buf_k | 10 | T | 10 | ST 8: poly test x3 | 12.943 | 25.31 | 16.98 | 30.95 | 0 | clean | match |
+| olk_dom_buf_nk | 7 | ST | 7 | ST 7: poly test x2 | 1.08 | 15.44 | 11.73 | 15.4 | 0 | clean | match |
+| olk_dom_and2_k | 11 | T | 11 | ST 8: poly test x3 | 23.066 | 28.68 | 34.33 | 46.79 | 0 | clean | match |
+| olk_dom_and2_nk | 6 | T | 6 | ST 5: poly test x2 | 43.147 | 16.29 | 42.0 | 48.88 | 0 | clean | match |
+| olk_dom_and3_k | 9 | T | 9 | ST 6: poly test x3 | 7.951 | 9.2 | 10.86 | 18.16 | 0 | clean | match |
+| olk_dom_and3_nk | 7 | T | 7 | ST 6: poly test x3 | 0.489 | 36.41 | 27.07 | 32.62 | 0 | clean | match |
+| olk_dom_or2_k | 9 | C | 9 | ST 6: poly test x3; T 8: router: no routing x1; S 7: poly test x3 | 3.072 | 21.72 | 24.93 | 42.58 | 0 | clean | match |
+| olk_dom_or2_nk | 7 | C | 7 | ST 6: router: no routing x1; T 6: router: no routing x1; S 6: poly test x3 | 11.295 | 24.35 | 42.0 | 61.37 | 0 | clean | match |
+| olk_dom_or4_k | 11 | C | 11 | ST 8: poly test x3; T 10: poly test x1; T 10: router: no routing x1; S 8: poly test x3 | 4.185 | 14.89 | 42.0 | 71.53 | 0 | clean | match |
+| olk_dom_or4_nk | 9 | T | 9 | ST 8: poly test x3 | 5.562 | 25.91 | 18.66 | 28.37 | 0 | clean | match |
+| olk_dom_ao22_k | 10 | T | 10 | ST 7: poly test x3 | 10.861 | 13.24 | 17.75 | 27.61 | 0 | clean | match |
+| olk_dom_ao22_nk | 8 | T | 8 | ST 7: poly test x3 | 1.379 | 10.39 | 7.99 | 15.32 | 0 | clean | match |
 
 ## lab2
 
-Stage wall times: build 1.4 s, one kit DRC run for all cells in all arrangements 8.7 s, DRC+LVS stage 8.7 s. Kit static neighbours (sites): -.
+Stage wall times: build 1.3 s, one kit DRC run for all cells in all arrangements 7.6 s, DRC+LVS stage 7.6 s. Kit static neighbours (sites): -.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_domfl_and2 | 8 | T | 8 | ST 6: poly test x3 | 1.813 | 9.14 | 6.59 | 13.63 | 0 | clean | match |
+| olk_domfl_and2 | 8 | T | 8 | ST 6: poly test x3 | 1.58 | 9.55 | 6.59 | 13.17 | 0 | clean | match |
 
 ## lab3
 
-Stage wall times: build 1.6 s, one kit DRC run for all cells in all arrangements 9.2 s, DRC+LVS stage 9.3 s. Kit static neighbours (sites): sg13g2_xor2_1 8, sg13g2_mux2_1 10.
+Stage wall times: build 1.3 s, one kit DRC run for all cells in all arrangements 7.8 s, DRC+LVS stage 7.8 s. Kit static neighbours (sites): sg13g2_xor2_1 8, sg13g2_mux2_1 10.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_dr_xor2 | - | - | - | not built: RouteError: v2: olk_dr_xor2: no placement model routes (every model refused; 42 of 42 units): [('ST', 13, 'poly'), ('ST', 13, 'poly'), ('ST', 13, 'poly'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 13 sites (deterministic budget 10 per width, 15 per model)'), ('C', 16, "olk_dr_xor2: no routing exist / v1: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limi | | | | 192.4 | | | |
-| olk_dr_mux2 | 18 | v1 | 16 | - | 7.277 | 25.08 | 36.64 | 100.68 | 6 | clean | match |
+| olk_dr_xor2 | - | - | - | not built: RouteError: v2: olk_dr_xor2: no placement model routes (every model refused; 42 of 42 units): [('ST', 13, 'poly'), ('ST', 13, 'poly'), ('ST', 13, 'poly'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 13 sites (deterministic budget 20 per width, 28.1648 per model)'), ('C', None, 'minimum width not prov / v1: olk_dr_xor2 (v1, 2 extra columns): olk_dr_xor2: z3 found none within its limi | | | | 127.54 | | | |
+| olk_dr_mux2 | 18 | v1 | 16 | - | 7.378 | 27.32 | 36.64 | 117.26 | 6 | clean | match |
 
 ## lab4
 
-Stage wall times: build 1.6 s, one kit DRC run for all cells in all arrangements 10.4 s, DRC+LVS stage 10.5 s. Kit static neighbours (sites): sg13g2_dlhq_1 (latch), sg13g2_dfrbp_1 29.
+Stage wall times: build 1.3 s, one kit DRC run for all cells in all arrangements 8.6 s, DRC+LVS stage 8.6 s. Kit static neighbours (sites): sg13g2_dlhq_1 (latch), sg13g2_dfrbp_1 29.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_c2mos_latch | 7 | T | 7 | ST 6: poly test x3; T 7: router: no routing x1 | 0.744 | 36.55 | 42.0 | 42.4 | 3 | clean | match |
-| olk_tspc_dff | 8 | ST | 8 | ST 8: poly test x2; ST 8: router: no routing x1 | 5.58 | 27.41 | 35.81 | 38.37 | 4 | clean | match |
+| olk_c2mos_latch | 7 | T | 7 | ST 6: poly test x3; T 7: router: no routing x1 | 0.638 | 42.13 | 42.0 | 47.98 | 3 | clean | match |
+| olk_tspc_dff | 8 | ST | 8 | ST 8: poly test x2; ST 8: router: no routing x1 | 5.84 | 32.59 | 35.81 | 44.01 | 4 | clean | match |
 
 ## lab5
 
-Stage wall times: build 1.8 s, one kit DRC run for all cells in all arrangements 9.4 s, DRC+LVS stage 9.4 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
+Stage wall times: build 1.4 s, one kit DRC run for all cells in all arrangements 7.9 s, DRC+LVS stage 7.9 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_tgms_dff | - | - | - | not built: RouteError: v2: olk_tgms_dff: no placement model routes (every model refused; 42 of 42 units): [('ST', 10, "olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 's1', 's3']"), ('ST', 10, "metal2: olk_tgms_dff: z3 found none within its limits for nets ['CLK', 'CLK_N', ' / v1: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists for nets  | | | | 119.18 | | | |
-| olk_se10_dff | 9 | ST | 9 | ST 9: router: no routing x1 | 3.456 | 38.09 | 35.61 | 47.47 | 6 | clean | match |
-| olk_lp16_dff | - | - | - | not built: RouteError: v2: olk_lp16_dff: no placement model routes (work budget spent; 42.03 of 42 units): [('T', None, 'minimum width not proven: model T, UNKNOWN at 10 sites (deterministic budget 10 per width, 15 per model)'), ('S', 10, "olk_lp16_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', / v1: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its li | | | | 111.1 | | | |
-| olk_ppi18_dff | - | - | - | not built: RouteError: v2: olk_ppi18_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 12 sites (deterministic budget 10 per width, 15 per model)'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 12 sites (deterministic budget 10 per / v1: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for net | | | | 83.84 | | | |
+| olk_tgms_dff | - | - | - | not built: RouteError: v2: olk_tgms_dff: no placement model routes (every model refused; 42 of 42 units): [('ST', 10, "olk_tgms_dff: no routing exists for nets ['CLK', 'CLK_N', 'D', 'Q', 'VDD', 'VSS', 'm1', 'm2', 'm3', 's1', 's3']"), ('ST', 10, "metal2: olk_tgms_dff: z3 found none within its limits for nets ['CLK', 'CLK_N', ' / v1: olk_tgms_dff (v1, 2 extra columns): olk_tgms_dff: no routing exists for nets  | | | | 139.77 | | | |
+| olk_se10_dff | 9 | ST | 9 | ST 9: router: no routing x1 | 5.826 | 46.0 | 35.61 | 57.33 | 6 | clean | match |
+| olk_lp16_dff | - | - | - | not built: RouteError: v2: olk_lp16_dff: no placement model routes (work budget spent; 42 of 42 units): [('T', None, 'minimum width not proven: model T, UNKNOWN at 11 sites (deterministic budget 20 per width, 30 per model)'), ('S', 10, 'poly'), ('S', None, 'work budget of 42 units spent')] / v1: olk_lp16_dff (v1, 2 extra columns): olk_lp16_dff: z3 found none within its limits for nets ['CLK', 'CLK_N', 'D', ' | | | | 98.26 | | | |
+| olk_ppi18_dff | - | - | - | not built: RouteError: v2: olk_ppi18_dff: no placement model routes (work budget spent; 42 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 12 sites (deterministic budget 20 per width, 30 per model)'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 12 sites (deterministic budget 20 per w / v1: olk_ppi18_dff (v1, 2 extra columns): olk_ppi18_dff: no routing exists for net | | | | 100.22 | | | |
 
 ## lab6
 
-Stage wall times: build 1.7 s, one kit DRC run for all cells in all arrangements 0 s, DRC+LVS stage 0.0 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
+Stage wall times: build 1.2 s, one kit DRC run for all cells in all arrangements 0 s, DRC+LVS stage 0.0 s. Kit static neighbours (sites): sg13g2_dfrbp_1 29.
 
 | cell | sites | model | proven optimum of that model | placements tried before (model, sites, why) | place s | route s | effort | cpu s | Metal2 shapes | DRC (all arrangements) | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| olk_crsa_dff | - | - | - | not built: RouteError: v2: olk_crsa_dff: no placement model routes (every model refused; 40 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 16 sites (deterministic budget 10 per width, 15 per model)'), ('T', None, 'minimum width not proven: model T, UNKNOWN at 16 sites (deterministic budget 10 per  / v1: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets  | | | | 86.91 | | | |
+| olk_crsa_dff | - | - | - | not built: RouteError: v2: olk_crsa_dff: no placement model routes (work budget spent; 42.04 of 42 units): [('ST', None, 'minimum width not proven: model ST, UNKNOWN at 16 sites (deterministic budget 20 per width, 30 per model)'), ('S', None, 'minimum width not proven: model S, UNKNOWN at 16 sites (deterministic budget 20 per / v1: olk_crsa_dff (v1, 2 extra columns): olk_crsa_dff: no routing exists for nets  | | | | 103.34 | | | |

@@ -156,7 +156,8 @@ output NMOS holds less charge on it, and the schematic twins then fall through V
 their stated low-clock period at ss 125 C (and2_nk at 3633 ns of 3950, and3_nk at 7059 ns of
 7750: tests/test_bench_domino.py::test_hold_at_slow_125C).
 
-Width cost: lab 1 goes from 96 to 105 sites (buf_k +3, buf_nk +2, and2_k +4, every other cell
+Width cost: lab 1 goes from 96 to 104 sites (buf_k +3, buf_nk +2, and2_k +3 (model T at 11 once
+the placer's proof budget was raised to 20 per width), every other cell
 unchanged); each site buys a target met (buf_k data->X, buf_nk data->X, and2_k CLK->X). The 84-site
 aim of issue 12 is further away; UNMET.md says so.
 
@@ -173,18 +174,18 @@ rise; sg13g2_or4_1 290.5 ps, its fall; data pins 2.33-2.63 fF against the kit's 
 
 | cell | sites | data->X ps | / kit (aim 0.6) | CLK->X ps | / kit (aim 0.9) | energy per CLK cycle fJ (kit toggle) | precharge ps |
 |---|---|---|---|---|---|---|---|
-| olk_dom_buf_k | 10 (was 7) | 90.7 | 0.59 met | 100.9 | 0.65 met | 64.3 (48.5) | 295.6 |
-| olk_dom_buf_nk | 7 (was 5) | 88.5 | 0.57 met | 96.3 | 0.62 met | 58.8 (48.5) | 278.0 |
-| olk_dom_and2_k | 12 (was 8) | 125.2 | 0.81 **not met** | 134.6 | 0.87 met | 67.0 (48.5) | 312.4 |
-| olk_dom_and2_nk | 6 | 128.8 | 0.83 **not met** | 133.1 | 0.86 met | 54.9 (48.5) | 190.7 |
-| olk_dom_and3_k | 9 | 181.4 | 1.17 **not met** | 187.1 | 1.21 **not met** | 61.2 (48.5) | 266.1 |
-| olk_dom_and3_nk | 7 | 156.0 | 1.01 **not met** | 160.7 | 1.04 **not met** | 56.4 (48.5) | 199.7 |
-| olk_dom_or2_k | 9 | 117.5 | 0.40 met | 128.4 | 0.44 met | 59.7 (54.9) | 198.9 |
-| olk_dom_or2_nk | 7 | 106.0 | 0.36 met | 114.4 | 0.39 met | 54.5 (54.9) | 190.0 |
-| olk_dom_or4_k | 11 | 129.1 | 0.44 met | 143.0 | 0.49 met | 63.7 (54.9) | 223.1 |
-| olk_dom_or4_nk | 9 | 115.7 | 0.40 met | 127.2 | 0.44 met | 58.3 (54.9) | 214.3 |
-| olk_dom_ao22_k | 10 | 154.7 | 0.53 met | 165.5 | 0.57 met | 62.3 (54.9) | 210.6 |
-| olk_dom_ao22_nk | 8 | 136.0 | 0.47 met | 144.5 | 0.50 met | 56.6 (54.9) | 203.1 |
+| olk_dom_buf_k | 10 (was 7) | 90.8 | 0.59 met | 100.9 | 0.65 met | 64.4 (48.5) | 296.3 |
+| olk_dom_buf_nk | 7 (was 5) | 89.1 | 0.58 met | 96.4 | 0.62 met | 58.4 (48.5) | 276.8 |
+| olk_dom_and2_k | 11 (was 8) | 127.8 | 0.83 **not met** | 136.3 | 0.88 met | 68.0 (48.5) | 314.4 |
+| olk_dom_and2_nk | 6 | 133.6 | 0.86 **not met** | 137.5 | 0.89 met | 55.2 (48.5) | 195.4 |
+| olk_dom_and3_k | 9 | 180.5 | 1.17 **not met** | 186.6 | 1.21 **not met** | 61.2 (48.5) | 265.2 |
+| olk_dom_and3_nk | 7 | 156.9 | 1.01 **not met** | 161.1 | 1.04 **not met** | 56.5 (48.5) | 200.0 |
+| olk_dom_or2_k | 9 | 117.6 | 0.40 met | 128.3 | 0.44 met | 59.9 (54.9) | 198.5 |
+| olk_dom_or2_nk | 7 | 109.4 | 0.38 met | 116.9 | 0.40 met | 55.3 (54.9) | 194.4 |
+| olk_dom_or4_k | 11 | 130.2 | 0.45 met | 143.8 | 0.49 met | 64.1 (54.9) | 224.1 |
+| olk_dom_or4_nk | 9 | 116.5 | 0.40 met | 127.7 | 0.44 met | 58.4 (54.9) | 214.6 |
+| olk_dom_ao22_k | 10 | 157.1 | 0.54 met | 167.2 | 0.58 met | 62.8 (54.9) | 212.1 |
+| olk_dom_ao22_nk | 8 | 134.3 | 0.46 met | 143.3 | 0.49 met | 56.2 (54.9) | 201.1 |
 
 What it says:
 - The buffers meet both (the keeper buffer with little room: 0.587); the ORs and the AO22 meet
