@@ -181,6 +181,16 @@ WNS 0, clk period_min 1.58 ns), then global route stops at pin access (162.9 s) 
 lab-cell instances, the same pins as the reach probe but `olk_dom_ao22_nk` A1 and
 `olk_domfl_and2` X; placed-block DRC 0 violations (97.9 s); 320.6 s wall.
 
+On main after the merges of this session (generator v2 with pins.py access pads and the
+route_m2.py Metal2 stage; issue 14's sheets; Liberty of all three corners on these layouts),
+`.venv/bin/python -m olkeep.block --variant olkeep` (68.5 s wall, 4 cores): 55 instances, 17 of
+22 lab cells, Icarus 118 right / 0 wrong; synth 3.1 s, floorplan 4.0 s, place 5.0 s, cts 3.1 s;
+global route stops at pin access (23.9 s) on 12 pins (DRT-0073): 3 on lab 1/2 cells, each a
+narrow pin the access measure also lists (`olk_dom_or2_nk` B, `olk_dom_buf_nk` CLK,
+`olk_dom_or4_k` CLK), and 9 on the Metal2 cells (`olk_dr_mux2` X x3, `olk_se10_dff` Q x3,
+`olk_tspc_dff` Q x2, `olk_c2mos_latch` D), whose own Metal2 blocks 50-89 % of the tracks over
+them. Placed-block DRC 0 violations (27.3 s).
+
 - Block: every lab cell in the routed block (22 of 22 lab cells placed and routed by ORFS, merged GDS DRC and LVS clean) **NOT met**: measured: 17 of 22 lab cells used (olk_dr_xor2, olk_tgms_dff, olk_lp16_dff, olk_ppi18_dff, olk_crsa_dff are refused by the generator; the 17 that build have LEF and typ Liberty on main), and the flow stops at global route on pins the router cannot reach (`.venv/bin/python -m olkeep.block --variant olkeep`; reach probe above).
 
 ## Tests
