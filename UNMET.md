@@ -51,3 +51,4 @@ point; no Metal2 in lab 1 and 2 cells; at most 20 % of the Metal2 tracks over a 
 | report characterization.md: olk_se10_dff D setup/hold found, slow | setup/hold found (olk_se10_dff D setup/hold found, slow) | a pass/fail boundary | the flop never captures D rising up to 1.2 ns setup (v2's 9-site layout) | `make liberty` | olk_se10_dff does not capture at the slow corner with the characterization load; no setup/hold in olkeep_slow.lib (the cell's clock-to-Q also depends on the data history: reports/verilog-vs-ngspice.md) |
 | report characterization.md: olk_tspc_dff CLK>Q works at every kit slew and load, slow | Liberty offers every kit slew and load (olk_tspc_dff CLK>Q works at every kit slew and load, slow) | 7 x 7 (0.3 pF) | 7 x 6 (slew <= 2.5074 ns, load <= 0.18 pF) | `make liberty` | the output does not settle / capture at the larger loads within the characterized clock phase; the Liberty offers only the passing rectangle (max_capacitance) |
 | report verilog-vs-ngspice.md: olk_se10_dff Verilog == ngspice, slow | Verilog model equals ngspice on the extracted netlist (olk_se10_dff Verilog == ngspice, slow) | every sample equal, edges inside the Liberty window | 2 problem(s) | `.venv/bin/python -m olkeep.views.vcheck --report` | olk_se10_dff at slow on generator v2's layout: samples 9 and 13 differ (Verilog Q/Q_N 0/0, ngspice 0/1); see reports/verilog-vs-ngspice.md |
+| report ci.md: fresh clone, `.ci/run`, under 30 min | CI on 2 cores from a fresh clone (issue 9) | < 30 min | 2993 s and 2942 s (two passing runs at 876ee14, each on 2 cores while the other ran) | `taskset -c 0,1 bash .ci/run` in a fresh clone | user CPU 96-98 min: builds of every cell (pin access routing, five refused cells spend their whole budget), extraction, grading fixtures (reports/ci.md) (issue 9) |
