@@ -167,8 +167,10 @@ the graded cases.
   grader row `verilog_match`; the characterizer on kit cells against the kit's Liberty
   (`make liberty-check`, `reports/liberty-vs-kit.md`).
   `lib/olkeep_{typ,slow,fast}.lib`, their caches, the LEF and `lib/olkeep.v` are regenerated on
-  generator v2's layouts (`make bench-char`: 10.0 min for the three corners, 3 sessions at a time on the
-  shared machine; reports/characterization.md).
+  generator v2's layouts (`make bench-char`: 3.3 min for the three corners, one ngspice session per
+  core on 8 quiet cores, the committed files reproduced byte for byte; reports/characterization.md).
 - Block (`olkeep/block/`, `make block`): the domino comparator through ORFS; the kit-only control
-  design routes with DRC 0 and LVS match; with our cells global route stops on pins the router
-  cannot reach (`reports/block.md` lists them).
+  design routes with DRC 0 and LVS match; with our 17 cells global route stops on 12 pins the
+  router cannot reach (3 narrow lab 1/2 pins, 9 on the Metal2 cells; `reports/block.md`).
+- CI (`.ci/run` from a fresh clone on 2 cores): 453 passed in 2942-2993 s with load
+  (`reports/ci.md`); the 30 min aim is a row of UNMET.md.
