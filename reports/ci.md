@@ -13,6 +13,7 @@ on the 8-core session machine; the last line of the log is the figure.
 | 2026-12-17 01:02 | 876ee14 | 0,1 | run B below on cores 2,3 and a block flow on 4-7 (load 8-9) | 453 passed | 2993 s |
 | 2026-12-17 01:02 | 876ee14 | 2,3 | run A above on cores 0,1 and a block flow on 4-7 (load 8-9) | 453 passed | 2942 s |
 | 2026-12-17 01:54 | 4724f26 | 0-3 (4 cores) | the run below on cores 4,5 | 453 passed | 1398 s |
+| 2026-12-17 01:54 | 4724f26 | 4,5 | the run above on cores 0-3 for its first 23 min | 453 passed | 3484 s |
 
 The suite grew between the first run and the later two (453 tests from 368: the two-deck
 bench and sizing method of issue 14, pins.py, route_m2.py; pin access routing costs lab 1/2
